@@ -1,0 +1,40 @@
+# sumweigh library build
+
+SHELL := /bin/bash
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BUILT := crtl_core
+
+.PHONY: all schematics layout test signoff check clean
+
+all: schematics layout
+
+# xschem views and netlists
+schematics: $(BUILT:%=build/xschem/%.spice)
+
+xschem/crtl_core.sch: gen/schematic.tcl gen/crtl_core.tcl
+	tclsh gen/schematic.tcl gen/crtl_core.tcl xschem
+
+build/xschem/%.spice: xschem/%.sch gen/netlist.sh
+	sh gen/netlist.sh $<
+
+# Magic layout, GDS and LEF
+layout: $(BUILT:%=build/gds/%.gds)
+
+build/gds/crtl_core.gds: gen/crtl_core.tcl gen/template.tcl $(wildcard gen/layout/*.tcl)
+	$(MAGIC) gen/layout/crtl_core.tcl </dev/null
+
+# unit tests, then the sign-off
+test:
+	tclsh tests/run.tcl
+
+signoff: all
+	signoff run signoff/sumweigh.toml
+
+check: all
+	@start=$$(date +%s); tclsh tests/run.tcl; status=$$?; \
+	echo "stage test: $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); signoff run signoff/sumweigh.toml || status=1; \
+	echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
+clean:
+	rm -rf build

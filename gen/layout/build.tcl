@@ -1,0 +1,246 @@
+# Slice cell build
+
+# Builds one cell from a network description (its pins and device records) in
+# Magic, and writes its .mag, GDS and LEF views.
+
+# Network check
+
+proc slice::read_network {name pins records} {
+    set devices {}
+    set names {}
+    foreach record $records {
+        set device [devices::check $record]
+        if {[dict get $device name] in $names} {
+            error "device [dict get $device name] appears twice in $name"
+        }
+        lappend names [dict get $device name]
+        lappend devices $device
+    }
+    foreach supply {VDD VSS} {
+        if {$supply ni $pins} {
+            error "$name has no $supply pin"
+        }
+    }
+    return $devices
+}
+
+# Pin direction
+
+# A pin that reaches only sources and drains is driven by the cell. Every
+# other signal pin, one on a gate or on nothing, is an input.
+proc slice::direction {pin devices} {
+    if {$pin eq "VDD"} {
+        return {inout power}
+    }
+    if {$pin eq "VSS"} {
+        return {inout ground}
+    }
+    set gate 0
+    set diffusion 0
+    foreach device $devices {
+        if {[dict get $device gate] eq $pin} {
+            set gate 1
+        }
+        if {$pin in [list [dict get $device drain] [dict get $device source]]} {
+            set diffusion 1
+        }
+    }
+    return [list [expr {$diffusion && !$gate ? "output" : "input"}] signal]
+}
+
+# Build
+
+# Draw the cell into a new edit cell. Returns a summary of the plan.
+proc slice::build {name pins records} {
+    set devices [slice::read_network $name $pins $records]
+    puts "$name: read [llength $devices] devices and [llength $pins] pins"
+
+    # Slots
+    set slots {}
+    foreach device $devices {
+        lappend slots [slice::slot $device]
+    }
+    set fingers [tcl::mathop::+ {*}[lmap slot $slots {dict get $slot count}]]
+    puts "$name: drew [llength [dict get $devices::cells]] transistor cells, $fingers fingers in all"
+
+    # Plan
+    set nets [dict create]
+    foreach pin $pins {
+        dict set nets $pin $pin
+    }
+    set plan [slice::plan $slots $pins $nets]
+    set placement [dict get $plan placement]
+    set routing [dict get $plan routing]
+    set width [dict get $placement width]
+    set count [dict get $placement count]
+    set height [expr {$count * [slice::get row]}]
+    puts [format "%s: placed in %d rows, %.2f by %.2f um, using %s of %d Metal3 tracks by row" \
+        $name $count [slice::microns $width] [slice::microns $height] \
+        [join [dict get $routing needed] /] [slice::get tracks]]
+
+    # Drawing
+    cellname create $name
+    load $name
+    set shapes [slice::draw $plan]
+    set routed [dict size [dict get $routing tracks]]
+    set upper [dict size [dict get $routing verticals]]
+    puts "$name: routed $routed nets, $upper of them across rows on Metal4"
+
+    # Ports
+
+    # Each rail is labelled at its right end, clear of the tap contacts and
+    # vias along it, so that Magic keeps the label on plain Metal1.
+    variable pin_shapes $shapes
+    variable outline [list $width $height $count]
+    variable directions [dict create]
+    set end [expr {$width - [slice::get via] / 2}]
+    set index 0
+    foreach pin $pins {
+        incr index
+        lassign [slice::direction $pin $devices] class use
+        dict set directions $pin [list $class $use]
+        foreach shape $shapes {
+            lassign $shape text layer rectangle
+            if {$text ne $pin} {
+                continue
+            }
+            if {$pin in {VDD VSS}} {
+                lset rectangle 0 $end
+            }
+            box values {*}$rectangle
+            label $pin c $layer
+            select clear
+            select area label
+            port make $index
+            port class $class
+            port use $use
+        }
+    }
+    select clear
+    property FIXED_BBOX "0 0 $width $height"
+    property LEFclass BLOCK
+
+    return [dict create width $width height $height count $count]
+}
+
+# Views
+
+proc slice::write_views {name network mag gds lef} {
+    foreach folder [list $mag [file dirname $gds] [file dirname $lef]] {
+        file mkdir $folder
+    }
+    cellname filepath $name $mag
+    writeall force $name
+    puts "$name: wrote [file join $mag $name.mag]"
+
+    gds write $gds
+    puts "$name: wrote $gds"
+
+    slice::write_lef $name $network $lef
+    puts "$name: wrote $lef"
+}
+
+# LEF abstract
+
+# The abstract holds the pins as drawn, the rails as VDD and VSS pins across
+# the whole width, one Metal1 obstruction over the devices of each row and
+# the router's own Metal2 to Metal4 wires. Metal5 and above stay open.
+proc slice::write_lef {name network path} {
+    variable shapes
+    variable pin_shapes
+    variable outline
+    variable directions
+    lassign $outline width height count
+    set lef_layers {metal1 Metal1 metal2 Metal2 metal3 Metal3 metal4 Metal4}
+
+    set channel [open $path w]
+    puts $channel "# $name abstract, generated by gen/layout from $network. Do not edit."
+    puts $channel "VERSION 5.8 ;"
+    puts $channel "BUSBITCHARS \"\[\]\" ;"
+    puts $channel "DIVIDERCHAR \"/\" ;"
+    puts $channel ""
+    puts $channel "MACRO $name"
+    puts $channel "  CLASS BLOCK ;"
+    puts $channel "  FOREIGN $name 0 0 ;"
+    puts $channel "  ORIGIN 0 0 ;"
+    puts $channel "  SIZE [slice::lef_number $width] BY [slice::lef_number $height] ;"
+
+    # Pins
+    set drawn {}
+    dict for {pin direction} $directions {
+        lassign $direction class use
+        puts $channel "  PIN $pin"
+        puts $channel "    DIRECTION [string toupper $class] ;"
+        puts $channel "    USE [string toupper $use] ;"
+        if {$use ne "signal"} {
+            puts $channel "    SHAPE ABUTMENT ;"
+        }
+        puts $channel "    PORT"
+        set layer ""
+        foreach shape $pin_shapes {
+            lassign $shape text magic_layer rectangle
+            if {$text ne $pin} {
+                continue
+            }
+            if {$magic_layer ne $layer} {
+                set layer $magic_layer
+                puts $channel "      LAYER [dict get $lef_layers $layer] ;"
+            }
+            puts $channel "        RECT [slice::lef_rectangle $rectangle] ;"
+            lappend drawn $rectangle
+        }
+        puts $channel "    END"
+        puts $channel "  END $pin"
+    }
+
+    # Obstructions
+    puts $channel "  OBS"
+    puts $channel "    LAYER Metal1 ;"
+    set rail [slice::get rail_half]
+    set row [slice::get row]
+    for {set index 0} {$index < $count} {incr index} {
+        puts $channel "      RECT [slice::lef_rectangle [list 0 [expr {$index * $row + $rail}] $width [expr {($index + 1) * $row - $rail}]]] ;"
+    }
+    foreach layer {metal2 metal3 metal4} {
+        if {![dict exists $shapes $layer]} {
+            continue
+        }
+        puts $channel "    LAYER [dict get $lef_layers $layer] ;"
+        foreach rectangle [dict get $shapes $layer] {
+            if {$rectangle ni $drawn} {
+                puts $channel "      RECT [slice::lef_rectangle $rectangle] ;"
+            }
+        }
+    }
+    puts $channel "  END"
+    puts $channel "END $name"
+    puts $channel ""
+    puts $channel "END LIBRARY"
+    close $channel
+}
+
+proc slice::lef_number {units} {
+    return [format %.3f [slice::microns $units]]
+}
+
+proc slice::lef_rectangle {rectangle} {
+    return [join [lmap value $rectangle {slice::lef_number $value}]]
+}
+
+# Magic DRC
+
+# Count the errors of Magic's own rules, and name each kind where there are
+# any. The kit's KLayout deck, which signoff runs, remains the judge.
+proc slice::check_drc {name} {
+    drc on
+    select top cell
+    drc check
+    drc catchup
+    set count [drc list count total]
+    puts "$name: Magic finds $count DRC errors"
+    foreach {why boxes} [drc listall why] {
+        puts "  [llength $boxes] of $why, the first at [lmap value [lindex $boxes 0] {slice::microns $value}] um"
+    }
+    drc off
+    return $count
+}

@@ -1,0 +1,46 @@
+# sumweigh
+
+sumweigh generates charge-recycling threshold logic (CRTL) cells and counter slices for the IHP SG13G2 process at 1.2 V. You give it a threshold function or a counter size, and it writes an xschem schematic, a Magic layout drawn separately from the same parameters, LEF, a Verilog model and Liberty characterised on the extracted netlist.
+
+## Setting up
+
+From a clone, two commands set everything up:
+
+| command | what it does |
+|---|---|
+| `make` | builds the library: schematics and their netlists, layouts, GDS and LEF |
+| `make check` | runs the unit tests and then `signoff run signoff/sumweigh.toml`, and prints the time of each stage |
+
+`.ci/run` is what CI runs. It installs the Debian packages the project uses, calls `make` and `make check`, and prints `signoff/pending`.
+
+## Tools you need
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality, models and the specification's rows |
+| Magic 8.3 and Netgen | layout, extraction and LVS, with the kit's rc files |
+| xschem | schematics and their netlists, with the kit's xschemrc |
+| ngspice 45 | benches and characterisation, with the kit's models |
+| KLayout | the kit's DRC deck, run by `signoff` |
+| tclsh 8.6 with tcllib | the generator, the benches and the tests |
+
+The process kit is ihp-sg13g2 under `$PDK_ROOT`.
+
+## Sign-off
+
+`signoff run signoff/sumweigh.toml` judges every view. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, one row per open item with its reason; the library is not signed off then. The specification's limits are locked in `signoff/sumweigh.limits.toml`, a copy of the shared lock that `signoff run` compares.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| gen/ | the generator: networks, template, schematic writer, Magic layout scripts |
+| bench/ | ngspice benches and their Tcl drivers |
+| char/ | the characteriser and the Liberty writer |
+| flow/ | the routed block |
+| signoff/ | sumweigh.toml, the locked limits and pending |
+| xschem/, lef/, lib/, verilog/ | committed views |
+| doc/ | datasheets, studies and the design review table |
+| tests/ | unit tests, tests/cases (written here), tests/fixtures (from elsewhere), tests/faults (patches) |
+
+Run the unit tests alone with `make test`.
