@@ -1,7 +1,6 @@
 # sumweigh library build
 
 SHELL := /bin/bash
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILT := crtl_core
 
 .PHONY: all schematics layout test signoff check clean
@@ -20,8 +19,8 @@ build/xschem/%.spice: xschem/%.sch gen/netlist.sh
 # Magic layout, GDS and LEF
 layout: $(BUILT:%=build/gds/%.gds)
 
-build/gds/crtl_core.gds: gen/crtl_core.tcl gen/template.tcl $(wildcard gen/layout/*.tcl)
-	$(MAGIC) gen/layout/crtl_core.tcl </dev/null
+build/gds/crtl_core.gds: gen/crtl_core.tcl gen/template.tcl $(wildcard gen/layout/*.tcl) gen/layout/run_magic.sh
+	gen/layout/run_magic.sh crtl_core
 
 # unit tests, then the sign-off
 test:

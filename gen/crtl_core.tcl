@@ -19,8 +19,8 @@ namespace eval crtl_core {
 
         {MP5   pmos 16.00 0.50 8 DN  I1   CS   VDD}
         {MP6   pmos 16.00 0.50 8 DT  I2   CS   VDD}
-        {MC5   pmos 4.00 0.13 2 CN   VSS  DN   DN}
-        {MC6   pmos 4.00 0.13 2 CT   VSS  DT   DT}
+        {MC5   pmos 12.00 0.13 6 CN   VSS  DN   DN}
+        {MC6   pmos 12.00 0.13 6 CT   VSS  DT   DT}
         {MCN   pmos 1.00 1.00 1 VDD  CN   VDD  VDD}
         {MCT   pmos 1.00 1.00 1 VDD  CT   VDD  VDD}
 
@@ -33,11 +33,11 @@ namespace eval crtl_core {
         {MRS1  nmos 0.50 0.13 1 SN   EQ   VSS  VSS}
         {MRS2  nmos 0.50 0.13 1 TN   EQ   VSS  VSS}
 
-        {MN3   nmos 3.00 1.00 1 SN   TN   FN   VSS}
-        {MN4   nmos 3.00 1.00 1 TN   SN   FN   VSS}
+        {MN3   nmos 2.00 0.50 1 SN   TN   FN   VSS}
+        {MN4   nmos 2.00 0.50 1 TN   SN   FN   VSS}
         {MN8   nmos 1.00 0.13 1 FN   SE   VSS  VSS}
-        {MP1   pmos 1.00 0.50 1 SN   TN   FP   VDD}
-        {MP2   pmos 1.00 0.50 1 TN   SN   FP   VDD}
+        {MP1   pmos 2.00 0.25 1 SN   TN   FP   VDD}
+        {MP2   pmos 2.00 0.25 1 TN   SN   FP   VDD}
         {MP9   pmos 1.00 0.13 1 FP   SEB  VDD  VDD}
 
         {MOD1  pmos 0.15 0.50 1 OD   SN   VDD  VDD}
@@ -67,8 +67,16 @@ namespace eval crtl_core {
         {MC4P  pmos 0.30 0.50 1 P    EAB  VDD  VDD}
         {MC5N  nmos 0.30 0.50 1 PB   P    VSS  VSS}
         {MC5P  pmos 0.30 0.50 1 PB   P    VDD  VDD}
-        {MC6N  nmos 0.30 0.50 1 EC   PB   VSS  VSS}
-        {MC6P  pmos 0.30 0.50 1 EC   PB   VDD  VDD}
+        {MD1N  nmos 0.30 0.50 1 PD1  PB   VSS  VSS}
+        {MD1P  pmos 0.30 0.50 1 PD1  PB   VDD  VDD}
+        {MD2N  nmos 0.30 0.50 1 PD2  PD1  VSS  VSS}
+        {MD2P  pmos 0.30 0.50 1 PD2  PD1  VDD  VDD}
+        {MD3N  nmos 0.30 0.50 1 PD3  PD2  VSS  VSS}
+        {MD3P  pmos 0.30 0.50 1 PD3  PD2  VDD  VDD}
+        {MD4N  nmos 0.30 0.50 1 PD4  PD3  VSS  VSS}
+        {MD4P  pmos 0.30 0.50 1 PD4  PD3  VDD  VDD}
+        {MC6N  nmos 0.30 0.50 1 EC   PD4  VSS  VSS}
+        {MC6P  pmos 0.30 0.50 1 EC   PD4  VDD  VDD}
         {MC7N  nmos 0.30 0.50 1 ECB  EC   VSS  VSS}
         {MC7P  pmos 0.30 0.50 1 ECB  EC   VDD  VDD}
 

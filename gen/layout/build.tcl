@@ -61,7 +61,15 @@ proc slice::build {name pins records} {
         lappend slots [slice::slot $device]
     }
     set fingers [tcl::mathop::+ {*}[lmap slot $slots {dict get $slot count}]]
-    puts "$name: drew [llength [dict get $devices::cells]] transistor cells, $fingers fingers in all"
+    set slots [slice::pair_up $slots]
+    set pairs 0
+    foreach slot $slots {
+        if {[dict get $slot type] eq "pair"} {
+            incr pairs
+        }
+    }
+    puts "$name: drew [llength [dict get $devices::cells]] transistor cells, $fingers fingers in all,\
+        and paired $pairs NMOS with PMOS"
 
     # Plan
     set nets [dict create]

@@ -1,9 +1,9 @@
 # Slice drawing
 
 # Draws a plan of the slice placer and router into the edit cell: the row
-# template, the transistor cells, their wiring and the labelled ports. Shapes
-# are collected first and painted layer by layer, metals before the vias and
-# contacts that join them.
+# template, the transistor cells and their wiring, and the pin shapes that
+# the ports are labelled on. Shapes are collected first and painted layer by
+# layer, metals before the vias and contacts that join them.
 
 namespace eval slice {
     variable shapes [dict create]
@@ -22,7 +22,7 @@ proc slice::square {layer x y size} {
 
 proc slice::paint_all {} {
     variable shapes
-    foreach layer {nwell psd nsd metal1 metal2 metal3 metal4 psc nsc via1 via2 via3} {
+    foreach layer {nwell psd nsd poly metal1 metal2 metal3 metal4 psc nsc via1 via2 via3} {
         if {![dict exists $shapes $layer]} {
             continue
         }
@@ -69,7 +69,8 @@ proc slice::vertical {layer x low high middle} {
 # Row template
 
 # Rails, tap strips and NWell on every boundary. The NWell band of an inner
-# VDD rail, and its tap strip, leave out each island with its PWell gaps.
+# VDD rail, and its tap strip, leave out each island with its PWell gaps. A
+# strip ends one NWell enclosure inside its band piece, or at the cell's edge.
 proc slice::draw_template {width count islands} {
     set row [slice::get row]
     set site [slice::get site]
@@ -88,29 +89,29 @@ proc slice::draw_template {width count islands} {
         set supply [expr {$boundary % 2 == 0 ? "VSS" : "VDD"}]
 
         # Band pieces
-        set pieces [list [list [expr {-$side}] [expr {$width + $side}]]]
+        set ends [list [expr {-$side}]]
         if {$supply eq "VDD" && [dict exists $islands $boundary]} {
-            set pieces {}
-            set from [expr {-$side}]
             foreach slot [dict get $islands $boundary] {
                 lassign [dict get $slot well] well_left well_right
                 set x [dict get $slot x]
-                lappend pieces [list $from [expr {$x + $well_left - $gap}]]
-                set from [expr {$x + $well_right + $gap}]
+                lappend ends [expr {$x + $well_left - $gap}] [expr {$x + $well_right + $gap}]
             }
-            lappend pieces [list $from [expr {$width + $side}]]
+        }
+        lappend ends [expr {$width + $side}]
+        set pieces {}
+        foreach {left right} $ends {
+            if {$right > $left} {
+                lappend pieces [list $left $right]
+            }
         }
 
         # Tap strips
         set diffusion [dict get {VSS psd VDD nsd} $supply]
         set cut [dict get {VSS psc VDD nsc} $supply]
-        set pieces [lmap piece $pieces {
-            expr {[lindex $piece 1] > [lindex $piece 0] ? $piece : [continue]}
-        }]
         foreach piece $pieces {
             lassign $piece left right
-            set strip_left [expr {max(0, $left + ($supply eq "VDD" ? $enclose : $side))}]
-            set strip_right [expr {min($width, $right - ($supply eq "VDD" ? $enclose : $side))}]
+            set strip_left [expr {max(0, $left + $enclose)}]
+            set strip_right [expr {min($width, $right - $enclose)}]
             if {$strip_right <= $strip_left} {
                 continue
             }
@@ -162,138 +163,112 @@ proc slice::draw_straps {width count reserved} {
     }
 }
 
+# Contact columns
+
+# Connect one contact column, with its Metal1 strip, as its way says: a drop
+# to the rail beside it, a via and a Metal2 drop to the rail across the row,
+# or a via for the column's vertical, whose height is returned. The via pad
+# keeps the strip's end that faces the gate and grows towards the rail. The
+# context is {row rail toward middle} of the device.
+proc slice::draw_column {x strip way context} {
+    lassign $strip x1 y1 x2 y2
+    lassign $context row rail toward middle
+    if {[dict get $way way] eq "near"} {
+        slice::add metal1 $x1 $rail $x2 [expr {$toward > 0 ? $y2 : $y1}]
+        return ""
+    }
+    set length [slice::get via_pad]
+    if {$toward > 0} {
+        set low [expr {min($y1, $y2 - $length)}]
+        set high [expr {$low + $length}]
+    } else {
+        set high [expr {max($y2, $y1 + $length)}]
+        set low [expr {$high - $length}]
+    }
+    slice::add metal1 $x1 $low $x2 $high
+    set y [expr {($low + $high) / 2}]
+    switch [dict get $way way] {
+        far {
+            set pad [slice::get pad]
+            slice::square via1 $x $y [slice::get via]
+            set target [slice::supply_rail $row [dict get $way net]]
+            set end [slice::rail_via $x $target [expr {$target < $y ? 1 : -1}]]
+            slice::vertical metal2 $x [expr {min($end, $y - $pad)}] [expr {max($end, $y + $pad)}] $middle
+        }
+        wire {
+            slice::square via1 $x $y [slice::get via]
+            return $y
+        }
+    }
+    return ""
+}
+
 # Transistors
 
 # Place one device cell in its row and draw the connection of each of its
 # terminals: a Metal1 drop to the near rail, a Metal2 drop to the far rail, a
 # Metal1 tie from the gate to a rail, or a via up to its Metal2 vertical.
-proc slice::draw_device {slot row ways height} {
+# Returns {ways gate}: the ways with the height of each new via, and the gate
+# bar and contacts, which a pair's join needs.
+proc slice::draw_device {slot row ways} {
     set device [dict get $slot device]
     set kind [dict get $device kind]
-    set band [slice::get band $kind]
-    lassign [slice::rail_of $row $kind] rail toward
+    lassign [slice::seat $slot $row] geometry y0 rail toward
     set side [expr {$toward > 0 ? "top" : "bottom"}]
-    set geometry [devices::cell $kind [dict get $slot finger] [dict get $device length] \
-        [dict get $slot count] $side [slice::get contact_endcap]]
     set x0 [dict get $slot x]
-
-    # Height in the band
-
-    # A via pad on a short contact column reaches past it towards the rail,
-    # so a narrow device moves off the rail until its pads clear the rail.
-    set length [slice::get via_pad]
-    set clear [expr {[slice::get rail_half] + [slice::get metal1_space]}]
-    lassign [dict get $geometry channel] - channel_low - channel_high
-    lassign [dict get $geometry active] - active_low - active_high
-    set pads {}
-    foreach column [dict get $geometry columns] {
-        set y1 [dict get $column y1]
-        set y2 [dict get $column y2]
-        lappend pads [expr {$toward > 0 ? min($y1, $y2 - $length) : max($y2, $y1 + $length)}]
-    }
-    if {$toward > 0} {
-        set y0 [expr {max($rail + [dict get $band gate] - $channel_low, $rail + [dict get $band near] - $active_low, \
-            $rail + $clear - [tcl::mathfunc::min {*}$pads])}]
-        set fits [expr {$active_high + $y0 <= $rail + [dict get $band far]}]
-    } else {
-        set y0 [expr {min($rail - [dict get $band gate] - $channel_high, $rail - [dict get $band near] - $active_high, \
-            $rail - $clear - [tcl::mathfunc::max {*}$pads])}]
-        set fits [expr {$active_low + $y0 >= $rail - [dict get $band far]}]
-    }
-    if {!$fits} {
-        error "device [dict get $slot name] does not fit its band in row $row"
-    }
 
     box values 0 0 0 0
     getcell [dict get $geometry cell] child 0 0 parent $x0 $y0
-    identify [dict get $slot name]
+    identify [dict get $device name]
 
     set middle [expr {$row * [slice::get row] + [slice::get row] / 2}]
     set pad [slice::get pad]
     set pad_side [slice::get pad_side]
     set half [expr {[slice::get wire] / 2}]
+    set context [list $row $rail $toward $middle]
 
     # Source and drain columns
     set edge [expr {$toward > 0 ? -1000000 : 1000000}]
     set index 0
     foreach column [dict get $geometry columns] {
         set x [expr {$x0 + [dict get $column x]}]
-        set x1 [expr {$x0 + [dict get $column x1]}]
-        set x2 [expr {$x0 + [dict get $column x2]}]
-        set y1 [expr {$y0 + [dict get $column y1]}]
-        set y2 [expr {$y0 + [dict get $column y2]}]
+        set strip [list [expr {$x0 + [dict get $column x1]}] [expr {$y0 + [dict get $column y1]}] \
+            [expr {$x0 + [dict get $column x2]}] [expr {$y0 + [dict get $column y2]}]]
         set placed [lindex [dict get $slot columns] $index]
         if {$x != $x0 + [dict get $placed x]} {
             error "device [dict get $slot name]: its $side cell moves the contact columns"
         }
-        set role [dict get $placed role]
         incr index
-        set edge [expr {$toward > 0 ? max($edge, $y2) : min($edge, $y1)}]
-        if {$toward > 0} {
-            set low [expr {min($y1, $y2 - $length)}]
-            set high [expr {$low + $length}]
-        } else {
-            set high [expr {max($y2, $y1 + $length)}]
-            set low [expr {$high - $length}]
-        }
-        set y [expr {($low + $high) / 2}]
-        set way [dict get $ways "$x $role"]
-        if {[dict get $way way] eq "near"} {
-            slice::add metal1 $x1 $rail $x2 [expr {$toward > 0 ? $y2 : $y1}]
-            continue
-        }
-        slice::add metal1 $x1 $low $x2 $high
-        switch [dict get $way way] {
-            far {
-                slice::square via1 $x $y [slice::get via]
-                set target [slice::supply_rail $row [dict get $way net]]
-                set end [slice::rail_via $x $target [expr {$target < $y ? 1 : -1}]]
-                slice::vertical metal2 $x [expr {min($end, $y - $pad)}] [expr {max($end, $y + $pad)}] $middle
-            }
-            wire {
-                slice::square via1 $x $y [slice::get via]
-                dict set ways "$x $role" y $y
-            }
+        set edge [expr {$toward > 0 ? max($edge, [lindex $strip 3]) : min($edge, [lindex $strip 1])}]
+        set key "$x [dict get $placed role] $kind"
+        set y [slice::draw_column $x $strip [dict get $ways $key] $context]
+        if {$y ne ""} {
+            dict set ways $key y $y
         }
     }
 
     # Island tap and well
     if {[dict get $slot island]} {
         set x [expr {$x0 + [dict get $slot tap_x]}]
-        set strip [lindex [dict get $geometry columns] 0]
-        set y1 [expr {$y0 + [dict get $strip y1]}]
-        set y2 [expr {$y0 + [dict get $strip y2]}]
+        set first [lindex [dict get $geometry columns] 0]
+        set y1 [expr {$y0 + [dict get $first y1]}]
+        set y2 [expr {$y0 + [dict get $first y2]}]
         set half_contact [expr {[slice::get contact] / 2}]
         set enclose [slice::get contact_enclose]
         set strip_half [expr {$half_contact + [slice::get contact_endcap]}]
-        slice::add nsd [expr {$x - $half_contact - $enclose}] [expr {$y1 - $enclose}] \
-            [expr {$x + $half_contact + $enclose}] [expr {$y2 + $enclose}]
+        set tap_half [dict get $slot tap_half]
+        slice::add nsd [expr {$x - $tap_half}] [expr {$y1 - $enclose}] [expr {$x + $tap_half}] [expr {$y2 + $enclose}]
         slice::add nsc [expr {$x - $half_contact}] $y1 [expr {$x + $half_contact}] $y2
-        slice::add metal1 [expr {$x - $strip_half}] $y1 [expr {$x + $strip_half}] $y2
+        set strip [list [expr {$x - $strip_half}] $y1 [expr {$x + $strip_half}] $y2]
+        slice::add metal1 {*}$strip
         lassign [dict get $slot well] well_left well_right
         lassign [dict get $geometry active] - active_low - active_high
         set pactiv [slice::get pactiv_enclose]
         slice::add nwell [expr {$x0 + $well_left}] [expr {$y0 + $active_low - $pactiv}] \
             [expr {$x0 + $well_right}] [expr {$y0 + $active_high + $pactiv}]
-        if {$toward > 0} {
-            set low [expr {min($y1, $y2 - $length)}]
-            set high [expr {$low + $length}]
-        } else {
-            set high [expr {max($y2, $y1 + $length)}]
-            set low [expr {$high - $length}]
-        }
-        set way [dict get $ways "$x bulk"]
-        if {[dict get $way way] in {wire far}} {
-            slice::add metal1 [expr {$x - $strip_half}] $low [expr {$x + $strip_half}] $high
-            set y [expr {($low + $high) / 2}]
-            slice::square via1 $x $y [slice::get via]
-            if {[dict get $way way] eq "wire"} {
-                dict set ways "$x bulk" y $y
-            } else {
-                set target [slice::supply_rail $row [dict get $way net]]
-                set end [slice::rail_via $x $target [expr {$target < $y ? 1 : -1}]]
-                slice::vertical metal2 $x [expr {min($end, $y - $pad)}] [expr {max($end, $y + $pad)}] $middle
-            }
+        set y [slice::draw_column $x $strip [dict get $ways "$x bulk $kind"] $context]
+        if {$y ne ""} {
+            dict set ways "$x bulk $kind" y $y
         }
     }
 
@@ -318,18 +293,50 @@ proc slice::draw_device {slot row ways height} {
         slice::add metal1 $a [expr {min($b, $low)}] $c [expr {max($d, $high)}]
     }
     set y [expr {($low + $high) / 2}]
-    set way [dict get $ways "$gate_x gate"]
-    switch [dict get $way way] {
-        tie {
-            set target [slice::supply_rail $row [dict get $way net]]
-            slice::add metal1 [expr {$gate_x - $half}] $target [expr {$gate_x + $half}] $y
-        }
-        wire {
-            slice::square via1 $gate_x $y [slice::get via]
-            dict set ways "$gate_x gate" y $y
+
+    # The PMOS half of a pair has no gate terminal of its own.
+    set key "$gate_x gate $kind"
+    if {[dict exists $ways $key]} {
+        set way [dict get $ways $key]
+        switch [dict get $way way] {
+            tie {
+                set target [slice::supply_rail $row [dict get $way net]]
+                slice::add metal1 [expr {$gate_x - $half}] $target [expr {$gate_x + $half}] $y
+            }
+            wire {
+                slice::square via1 $gate_x $y [slice::get via]
+                dict set ways $key y $y
+            }
         }
     }
-    return $ways
+    set endcap [slice::get contact_endcap]
+    set cuts [lmap gate $gates {
+        lassign $gate a b c d
+        list [expr {$a + $endcap}] $b [expr {$c - $endcap}] $d
+    }]
+    return [list $ways [dict create low $low high $high left [lindex $gates 0 0] \
+        right [expr {$gate_x + $pad}] cuts $cuts]]
+}
+
+# Join the gates of a pair's halves: poly between the facing gate contacts of
+# each finger, and Metal1 between the two gate bars.
+proc slice::join_gates {first second} {
+    if {[dict get $first low] > [dict get $second low]} {
+        lassign [list $first $second] second first
+    }
+    if {[dict get $second low] > [dict get $first high]} {
+        slice::add metal1 [dict get $first left] [dict get $first high] [dict get $first right] [dict get $second low]
+    }
+    set enclose [slice::get poly_enclose]
+    foreach lower [dict get $first cuts] upper [dict get $second cuts] {
+        lassign $lower x1 - x2 top
+        lassign $upper - bottom
+        set top [expr {$top + $enclose}]
+        set bottom [expr {$bottom - $enclose}]
+        if {$bottom > $top} {
+            slice::add poly [expr {$x1 - $enclose}] $top [expr {$x2 + $enclose}] $bottom
+        }
+    }
 }
 
 # Whole slice
@@ -356,18 +363,31 @@ proc slice::draw {plan} {
     foreach slots [dict get $placement rows] columns [dict get $routing columns] {
         set ways [dict create]
         foreach column $columns {
-            dict set ways "[dict get $column x] [dict get $column role]" $column
+            dict set ways "[dict get $column x] [dict get $column role] [dict get $column part]" $column
         }
         foreach slot $slots {
-            if {[dict get $slot type] eq "device"} {
-                set ways [slice::draw_device $slot $row $ways $height]
-                continue
+            switch [dict get $slot type] {
+                device {
+                    set ways [lindex [slice::draw_device $slot $row $ways] 0]
+                    continue
+                }
+                pair {
+                    set bars {}
+                    foreach part [dict get $slot parts] {
+                        dict set part x [dict get $slot x]
+                        lassign [slice::draw_device $part $row $ways] ways bar
+                        lappend bars $bar
+                    }
+                    slice::join_gates {*}$bars
+                    continue
+                }
             }
             set x [dict get $slot x]
-            set way [dict get $ways "$x pin"]
+            set key "$x pin pin"
+            set way [dict get $ways $key]
             set bottom [expr {[dict get $slot side] eq "bottom"}]
-            dict set ways "$x pin" y [expr {$bottom ? 0 : $height}]
-            dict set ways "$x pin" edge 1
+            dict set ways $key y [expr {$bottom ? 0 : $height}]
+            dict set ways $key edge 1
             lappend pins [list [dict get $slot name] $x $bottom [dict get $way way] [dict get $slot net]]
         }
 

@@ -3,11 +3,13 @@
 # Places the transistors of a network in standard-cell rows of the slice
 # template and routes them on a fixed scheme. Every NMOS sits near its row's
 # VSS rail and every PMOS near its VDD rail, every other row flipped, each
-# device at its own x range. Each contact column and each gate gets its own
-# Metal2 vertical, which meets a horizontal Metal3 track of its net in that
-# row. Nets in several rows join their tracks on a Metal4 vertical. Supplies
+# device at its own x range, or an NMOS and a PMOS of one gate net together
+# as a pair. Each contact column and each gate gets its own Metal2 vertical,
+# which meets a horizontal Metal3 track of its net in that row. Nets in several rows join their tracks on a Metal4 vertical. Supplies
 # reach the rails on Metal1, or on Metal2 where the rail is across the row.
-# Metal5 and TopMetal1 stay free for the capacitor arrays.
+# A PMOS whose bulk is another net than VDD gets an NWell island of its own,
+# cut out of the NWell band of an inner VDD rail. Metal5 and TopMetal1 stay
+# free for the capacitor arrays.
 #
 # Lengths are in Magic's internal units, whole numbers of 5 nm, unless a name
 # says um.
@@ -52,6 +54,8 @@ proc slice::dimensions {grid_um} {
         endcap [expr {$rules::via_endcap - ($rules::via_square - $rules::via_cut) / 2.0}] \
         metal1_enclose [expr {$rules::metal1_via_enclose - ($rules::via_square - $rules::via_cut) / 2.0}] \
         contact $rules::contact_size \
+        contact_space $rules::contact_space \
+        poly_enclose $rules::poly_enclose_contact \
         contact_endcap $rules::metal1_contact_endcap \
         wire $rules::metal_width \
         wire_space $rules::metal_space \
@@ -115,6 +119,47 @@ proc slice::supply_rail {row net} {
     return [expr {$net eq $bottom ? $row * $height : ($row + 1) * $height}]
 }
 
+# Device height
+
+# Seat a device in its row: generate its cell with the gate contacts facing
+# the row's middle, and move it as close to its own rail as the band allows.
+# A via pad on a short contact column reaches past it towards the rail, so a
+# narrow device moves off the rail until its pads clear the rail. Returns
+# {geometry y0 rail toward}, where toward is +1 when the rail is below.
+proc slice::seat {slot row} {
+    set device [dict get $slot device]
+    set kind [dict get $device kind]
+    set band [slice::get band $kind]
+    lassign [slice::rail_of $row $kind] rail toward
+    set side [expr {$toward > 0 ? "top" : "bottom"}]
+    set geometry [devices::cell $kind [dict get $slot finger] [dict get $device length] \
+        [dict get $slot count] $side [slice::get contact_endcap]]
+
+    set length [slice::get via_pad]
+    set clear [expr {[slice::get rail_half] + [slice::get metal1_space]}]
+    lassign [dict get $geometry channel] - channel_low - channel_high
+    lassign [dict get $geometry active] - active_low - active_high
+    set pads {}
+    foreach column [dict get $geometry columns] {
+        set y1 [dict get $column y1]
+        set y2 [dict get $column y2]
+        lappend pads [expr {$toward > 0 ? min($y1, $y2 - $length) : max($y2, $y1 + $length)}]
+    }
+    if {$toward > 0} {
+        set y0 [expr {max($rail + [dict get $band gate] - $channel_low, $rail + [dict get $band near] - $active_low, \
+            $rail + $clear - [tcl::mathfunc::min {*}$pads])}]
+        set fits [expr {$active_high + $y0 <= $rail + [dict get $band far]}]
+    } else {
+        set y0 [expr {min($rail - [dict get $band gate] - $channel_high, $rail - [dict get $band near] - $active_high, \
+            $rail - $clear - [tcl::mathfunc::max {*}$pads])}]
+        set fits [expr {$active_low + $y0 >= $rail - [dict get $band far]}]
+    }
+    if {!$fits} {
+        error "device [dict get $device name] does not fit its band in row $row"
+    }
+    return [list $geometry $y0 $rail $toward]
+}
+
 # Device slots
 
 # Give each device its fingers and contact columns, and lay out its columns
@@ -164,15 +209,17 @@ proc slice::slot {device} {
     # Well of its own
 
     # A PMOS whose bulk is not VDD sits in an NWell island of its own, with a
-    # tap column to the left of its diffusion for the bulk net.
+    # tap column to the left of its diffusion for the bulk net. The tap is as
+    # wide as the least Activ area needs at the height of a narrow finger.
     if {$kind eq "pmos" && [dict get $device bulk] ne "VDD"} {
         lassign [dict get $geometry active] active_left - active_right -
-        set tap_half [slice::get tap_half]
+        set tap_half [expr {[slice::ceiling [slice::get activ_strip] 2] / 2}]
         set tap [expr {$active_left - [slice::get device_space] - $tap_half}]
         set well_left [expr {$tap - $tap_half - [slice::get tap_enclose]}]
         set well_right [expr {$active_right + [slice::get pactiv_enclose]}]
         dict set slot island 1
         dict set slot tap_x $tap
+        dict set slot tap_half $tap_half
         dict set slot well [list $well_left $well_right]
         dict set slot first $tap
         dict set slot left [expr {min($x1, $well_left)}]
@@ -186,23 +233,147 @@ proc slice::pin_slot {pin net} {
         left [expr {-$half}] right $half]
 }
 
-# Terminals of a placed slot: {x net role}
+# Terminals of a placed slot: {x net role part}, where the part is the kind
+# of the device that holds the terminal, or pin. The gate of a pair is one
+# terminal, on its NMOS.
 proc slice::terminals {slot} {
     set x0 [dict get $slot x]
-    if {[dict get $slot type] eq "pin"} {
-        return [list [list $x0 [dict get $slot net] pin]]
+    switch [dict get $slot type] {
+        pin {
+            return [list [list $x0 [dict get $slot net] pin pin]]
+        }
+        pair {
+            set parts [dict get $slot parts]
+        }
+        default {
+            set parts [list $slot]
+        }
     }
-    set device [dict get $slot device]
     set found {}
-    foreach column [dict get $slot columns] {
-        set role [dict get $column role]
-        lappend found [list [expr {$x0 + [dict get $column x]}] [dict get $device $role] $role]
-    }
-    lappend found [list [expr {$x0 + [dict get $slot gate_x]}] [dict get $device gate] gate]
-    if {[dict get $slot island]} {
-        lappend found [list [expr {$x0 + [dict get $slot tap_x]}] [dict get $device bulk] bulk]
+    foreach part $parts {
+        set device [dict get $part device]
+        set kind [dict get $device kind]
+        foreach column [dict get $part columns] {
+            set role [dict get $column role]
+            lappend found [list [expr {$x0 + [dict get $column x]}] [dict get $device $role] $role $kind]
+        }
+        if {[dict get $slot type] ne "pair" || $kind eq "nmos"} {
+            lappend found [list [expr {$x0 + [dict get $part gate_x]}] [dict get $device gate] gate $kind]
+        }
+        if {[dict get $part island]} {
+            lappend found [list [expr {$x0 + [dict get $part tap_x]}] [dict get $device bulk] bulk $kind]
+        }
     }
     return $found
+}
+
+# Complementary pairs
+
+# An NMOS and a PMOS that share a gate net, a length and a finger count may
+# share one x range, the NMOS near the VSS rail and the PMOS near the VDD
+# rail, as in a standard cell. Their contact columns then line up, so a
+# column may carry Metal2 for one net only: the same net in both halves, or a
+# net in one half over a drop to its own rail in the other. Their gates join
+# in poly and Metal1 between the halves, and one gate column serves both.
+# The gate contacts of the halves, which face each other, must keep the
+# contact spacing or the pair is refused. Returns the pair's slot, or an
+# empty list when the two do not go together.
+proc slice::pair {nmos pmos} {
+    set n [dict get $nmos device]
+    set p [dict get $pmos device]
+    if {[dict get $nmos island] || [dict get $pmos island]
+            || [dict get $n gate] ne [dict get $p gate] || [dict get $n gate] in {VDD VSS}
+            || [dict get $n length] != [dict get $p length]
+            || [dict get $nmos count] != [dict get $pmos count]} {
+        return ""
+    }
+    set xs [lmap column [dict get $nmos columns] {dict get $column x}]
+    if {$xs ne [lmap column [dict get $pmos columns] {dict get $column x}]} {
+        return ""
+    }
+
+    # Gate contact spacing
+    lassign [slice::seat $nmos 0] n_geometry n_y0
+    lassign [slice::seat $pmos 0] p_geometry p_y0
+    set n_top [expr {$n_y0 + [tcl::mathfunc::max {*}[lmap gate [dict get $n_geometry gates] {lindex $gate 3}]]}]
+    set p_bottom [expr {$p_y0 + [tcl::mathfunc::min {*}[lmap gate [dict get $p_geometry gates] {lindex $gate 1}]]}]
+    if {$p_bottom - $n_top < [slice::get contact_space]} {
+        return ""
+    }
+
+    # Column nets
+    foreach {n_swap p_swap} {0 0 1 0 0 1 1 1} {
+        set fits 1
+        set n_columns {}
+        set p_columns {}
+        set index 0
+        foreach x $xs {
+            set n_role [expr {($index + $n_swap) % 2 == 0 ? "drain" : "source"}]
+            set p_role [expr {($index + $p_swap) % 2 == 0 ? "drain" : "source"}]
+            set n_net [dict get $n $n_role]
+            set p_net [dict get $p $p_role]
+            if {$n_net eq "VDD" || $p_net eq "VSS" || ($n_net ne $p_net && $n_net ne "VSS" && $p_net ne "VDD")} {
+                set fits 0
+                break
+            }
+            lappend n_columns [dict create x $x role $n_role]
+            lappend p_columns [dict create x $x role $p_role]
+            incr index
+        }
+        if {$fits} {
+            break
+        }
+    }
+    if {!$fits} {
+        return ""
+    }
+
+    # Gate column
+    set last [lindex $xs end]
+    set shared [expr {[dict get $n [dict get [lindex $n_columns end] role]] eq "VSS"
+        && [dict get $p [dict get [lindex $p_columns end] role]] eq "VDD"}]
+    set gate [expr {$shared ? $last : $last + [slice::get site]}]
+    set halves {}
+    foreach half [list $nmos $pmos] columns [list $n_columns $p_columns] {
+        dict set half columns $columns
+        dict set half gate_x $gate
+        lappend halves $half
+    }
+    set right [expr {max([dict get $nmos right], [dict get $pmos right], $gate + [slice::get pad])}]
+    return [dict create type pair name "[dict get $n name] [dict get $p name]" parts $halves \
+        first [lindex $xs 0] last $gate island 0 \
+        left [expr {min([dict get $nmos left], [dict get $pmos left])}] right $right]
+}
+
+# Gather pairs in the order of the devices: each NMOS takes the nearest
+# later PMOS that goes with it, and the pair takes the NMOS's place.
+proc slice::pair_up {slots} {
+    set taken {}
+    set result {}
+    set count [llength $slots]
+    for {set index 0} {$index < $count} {incr index} {
+        if {$index in $taken} {
+            continue
+        }
+        set slot [lindex $slots $index]
+        set device [dict get $slot device]
+        if {[dict get $device kind] eq "nmos"} {
+            for {set other [expr {$index + 1}]} {$other < $count} {incr other} {
+                set candidate [lindex $slots $other]
+                if {$other in $taken || [dict get $candidate device kind] ne "pmos"} {
+                    continue
+                }
+                set pair [slice::pair $slot $candidate]
+                if {$pair ne ""} {
+                    lappend taken $other
+                    set slot $pair
+                    break
+                }
+            }
+        }
+        lappend result $slot
+    }
+    return $result
 }
 
 # Row layout
@@ -337,8 +508,10 @@ proc slice::place_islands {slots count reserved} {
 
 # Placement
 
-# Place the slots in a number of rows, then put each signal pin on the bottom
-# or top row, whichever is nearer its net, close to the net's columns.
+# Place the islands and then the other slots in a number of rows, and put
+# each signal pin on the bottom or top row, whichever is nearer its net,
+# close to the net's columns. Returns an empty plan when the islands find no
+# band in that many rows.
 proc slice::place {slots pins nets count} {
     set reserved [slice::reserved $count]
     set plain {}
@@ -445,9 +618,9 @@ proc slice::reserved {count} {
 
 # Sort every terminal into its way of connecting, gather each net's columns
 # by row, choose Metal4 columns for nets in several rows, and pack the Metal3
-# segments of each row onto its tracks. The plan fails on no row; it reports
-# how many tracks each row needs, and the caller rejects a plan that
-# overflows.
+# segments of each row onto its tracks, the leftmost first. The plan records
+# how many tracks each row needs, and the caller rejects a plan that needs
+# more than a row holds.
 proc slice::route {placement} {
     set rows [dict get $placement rows]
     set width [dict get $placement width]
@@ -474,8 +647,7 @@ proc slice::route {placement} {
         set list {}
         foreach slot $row {
             foreach terminal [slice::terminals $slot] {
-                lassign $terminal x net role
-                set kind [expr {[dict get $slot type] eq "pin" ? "pin" : [dict get $slot device kind]}]
+                lassign $terminal x net role kind
                 if {$net in {VDD VSS}} {
                     if {$role eq "gate"} {
                         set way tie
@@ -489,7 +661,7 @@ proc slice::route {placement} {
                 } else {
                     set way wire
                 }
-                lappend list [dict create x $x net $net role $role way $way \
+                lappend list [dict create x $x net $net role $role part $kind way $way \
                     slot [dict get $slot name]]
             }
         }

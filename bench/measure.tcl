@@ -1,0 +1,177 @@
+# Bench arithmetic
+
+# Procedures that turn the lines an ngspice run echoes into the figures of the
+# offset bench. They hold no simulator state, so tests/test_measure.tcl drives
+# them with written logs. Every procedure raises an error on an input it can't
+# read, and the bench then exits non-zero.
+
+namespace eval measure {}
+
+# Number check
+
+proc measure::number {text what} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text] || [string match -nocase *inf* $text]} {
+        error "$what is not a number: '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+# Tagged lines
+
+# Returns the fields of every line that starts with the tag, in order. A line
+# that starts with the tag but has the wrong number of fields is an error.
+proc measure::lines {log tag count} {
+    set found {}
+    foreach line [split $log \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne $tag} {
+            continue
+        }
+        if {[llength $words] != $count + 1} {
+            error "garbled '$tag' line: $line"
+        }
+        lappend found [lrange $words 1 end]
+    }
+    return $found
+}
+
+# Decision
+
+# Reads the two rail outputs at the end of an evaluation. Exactly one of D and
+# DB must be above half the supply; otherwise the comparator made no decision.
+proc measure::decision {d db vdd} {
+    set d [number $d "D"]
+    set db [number $db "DB"]
+    set half [expr {$vdd / 2.0}]
+    if {($d > $half) == ($db > $half)} {
+        error "no decision: D = $d V and DB = $db V"
+    }
+    return [expr {$d > $half}]
+}
+
+# Bisection
+
+# Checks a bisection that the deck ran and returns the input-referred offset.
+# Each step is {index vd d db vin}: the plate differential that was applied,
+# the outputs at the end, and V(I1) - V(I2) measured at SE. The deck starts
+# from the bracket lo..hi, halves it at each step, and moves hi down after a
+# one (I1 won) and lo up after a zero. The offset is the mean of the measured
+# input differentials at the last one and the last zero.
+proc measure::bisection {steps lo hi count vdd} {
+    if {[llength $steps] != $count} {
+        error "the bisection ran [llength $steps] steps, not $count"
+    }
+    set last(1) ""
+    set last(0) ""
+    set index 0
+    foreach step $steps {
+        lassign $step number vd d db vin
+        if {$number != $index} {
+            error "step $number is out of order, step $index was expected"
+        }
+        set vd [number $vd "applied differential of step $index"]
+        set middle [expr {($lo + $hi) / 2.0}]
+
+        # ngspice echoes six significant digits, so allow for that rounding
+        # and carry the exact middle on.
+        if {abs($vd - $middle) > 1e-12 + 6e-6 * abs($middle)} {
+            error "step $index applied $vd V where the bisection needs $middle V"
+        }
+        set one [decision $d $db $vdd]
+        set last($one) [number $vin "input differential at SE of step $index"]
+        if {$one} {
+            set hi $middle
+        } else {
+            set lo $middle
+        }
+        incr index
+    }
+    if {$last(1) eq "" || $last(0) eq ""} {
+        set side [expr {$last(1) eq "" ? "zero" : "one"}]
+        error "every step decided $side, so the offset lies outside the bracket"
+    }
+    return [expr {($last(1) + $last(0)) / 2.0}]
+}
+
+# Worst of a list
+
+# Returns the value of largest magnitude, keeping its sign. The first of equal
+# magnitudes wins.
+proc measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "no values to take the worst of"
+    }
+    set worst ""
+    foreach value $values {
+        set value [number $value "value"]
+        if {$worst eq "" || abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# Least of a list
+
+proc measure::least {values} {
+    if {[llength $values] == 0} {
+        error "no values to take the least of"
+    }
+    set least ""
+    foreach value $values {
+        set value [number $value "value"]
+        if {$least eq "" || $value < $least} {
+            set least $value
+        }
+    }
+    return $least
+}
+
+# Pre-gain
+
+# Each line is {k d db sn tn vin}, with I1 above I2 by half a unit, and there
+# must be one line for each of the count thresholds, in order. The correct
+# outcome is a one, so SN must be the lower node at SE and the pre-gain is
+# TN - SN. A wrong decision is an error, not a small pre-gain.
+proc measure::pregain {lines vdd count} {
+    if {[llength $lines] != $count} {
+        error "[llength $lines] pre-gain lines, not $count"
+    }
+    set result {}
+    set expected 1
+    foreach line $lines {
+        if {[llength $line] != 6} {
+            error "garbled pre-gain line: $line"
+        }
+        lassign $line k d db sn tn vin
+        if {$k != $expected} {
+            error "pre-gain line of threshold $k where $expected was expected"
+        }
+        incr expected
+        if {![decision $d $db $vdd]} {
+            error "threshold $k decided zero with I1 above I2"
+        }
+        set gain [expr {[number $tn "TN of threshold $k"] - [number $sn "SN of threshold $k"]}]
+        lappend result $k $gain
+    }
+    if {[llength $result] == 0} {
+        error "no pre-gain lines"
+    }
+    return $result
+}
+
+# Kick in units
+
+# The charge that an event puts on a floating node, in units of Cu * VDD. The
+# node's whole capacitance comes from its response to the plate step: a plate
+# swing of amplitude through the coupling capacitance raised the node by rise.
+proc measure::kick_units {shift coupling amplitude rise unit vdd} {
+    foreach name {shift coupling amplitude rise unit vdd} {
+        set $name [number [set $name] $name]
+    }
+    if {$rise <= 0 || $unit <= 0 || $vdd <= 0 || $coupling <= 0 || $amplitude <= 0} {
+        error "the node did not rise with its plate, or a capacitance, amplitude or supply is not positive"
+    }
+    set total [expr {$coupling * $amplitude / $rise}]
+    return [expr {$shift * $total / ($unit * $vdd)}]
+}

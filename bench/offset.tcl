@@ -1,0 +1,239 @@
+# crtl_core offset bench
+
+# Run by signoff as the command of bench "offset", once for each corner and
+# mismatch sample, from the project root. It includes $SIGNOFF_HEADER and
+# $SIGNOFF_NETLIST in its own decks, works in $SIGNOFF_DIR and prints figures as
+# "name = number". A mismatch sample measures the offset only; a run without a
+# seed also measures the pre-gain, the kick and the order of SE and EQ.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here measure.tcl]
+
+# Bench settings
+
+# The floating nodes stand for a (15,4) counter's: 200 fF of coupling to the
+# plate and 170 fF to ground, near the 390 fF of the architecture's budget with
+# the pair's gates. A unit is 12 fF, the counter's unit capacitor.
+set coupling 200e-15
+set ground 170e-15
+set unit 12e-15
+# The bracket is centred 0.1 mV off zero, so that no step of a nominal run
+# applies exactly zero, where a perfectly symmetric netlist stays balanced.
+set low -0.0199
+set high 0.0201
+set steps 10
+set offset_modes {0.05 0.45}
+set halfunit 0.012
+set thresholds 15
+set swing 0.5
+set enable_at 0.5e-9
+set decide_at 8.9e-9
+set fall_at 9.0e-9
+
+proc fail {message} {
+    puts stderr "offset bench: $message"
+    exit 1
+}
+
+# Environment
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set; run this bench through signoff"
+    }
+}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![file readable $env($name)]} {
+        fail "$name names $env($name), which can't be read"
+    }
+}
+set vdd [measure::number $env(SIGNOFF_VDD) "SIGNOFF_VDD"]
+set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : ""}]
+set folder $env(SIGNOFF_DIR)
+puts "offset bench: corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {?}}], vdd $vdd V, seed [expr {$seed eq {} ? {none} : $seed}]"
+
+# Deck head
+
+# The plates follow the cell's own plate enable P through a steep tanh, as the
+# gate's input drivers do, and scale so that the node reaches vcm +- vd/2.
+proc deck {title body} {
+    global env coupling ground vdd enable_at
+    set scale [expr {($coupling + $ground) / $coupling}]
+    return [string map [list @TITLE@ $title @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
+        @CC@ $coupling @CL@ $ground @SCALE@ $scale @VDD@ $vdd @HALF@ [expr {$vdd / 2.0}] @EN@ $enable_at \
+        @ENR@ [expr {$enable_at + 50e-12}] @BODY@ $body] {* crtl_core @TITLE@
+.include "@HEADER@"
+.include "@NETLIST@"
+.param vcm=0.25 vd=0 efall=1
+vdd vdd 0 @VDD@
+vss vss 0 0
+bp1 p1 0 v='(vcm+vd/2)*@SCALE@*0.5*(1+tanh((v(xdut.p)-@HALF@)/0.03))'
+bp2 p2 0 v='(vcm-vd/2)*@SCALE@*0.5*(1+tanh((v(xdut.p)-@HALF@)/0.03))'
+cc1 p1 i1 @CC@
+cc2 p2 i2 @CC@
+cl1 i1 0 @CL@
+cl2 i2 0 @CL@
+ve e 0 pwl(0 0 @EN@ 0 @ENR@ @VDD@ 'efall' @VDD@ 'efall+50p' 0)
+xdut i1 i2 e d db vdd vss crtl_core
+.control
+set noaskquit
+@BODY@
+.endc
+.end
+}]
+}
+
+# One evaluation, measured
+
+# Leaves dd, dbd (outputs at the decision time), and vin, sn, tn at SE.
+proc evaluation {stop} {
+    global decide_at vdd
+    set half [expr {$vdd / 2.0}]
+    return "reset
+tran 10p $stop
+meas tran dd find v(d) at=$decide_at
+meas tran dbd find v(db) at=$decide_at
+let dvin = v(i1) - v(i2)
+meas tran vin find dvin when v(xdut.se)=$half rise=1
+meas tran sn find v(xdut.sn) when v(xdut.se)=$half rise=1
+meas tran tn find v(xdut.tn) when v(xdut.se)=$half rise=1"
+}
+
+# Run one deck
+
+proc run {name text} {
+    global folder
+    set path [file join $folder $name.spice]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    if {[catch {exec ngspice -b $path 2>@1} log]} {
+        if {![regexp -line {^(echo|step|gain|kick)} $log]} {
+            fail "ngspice failed on $name: [string range $log end-400 end]"
+        }
+    }
+    set channel [open [file join $folder $name.log] w]
+    puts $channel $log
+    close $channel
+    if {[regexp -line {^(Error|ERROR).*$} $log error]} {
+        fail "ngspice reported on $name: $error"
+    }
+    return $log
+}
+
+# Offset at each common mode
+
+set offsets {}
+foreach mode $offset_modes {
+    puts "offset bench: bisecting at a common mode of $mode V"
+    set body "alterparam vcm=$mode
+alterparam efall=[expr {$fall_at + 10e-9}]
+let lo = $low
+let hi = $high
+let k = 0
+while k < $steps
+  let mid = (lo + hi) / 2
+  alterparam vd = \$&mid
+  [evaluation $decide_at]
+  echo step \$&k \$&mid \$&dd \$&dbd \$&vin
+  if dd > [expr {$vdd / 2.0}]
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let k = k + 1
+end"
+    set log [run offset_[string map {. p} $mode] [deck "offset at $mode V" $body]]
+    if {[catch {measure::bisection [measure::lines $log step 5] $low $high $steps $vdd} offset]} {
+        fail "common mode $mode V: $offset"
+    }
+    lappend offsets $offset
+    puts [format "vos_cm%s_mv = %.4f" [string map {. p} $mode] [expr {$offset * 1e3}]]
+}
+puts [format "vos_mv = %.4f" [expr {[measure::worst $offsets] * 1e3}]]
+
+if {$seed ne ""} {
+    exit 0
+}
+
+# Pre-gain at each threshold
+
+# Threshold k of a counter whose largest sum reaches the swing sits at
+# (k - 1/2) steps of swing / (thresholds - 1/2), with half a unit of input.
+puts "offset bench: pre-gain at $thresholds thresholds"
+set body "alterparam efall=[expr {$fall_at + 10e-9}]
+alterparam vd=$halfunit\n"
+for {set k 1} {$k <= $thresholds} {incr k} {
+    set mode [expr {$swing * ($k - 0.5) / ($thresholds - 0.5)}]
+    append body "alterparam vcm=$mode\n[evaluation $decide_at]\necho gain $k \$&dd \$&dbd \$&sn \$&tn \$&vin\n"
+}
+set log [run pregain [deck "pre-gain" $body]]
+if {[catch {measure::pregain [measure::lines $log gain 6] $vdd $thresholds} gains]} {
+    fail "pre-gain: $gains"
+}
+foreach {k gain} $gains {
+    puts [format "pregain_k%d_mv = %.3f" $k [expr {$gain * 1e3}]]
+}
+puts [format "pregain_min_mv = %.3f" [expr {[measure::least [dict values $gains]] * 1e3}]]
+
+# Kick and the falling edge
+
+# One whole evaluation at mid swing. The node voltage when INT rises is the
+# settled value; every later excursion up to the fall of E is charge put on
+# the node by the gate's own events.
+puts "offset bench: kick and falling-edge order"
+set half [expr {$vdd / 2.0}]
+set mode 0.25
+set amplitude [expr {($mode + $halfunit / 2) * ($coupling + $ground) / $coupling}]
+set body "alterparam vcm=$mode
+alterparam vd=$halfunit
+alterparam efall=$fall_at
+reset
+tran 10p [expr {$fall_at + 4e-9}]
+meas tran tint when v(xdut.int)=$half rise=1
+meas tran tp when v(xdut.p)=$half rise=1
+meas tran tse when v(xdut.se)=$half rise=1
+meas tran tsefall when v(xdut.se)=$half fall=1
+meas tran teqrise when v(xdut.eq)=$half rise=1 td=$fall_at
+meas tran td when v(d)=$half rise=1
+meas tran before find v(i1) when v(xdut.p)=0.1 rise=1
+meas tran i1int find v(i1) at=$&tint
+meas tran i2int find v(i2) at=$&tint
+meas tran i1se find v(i1) at=$&tse
+meas tran i2se find v(i2) at=$&tse
+meas tran i1max max v(i1) from=tint to=$fall_at
+meas tran i1min min v(i1) from=tint to=$fall_at
+meas tran i2max max v(i2) from=tint to=$fall_at
+meas tran i2min min v(i2) from=tint to=$fall_at
+echo kick \$&tint \$&tse \$&tsefall \$&teqrise \$&td \$&before \$&i1int \$&i2int \$&i1se \$&i2se \$&i1max \$&i1min \$&i2max \$&i2min"
+set log [run kick [deck "kick" $body]]
+set found [measure::lines $log kick 14]
+if {[llength $found] != 1} {
+    fail "the kick run printed [llength $found] result lines"
+}
+if {[catch {
+    lassign [lindex $found 0] tint tse tsefall teqrise td before i1int i2int i1se i2se i1max i1min i2max i2min
+    set rise [expr {[measure::number $i1int "V(I1) at INT"] - [measure::number $before "V(I1) before P"]}]
+    set kicks {}
+    foreach node {1 2} {
+        set settled [set i${node}int]
+        set shift [measure::worst [list [expr {[set i${node}max] - $settled}] [expr {[set i${node}min] - $settled}]]]
+        set atse [expr {[set i${node}se] - $settled}]
+        dict set kicks $node [measure::kick_units $shift $coupling $amplitude $rise $unit $vdd]
+        dict set kicks se$node [measure::kick_units $atse $coupling $amplitude $rise $unit $vdd]
+    }
+    set order [expr {([measure::number $teqrise "EQ rise"] - [measure::number $tsefall "SE fall"]) * 1e12}]
+    set latency [expr {([measure::number $td "D rise"] - $enable_at) * 1e9}]
+    set window [expr {([measure::number $tse "SE rise"] - [measure::number $tint "INT rise"]) * 1e9}]
+} problem]} {
+    fail "kick run: $problem"
+}
+puts [format "kick_i1_units = %.4f" [dict get $kicks 1]]
+puts [format "kick_i2_units = %.4f" [dict get $kicks 2]]
+puts [format "kick_diff_units = %.4f" [expr {abs([dict get $kicks 1] - [dict get $kicks 2])}]]
+puts [format "kick_max_units = %.4f" [expr {abs([measure::worst [list [dict get $kicks 1] [dict get $kicks 2]]])}]]
+puts [format "kick_se_i1_units = %.4f" [dict get $kicks se1]]
+puts [format "kick_se_i2_units = %.4f" [dict get $kicks se2]]
+puts [format "eq_after_se_ps = %.1f" $order]
+puts [format "integration_ns = %.3f" $window]
+puts [format "d_delay_ns = %.3f" $latency]

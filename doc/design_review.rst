@@ -1,0 +1,291 @@
+Design review table
+===================
+
+This table carries every finding of the design review of the architecture
+forward, with the cases of the second review of the plan and the changes that
+the comparator study made. Each row gives the failing case, its severity, the
+fix or the reason for none, and the test or run that covers it. A row whose
+part is not built yet says so, and its item stands in ``signoff/pending``.
+
+The runs named here are:
+
+``offset bench``
+   ``bench/offset.tcl``, run by ``signoff run`` as bench ``offset`` on the
+   extracted crtl_core. It judges the rows core_offset (30 mismatch samples at
+   the typical corner), core_pregain, core_kick, core_kick_balance and
+   core_equalize_order (nominal runs at both corners).
+
+``comparator study``
+   ``bench/study/run.sh``, the same bench on the schematic netlists of the study
+   variants (``bench/study/variants.tcl``). Its results are in
+   doc/crtl_core.rst.
+
+``LVS``
+   signoff's lvs check, Magic extraction against the xschem netlist in netgen.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix or reason
+     - test or run
+   * - 1
+     - critical
+     - Ungated latch halves held SN and TN near VDD in equalize, so the latch's
+       own offset decided.
+     - Header MP9 on SEB and footer MN8 on SE keep both halves off until SE.
+       The study went further: EQ now shorts SN and TN and pulls both to VSS, so
+       every integration starts from VSS (change C2 below).
+     - offset bench (core_offset, core_pregain). The powerup bench comes with
+       crtl_tg_maj3.
+   * - 2
+     - critical
+     - The shared I1 collected every gate's disturbance (tail steps, a
+       neutralizer), so a (7,3) counter counted 2 as 3.
+     - No neutralizer. The tail turns on with E while R holds I1 and I2. The
+       cascodes hold the pair's drains, and the current reaches SN and TN only
+       in the integration window.
+     - offset bench (core_kick, core_kick_balance). The margin benches come with
+       the gates and counters.
+   * - 3
+     - critical
+     - A balance made only of MIM did not track I1 across the cap corners.
+     - Each I2 gets I1's MIM total and replicas of its non-MIM loads.
+     - Not built yet: the networks come with the gate generator, and the margin
+       benches cover it then.
+   * - 4
+     - critical
+     - The offset budget did not close, and benches that read V(I1) - V(I2)
+       could not see device mismatch.
+     - Offset is bisected on crtl_core with mismatch on. The pair grew from
+       2 um2 to 8 um2 a side in the study (change C4).
+     - offset bench (core_offset).
+   * - 5
+     - major
+     - Equalize polarity and the sense of D were wrong.
+     - MEQ is one NMOS on EQ, high in equalize. D = NOR(SN, SEB), and SN falls
+       when I1 wins.
+     - offset bench (every bisection step checks that exactly one of D and DB
+       rises, and the pre-gain run that I1 above I2 gives a one). signoff logic
+       on the gates comes with them.
+   * - 6
+     - major
+     - The second layer's reset closed while its plates were high, and a short
+       E-high pulse reset nodes before the second layer decided.
+     - R = NOR(EA, P) rises only after P has fallen. Minimum pulse widths come
+       with the characteriser.
+     - Not built yet: characterisation of pulse widths comes with the
+       characteriser.
+   * - 7
+     - major
+     - A settling limit in per cent of the last first-layer output left charge
+       to arrive at SE2.
+     - The figure is charge still to arrive, at most 0.05 unit.
+     - Not built yet: settle benches come with the counters.
+   * - 8
+     - major
+     - The CI estimate exceeded 60 minutes.
+     - Offset samples measure only the offset. ``make check`` and ``.ci/run``
+       print every stage's time.
+     - CI stage times.
+   * - 9
+     - minor
+     - The array area left out the balance units.
+     - The unit-capacitor report counts both.
+     - Not built yet: the report comes with the generator's counter subcommand.
+   * - 10
+     - minor
+     - A threshold at or below zero could not be drawn.
+     - ONE units go on I1 for T of 0 or less.
+     - Not built yet: generator unit tests come with the gate subcommand.
+   * - 11
+     - major
+     - The (31,5) counter cannot reach a 4-sigma margin.
+     - None in this release. Its plan gets its own review.
+     - None yet. cnt315_s stands in pending.
+   * - 12
+     - critical
+     - With the pair's current stopped at SE, the drains climbed to VDD and
+       lifted I1 by up to 3 units.
+     - The tail runs through the whole evaluation. DUMP returns the current to
+       VSS at SE, and the cascodes keep the drains still.
+     - offset bench (core_kick: at most 0.02 unit from INT to the fall of E).
+   * - 13
+     - critical
+     - A switched tail made the overdrive depend on V(I), so low thresholds
+       were decided by the latch.
+     - MP7 is a current source biased from the replica MB1. The integration
+       ends on a replica current (change C3), so SN and TN reach the same level
+       at every common mode.
+     - offset bench (core_pregain over 15 thresholds, both corners).
+   * - 14
+     - major
+     - From SN and TN at 1.08 V a first evaluation could not pass.
+     - EQ pulls SN and TN to VSS in equalize, so no evaluation starts from a
+       rail other than VSS.
+     - Not built yet: the powerup bench comes with crtl_tg_maj3.
+   * - 15
+     - major
+     - The two reset switches differed, and the reset hold, latency and tail
+       energy were not budgeted.
+     - MR1 and MR2 are identical, on one R. The bench prints the latency from
+       E to D.
+     - LVS (crtl_core matches the records), and the offset bench
+       (d_delay_ns). Energy comes with the characteriser.
+   * - 16
+     - minor
+     - The tail and the equalize shared one signal, so the equalize shorted a
+       powered latch.
+     - Separate TON, SE and EQ. EQ = NOR(EC, SE) rises only after SE has
+       fallen.
+     - offset bench (core_equalize_order, the time from the fall of SE to the
+       rise of EQ, positive).
+   * - 17
+     - critical
+     - The gate charge that a pair draws from the shared I1 bends V(I1)
+       against s.
+     - Thresholds are calibrated on the measured curve.
+     - Not built yet: the calibration comes with the counters.
+
+Changes made by the comparator study
+------------------------------------
+
+The study started from the first candidate of the architecture's gate section
+and changed it where a requirement was not met. doc/crtl_core.rst gives the
+figures of each step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix or reason
+     - test or run
+   * - C1
+     - critical
+     - With the cascodes in the shared NWell (bulk at VDD), their sources sit
+       about 0.55 V up, above the pair's drain limit V(I) + abs(Vtp) at the low
+       thresholds, so the pair leaves saturation and the pre-gain falls at low
+       common mode.
+     - MC5 and MC6 sit in their own NWells, tied to their sources DN and DT,
+       and are 12/0.13 so that their source level stays low.
+     - comparator study, variants cascode_bulk_vdd and small_cascode against
+       final.
+   * - C2
+     - major
+     - Integrating from the equalize level of the previous cycle leaves SN and
+       TN too high for the pair's drains at the low thresholds.
+     - EQ shorts SN and TN and pulls both to VSS (MEQ, MRS1, MRS2). The weak
+       pull-down of the candidate is not needed. The charge shared at the
+       equalize is no longer recycled, which costs energy that the
+       characteriser will report.
+     - offset bench (core_pregain).
+   * - C3
+     - critical
+     - A fixed delay from E to SE cannot follow the integration rate, which
+       moves with the tail current and the corner. With a fixed window, SN
+       reached 0.21 V at the typical corner and 0.06 V at the slow one.
+     - The integration ends when a replica current (MRP, from TAILB) has
+       charged a replica node RP (MRC) to the trip point of a skewed inverter.
+       DET then ends INT and raises SE.
+     - offset bench (core_pregain at both corners).
+   * - C4
+     - critical
+     - With a 2 um2 pair and a 1.0/0.25 latch, the offset sigma at schematic
+       level exceeded 2.5 mV, with the latch's own offset the largest part.
+     - The pair is 16/0.5 (8 um2 a side, deeper in weak inversion for more
+       gm/I), the latch NMOS 2/0.5 and the latch PMOS 2/0.25.
+     - offset bench (core_offset) and the comparator study's mismatch runs.
+   * - C5
+     - major
+     - A 3/1 NMOS latch with a 1/0.5 PMOS latch regenerated too slowly at the
+       slow corner, so an input near the offset gave no decision.
+     - The latch sizes of C4.
+     - comparator study, variant long_latch.
+   * - C6
+     - major
+     - Integration started while the pair's common source was still settling
+       after the plates rose, so V(I1) kept moving after INT.
+     - Four more inverters (MD1 to MD4) between P and EC.
+     - comparator study, variant early_integration (core_kick).
+   * - C7
+     - major
+     - Without cascodes the pair's drains follow SN and TN and the kick on I1
+       exceeds 0.02 unit.
+     - The cascodes of C1.
+     - comparator study, variant no_cascode.
+
+Cases of the second review of the plan
+--------------------------------------
+
+These cases were found by reading the plan. Parts that are not built yet carry
+the rule here and an item in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix or reason
+     - test or run
+   * - R1
+     - critical
+     - Inputs reach the plates through an AND with P until the last SE, so a
+       counter whose inputs change between SE1 and SE2 gives a sum of neither
+       vector, and Liberty would need a hold time of nanoseconds.
+     - Rule for the gates and counters: each input passes a latch that is
+       transparent while E is low and closed by the rise of E, and setup and
+       hold are characterised at that latch.
+     - Not built yet (review:input_latch in pending).
+   * - R2
+     - major
+     - Margin and settling read at SE miss charge that arrives during the
+       integration window.
+     - The kick figure of crtl_core is already the worst excursion from INT to
+       the fall of E. Rule for the margin and settle benches: take the worst
+       from INT to SE, and run settle with the deciding first-layer gate offset
+       by 10 mV towards its slower decision.
+     - offset bench for the kick. The margin and settle parts are not built
+       yet (review:margin_window in pending).
+   * - R3
+     - major
+     - Redrawing only the threshold capacitor cannot correct a second-layer
+       gate, whose levels each need their own weight.
+     - Rule for the counters: calibrate every second-layer weight capacitor as
+       well as ONE, from midpoints of V(I1) measured at SE2.
+     - Not built yet (review:second_layer_calibration in pending).
+   * - R4
+     - major
+     - Minimum E-high width found with all ones then all zeros hides the
+       failure of a counter at high counts.
+     - Rule for the characteriser: the E-high width is the worst over every
+       input count, with previous outputs equal and opposite. E-low keeps the
+       present pattern.
+     - Not built yet (review:pulse_width_pattern in pending).
+   * - R5
+     - major
+     - core_offset limits only the sigma, so a systematic mean offset could use
+       up the margin unseen.
+     - The study prints abs(mean) + 4 sigma of the 30 samples. A signoff row
+       for it needs the 30 samples at both corners and every common mode in one
+       figure, which the bench does not produce yet.
+     - comparator study (schematic level). Still open
+       (review:mean_offset in pending).
+   * - R6
+     - major
+     - The generator accepts weights that it cannot balance or resolve, such
+       as a1 + a2 - b1 - b2 - b3 - b4 >= 0 or a 31-input majority.
+     - Rule for the gate generator: size and balance both nodes to the larger
+       unit total, and refuse a network whose predicted margin is below
+       12 mV, naming the parameter.
+     - Not built yet (review:unbalanced_networks in pending).

@@ -1,0 +1,250 @@
+# Offset bench arithmetic test
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source bench/measure.tcl
+fconfigure stdout -buffering line
+
+set passed 0
+set failed 0
+set cases tests/cases/offset
+set vdd 1.2
+
+# The deck's bracket and step count, and the width of the final bracket
+set low -0.0199
+set high 0.0201
+set count 10
+set final_step [expr {($high - $low) / 2**$count}]
+
+proc check {label ok {detail ""}} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "PASS $label"
+    } else {
+        incr failed
+        puts "FAIL $label $detail"
+    }
+}
+
+# Returns the script's result, or its error message after "error:"
+proc attempt {script} {
+    if {[catch {uplevel #0 $script} result]} {
+        return "error: $result"
+    }
+    return $result
+}
+
+proc near {value expected margin} {
+    return [expr {[string is double -strict $value] && abs($value - $expected) <= $margin}]
+}
+
+# A failing case must fail for its own reason, so the message must match
+proc expect_error {label script pattern} {
+    set result [attempt $script]
+    check $label [string match -nocase "error: *$pattern*" $result] "(returned '$result', expected an error on '$pattern')"
+}
+
+proc read_case {name} {
+    global cases
+    set channel [open [file join $cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Bench steps
+
+proc offset_of {log} {
+    global low high count vdd
+    return [measure::bisection [measure::lines $log step 5] $low $high $count $vdd]
+}
+
+# Writes the step lines that the deck echoes for a comparator that decides one
+# when vd is above truth, and returns them with the final bracket. Moves is a
+# dict of step index and offset added to the printed vd; the rule goes on from
+# the exact middle, as the deck's own arithmetic does. Print is the format of
+# vd and vin.
+proc bisection_log {truth {steps 10} {moves {}} {print %.17g}} {
+    global low high
+    set lo $low
+    set hi $high
+    set log ""
+    for {set index 0} {$index < $steps} {incr index} {
+        set middle [expr {($lo + $hi) / 2.0}]
+        set vd $middle
+        if {[dict exists $moves $index]} {
+            set vd [expr {$vd + [dict get $moves $index]}]
+        }
+        set shown [format $print $vd]
+        if {$middle > $truth} {
+            append log "step $index $shown 1.19968 0.000301 $shown\n"
+            set hi $middle
+        } else {
+            append log "step $index $shown 0.000301 1.19968 $shown\n"
+            set lo $middle
+        }
+    }
+    return [list $log $lo $hi]
+}
+
+# Replaces field of the step line with index by the words of value; an
+# empty value removes the field. Fields count from the tag, so vd is 2.
+proc with_field {log index field value} {
+    set edited {}
+    foreach line [split $log \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "step" && [lindex $words 1] eq $index} {
+            set line [join [lreplace $words $field $field {*}$value] " "]
+        }
+        lappend edited $line
+    }
+    return [join $edited \n]
+}
+
+# Bisection against the rule
+puts "test_measure: bisection of a made-up comparator"
+foreach truth {0.001234 -0.0035} {
+    set label [format "bisection of a %+.3f mV offset" [expr {$truth * 1e3}]]
+    lassign [bisection_log $truth] log lo hi
+    set offset [attempt [list offset_of $log]]
+    check "$label passes" [string is double -strict $offset] "(returned '$offset')"
+    check "$label lies in the final bracket" \
+        [expr {[string is double -strict $offset] && $lo <= $offset && $offset <= $hi}] \
+        "(returned '$offset', bracket $lo to $hi)"
+    check "$label is within one final step of the truth" [near $offset $truth $final_step] \
+        "(returned '$offset', step $final_step)"
+}
+
+# Tolerance of the applied vd
+# The bench allows for ngspice's six printed digits: 1 pV plus 6e-6 of the
+# middle. Step 4 of a 1.234 mV offset applies the middle below.
+set middle4 [lindex [regexp -all -inline {\S+} [lindex [split [lindex [bisection_log 0.001234 5] 0] \n] 4]] 2]
+set tolerance [expr {1e-12 + 6e-6 * abs($middle4)}]
+set log [lindex [bisection_log 0.001234 10 [list 4 [expr {1.05 * $tolerance}]]] 0]
+expect_error "bisection with step 4 off by just more than the tolerance fails" [list offset_of $log] "step 4 applied"
+set log [lindex [bisection_log 0.001234 10 [list 4 [expr {-0.95 * $tolerance}]]] 0]
+check "bisection with step 4 off by just less than the tolerance passes" \
+    [near [attempt [list offset_of $log]] 0.001234 $final_step]
+
+# Steps missing, out of order or extra
+puts "test_measure: bisection logs with wrong steps"
+set good [lindex [bisection_log 0.001234] 0]
+set rows [split [string trim $good] \n]
+expect_error "bisection with step 5 missing fails" [list offset_of [join [lreplace $rows 5 5] \n]] "ran 9 steps"
+expect_error "bisection with steps 3 and 4 swapped fails" \
+    [list offset_of [join [lreplace $rows 3 4 [lindex $rows 4] [lindex $rows 3]] \n]] "out of order"
+expect_error "bisection with an eleventh step fails" [list offset_of [lindex [bisection_log 0.001234 11] 0]] "ran 11 steps"
+
+# Offset beyond the bracket
+expect_error "bisection where every step decided one fails" [list offset_of [lindex [bisection_log -0.025] 0]] "every step decided one"
+expect_error "bisection where every step decided zero fails" [list offset_of [lindex [bisection_log 0.025] 0]] "every step decided zero"
+
+# Steps without a decision
+expect_error "bisection with D and DB both high at step 6 fails" \
+    [list offset_of [with_field [with_field $good 6 3 1.19968] 6 4 1.19968]] "no decision"
+expect_error "bisection with D and DB both low at step 6 fails" \
+    [list offset_of [with_field [with_field $good 6 3 0.000301] 6 4 0.000301]] "no decision"
+
+# Garbled step lines
+puts "test_measure: garbled step lines"
+expect_error "bisection with vin missing from step 2 fails" [list offset_of [with_field $good 2 5 {}]] "garbled"
+expect_error "bisection with vin 'nan' at step 2 fails" [list offset_of [with_field $good 2 5 nan]] "not a number"
+expect_error "bisection with D 'NaN' at step 2 fails" [list offset_of [with_field $good 2 3 NaN]] "not a number"
+expect_error "bisection with vd 'high' at step 2 fails" [list offset_of [with_field $good 2 2 high]] "not a number"
+expect_error "bisection with vin '\$&vin' left unexpanded at step 2 fails" \
+    [list offset_of [with_field $good 2 5 {$&vin}]] "not a number"
+expect_error "bisection with index 'x' at step 2 fails" [list offset_of [with_field $good 2 1 x]] "out of order"
+
+# Logs as ngspice prints them
+# Echo prints six significant digits whatever numdgt says, so an applied vd
+# near 20 mV is rounded by up to 50 nV, more than the tolerance above.
+puts "test_measure: bisection logs at ngspice's six digits"
+set offset [attempt [list offset_of [read_case bisection_ngspice.log]]]
+check "bisection of the ngspice log of a 12.3 mV offset is within one final step" \
+    [near $offset 0.0123 $final_step] "(returned '$offset')"
+set misses {}
+for {set tenth -195} {$tenth <= 195} {incr tenth 10} {
+    set truth [expr {$tenth * 1e-4}]
+    set offset [attempt [list offset_of [lindex [bisection_log $truth 10 {} %g] 0]]]
+    if {![near $offset $truth $final_step]} {
+        lappend misses [format "%.1f mV" [expr {$truth * 1e3}]]
+    }
+}
+check "bisection at six digits passes from -19.5 to +19.5 mV in 1 mV steps" [expr {[llength $misses] == 0}] \
+    "([llength $misses] of 40 offsets failed: [join $misses {, }])"
+
+# Decision
+puts "test_measure: decision"
+check "decision with D just above half the supply is one" [expr {[attempt {measure::decision 0.6001 0.0003 1.2}] eq "1"}]
+check "decision with D just below half the supply is zero" [expr {[attempt {measure::decision 0.5999 1.1997 1.2}] eq "0"}]
+check "decision with D high and DB low is one" [expr {[attempt {measure::decision 1.19968 0.000301 1.2}] eq "1"}]
+check "decision with DB high and D low is zero" [expr {[attempt {measure::decision 0.000301 1.19968 1.2}] eq "0"}]
+expect_error "decision with D and DB both just above half fails" {measure::decision 0.6001 0.6001 1.2} "no decision"
+expect_error "decision with D and DB both just below half fails" {measure::decision 0.5999 0.5999 1.2} "no decision"
+expect_error "decision with DB 'inf' fails" {measure::decision 1.19968 inf 1.2} "not a number"
+
+# Worst and least
+puts "test_measure: worst and least"
+foreach {values expected} {{1 -3} -3 {-3 1} -3 {3 -1} 3 {-1 3} 3} {
+    check "worst of {$values} is $expected" [near [attempt [list measure::worst $values]] $expected 0]
+}
+expect_error "worst of an empty list fails" {measure::worst {}} "no values"
+expect_error "worst of {1 nan} fails" {measure::worst {1 nan}} "not a number"
+expect_error "worst of {1 x3} fails" {measure::worst {1 x3}} "not a number"
+foreach {values expected} {{2 -1} -1 {-1 2} -1 {0.7 0.5} 0.5 {0.5 0.7} 0.5} {
+    check "least of {$values} is $expected" [near [attempt [list measure::least $values]] $expected 0]
+}
+expect_error "least of an empty list fails" {measure::least {}} "no values"
+expect_error "least of {2 -inf} fails" {measure::least {2 -inf}} "not a number"
+
+# Pre-gain
+puts "test_measure: pre-gain"
+proc pregain_of {log} {
+    return [measure::pregain [measure::lines $log gain 6] $::vdd 4]
+}
+# TN - SN of each threshold of the written log
+set expected {1 0.055355 2 0.048321 3 0.033456 4 0.052875}
+set gains [attempt [list pregain_of [read_case pregain.log]]]
+check "pre-gain of four thresholds passes" [expr {![string match "error: *" $gains]}] "(returned '$gains')"
+foreach {k gain} $expected {
+    check "pre-gain of threshold $k is TN - SN" \
+        [expr {![catch {dict get $gains $k} found] && [near $found $gain 1e-9]}] "(returned '$gains')"
+}
+check "least pre-gain is threshold 3's" [near [attempt [list measure::least [dict values $gains]]] 0.033456 1e-9]
+expect_error "pre-gain where threshold 3 decided zero fails" [list pregain_of [read_case pregain_zero.log]] "threshold 3 decided zero"
+expect_error "pre-gain log with the SN of threshold 2 missing fails" [list pregain_of [read_case pregain_missing_sn.log]] "garbled"
+expect_error "pre-gain line with SN missing fails" \
+    {measure::pregain {{1 1.19958 0.000341 0.449873 0.0113}} 1.2 1} "garbled"
+expect_error "pre-gain without lines fails" {measure::pregain {} 1.2 15} "0 pre-gain lines"
+set lines [measure::lines [read_case pregain.log] gain 6]
+expect_error "pre-gain with threshold 4 missing fails" [list measure::pregain [lrange $lines 0 2] 1.2 4] "3 pre-gain lines"
+expect_error "pre-gain with thresholds 2 and 3 swapped fails" \
+    [list measure::pregain [lreplace $lines 1 2 [lindex $lines 2] [lindex $lines 1]] 1.2 4] "threshold 3 where 2"
+
+# Kick in units
+# With 200 fF of coupling, a plate amplitude of 0.4625 V and a node rise of
+# 0.25 V, the whole node is 200 fF * 0.4625 / 0.25 = 370 fF. A shift of 1 mV
+# is 0.37 fC, and 0.37 fC / (12 fF * 1.2 V) = 0.025694 unit.
+puts "test_measure: kick in units"
+check "kick of 1 mV on a 370 fF node is 0.025694 unit" \
+    [near [attempt {measure::kick_units 1e-3 200e-15 0.4625 0.25 12e-15 1.2}] 0.025694 1e-6]
+expect_error "kick with a zero rise fails" {measure::kick_units 1e-3 200e-15 0.4625 0 12e-15 1.2} "did not rise"
+expect_error "kick with a negative rise fails" {measure::kick_units 1e-3 200e-15 0.4625 -0.25 12e-15 1.2} "did not rise"
+expect_error "kick with a negative plate amplitude fails" {measure::kick_units 1e-3 200e-15 -0.4625 0.25 12e-15 1.2} "not positive"
+expect_error "kick with a shift 'nan' fails" {measure::kick_units nan 200e-15 0.4625 0.25 12e-15 1.2} "not a number"
+
+# Tagged lines
+puts "test_measure: tagged lines"
+set log [read_case lines.log]
+check "lines finds the two step lines and ignores the other tags" \
+    [expr {[attempt [list measure::lines $log step 5]] eq {{0 0.0001 0.000287 1.19971 9.68e-05} {1 0.0101 1.19968 0.000301 0.0097712}}}] \
+    "(returned '[attempt [list measure::lines $log step 5]]')"
+expect_error "lines with a step line of one field more fails" \
+    [list measure::lines "$log\nstep 2 0.0051 1.19968 0.000301 0.0049 0.0049" step 5] "garbled"
+expect_error "lines with a step line of one field less fails" \
+    [list measure::lines "$log\nstep 2 0.0051 1.19968 0.000301" step 5] "garbled"
+check "lines of a log without the tag is empty" [expr {[attempt [list measure::lines $log kick 14]] eq {}}]
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
