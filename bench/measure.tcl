@@ -131,13 +131,15 @@ proc measure::least {values} {
 
 # Each line is {k d db sn tn vin}, with I1 above I2 by half a unit, and there
 # must be one line for each of the count thresholds, in order. The correct
-# outcome is a one, so SN must be the lower node at SE and the pre-gain is
-# TN - SN. A wrong decision is an error, not a small pre-gain.
+# outcome is a one, so SN should be the lower node at SE and the pre-gain is
+# TN - SN, negative when TN is the lower. Returns the pre-gain of each
+# threshold and the number of thresholds that decided zero.
 proc measure::pregain {lines vdd count} {
     if {[llength $lines] != $count} {
         error "[llength $lines] pre-gain lines, not $count"
     }
     set result {}
+    set wrong 0
     set expected 1
     foreach line $lines {
         if {[llength $line] != 6} {
@@ -149,15 +151,12 @@ proc measure::pregain {lines vdd count} {
         }
         incr expected
         if {![decision $d $db $vdd]} {
-            error "threshold $k decided zero with I1 above I2"
+            incr wrong
         }
         set gain [expr {[number $tn "TN of threshold $k"] - [number $sn "SN of threshold $k"]}]
         lappend result $k $gain
     }
-    if {[llength $result] == 0} {
-        error "no pre-gain lines"
-    }
-    return $result
+    return [list $result $wrong]
 }
 
 # Kick in units

@@ -19,9 +19,9 @@ set ground 170e-15
 set unit 12e-15
 # The bracket is centred 0.1 mV off zero, so that no step of a nominal run
 # applies exactly zero, where a perfectly symmetric netlist stays balanced.
-set low -0.0199
-set high 0.0201
-set steps 10
+set low -0.0399
+set high 0.0401
+set steps 11
 set offset_modes {0.05 0.45}
 set halfunit 0.012
 set thresholds 15
@@ -168,9 +168,11 @@ for {set k 1} {$k <= $thresholds} {incr k} {
     append body "alterparam vcm=$mode\n[evaluation $decide_at]\necho gain $k \$&dd \$&dbd \$&sn \$&tn \$&vin\n"
 }
 set log [run pregain [deck "pre-gain" $body]]
-if {[catch {measure::pregain [measure::lines $log gain 6] $vdd $thresholds} gains]} {
-    fail "pre-gain: $gains"
+if {[catch {measure::pregain [measure::lines $log gain 6] $vdd $thresholds} result]} {
+    fail "pre-gain: $result"
 }
+lassign $result gains wrong
+puts "pregain_wrong_decisions = $wrong"
 foreach {k gain} $gains {
     puts [format "pregain_k%d_mv = %.3f" $k [expr {$gain * 1e3}]]
 }

@@ -142,4 +142,172 @@ on each input and a unit of 12 fF, as in a (15,4) counter.
      - core_equalize_order
      - positive
 
-STUDY_RESULTS
+The extracted figures of the latest ``signoff run`` are in
+``build/signoff/sumweigh/report.json`` and in the table below, which names the
+run that made it.
+
+EXTRACTED_RESULTS
+
+Comparator study
+----------------
+
+The study started from the first candidate of the architecture's gate section
+and changed it until every requirement was met at schematic level. Each change
+and its reason is a row of doc/design_review.rst (rows C1 to C7). You can repeat
+the study with ``bench/study/run.sh``, which runs the offset bench on the
+schematic netlist of every variant in ``bench/study/variants.tcl`` at both
+corners without mismatch, and on the final network over 30 mismatch samples.
+The figures below come from one such run on 2026-12-20, summarised in
+``build/study/summary.txt``.
+
+.. list-table:: Nominal runs of the study variants (schematic netlists)
+   :header-rows: 1
+
+   * - variant
+     - corner
+     - pre-gain min (mV)
+     - kick (unit)
+     - kick difference (unit)
+     - SE to EQ (ps)
+     - E to D (ns)
+   * - final
+     - typical
+     - 34.0
+     - 0.0151
+     - 0.0035
+     - 1343
+     - 3.23
+   * - final
+     - slow
+     - 31.6
+     - 0.0157
+     - 0.0041
+     - 2192
+     - 5.39
+   * - cascode_bulk_vdd
+     - typical
+     - 21.2
+     - 0.0102
+     - 0.0014
+     - 1343
+     - 3.23
+   * - cascode_bulk_vdd
+     - slow
+     - 18.1
+     - 0.0085
+     - 0.0015
+     - 2192
+     - 5.39
+   * - small_cascode
+     - typical
+     - 25.3
+     - 0.0208
+     - 0.0057
+     - 1343
+     - 3.23
+   * - small_cascode
+     - slow
+     - 21.7
+     - 0.0191
+     - 0.0056
+     - 2192
+     - 5.39
+   * - no_cascode
+     - typical
+     - 35.1
+     - 0.1568
+     - 0.0177
+     - 1343
+     - 3.23
+   * - no_cascode
+     - slow
+     - 32.2
+     - 0.1494
+     - 0.0184
+     - 2192
+     - 5.38
+   * - early_integration
+     - typical
+     - 42.8
+     - 0.0961
+     - 0.0070
+     - 752
+     - 2.61
+   * - early_integration
+     - slow
+     - 36.5
+     - 0.0642
+     - 0.0035
+     - 1236
+     - 4.40
+   * - long_latch
+     - typical
+     - 32.3
+     - 0.0118
+     - 0.0021
+     - 1344
+     - 3.17
+   * - long_latch
+     - slow
+     - no decision
+     - 
+     - 
+     - 
+     - 
+
+What each variant shows:
+
+* The cascodes in the shared NWell (cascode_bulk_vdd) and the smaller cascodes
+  (small_cascode) lose pre-gain, because the cascode's source level leaves the
+  pair too little drain headroom at the low thresholds. The small cascodes also
+  kick I1 by more than 0.02 unit.
+* Without cascodes (no_cascode) the pair's drains follow the integration and
+  kick I1 and I2 by about 0.15 unit, almost eight times the limit.
+* Integration that starts before the pair's common source has settled
+  (early_integration) gains pre-gain but kicks by up to 0.096 unit.
+* A longer latch (long_latch) gives no decision at the slow corner for an input
+  near the offset, within 3.5 ns of SE.
+
+Offset over 30 mismatch samples of the final network at the typical corner, in
+the same study run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mismatch on
+     - mean (mV)
+     - sigma (mV)
+     - abs(mean) + 4 sigma (mV)
+   * - every device
+     - -0.026
+     - 2.189
+     - 8.78
+   * - latch devices only (MN3, MN4, MP1, MP2, MN8, MP9)
+     - 0.080
+     - 1.087
+     - 4.43
+
+The latch's own offset, referred to SN and TN, is its input-referred sigma times
+the pre-gain per volt of input at the lowest thresholds: 1.087 mV times
+35.8 mV / 12 mV, which is 3.24 mV. Four times that is 13.0 mV, which the
+core_pregain row rounds up to 14 mV. The smallest pre-gain of the final network
+at schematic level is 31.6 mV, at the slow corner.
+
+As a hand check of the offset, the kit's PMOS threshold mismatch coefficient is
+2.2 mV um per device, so the pair of 8 um2 devices alone gives
+2.2 / sqrt(8) * sqrt(2) = 1.10 mV. The latch adds 1.09 mV, so in quadrature
+the remaining devices (cascodes, switches, integration capacitors) account for
+about 1.5 mV of the 2.19 mV.
+
+What was not done
+-----------------
+
+* The offset at the slow corner with mismatch was not simulated. The
+  specification's row asks for the typical corner only.
+* The pre-gain requirement is checked against the latch's own offset measured
+  at the typical corner only.
+* The mean offset plus four sigma is reported at schematic level only. A signoff
+  row for it over both corners and every common mode is still open (see the
+  design review table, case R5).
+* Energy per evaluation and the tail current are not measured here. They come
+  with the characteriser.

@@ -205,14 +205,17 @@ proc pregain_of {log} {
 }
 # TN - SN of each threshold of the written log
 set expected {1 0.055355 2 0.048321 3 0.033456 4 0.052875}
-set gains [attempt [list pregain_of [read_case pregain.log]]]
-check "pre-gain of four thresholds passes" [expr {![string match "error: *" $gains]}] "(returned '$gains')"
+set result [attempt [list pregain_of [read_case pregain.log]]]
+check "pre-gain of four thresholds passes with no wrong decision" \
+    [expr {![string match "error: *" $result] && [lindex $result 1] == 0}] "(returned '$result')"
+set gains [lindex $result 0]
 foreach {k gain} $expected {
     check "pre-gain of threshold $k is TN - SN" \
         [expr {![catch {dict get $gains $k} found] && [near $found $gain 1e-9]}] "(returned '$gains')"
 }
 check "least pre-gain is threshold 3's" [near [attempt [list measure::least [dict values $gains]]] 0.033456 1e-9]
-expect_error "pre-gain where threshold 3 decided zero fails" [list pregain_of [read_case pregain_zero.log]] "threshold 3 decided zero"
+set result [attempt [list pregain_of [read_case pregain_zero.log]]]
+check "pre-gain where threshold 3 decided zero counts one wrong decision" [expr {[lindex $result 1] eq "1"}] "(returned '$result')"
 expect_error "pre-gain log with the SN of threshold 2 missing fails" [list pregain_of [read_case pregain_missing_sn.log]] "garbled"
 expect_error "pre-gain line with SN missing fails" \
     {measure::pregain {{1 1.19958 0.000341 0.449873 0.0113}} 1.2 1} "garbled"
