@@ -27,8 +27,10 @@ set halfunit 0.012
 set thresholds 15
 set swing 0.5
 set enable_at 0.5e-9
-set decide_at 8.9e-9
-set fall_at 9.0e-9
+# Read the decision late enough for the extracted netlist at the slow corner,
+# where SE rises near 9 ns.
+set decide_at 13.9e-9
+set fall_at 14.0e-9
 
 proc fail {message} {
     puts stderr "offset bench: $message"
@@ -197,7 +199,8 @@ meas tran tp when v(xdut.p)=$half rise=1
 meas tran tse when v(xdut.se)=$half rise=1
 meas tran tsefall when v(xdut.se)=$half fall=1
 meas tran teqrise when v(xdut.eq)=$half rise=1 td=$fall_at
-meas tran td when v(d)=$half rise=1
+let either = v(d) + v(db)
+meas tran td when either=$half rise=1
 meas tran before find v(i1) when v(xdut.p)=0.1 rise=1
 meas tran i1int find v(i1) at=$&tint
 meas tran i2int find v(i2) at=$&tint
@@ -225,7 +228,7 @@ if {[catch {
         dict set kicks se$node [measure::kick_units $atse $coupling $amplitude $rise $unit $vdd]
     }
     set order [expr {([measure::number $teqrise "EQ rise"] - [measure::number $tsefall "SE fall"]) * 1e12}]
-    set latency [expr {([measure::number $td "D rise"] - $enable_at) * 1e9}]
+    set latency [expr {([measure::number $td "D or DB rise"] - $enable_at) * 1e9}]
     set window [expr {([measure::number $tse "SE rise"] - [measure::number $tint "INT rise"]) * 1e9}]
 } problem]} {
     fail "kick run: $problem"
@@ -238,4 +241,4 @@ puts [format "kick_se_i1_units = %.4f" [dict get $kicks se1]]
 puts [format "kick_se_i2_units = %.4f" [dict get $kicks se2]]
 puts [format "eq_after_se_ps = %.1f" $order]
 puts [format "integration_ns = %.3f" $window]
-puts [format "d_delay_ns = %.3f" $latency]
+puts [format "output_delay_ns = %.3f" $latency]

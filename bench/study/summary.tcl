@@ -47,7 +47,7 @@ foreach folder [lsort [glob -nocomplain -directory $study */*_0_all]] {
         continue
     }
     set row {}
-    foreach name {pregain_min_mv kick_max_units kick_diff_units eq_after_se_ps d_delay_ns} {
+    foreach name {pregain_min_mv kick_max_units kick_diff_units eq_after_se_ps output_delay_ns} {
         lappend row [expr {[dict exists $values $name] ? [dict get $values $name] : "-"}]
     }
     puts [format "%-18s %-5s %9s %9s %9s %8s %8s" $variant $corner {*}$row]

@@ -94,10 +94,15 @@ proc slice::build {name pins records} {
     set upper [dict size [dict get $routing verticals]]
     puts "$name: routed $routed nets, $upper of them across rows on Metal4"
 
-    # Ports
+    slice::make_ports $pins $devices $shapes $width $height $count
+    return [dict create width $width height $height count $count]
+}
 
-    # Each rail is labelled at its right end, clear of the tap contacts and
-    # vias along it, so that Magic keeps the label on plain Metal1.
+# Ports
+
+# Each rail is labelled at its right end, clear of the tap contacts and
+# vias along it, so that Magic keeps the label on plain Metal1.
+proc slice::make_ports {pins devices shapes width height count} {
     variable pin_shapes $shapes
     variable outline [list $width $height $count]
     variable directions [dict create]
@@ -127,8 +132,6 @@ proc slice::build {name pins records} {
     select clear
     property FIXED_BBOX "0 0 $width $height"
     property LEFclass BLOCK
-
-    return [dict create width $width height $height count $count]
 }
 
 # Views

@@ -8,7 +8,7 @@
 proc main {root} {
     foreach part {gen/template.tcl gen/layout/rules.tcl gen/layout/devices.tcl
                   gen/layout/slice.tcl gen/layout/draw.tcl gen/layout/build.tcl
-                  gen/crtl_core.tcl} {
+                  gen/layout/mirror.tcl                   gen/crtl_core.tcl} {
         uplevel #0 [list source [file join $root $part]]
     }
 
@@ -19,7 +19,7 @@ proc main {root} {
     drc off
     slice::dimensions [cif scale out]
 
-    slice::build crtl_core $crtl_core::pins $crtl_core::devices
+    mirror::build crtl_core $crtl_core::pins $crtl_core::devices
     slice::check_drc crtl_core
     slice::write_views crtl_core gen/crtl_core.tcl $mag \
         [file join $root build gds crtl_core.gds] [file join $root lef crtl_core.lef]
@@ -27,6 +27,7 @@ proc main {root} {
 
 if {[catch {main [file normalize [file join [file dirname [info script]] .. ..]]} message]} {
     puts stderr "crtl_core layout failed: $message"
+    puts stderr $::errorInfo
     exit 1
 }
 exit 0

@@ -7,6 +7,7 @@
 
 namespace eval slice {
     variable shapes [dict create]
+    variable instances {}
 }
 
 proc slice::add {layer x1 y1 x2 y2} {
@@ -217,9 +218,11 @@ proc slice::draw_device {slot row ways} {
     set side [expr {$toward > 0 ? "top" : "bottom"}]
     set x0 [dict get $slot x]
 
+    variable instances
     box values 0 0 0 0
     getcell [dict get $geometry cell] child 0 0 parent $x0 $y0
     identify [dict get $device name]
+    lappend instances [list [dict get $geometry cell] $x0 $y0 [dict get $device name]]
 
     set middle [expr {$row * [slice::get row] + [slice::get row] / 2}]
     set pad [slice::get pad]
@@ -346,16 +349,36 @@ proc slice::draw {plan} {
     variable shapes
     set shapes [dict create]
     set placement [dict get $plan placement]
-    set routing [dict get $plan routing]
     set width [dict get $placement width]
+    set count [dict get $placement count]
+    set row_height [slice::get row]
+
+    slice::draw_template $width $count [dict get $placement islands]
+    slice::draw_straps $width $count [dict get $placement reserved]
+    set found [slice::draw_wiring $plan]
+
+    # Rails as ports
+    set rail [slice::get rail_half]
+    for {set boundary 0} {$boundary <= $count} {incr boundary} {
+        set y [expr {$boundary * $row_height}]
+        set supply [expr {$boundary % 2 == 0 ? "VSS" : "VDD"}]
+        lappend found [list $supply metal1 [list 0 [expr {$y - $rail}] $width [expr {$y + $rail}]]]
+    }
+
+    slice::paint_all
+    return $found
+}
+
+# Devices and wiring of a plan, without the row template. Returns the pin
+# shapes, {name layer rect}.
+proc slice::draw_wiring {plan} {
+    set placement [dict get $plan placement]
+    set routing [dict get $plan routing]
     set count [dict get $placement count]
     set row_height [slice::get row]
     set height [expr {$count * $row_height}]
     set pad [slice::get pad]
     set half [expr {[slice::get wire] / 2}]
-
-    slice::draw_template $width $count [dict get $placement islands]
-    slice::draw_straps $width $count [dict get $placement reserved]
 
     # Devices and pins, row by row
     set pins {}
@@ -449,15 +472,5 @@ proc slice::draw {plan} {
         slice::add metal2 {*}$rectangle
         lappend found [list $name metal2 $rectangle]
     }
-
-    # Rails as ports
-    set rail [slice::get rail_half]
-    for {set boundary 0} {$boundary <= $count} {incr boundary} {
-        set y [expr {$boundary * $row_height}]
-        set supply [expr {$boundary % 2 == 0 ? "VSS" : "VDD"}]
-        lappend found [list $supply metal1 [list 0 [expr {$y - $rail}] $width [expr {$y + $rail}]]]
-    }
-
-    slice::paint_all
     return $found
 }

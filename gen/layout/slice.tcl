@@ -16,6 +16,14 @@
 
 namespace eval slice {
     variable size [dict create]
+
+    # Options of a cell drawn in parts (see the mirror builder): the edge that
+    # takes every pin, points of nets that lie outside the part's own rows or
+    # beyond its width, and Metal4 columns that another part already holds.
+    variable pin_edge ""
+    variable extra {}
+    variable held {}
+    variable strap_rows 0
 }
 
 # Grid units
@@ -564,6 +572,7 @@ proc slice::place {slots pins nets count} {
         if {$net in {VDD VSS}} {
             continue
         }
+        variable pin_edge
         set edge 0
         set target 0
         if {[dict exists $centre $net]} {
@@ -574,6 +583,10 @@ proc slice::place {slots pins nets count} {
             }
             set xs [dict get $centre $net]
             set target [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+        }
+        switch $pin_edge {
+            bottom {set edge 0}
+            top {set edge [expr {$count - 1}]}
         }
         set row [lindex $laid $edge]
         set at 0
@@ -603,6 +616,8 @@ proc slice::place {slots pins nets count} {
 # A cell of several rows joins its VSS rails, and its VDD rails, with Metal2
 # straps at the left edge. Their columns are kept free in every row.
 proc slice::reserved {count} {
+    variable strap_rows
+    set count [expr {max($count, $strap_rows)}]
     set site [slice::get site]
     set found {}
     if {$count >= 2} {
@@ -622,6 +637,8 @@ proc slice::reserved {count} {
 # how many tracks each row needs, and the caller rejects a plan that needs
 # more than a row holds.
 proc slice::route {placement} {
+    variable extra
+    variable held
     set rows [dict get $placement rows]
     set width [dict get $placement width]
     set height [slice::get row]
@@ -638,6 +655,9 @@ proc slice::route {placement} {
             }
         }
         incr index
+    }
+    foreach point $extra {
+        dict lappend points [lindex $point 0] [list extra]
     }
 
     # Ways of connecting
@@ -689,9 +709,50 @@ proc slice::route {placement} {
         incr index
     }
 
+    # Outside points
+
+    # A point's row is a number, top for the row above the part, or a list of
+    # nets, for the highest row in which each of them has a span. Its x is a
+    # number, edge for the part's width, or near for the low end of the
+    # net's first span.
+    foreach point $extra {
+        lassign $point net where x
+        if {$x eq "edge"} {
+            set x $width
+        } elseif {$x eq "near"} {
+            set x [lindex [dict values [dict get $spans $net]] 0 0]
+        }
+        if {$where eq "top"} {
+            set where [llength $rows]
+        } elseif {![string is integer -strict $where]} {
+            set common ""
+            for {set row 0} {$row < [llength $rows]} {incr row} {
+                set all 1
+                foreach other $where {
+                    if {![dict exists $spans $other $row]} {
+                        set all 0
+                    }
+                }
+                if {$all} {
+                    set common $row
+                }
+            }
+            if {$common eq ""} {
+                error "nets $where share no row"
+            }
+            set where $common
+        }
+        if {[dict exists $spans $net $where]} {
+            lassign [dict get $spans $net $where] lo hi
+            dict set spans $net $where [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+        } else {
+            dict set spans $net $where [list $x $x]
+        }
+    }
+
     # Metal4 columns
     set verticals [dict create]
-    set taken {}
+    set taken $held
     set pitch [slice::get track_pitch]
     set multi {}
     dict for {net by_row} $spans {
