@@ -8,7 +8,7 @@
 proc main {root} {
     foreach part {gen/template.tcl gen/layout/rules.tcl gen/layout/devices.tcl
                   gen/layout/slice.tcl gen/layout/draw.tcl gen/layout/build.tcl
-                  gen/layout/mirror.tcl                   gen/crtl_core.tcl} {
+                  gen/layout/mirror.tcl gen/crtl_core.tcl} {
         uplevel #0 [list source [file join $root $part]]
     }
 
@@ -27,7 +27,6 @@ proc main {root} {
 
 if {[catch {main [file normalize [file join [file dirname [info script]] .. ..]]} message]} {
     puts stderr "crtl_core layout failed: $message"
-    puts stderr $::errorInfo
     exit 1
 }
 exit 0

@@ -8,6 +8,7 @@
 namespace eval slice {
     variable shapes [dict create]
     variable instances {}
+    variable shift 0
 }
 
 proc slice::add {layer x1 y1 x2 y2} {
@@ -219,10 +220,11 @@ proc slice::draw_device {slot row ways} {
     set x0 [dict get $slot x]
 
     variable instances
+    variable shift
     box values 0 0 0 0
-    getcell [dict get $geometry cell] child 0 0 parent $x0 $y0
+    getcell [dict get $geometry cell] child 0 0 parent [expr {$x0 + $shift}] $y0
     identify [dict get $device name]
-    lappend instances [list [dict get $geometry cell] $x0 $y0 [dict get $device name]]
+    lappend instances [list [dict get $geometry cell] [expr {$x0 + $shift}] $y0 [dict get $device name]]
 
     set middle [expr {$row * [slice::get row] + [slice::get row] / 2}]
     set pad [slice::get pad]

@@ -2,8 +2,9 @@
 
 # Draws a cell whose differential part is two mirror images. One device of
 # every pair goes into a half, placed and routed by the slice router in the
-# bottom rows, and the half is drawn once as routed and once flipped about the
-# cell's vertical centre line. A shared device of the differential part, one
+# bottom rows. The half is drawn right of the cell's vertical centre line,
+# with the start of its rows facing the line, and its image left of it. A
+# shared device of the differential part, one
 # whose nets are its own partners, is split into two parallel devices of half
 # its width, one in each half, and LVS merges them again. The shared nets that
 # stay in the differential part cross the centre line on straight Metal3
@@ -13,8 +14,8 @@
 # pair of Metal4 columns, one in each half.
 
 namespace eval mirror {
-    # Characters that tell the two devices of a pair apart, the first of each
-    # going into the left half
+    # Characters that tell the two devices of a pair apart. The first of each
+    # goes into the routed half and the second into its image.
     variable marks {1 2 3 4 5 6 D B N T}
 }
 
@@ -25,8 +26,8 @@ namespace eval mirror {
 # net as the other's or on a partner net. Partner nets grow from the signal
 # pins that pair by name, and a pair joins only when it touches a net that is
 # already paired, so that look-alike stages of a logic chain stay out.
-# Returns a dict with the device partners, the net partners and the left
-# devices.
+# Returns a dict with the device partners, the net partners and the first
+# device of each pair.
 proc mirror::pairs {devices pins} {
     variable marks
     set first [dict create]
@@ -57,8 +58,8 @@ proc mirror::pairs {devices pins} {
                 continue
             }
             set same 1
-            foreach field {kind width length fingers bulk} {
-                if {[dict get $a $field] ne [dict get $b $field] && $field ne "bulk"} {
+            foreach field {kind width length fingers} {
+                if {[dict get $a $field] ne [dict get $b $field]} {
                     set same 0
                 }
             }
@@ -81,7 +82,7 @@ proc mirror::pairs {devices pins} {
 
     # Grow
     set partners [dict create]
-    set left {}
+    set first_devices {}
     set grown 1
     while {$grown} {
         set grown 0
@@ -111,12 +112,12 @@ proc mirror::pairs {devices pins} {
                 set nets $trial
                 dict set partners [dict get $a name] [dict get $b name]
                 dict set partners [dict get $b name] [dict get $a name]
-                lappend left [dict get $a name]
+                lappend first_devices [dict get $a name]
                 set grown 1
             }
         }
     }
-    return [dict create partners $partners nets $nets left $left]
+    return [dict create partners $partners nets $nets first $first_devices]
 }
 
 proc mirror::partner {nets net} {
@@ -159,6 +160,11 @@ proc mirror::shared {devices found} {
 
 # Mirror of the drawn shapes
 
+proc mirror::move {rectangle offset} {
+    lassign $rectangle x1 y1 x2 y2
+    return [list [expr {$x1 + $offset}] $y1 [expr {$x2 + $offset}] $y2]
+}
+
 proc mirror::flip {rectangle width} {
     lassign $rectangle x1 y1 x2 y2
     return [list [expr {$width - $x2}] $y1 [expr {$width - $x1}] $y2]
@@ -173,16 +179,16 @@ proc mirror::build {name pins records} {
     set nets [dict get $found nets]
     set shared [mirror::shared $devices $found]
     set net_pairs [lmap net [dict keys $nets] {expr {$net ne [dict get $nets $net] ? $net : [continue]}}]
-    puts "$name: [llength [dict get $found left]] device pairs, net pairs [join $net_pairs {, }],\
+    puts "$name: [llength [dict get $found first]] device pairs, net pairs [join $net_pairs {, }],\
         shared [join $shared {, }]"
 
     # Half and rest
     set half {}
     set rest {}
-    set left [dict get $found left]
+    set first [dict get $found first]
     foreach record $records device $devices {
         set device_name [dict get $device name]
-        if {$device_name in $left} {
+        if {$device_name in $first} {
             lappend half $record
         } elseif {$device_name in $shared} {
             lset record 2 [format %.3f [expr {[lindex $record 2] / 2.0}]]
@@ -210,7 +216,7 @@ proc mirror::build {name pins records} {
     set inside [lsort -unique $inside]
     set outside [lsort -unique $outside]
     set upward {}
-    set inner {}
+    set bridged {}
     set twisted {}
     foreach net $inside {
         if {$net in {VDD VSS}} {
@@ -224,13 +230,13 @@ proc mirror::build {name pins records} {
         } elseif {$net in $outside} {
             lappend upward $net
         } else {
-            lappend inner $net
+            lappend bridged $net
         }
     }
     if {[llength $twisted] ni {0 2}} {
         error "$name: the half reads [llength $twisted] partner nets ($twisted), and only one twist is drawn"
     }
-    puts "$name: half crosses the centre with [join $inner {, }] and the twist of [join $twisted { and }],\
+    puts "$name: half crosses the centre with [join $bridged {, }] and the twist of [join $twisted { and }],\
         and meets the rows above with [join $upward {, }]"
 
     # Half plan
@@ -251,41 +257,48 @@ proc mirror::build {name pins records} {
     }
     set slice::pin_edge bottom
     set slice::extra {}
-    foreach net $inner {
-        lappend slice::extra [list $net [list $net] edge]
+    foreach net $bridged {
+        lappend slice::extra [list $net [list $net] 0]
     }
     foreach net $twisted {
-        lappend slice::extra [list $net $twisted edge]
+        lappend slice::extra [list $net $twisted 0]
     }
     foreach net $upward {
-        lappend slice::extra [list $net top near]
+        lappend slice::extra [list $net top 0]
     }
     set slice::held {}
-    set plan_half [slice::plan $slots $half_pins $names]
+    set slice::column_pitches 2
+    set plan_half [slice::plan $slots $half_pins $names 60 2]
     set placement_half [dict get $plan_half placement]
     set routing_half [dict get $plan_half routing]
+    set slice::column_pitches 1
     set rows_half [dict get $placement_half count]
     set width_half [dict get $placement_half width]
-    mirror::debug $routing_half; puts "width $width_half"
 
     # Centre line
 
-    # The twist needs three columns a Metal3 spacing apart beyond the ends of
-    # the half's tracks, which reach a pad past its width.
+    # The start of the half's rows, where its shared nets end, faces the
+    # centre line, and the strap columns that the placer keeps free there stay
+    # empty. The right half is the plan moved by an offset and the left half
+    # is its image. Between them lie the bridges and the twist, which needs
+    # two columns a Metal3 spacing apart beyond the ends of the half's tracks.
+    # The cell's own straps take the two sites at each outer edge.
     set site [slice::get site]
     set pad [slice::get pad]
     set pitch [slice::get track_pitch]
     set step [expr {2 * $pad + [slice::get wire_space]}]
-    set centre [expr {$width_half + $step + $pitch}]
-    set width [slice::ceiling [expr {2 * $centre}] $site]
-    set centre [expr {$width / 2}]
+    set gap [slice::ceiling [expr {$step + $pitch}] $site]
+    set centre [expr {$gap + $width_half + 2 * $site}]
+    set width [expr {2 * $centre}]
+    set offset [expr {$centre + $gap}]
+    set inner [expr {$centre - $gap}]
     puts [format "%s: half of %d rows and %.2f um, mirrored about x = %.2f um" \
         $name $rows_half [slice::microns $width_half] [slice::microns $centre]]
 
     # Rows above
     set columns {}
     foreach net $upward {
-        set x [dict get $routing_half verticals $net x]
+        set x [expr {[dict get $routing_half verticals $net x] + $offset}]
         lappend columns [list $net $x] [list $net [expr {$width - $x}]]
     }
     set rest_slots [slice::pair_up [lmap device $rest_devices {slice::slot $device}]]
@@ -295,24 +308,46 @@ proc mirror::build {name pins records} {
         dict set names $pin $pin
     }
     set slice::pin_edge top
-    set slice::extra [lmap column $columns {list [lindex $column 0] $rows_half [lindex $column 1]}]
-    set slice::held [lmap column $columns {list [lindex $column 1] $rows_half $rows_half}]
+
+    # The rows above are centred on the centre line. Their row count is the
+    # one of least Metal3 and Metal4 length, because the weak stages of the
+    # delay chain and the replica drive their wiring, and it sets the time
+    # from E to SE at the slow corner.
     set plan_rest ""
-    set straps [slice::get site]
-    for {set count 1} {$count <= 40 && $plan_rest eq ""} {incr count} {
+    set least ""
+    for {set count 1} {$count <= 12} {incr count} {
         set slice::strap_rows [expr {$rows_half + $count}]
         set placement [slice::place $rest_slots $rest_pins $names $count]
-        if {$placement eq "" || [dict get $placement width] > $width - 2 * $straps} {
+        if {$placement eq ""} {
             continue
         }
+        set shift [expr {(($width - [dict get $placement width]) / 2 / $site) * $site}]
+        if {$shift < 0 || $shift + [dict get $placement width] > $width - 2 * $site} {
+            continue
+        }
+        set slice::extra [lmap column $columns {list [lindex $column 0] $rows_half [expr {[lindex $column 1] - $shift}]}]
+        set slice::held [lmap column $columns {list [expr {[lindex $column 1] - $shift}] $rows_half $rows_half}]
         dict set placement rows [concat [lrepeat $rows_half {}] [dict get $placement rows]]
         dict set placement count [expr {$rows_half + $count}]
-        dict set placement width $width
-        set routing [slice::route $placement]
+        if {[catch {slice::route $placement} routing]} {
+            continue
+        }
         if {[tcl::mathfunc::max {*}[dict get $routing needed]] > [slice::get tracks]} {
             continue
         }
-        set plan_rest [dict create placement $placement routing $routing]
+        set length 0
+        dict for {net by_row} [dict get $routing tracks] {
+            dict for {row segment} $by_row {
+                incr length [expr {[dict get $segment hi] - [dict get $segment lo]}]
+            }
+        }
+        dict for {net vertical} [dict get $routing verticals] {
+            incr length [expr {([dict get $vertical high] - [dict get $vertical low]) * [slice::get row]}]
+        }
+        if {$least eq "" || $length < $least} {
+            set least $length
+            set plan_rest [dict create placement $placement routing $routing shift $shift]
+        }
     }
     if {$plan_rest eq ""} {
         error "$name: the other devices fit no rows above the halves"
@@ -321,7 +356,7 @@ proc mirror::build {name pins records} {
     set height [expr {$count * [slice::get row]}]
     puts [format "%s: placed in %d rows, %.2f by %.2f um, using %s of %d Metal3 tracks by row" \
         $name $count [slice::microns $width] [slice::microns $height] \
-        [join [lrange [dict get $routing_half needed] 0 end] /]/[join [lrange [dict get $plan_rest routing needed] $rows_half end] /] \
+        [join [concat [dict get $routing_half needed] [lrange [dict get $plan_rest routing needed] $rows_half end]] /] \
         [slice::get tracks]]
 
     # Drawing
@@ -335,11 +370,18 @@ proc mirror::build {name pins records} {
     dict for {boundary list} [dict get $placement_half islands] {
         foreach slot $list {
             lassign [dict get $slot well] well_left well_right
+            dict set slot x [expr {[dict get $slot x] + $offset}]
             set image $slot
             dict set image x [expr {$width - [dict get $slot x]}]
             dict set image well [list [expr {-$well_right}] [expr {-$well_left}]]
             dict lappend islands $boundary $slot $image
         }
+    }
+
+    # Sort each band's islands from left to right, as the template needs.
+    dict for {boundary list} $islands {
+        set order [lsort -integer -index 1 [lmap slot $list {list $slot [dict get $slot x]}]]
+        dict set islands $boundary [lmap entry $order {lindex $entry 0}]
     }
     set reserved [slice::reserved $count]
     slice::draw_template $width $count $islands
@@ -347,18 +389,25 @@ proc mirror::build {name pins records} {
     slice::draw_straps $width $count [lmap x $reserved {expr {$width - $x}}]
     set template $slice::shapes
 
-    # Left half and its image
+    # Right half and its image
     set slice::shapes [dict create]
-    set found_pins [slice::draw_wiring $plan_half]
+    set slice::shift $offset
+    set native [slice::draw_wiring $plan_half]
+    set slice::shift 0
     set drawn $slice::shapes
+    set slice::shapes [dict create]
     dict for {layer list} $drawn {
         foreach rectangle $list {
-            slice::add $layer {*}[mirror::flip $rectangle $width]
+            set moved [mirror::move $rectangle $offset]
+            slice::add $layer {*}$moved
+            slice::add $layer {*}[mirror::flip $moved $width]
         }
     }
-    foreach pin $found_pins {
+    set found_pins {}
+    foreach pin $native {
         lassign $pin text layer rectangle
-        lappend found_pins [list [dict get $nets $text] $layer [mirror::flip $rectangle $width]]
+        set moved [mirror::move $rectangle $offset]
+        lappend found_pins [list $text $layer $moved] [list [dict get $nets $text] $layer [mirror::flip $moved $width]]
     }
     foreach device $slice::instances {
         lassign $device cell x0 y0 device_name
@@ -371,19 +420,19 @@ proc mirror::build {name pins records} {
     set half_wire [expr {[slice::get wire] / 2}]
     set via [slice::get via]
     set tracks [dict get $routing_half tracks]
-    foreach net $inner {
+    foreach net $bridged {
         dict for {row segment} [dict get $tracks $net] {
-            if {[dict get $segment hi] < $width_half} {
+            if {[dict get $segment lo] > 0} {
                 continue
             }
             set y [slice::track_y $row [dict get $segment track]]
-            slice::add metal3 $width_half [expr {$y - $half_wire}] [expr {$width - $width_half}] [expr {$y + $half_wire}]
+            slice::add metal3 $inner [expr {$y - $half_wire}] $offset [expr {$y + $half_wire}]
         }
     }
 
     # Twist
 
-    # Each net leaves its track a step before the centre line, changes track
+    # Each net leaves its track half a step before the centre line, changes track
     # on the centre line and comes back a step after it, the first net on
     # Metal4 and the second on Metal2 under it, so that the two paths are
     # mirror images of each other in all but their layer.
@@ -391,7 +440,7 @@ proc mirror::build {name pins records} {
         lassign $twisted first second
         set row ""
         dict for {candidate segment} [dict get $tracks $first] {
-            if {[dict get $segment hi] >= $width_half} {
+            if {[dict get $segment lo] <= 0} {
                 set row $candidate
             }
         }
@@ -399,10 +448,10 @@ proc mirror::build {name pins records} {
         set y_second [slice::track_y $row [dict get $tracks $second $row track]]
         set before [expr {$centre - $step / 2}]
         set after [expr {$centre + $step / 2}]
-        foreach {x1 x2 y} [list $width_half [expr {$before + $pad}] $y_first \
-                $width_half [expr {$before + $pad}] $y_second \
-                [expr {$after - $pad}] [expr {$width - $width_half}] $y_first \
-                [expr {$after - $pad}] [expr {$width - $width_half}] $y_second] {
+        foreach {x1 x2 y} [list $inner [expr {$before + $pad}] $y_first \
+                $inner [expr {$before + $pad}] $y_second \
+                [expr {$after - $pad}] $offset $y_first \
+                [expr {$after - $pad}] $offset $y_second] {
             slice::add metal3 $x1 [expr {$y - $half_wire}] $x2 [expr {$y + $half_wire}]
         }
         foreach {layer cut x_start y_start x_end y_end} [list \
@@ -421,10 +470,26 @@ proc mirror::build {name pins records} {
     }
 
     # Rows above and the columns that reach them
-    lappend found_pins {*}[slice::draw_wiring $plan_rest]
+    set shift [dict get $plan_rest shift]
+    set kept $slice::shapes
+    set slice::shapes [dict create]
+    set slice::shift $shift
+    set native [slice::draw_wiring $plan_rest]
+    set slice::shift 0
+    set drawn $slice::shapes
+    set slice::shapes $kept
+    dict for {layer list} $drawn {
+        foreach rectangle $list {
+            slice::add $layer {*}[mirror::move $rectangle $shift]
+        }
+    }
+    foreach pin $native {
+        lassign $pin text layer rectangle
+        lappend found_pins [list $text $layer [mirror::move $rectangle $shift]]
+    }
     set upper [dict get $plan_rest routing tracks]
     foreach net $upward {
-        set x [dict get $routing_half verticals $net x]
+        set x [expr {[dict get $routing_half verticals $net x] + $offset}]
         set low ""
         dict for {row segment} [dict get $tracks $net] {
             set y [slice::track_y $row [dict get $segment track]]
@@ -454,10 +519,9 @@ proc mirror::build {name pins records} {
     }
     slice::paint_all
     slice::make_ports $pins $devices $found_pins $width $height $count
+    set slice::pin_edge ""
+    set slice::extra {}
+    set slice::held {}
+    set slice::strap_rows 0
     return [dict create width $width height $height count $count]
-}
-proc mirror::debug {routing} {
-    foreach net {SN TN FN FP CS} {
-        puts "debug $net [dict get $routing tracks $net] V [expr {[dict exists $routing verticals $net] ? [dict get $routing verticals $net] : {}}]"
-    }
 }

@@ -19,11 +19,16 @@ namespace eval slice {
 
     # Options of a cell drawn in parts (see the mirror builder): the edge that
     # takes every pin, points of nets that lie outside the part's own rows or
-    # beyond its width, and Metal4 columns that another part already holds.
+    # beyond its width, Metal4 columns that another part already holds, and
+    # the row count of the whole cell, whose straps every part keeps free.
     variable pin_edge ""
     variable extra {}
     variable held {}
     variable strap_rows 0
+
+    # Metal4 columns sit this many track pitches apart at least. A part whose
+    # columns run side by side for several rows spaces them wider.
+    variable column_pitches 1
 }
 
 # Grid units
@@ -521,6 +526,7 @@ proc slice::place_islands {slots count reserved} {
 # close to the net's columns. Returns an empty plan when the islands find no
 # band in that many rows.
 proc slice::place {slots pins nets count} {
+    variable pin_edge
     set reserved [slice::reserved $count]
     set plain {}
     set island_slots {}
@@ -572,7 +578,6 @@ proc slice::place {slots pins nets count} {
         if {$net in {VDD VSS}} {
             continue
         }
-        variable pin_edge
         set edge 0
         set target 0
         if {[dict exists $centre $net]} {
@@ -639,6 +644,7 @@ proc slice::reserved {count} {
 proc slice::route {placement} {
     variable extra
     variable held
+    variable column_pitches
     set rows [dict get $placement rows]
     set width [dict get $placement width]
     set height [slice::get row]
@@ -712,16 +718,9 @@ proc slice::route {placement} {
     # Outside points
 
     # A point's row is a number, top for the row above the part, or a list of
-    # nets, for the highest row in which each of them has a span. Its x is a
-    # number, edge for the part's width, or near for the low end of the
-    # net's first span.
+    # nets, for the highest row in which each of them has a span.
     foreach point $extra {
         lassign $point net where x
-        if {$x eq "edge"} {
-            set x $width
-        } elseif {$x eq "near"} {
-            set x [lindex [dict values [dict get $spans $net]] 0 0]
-        }
         if {$where eq "top"} {
             set where [llength $rows]
         } elseif {![string is integer -strict $where]} {
@@ -753,7 +752,7 @@ proc slice::route {placement} {
     # Metal4 columns
     set verticals [dict create]
     set taken $held
-    set pitch [slice::get track_pitch]
+    set pitch [expr {[slice::get track_pitch] * $column_pitches}]
     set multi {}
     dict for {net by_row} $spans {
         if {[dict size $by_row] > 1} {
@@ -877,8 +876,9 @@ proc slice::track_y {row track} {
 # Try row counts from one upwards and keep, among the plans whose rows all
 # fit their tracks, the one of least half perimeter, which keeps the cell
 # near square. No taller plan can win once the rows alone are as tall as the
-# best half perimeter.
-proc slice::plan {slots pins nets {most 60}} {
+# best half perimeter. A part that is drawn twice side by side counts its
+# width that many times.
+proc slice::plan {slots pins nets {most 60} {copies 1}} {
     set best ""
     for {set count 1} {$count <= $most} {incr count} {
         set height [expr {$count * [slice::get row]}]
@@ -894,7 +894,7 @@ proc slice::plan {slots pins nets {most 60}} {
             continue
         }
         set area [expr {[dict get $placement width] * $height}]
-        set perimeter [expr {[dict get $placement width] + $height}]
+        set perimeter [expr {$copies * [dict get $placement width] + $height}]
         if {$best eq "" || $perimeter < [dict get $best perimeter]
                 || ($perimeter == [dict get $best perimeter] && $area < [dict get $best area])} {
             set best [dict create placement $placement routing $routing area $area perimeter $perimeter]
