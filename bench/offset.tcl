@@ -28,9 +28,10 @@ set thresholds 15
 set swing 0.5
 set enable_at 0.5e-9
 # Read the decision late enough for the extracted netlist at the slow corner,
-# where SE rises near 9 ns.
-set decide_at 13.9e-9
-set fall_at 14.0e-9
+# where SE rises near 10 ns and an input near the offset takes another 4 ns
+# to resolve.
+set decide_at 17.9e-9
+set fall_at 18.0e-9
 
 proc fail {message} {
     puts stderr "offset bench: $message"
@@ -182,9 +183,10 @@ puts [format "pregain_min_mv = %.3f" [expr {[measure::least [dict values $gains]
 
 # Kick and the falling edge
 
-# One whole evaluation at mid swing. The node voltage when INT rises is the
-# settled value; every later excursion up to the fall of E is charge put on
-# the node by the gate's own events.
+# One whole evaluation at mid swing. The node voltage just before EQ starts
+# to fall, with the plates settled, is the reference; every later excursion up
+# to the fall of E is charge put on the node by the gate's own events, the
+# edges of EQ, INT and DUMP among them.
 puts "offset bench: kick and falling-edge order"
 set half [expr {$vdd / 2.0}]
 set mode 0.25
@@ -193,8 +195,9 @@ set body "alterparam vcm=$mode
 alterparam vd=$halfunit
 alterparam efall=$fall_at
 reset
-tran 10p [expr {$fall_at + 4e-9}]
+tran 10p [expr {$fall_at + 8e-9}]
 meas tran tint when v(xdut.int)=$half rise=1
+meas tran tref when v(xdut.eq)=[expr {0.95 * $vdd}] fall=1
 meas tran tp when v(xdut.p)=$half rise=1
 meas tran tse when v(xdut.se)=$half rise=1
 meas tran tsefall when v(xdut.se)=$half fall=1
@@ -202,14 +205,14 @@ meas tran teqrise when v(xdut.eq)=$half rise=1 td=$fall_at
 let either = v(d) + v(db)
 meas tran td when either=$half rise=1
 meas tran before find v(i1) when v(xdut.p)=0.1 rise=1
-meas tran i1int find v(i1) at=$&tint
-meas tran i2int find v(i2) at=$&tint
+meas tran i1int find v(i1) at=$&tref
+meas tran i2int find v(i2) at=$&tref
 meas tran i1se find v(i1) at=$&tse
 meas tran i2se find v(i2) at=$&tse
-meas tran i1max max v(i1) from=tint to=$fall_at
-meas tran i1min min v(i1) from=tint to=$fall_at
-meas tran i2max max v(i2) from=tint to=$fall_at
-meas tran i2min min v(i2) from=tint to=$fall_at
+meas tran i1max max v(i1) from=$&tref to=$fall_at
+meas tran i1min min v(i1) from=$&tref to=$fall_at
+meas tran i2max max v(i2) from=$&tref to=$fall_at
+meas tran i2min min v(i2) from=$&tref to=$fall_at
 echo kick \$&tint \$&tse \$&tsefall \$&teqrise \$&td \$&before \$&i1int \$&i2int \$&i1se \$&i2se \$&i1max \$&i1min \$&i2max \$&i2min"
 set log [run kick [deck "kick" $body]]
 set found [measure::lines $log kick 14]
@@ -218,7 +221,7 @@ if {[llength $found] != 1} {
 }
 if {[catch {
     lassign [lindex $found 0] tint tse tsefall teqrise td before i1int i2int i1se i2se i1max i1min i2max i2min
-    set rise [expr {[measure::number $i1int "V(I1) at INT"] - [measure::number $before "V(I1) before P"]}]
+    set rise [expr {[measure::number $i1int "V(I1) before EQ falls"] - [measure::number $before "V(I1) before P"]}]
     set kicks {}
     foreach node {1 2} {
         set settled [set i${node}int]

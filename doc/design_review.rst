@@ -137,7 +137,7 @@ Findings of the design review
      - MR1 and MR2 are identical, on one R. The bench prints the latency from
        E to D.
      - LVS (crtl_core matches the records), and the offset bench
-       (d_delay_ns). Energy comes with the characteriser.
+       (output_delay_ns). Energy comes with the characteriser.
    * - 16
      - minor
      - The tail and the equalize shared one signal, so the equalize shorted a
