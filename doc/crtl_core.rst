@@ -34,10 +34,35 @@ Pins
      - inout
      - supplies, on the Metal1 rails
 
-The cell is a block of 7 rows of the slice template, 25.44 um wide, drawn by
-``gen/layout/crtl_core.tcl`` from the device records in ``gen/crtl_core.tcl``.
-Its signal pins are on Metal2 at the bottom and top edges. Metal5 and
-TopMetal1 are free for the capacitor arrays of the gates above it.
+The cell is a block of 9 rows of the slice template, 36.48 um by 34.02 um,
+drawn by ``gen/layout/crtl_core.tcl`` from the device records in
+``gen/crtl_core.tcl``. Its signal pins are on Metal2, with I1, I2, D and DB at
+the bottom edge and E at the top. Metal5 and TopMetal1 are free for the
+capacitor arrays of the gates above it.
+
+Layout
+------
+
+The differential part is drawn as two mirror images about the cell's vertical
+centre line, in the bottom five rows. ``gen/layout/mirror.tcl`` finds the
+device pairs in the records (MR1 and MR2, MP5 and MP6, and so on, 13 pairs) and
+the net pairs that they imply (I1 and I2, DN and DT, CN and CT, SN and TN, OD
+and OB, D and DB). One device of each pair goes into a half that the slice
+router places and routes; the other half is its mirror image. The shared
+devices MP7, MEQ, MN8 and MP9 are each drawn as two parallel devices of half
+width, one in each half, which LVS merges again. CS, FN and FP cross the centre
+line on straight bridges, and SN and TN cross on a twist whose two paths are
+mirror images. The bias, replica, detector, delay chain and logic sit in the
+four rows above, and their nets reach the halves on a pair of mirrored Metal4
+columns.
+
+Mirroring matters because the comparator integrates a current difference on
+CN and SN against CT and TN. A first layout routed without symmetry put 15.7 fF
+of wiring on SN against 19.7 fF on TN, and coupled the control nets unequally
+into the two sides. Its extracted netlist showed a systematic offset of
+8.7 mV at the typical corner, where the schematic shows none. In the mirrored
+layout every net of a pair couples to every other net within 0.1 fF, and the
+systematic offset is below 0.2 mV (design review row C8).
 
 Circuit
 -------

@@ -223,6 +223,70 @@ figures of each step.
      - The cascodes of C1.
      - comparator study, variant no_cascode.
 
+Findings on the extracted netlist
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix or reason
+     - test or run
+   * - C8
+     - critical
+     - The first layout, routed without symmetry, put 15.7 fF of wiring on SN
+       and 19.7 fF on TN and coupled DUMP, R and the other control nets
+       unequally into the two sides. The extracted comparator had a mean
+       offset of 8.2 mV over 30 samples, and with 12 mV of input every
+       threshold of the pre-gain sweep decided wrongly.
+     - The differential part is drawn as two mirror images, with the shared
+       devices split in two (``gen/layout/mirror.tcl``).
+     - offset bench (core_offset_mean, core_pregain_decisions).
+   * - C9
+     - major
+     - On the extracted netlist the kick on I1 and I2 is 0.099 unit at the
+       typical corner and 0.108 at the slow corner, against 0.02, and the two
+       kicks differ by 0.019 and 0.023 unit, against 0.01. When DUMP empties
+       CN at SE, DN steps by about 60 mV, the pair's common source CS follows,
+       and I1 and I2 follow CS through the pair's gate capacitance. The likely
+       path from CN to DN is the drain junction of each cascode, whose well is
+       tied to DN. EQ also couples 3.5 fF into TAILB, which moves CS when EQ
+       falls. The kicks on I1 and I2 agree within 0.001 unit at SE and part
+       afterwards, when the latch drives one sense node to VDD. A 30 fF
+       capacitor on TAILB, a slower dump switch or 50 fF on DN and DT, each
+       tried on the extracted netlist with the earlier replica of C11, left
+       the kick above 0.03.
+     - None yet. It stands in pending. A cascode whose drain junction does not
+       reach DN, or a dump node held at the sense level, are the next
+       candidates.
+     - offset bench (core_kick, core_kick_balance).
+   * - C10
+     - major
+     - The extracted comparator takes 6.8 ns from E to D or DB at the typical
+       corner and 11.8 ns at the slow corner, against the architecture's
+       estimate of 3 to 4 ns at the slow corner for a whole (15,4) counter.
+       The delay chain of 0.3/0.5 inverters drives long wires, R, P and EC
+       must wait for the tail's step and the common source to settle, and the
+       window of C11 lasts 2.0 ns (typical) and 3.6 ns (slow).
+     - None yet. It stands in pending as a budget item.
+     - offset bench (output_delay_ns).
+
+   * - C11
+     - critical
+     - The extracted sense nodes carry about 22 fF of wiring each that the
+       replica node RP lacks, so the window ended with SN near 0.16 V instead
+       of 0.3 V. The pre-gain fell to 22.5 mV and the offset sigma over 30
+       samples rose to 2.51 mV, above the specification's 2.5 mV.
+     - MRP narrowed from 0.50 to 0.30 um, so the replica trips later. On the
+       extracted netlist the pre-gain rose to 34.1 mV (typical) and 29.4 mV
+       (slow), and the offset sigma fell to 2.08 mV. The longer window raised
+       the kick from 0.038 to 0.099 unit (row C9), which was accepted because
+       core_offset is the specification's row.
+     - offset bench (core_offset, core_pregain).
+
 Cases of the second review of the plan
 --------------------------------------
 
@@ -276,11 +340,13 @@ the rule here and an item in ``signoff/pending``.
      - major
      - core_offset limits only the sigma, so a systematic mean offset could use
        up the margin unseen.
-     - The study prints abs(mean) + 4 sigma of the 30 samples. A signoff row
-       for it needs the 30 samples at both corners and every common mode in one
-       figure, which the bench does not produce yet.
-     - comparator study (schematic level). Still open
-       (review:mean_offset in pending).
+     - The row core_offset_mean limits the mean of the same 30 samples to
+       2 mV. With sigma at most 2.5 mV this keeps abs(mean) + 4 sigma within
+       12 mV. The case held: the first extracted layout had a mean of 8.2 mV
+       (row C8). The samples run at the typical corner only, with the worse
+       of two common modes (0.05 V and 0.45 V) in each sample. The slow corner
+       with mismatch is not run.
+     - offset bench (core_offset_mean).
    * - R6
      - major
      - The generator accepts weights that it cannot balance or resolve, such

@@ -49,7 +49,7 @@ namespace eval crtl_core {
         {MOB3  nmos 0.50 0.13 1 DB   TN   VSS  VSS}
         {MOB4  nmos 0.50 0.13 1 DB   SEB  VSS  VSS}
 
-        {MRP   pmos 0.50 0.50 1 RP   TAILB VDD  VDD}
+        {MRP   pmos 0.30 0.50 1 RP   TAILB VDD  VDD}
         {MRC   pmos 0.50 1.00 1 VDD  RP   VDD  VDD}
         {MRR   nmos 0.30 0.13 1 RP   EQ   VSS  VSS}
         {MDTN  nmos 0.60 0.13 1 DETB RP   VSS  VSS}
