@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 BUILT := crtl_core
 
-.PHONY: all schematics layout test signoff check clean
+.PHONY: all schematics layout test signoff check study clean
 
 all: schematics layout
 
@@ -34,6 +34,10 @@ check: all
 	echo "stage test: $$(( $$(date +%s) - start )) s"; \
 	start=$$(date +%s); signoff run signoff/sumweigh.toml || status=1; \
 	echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# comparator study at schematic level, about 10 minutes on 8 cores
+study: schematics
+	bench/study/run.sh
 
 clean:
 	rm -rf build

@@ -81,7 +81,7 @@ equalize, EQ shorts SN and TN (MEQ) and pulls both to VSS (MRS1, MRS2). The
 outputs are D = NOR(SN, SEB) and DB = NOR(TN, SEB), skewed with weak PMOS so
 that a sense node partway up reads as a one.
 
-The integration window ends on a replica. MRP, biased like the tail, charges
+The integration window ends on a replica. MRP (0.30/0.5), biased like the tail, charges
 the replica node RP (loaded by MRC) from the moment EQ falls. When RP reaches
 the trip point of the skewed inverter MDTN and MDTP, DET rises, INT falls and
 SE rises. The window therefore follows the tail current and the corner, and SN
@@ -166,12 +166,84 @@ on each input and a unit of 12 fF, as in a (15,4) counter.
    * - time from the fall of SE to the rise of EQ
      - core_equalize_order
      - positive
+   * - mean offset over the 30 samples of core_offset
+     - core_offset_mean
+     - within 2 mV, so that abs(mean) + 4 sigma stays within 12 mV
+   * - thresholds of the pre-gain sweep that decide zero with 12 mV of input
+     - core_pregain_decisions
+     - none
 
-The extracted figures of the latest ``signoff run`` are in
-``build/signoff/sumweigh/report.json`` and in the table below, which names the
-run that made it.
+Every ``signoff run`` writes the extracted figures to
+``build/signoff/sumweigh/report.json``. The table below comes from the
+``signoff run`` of ``.ci/run`` on a clean clone on 2026-12-20, on the netlist
+that signoff extracted from the mirrored layout. The offset samples use
+signoff's seeds 1 to 30, and each sample's figure is the larger of the offsets
+at common modes of 0.05 V and 0.45 V.
 
-EXTRACTED_RESULTS
+.. list-table:: Extracted crtl_core
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - limit
+     - met
+   * - offset sigma, 30 samples (mV)
+     - 2.08
+     - not run
+     - at most 2.5
+     - yes
+   * - offset mean, 30 samples (mV)
+     - 0.06
+     - not run
+     - within 2
+     - yes
+   * - offset without mismatch, 0.05 V and 0.45 V (mV)
+     - -0.13, -0.06
+     - -0.16, -0.06
+     - 
+     - 
+   * - smallest pre-gain over 15 thresholds (mV)
+     - 34.1
+     - 29.4
+     - at least 14
+     - yes
+   * - thresholds deciding wrongly with 12 mV of input
+     - 0
+     - 0
+     - none
+     - yes
+   * - kick, largest of I1 and I2 (unit)
+     - 0.099
+     - 0.108
+     - at most 0.02
+     - no
+   * - kick difference (unit)
+     - 0.019
+     - 0.023
+     - at most 0.01
+     - no
+   * - fall of SE to rise of EQ (ps)
+     - 2124
+     - 3566
+     - positive
+     - yes
+   * - integration window, INT to SE (ns)
+     - 2.00
+     - 3.63
+     - 
+     - 
+   * - E to D or DB (ns)
+     - 6.8
+     - 11.8
+     - 
+     - 
+
+The kick misses its limit on the extracted netlist, and the two open rows stand
+in ``signoff/pending`` with their reasons. Design review rows C9 to C11 say
+what was tried and what is next. The delay from E to the outputs is far longer
+than the architecture's estimate for a whole counter, and stands in pending as
+a budget item.
 
 Comparator study
 ----------------

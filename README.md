@@ -43,4 +43,4 @@ The process kit is ihp-sg13g2 under `$PDK_ROOT`.
 | doc/ | datasheets, studies and the design review table |
 | tests/ | unit tests, tests/cases (written here), tests/fixtures (from elsewhere), tests/faults (patches) |
 
-Run the unit tests alone with `make test`.
+Run the unit tests alone with `make test`. `make study` repeats the comparator study of doc/crtl_core.rst at schematic level.
