@@ -93,38 +93,32 @@ proc measure::bisection {steps lo hi count vdd} {
     return [expr {($last(1) + $last(0)) / 2.0}]
 }
 
-# Worst of a list
+# Worst and least of a list
 
-# Returns the value of largest magnitude, keeping its sign. The first of equal
-# magnitudes wins.
-proc measure::worst {values} {
+# Returns the value that the comparison prefers over every other, keeping its
+# sign. The first of equal values wins.
+proc measure::pick {values prefer what} {
     if {[llength $values] == 0} {
-        error "no values to take the worst of"
+        error "no values to take the $what of"
     }
-    set worst ""
+    set best ""
     foreach value $values {
         set value [number $value "value"]
-        if {$worst eq "" || abs($value) > abs($worst)} {
-            set worst $value
+        if {$best eq "" || [apply $prefer $value $best]} {
+            set best $value
         }
     }
-    return $worst
+    return $best
 }
 
-# Least of a list
+# The value of largest magnitude
+proc measure::worst {values} {
+    return [pick $values {{a b} {expr {abs($a) > abs($b)}}} worst]
+}
 
+# The smallest value
 proc measure::least {values} {
-    if {[llength $values] == 0} {
-        error "no values to take the least of"
-    }
-    set least ""
-    foreach value $values {
-        set value [number $value "value"]
-        if {$least eq "" || $value < $least} {
-            set least $value
-        }
-    }
-    return $least
+    return [pick $values {{a b} {expr {$a < $b}}} least]
 }
 
 # Pre-gain

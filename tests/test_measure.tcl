@@ -3,29 +3,17 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source bench/measure.tcl
+source tests/check.tcl
 fconfigure stdout -buffering line
 
-set passed 0
-set failed 0
 set cases tests/cases/offset
 set vdd 1.2
 
-# The deck's bracket and step count, and the width of the final bracket
+# A bracket and step count like the deck's, and the width of the final bracket
 set low -0.0199
 set high 0.0201
 set count 10
 set final_step [expr {($high - $low) / 2**$count}]
-
-proc check {label ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "PASS $label"
-    } else {
-        incr failed
-        puts "FAIL $label $detail"
-    }
-}
 
 # Returns the script's result, or its error message after "error:"
 proc attempt {script} {

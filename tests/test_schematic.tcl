@@ -3,21 +3,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source gen/schematic.tcl
+source tests/check.tcl
 fconfigure stdout -buffering line
-
-set passed 0
-set failed 0
-
-proc check {label ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "PASS $label"
-    } else {
-        incr failed
-        puts "FAIL $label $detail"
-    }
-}
 
 # Run folder
 set run [file join /tmp test_schematic.[pid]]
