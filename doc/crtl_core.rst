@@ -17,7 +17,7 @@ Pins
      - meaning
    * - I1
      - input
-     - floating node of the positive weights; reset to VSS while R is high
+     - floating node of the positive weights, reset to VSS while R is high
    * - I2
      - input
      - floating node of the negative weights and the threshold
@@ -34,7 +34,8 @@ Pins
      - inout
      - supplies, on the Metal1 rails
 
-The cell is a block of 9 rows of the slice template, 36.48 um by 34.02 um,
+The cell is a block of 9 rows of the slice template, 36.48 um by 34.02 um
+(signoff reports 1280 um2 with the rails and NWell that overhang the outline),
 drawn by ``gen/layout/crtl_core.tcl`` from the device records in
 ``gen/crtl_core.tcl``. Its signal pins are on Metal2, with I1, I2, D and DB at
 the bottom edge and E at the top. Metal5 and TopMetal1 are free for the
@@ -59,8 +60,9 @@ columns.
 Mirroring matters because the comparator integrates a current difference on
 CN and SN against CT and TN. A first layout routed without symmetry put 15.7 fF
 of wiring on SN against 19.7 fF on TN, and coupled the control nets unequally
-into the two sides. Its extracted netlist showed a systematic offset of
-8.7 mV at the typical corner, where the schematic shows none. In the mirrored
+into the two sides. On its extracted netlist the offset bench found a
+systematic offset of 8.7 mV at the typical corner without mismatch, where the
+schematic shows none. In the mirrored
 layout every net of a pair couples to every other net within 0.1 fF, and the
 systematic offset is below 0.2 mV (design review row C8).
 
@@ -156,7 +158,7 @@ on each input and a unit of 12 fF, as in a (15,4) counter.
    * - SN - TN at SE for each of 15 thresholds from 17 mV to 0.5 V, with
        12 mV of input, both corners
      - core_pregain
-     - at least 14 mV, four times the latch's own offset sigma
+     - at least 15 mV, four times the latch's own offset sigma
    * - largest excursion of V(I1) or V(I2) from INT to the fall of E
      - core_kick
      - at most 0.02 unit
@@ -254,8 +256,9 @@ and its reason is a row of doc/design_review.rst (rows C1 to C7). You can repeat
 the study with ``bench/study/run.sh``, which runs the offset bench on the
 schematic netlist of every variant in ``bench/study/variants.tcl`` at both
 corners without mismatch, and on the final network over 30 mismatch samples.
-The figures below come from one such run on 2026-12-20, summarised in
-``build/study/summary.txt``.
+The figures below come from one such run on 2026-12-20 with the final network
+of this page, summarised in ``build/study/summary.txt``. The bench reads each
+decision 17.9 ns after E and takes the kick from just before EQ falls.
 
 .. list-table:: Nominal runs of the study variants (schematic netlists)
    :header-rows: 1
@@ -266,104 +269,109 @@ The figures below come from one such run on 2026-12-20, summarised in
      - kick (unit)
      - kick difference (unit)
      - SE to EQ (ps)
-     - E to D (ns)
+     - E to D or DB (ns)
    * - final
      - typical
-     - 34.0
-     - 0.0151
-     - 0.0035
-     - 1343
-     - 3.23
-   * - final
-     - slow
-     - 31.6
-     - 0.0157
-     - 0.0041
-     - 2192
-     - 5.39
-   * - cascode_bulk_vdd
-     - typical
-     - 21.2
-     - 0.0102
-     - 0.0014
-     - 1343
-     - 3.23
-   * - cascode_bulk_vdd
-     - slow
-     - 18.1
-     - 0.0085
-     - 0.0015
-     - 2192
-     - 5.39
-   * - small_cascode
-     - typical
-     - 25.3
-     - 0.0208
-     - 0.0057
-     - 1343
-     - 3.23
-   * - small_cascode
-     - slow
-     - 21.7
-     - 0.0191
-     - 0.0056
-     - 2192
-     - 5.39
-   * - no_cascode
-     - typical
-     - 35.1
-     - 0.1568
-     - 0.0177
-     - 1343
-     - 3.23
-   * - no_cascode
-     - slow
-     - 32.2
-     - 0.1494
-     - 0.0184
-     - 2192
-     - 5.38
-   * - early_integration
-     - typical
-     - 42.8
-     - 0.0961
-     - 0.0070
-     - 752
-     - 2.61
-   * - early_integration
-     - slow
-     - 36.5
-     - 0.0642
-     - 0.0035
-     - 1236
-     - 4.40
-   * - long_latch
-     - typical
-     - 32.3
-     - 0.0118
-     - 0.0021
+     - 30.8
+     - 0.064
+     - 0.016
      - 1344
-     - 3.17
+     - 3.61
+   * - final
+     - slow
+     - 27.4
+     - 0.071
+     - 0.019
+     - 2192
+     - 6.14
+   * - cascode_bulk_vdd
+     - typical
+     - 25.7
+     - 0.036
+     - 0.012
+     - 1344
+     - 3.61
+   * - cascode_bulk_vdd
+     - slow
+     - 21.4
+     - 0.039
+     - 0.015
+     - 2192
+     - 6.13
+   * - small_cascode
+     - typical
+     - 20.4
+     - 0.095
+     - 0.028
+     - 1344
+     - 3.61
+   * - small_cascode
+     - slow
+     - 16.5
+     - 0.107
+     - 0.036
+     - 2192
+     - 6.15
+   * - no_cascode
+     - typical
+     - 40.2
+     - 0.252
+     - 0.028
+     - 1344
+     - 3.60
+   * - no_cascode
+     - slow
+     - 36.9
+     - 0.251
+     - 0.033
+     - 2192
+     - 6.12
+   * - early_integration
+     - typical
+     - 52.9
+     - 0.181
+     - 0.013
+     - 752
+     - 3.01
+   * - early_integration
+     - slow
+     - 42.0
+     - 0.152
+     - 0.018
+     - 1236
+     - 5.17
+   * - long_latch
+     - typical
+     - 33.9
+     - 0.050
+     - 0.014
+     - 1344
+     - 3.47
    * - long_latch
      - slow
-     - no decision
-     - 
-     - 
-     - 
-     - 
+     - 31.1
+     - 0.055
+     - 0.016
+     - 2193
+     - 5.91
 
 What each variant shows:
 
 * The cascodes in the shared NWell (cascode_bulk_vdd) and the smaller cascodes
   (small_cascode) lose pre-gain, because the cascode's source level leaves the
   pair too little drain headroom at the low thresholds. The small cascodes also
-  kick I1 by more than 0.02 unit.
+  kick I1 and I2 harder.
 * Without cascodes (no_cascode) the pair's drains follow the integration and
-  kick I1 and I2 by about 0.15 unit, almost eight times the limit.
+  the kick is four times that of the final network.
 * Integration that starts before the pair's common source has settled
-  (early_integration) gains pre-gain but kicks by up to 0.096 unit.
-* A longer latch (long_latch) gives no decision at the slow corner for an input
-  near the offset, within 3.5 ns of SE.
+  (early_integration) gains pre-gain but nearly triples the kick.
+* The longer latch (long_latch) decides in this run, but only because the bench
+  now reads the decision 17.9 ns after E. An earlier bench that read it 3.5 ns
+  after SE found no decision at the slow corner for an input near the offset,
+  which is why the final latch is shorter (design review row C5).
+* Even the final network kicks by 0.064 unit at schematic level, so the kick is
+  not a layout effect alone (design review row C9). The cascodes in the shared
+  NWell kick least, at the cost of pre-gain.
 
 Offset over 30 mismatch samples of the final network at the typical corner, in
 the same study run:
@@ -376,25 +384,26 @@ the same study run:
      - sigma (mV)
      - abs(mean) + 4 sigma (mV)
    * - every device
-     - -0.026
-     - 2.189
-     - 8.78
+     - 0.036
+     - 2.294
+     - 9.21
    * - latch devices only (MN3, MN4, MP1, MP2, MN8, MP9)
-     - 0.080
-     - 1.087
-     - 4.43
+     - 0.037
+     - 1.215
+     - 4.90
 
 The latch's own offset, referred to SN and TN, is its input-referred sigma times
-the pre-gain per volt of input at the lowest thresholds: 1.087 mV times
-35.8 mV / 12 mV, which is 3.24 mV. Four times that is 13.0 mV, which the
-core_pregain row rounds up to 14 mV. The smallest pre-gain of the final network
-at schematic level is 31.6 mV, at the slow corner.
+the pre-gain per volt of input at the lowest thresholds: 1.215 mV times
+35.0 mV / 12 mV, which is 3.54 mV. Four times that is 14.2 mV, which the
+core_pregain row rounds up to 15 mV. The smallest pre-gain of the final network
+is 27.4 mV at schematic level and 29.4 mV on the extracted netlist, both at the
+slow corner.
 
 As a hand check of the offset, the kit's PMOS threshold mismatch coefficient is
 2.2 mV um per device, so the pair of 8 um2 devices alone gives
-2.2 / sqrt(8) * sqrt(2) = 1.10 mV. The latch adds 1.09 mV, so in quadrature
+2.2 / sqrt(8) * sqrt(2) = 1.10 mV. The latch adds 1.22 mV, so in quadrature
 the remaining devices (cascodes, switches, integration capacitors) account for
-about 1.5 mV of the 2.19 mV.
+about 1.6 mV of the 2.29 mV.
 
 What was not done
 -----------------

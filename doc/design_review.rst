@@ -191,8 +191,10 @@ figures of each step.
    * - C3
      - critical
      - A fixed delay from E to SE cannot follow the integration rate, which
-       moves with the tail current and the corner. With a fixed window, SN
-       reached 0.21 V at the typical corner and 0.06 V at the slow one.
+       moves with the tail current and the corner. In an exploratory run with
+       ideal control waveforms and the same window at both corners, SN reached
+       0.21 V at the typical corner and 0.06 V at the slow one. That deck was
+       not kept.
      - The integration ends when a replica current (MRP, from TAILB) has
        charged a replica node RP (MRC) to the trip point of a skewed inverter.
        DET then ends INT and raises SE.
@@ -201,25 +203,32 @@ figures of each step.
      - critical
      - With a 2 um2 pair and a 1.0/0.25 latch, the offset sigma at schematic
        level exceeded 2.5 mV, with the latch's own offset the largest part.
+       These were exploratory mismatch runs of 16 to 30 samples that were not
+       kept; the study runner's figures for the final network are in
+       doc/crtl_core.rst.
      - The pair is 16/0.5 (8 um2 a side, deeper in weak inversion for more
        gm/I), the latch NMOS 2/0.5 and the latch PMOS 2/0.25.
      - offset bench (core_offset) and the comparator study's mismatch runs.
    * - C5
      - major
      - A 3/1 NMOS latch with a 1/0.5 PMOS latch regenerated too slowly at the
-       slow corner, so an input near the offset gave no decision.
+       slow corner. In a run of the study runner whose bench read the decision
+       8.9 ns after E, an input near the offset gave no decision. The present
+       bench reads it at 17.9 ns, where the variant decides.
      - The latch sizes of C4.
      - comparator study, variant long_latch.
    * - C6
      - major
      - Integration started while the pair's common source was still settling
-       after the plates rose, so V(I1) kept moving after INT.
+       after the plates rose, so V(I1) kept moving after INT. The variant
+       early_integration kicks by 0.181 unit against 0.064 for the final
+       network.
      - Four more inverters (MD1 to MD4) between P and EC.
      - comparator study, variant early_integration (core_kick).
    * - C7
      - major
-     - Without cascodes the pair's drains follow SN and TN and the kick on I1
-       exceeds 0.02 unit.
+     - Without cascodes the pair's drains follow SN and TN, and the kick on I1
+       and I2 is 0.252 unit against 0.064 for the final network.
      - The cascodes of C1.
      - comparator study, variant no_cascode.
 
