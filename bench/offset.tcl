@@ -3,7 +3,7 @@
 # Run by signoff as the command of bench "offset", once for each corner and
 # mismatch sample, from the project root. It includes $SIGNOFF_HEADER and
 # $SIGNOFF_NETLIST in its own decks, works in $SIGNOFF_DIR and prints figures as
-# "name = number". A mismatch sample measures the offset only; a run without a
+# "name = number". A mismatch sample measures the offset only. A run without a
 # seed also measures the pre-gain, the kick and the order of SE and EQ.
 
 set here [file dirname [file normalize [info script]]]

@@ -115,7 +115,8 @@ Findings of the design review
        lifted I1 by up to 3 units.
      - The tail runs through the whole evaluation. DUMP returns the current to
        VSS at SE, and the cascodes keep the drains still.
-     - offset bench (core_kick: at most 0.02 unit from INT to the fall of E).
+     - offset bench (core_kick: at most 0.02 unit from just before EQ falls to
+       the fall of E). Unmet on the extracted netlist, see row C9.
    * - 13
      - critical
      - A switched tail made the overdrive depend on V(I), so low thresholds
