@@ -49,7 +49,7 @@ centre line, in the bottom five rows. ``gen/layout/mirror.tcl`` finds the
 device pairs in the records (MR1 and MR2, MP5 and MP6, and so on, 13 pairs) and
 the net pairs that they imply (I1 and I2, DN and DT, CN and CT, SN and TN, OD
 and OB, D and DB). One device of each pair goes into a half that the slice
-router places and routes; the other half is its mirror image. The shared
+router places and routes, and the other half is its mirror image. The shared
 devices MP7, MEQ, MN8 and MP9 are each drawn as two parallel devices of half
 width, one in each half, which LVS merges again. CS, FN and FP cross the centre
 line on straight bridges, and SN and TN cross on a twist whose two paths are

@@ -205,7 +205,7 @@ figures of each step.
      - With a 2 um2 pair and a 1.0/0.25 latch, the offset sigma at schematic
        level exceeded 2.5 mV, with the latch's own offset the largest part.
        These were exploratory mismatch runs of 16 to 30 samples that were not
-       kept; the study runner's figures for the final network are in
+       kept. The study runner's figures for the final network are in
        doc/crtl_core.rst.
      - The pair is 16/0.5 (8 um2 a side, deeper in weak inversion for more
        gm/I), the latch NMOS 2/0.5 and the latch PMOS 2/0.25.

@@ -28,7 +28,7 @@ The process kit is ihp-sg13g2 under `$PDK_ROOT`.
 
 ## Sign-off
 
-`signoff run signoff/sumweigh.toml` judges every view. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, one row per open item with its reason; the library is not signed off then. The specification's limits are locked in `signoff/sumweigh.limits.toml`, a copy of the shared lock that `signoff run` compares.
+`signoff run signoff/sumweigh.toml` judges every view. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, one row per open item with its reason, and the library is not signed off then. The specification's limits are locked in `signoff/sumweigh.limits.toml`, a copy of the shared lock that `signoff run` compares.
 
 ## Layout of the repository
 
