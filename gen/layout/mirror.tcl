@@ -19,6 +19,21 @@ namespace eval mirror {
     variable marks {1 2 3 4 5 6 D B N T}
 }
 
+# Wiring drawn apart
+
+# Draws a plan's wiring shifted by shift, apart from the shapes drawn so far,
+# and returns its pins and its shapes without adding them.
+proc mirror::draw_apart {plan shift} {
+    set kept $slice::shapes
+    set slice::shapes [dict create]
+    set slice::shift $shift
+    set native [slice::draw_wiring $plan]
+    set slice::shift 0
+    set drawn $slice::shapes
+    set slice::shapes $kept
+    return [list $native $drawn]
+}
+
 # Pairs from the records
 
 # Two devices pair when they are of one kind and size, their names differ in
@@ -390,11 +405,7 @@ proc mirror::build {name pins records} {
     set template $slice::shapes
 
     # Right half and its image
-    set slice::shapes [dict create]
-    set slice::shift $offset
-    set native [slice::draw_wiring $plan_half]
-    set slice::shift 0
-    set drawn $slice::shapes
+    lassign [mirror::draw_apart $plan_half $offset] native drawn
     set slice::shapes [dict create]
     dict for {layer list} $drawn {
         foreach rectangle $list {
@@ -471,13 +482,7 @@ proc mirror::build {name pins records} {
 
     # Rows above and the columns that reach them
     set shift [dict get $plan_rest shift]
-    set kept $slice::shapes
-    set slice::shapes [dict create]
-    set slice::shift $shift
-    set native [slice::draw_wiring $plan_rest]
-    set slice::shift 0
-    set drawn $slice::shapes
-    set slice::shapes $kept
+    lassign [mirror::draw_apart $plan_rest $shift] native drawn
     dict for {layer list} $drawn {
         foreach rectangle $list {
             slice::add $layer {*}[mirror::move $rectangle $shift]
