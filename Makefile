@@ -3,24 +3,30 @@
 SHELL := /bin/bash
 BUILT := crtl_core
 
-.PHONY: all schematics layout test signoff check study clean
+.PHONY: all schematics layout views test signoff check study clean
 
 all: schematics layout
 
 # xschem views and netlists
 schematics: $(BUILT:%=build/xschem/%.spice)
 
-xschem/crtl_core.sch: gen/schematic.tcl gen/crtl_core.tcl
-	tclsh gen/schematic.tcl gen/crtl_core.tcl xschem
+build/xschem/crtl_core.sch build/xschem/crtl_core.sym &: gen/schematic.tcl gen/crtl_core.tcl
+	tclsh gen/schematic.tcl gen/crtl_core.tcl build/xschem
 
-build/xschem/%.spice: xschem/%.sch gen/netlist.sh
+build/xschem/%.spice: build/xschem/%.sch build/xschem/%.sym gen/netlist.sh
 	sh gen/netlist.sh $<
 
 # Magic layout, GDS and LEF
-layout: $(BUILT:%=build/gds/%.gds)
+layout: $(BUILT:%=build/gds/%.gds) $(BUILT:%=build/lef/%.lef)
 
-build/gds/crtl_core.gds: gen/crtl_core.tcl gen/template.tcl $(wildcard gen/layout/*.tcl) gen/layout/run_magic.sh
+build/gds/crtl_core.gds build/lef/crtl_core.lef &: gen/crtl_core.tcl gen/template.tcl $(wildcard gen/layout/*.tcl) gen/layout/run_magic.sh
 	gen/layout/run_magic.sh crtl_core
+
+# Copy the built LEF and xschem views over the committed ones. It is not part
+# of all, since the sign-off compares the committed views with the built ones.
+views: $(BUILT:%=build/lef/%.lef) $(BUILT:%=build/xschem/%.sch) $(BUILT:%=build/xschem/%.sym)
+	cp $(BUILT:%=build/lef/%.lef) lef/
+	cp $(BUILT:%=build/xschem/%.sch) $(BUILT:%=build/xschem/%.sym) xschem/
 
 # unit tests, then the sign-off
 test:

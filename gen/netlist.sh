@@ -30,7 +30,7 @@ mkdir -p "$HOME/.xschem" "$folder"
 # for this kit whatever the shell holds. Keep undo in memory, since runs that
 # start together would share the undo files in the user folder.
 export PDK=ihp-sg13g2
-settings="set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(pwd)/xschem"
+settings="set top_is_subckt 1; set undo_type memory"
 
 # Lines of an xschem log that say nothing about the netlist
 banner='^(Using run time directory |Sourcing .* init file$|MODELS_(NGSPICE|XYCE): |-+/|$)'
@@ -45,10 +45,13 @@ for schematic in "$@"; do
     [ -f "$schematic" ] || { echo "netlist: error: $schematic does not exist" >&2; exit 1; }
     rm -f "$netlist"
 
+    # Find the cell's symbol in the schematic's own folder
+    library=$(cd "$(dirname "$schematic")" && pwd)
+
     # Run xschem. It exits with 10 when its electrical rule check has
     # something to say, such as a gate that nothing drives.
     status=0
-    xschem -n -s -q -x -r --rcfile "$rcfile" --tcl "$settings" \
+    xschem -n -s -q -x -r --rcfile "$rcfile" --tcl "$settings; append XSCHEM_LIBRARY_PATH :$library" \
         -o "$folder" -N "$cell.spice" "$schematic" >"$log" 2>&1 || status=$?
     if [ $status -ne 0 ] && [ $status -ne 10 ]; then
         cat "$log" >&2

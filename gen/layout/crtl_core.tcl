@@ -3,7 +3,7 @@
 # Run inside Magic from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/layout/crtl_core.tcl
 # It reads the network in gen/crtl_core.tcl and writes build/mag/crtl_core.mag,
-# build/gds/crtl_core.gds and lef/crtl_core.lef.
+# build/gds/crtl_core.gds and build/lef/crtl_core.lef.
 
 proc main {root} {
     foreach part {gen/template.tcl gen/layout/rules.tcl gen/layout/devices.tcl
@@ -22,7 +22,7 @@ proc main {root} {
     mirror::build crtl_core $crtl_core::pins $crtl_core::devices
     slice::check_drc crtl_core
     slice::write_views crtl_core gen/crtl_core.tcl $mag \
-        [file join $root build gds crtl_core.gds] [file join $root lef crtl_core.lef]
+        [file join $root build gds crtl_core.gds] [file join $root build lef crtl_core.lef]
 }
 
 if {[catch {main [file normalize [file join [file dirname [info script]] .. ..]]} message]} {

@@ -24,7 +24,7 @@ if ! command -v magic >/dev/null; then
     echo "run_magic: magic is not on the PATH" >&2
     exit 1
 fi
-mkdir -p build/mag build/gds lef
+mkdir -p build/mag build/gds build/lef
 
 # Show the script's own progress lines as they come, and keep all of Magic's
 # output in the log.
@@ -37,7 +37,7 @@ if ! magic -dnull -noconsole -rcfile "$rcfile" "$script" </dev/null 2>&1 | tee "
 fi
 
 # Check that this run wrote each view, since an older one may still be there.
-for view in "build/mag/$cell.mag" "build/gds/$cell.gds" "lef/$cell.lef"; do
+for view in "build/mag/$cell.mag" "build/gds/$cell.gds" "build/lef/$cell.lef"; do
     if ! grep -q "^$cell: wrote .*$view\$" "$log" || [ ! -s "$view" ]; then
         echo "run_magic: $view was not written" >&2
         exit 1

@@ -11,6 +11,8 @@ From a clone, two commands set everything up:
 | `make` | builds the library: schematics and their netlists, layouts, GDS and LEF |
 | `make check` | runs the unit tests and then `signoff run signoff/sumweigh.toml`, and prints the time of each stage |
 
+`make` writes every view under build/ and leaves the committed views in xschem/ and lef/ as they are. The sign-off compares the committed views with the built ones, so after you change a cell on purpose, run `make views` to copy the built LEF, schematic and symbol over the committed copies.
+
 `.ci/run` is what CI runs. It installs the Debian packages the project uses, calls `make` and `make check`, and prints `signoff/pending`.
 
 ## Tools you need
