@@ -168,3 +168,41 @@ proc measure::kick_units {shift coupling amplitude rise unit vdd} {
     set total [expr {$coupling * $amplitude / $rise}]
     return [expr {$shift * $total / ($unit * $vdd)}]
 }
+
+# Parts of the latency
+
+# Splits the output delay at the events of one evaluation: the start of E's
+# rise, INT rising, SE rising, SN and TN apart by half the supply, and D or DB
+# rising. Returns the start, integration, regeneration and output parts in
+# seconds, which add up to the output delay. Every part must be positive, so
+# events out of order are an error.
+proc measure::latency_parts {enable integrate latch split output} {
+    set times {}
+    foreach name {enable integrate latch split output} what {"E rise" "INT rise" "SE rise" "SN and TN split" "D or DB rise"} {
+        lappend times $what [number [set $name] "time of $what"]
+    }
+    set parts {}
+    foreach {what time} [lrange $times 2 end] {earlier before} [lrange $times 0 end-2] {
+        if {$time <= $before} {
+            error "events out of order: $what at $time s is not after $earlier at $before s"
+        }
+        lappend parts [expr {$time - $before}]
+    }
+    return $parts
+}
+
+# Energy
+
+# Converts the charge drawn from the supply over one evaluation cycle into
+# energy in fJ.
+proc measure::energy {charge vdd} {
+    set charge [number $charge "charge drawn from VDD"]
+    set vdd [number $vdd "supply"]
+    if {$vdd <= 0} {
+        error "the supply of $vdd V is not positive"
+    }
+    if {$charge < 0} {
+        error "the charge of $charge C is negative, so VDD took charge back"
+    }
+    return [expr {$charge * $vdd * 1e15}]
+}

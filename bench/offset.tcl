@@ -4,7 +4,8 @@
 # mismatch sample, from the project root. It includes $SIGNOFF_HEADER and
 # $SIGNOFF_NETLIST in its own decks, works in $SIGNOFF_DIR and prints figures as
 # "name = number". A mismatch sample measures the offset only. A run without a
-# seed also measures the pre-gain, the kick and the order of SE and EQ.
+# seed also measures the pre-gain, the kick, the parts of the latency, the
+# idle current, the energy per evaluation and the order of SE and EQ.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
@@ -28,10 +29,10 @@ set thresholds 15
 set swing 0.5
 set enable_at 0.5e-9
 # Read the decision late enough for the extracted netlist at the slow corner,
-# where SE rises near 10 ns and an input near the offset takes another 4 ns
-# to resolve.
-set decide_at 17.9e-9
-set fall_at 18.0e-9
+# which decides 1.1 to 1.5 ns after E rises. An input near the offset takes
+# longer to resolve than that, so about 3 ns of slack is left for it.
+set decide_at 4.4e-9
+set fall_at 4.5e-9
 
 proc fail {message} {
     puts stderr "offset bench: $message"
@@ -181,29 +182,39 @@ foreach {k gain} $gains {
 }
 puts [format "pregain_min_mv = %.3f" [expr {[measure::least [dict values $gains]] * 1e3}]]
 
-# Kick and the falling edge
+# Kick, latency, energy and the falling edge
 
 # One whole evaluation at mid swing. The node voltage just before EQ starts
 # to fall, with the plates settled, is the reference; every later excursion up
 # to the fall of E is charge put on the node by the gate's own events, the
 # edges of EQ, INT and DUMP among them.
-puts "offset bench: kick and falling-edge order"
+puts "offset bench: kick, latency, energy and falling-edge order"
 set half [expr {$vdd / 2.0}]
 set mode 0.25
 set amplitude [expr {($mode + $halfunit / 2) * ($coupling + $ground) / $coupling}]
+
+# The energy figure takes one cycle of E, high from enable_at to fall_at and
+# low for as long again. The run ends at the end of that cycle or 4 ns after
+# the fall of E, whichever is later, which leaves room for SE to fall and EQ
+# to rise. The idle current is the mean over 0.2 to 0.05 ns before E rises,
+# with the cell still in equalize.
+set period [expr {2 * ($fall_at - $enable_at)}]
+set stop [expr {max($fall_at + 4e-9, $enable_at + $period)}]
 set body "alterparam vcm=$mode
 alterparam vd=$halfunit
 alterparam efall=$fall_at
 reset
-tran 10p [expr {$fall_at + 8e-9}]
+tran 10p $stop
 meas tran tint when v(xdut.int)=$half rise=1
 meas tran tref when v(xdut.eq)=[expr {0.95 * $vdd}] fall=1
 meas tran tp when v(xdut.p)=$half rise=1
 meas tran tse when v(xdut.se)=$half rise=1
-meas tran tsefall when v(xdut.se)=$half fall=1
-meas tran teqrise when v(xdut.eq)=$half rise=1 td=$fall_at
+let split = abs(v(xdut.sn) - v(xdut.tn))
+meas tran tsplit when split=$half rise=1
 let either = v(d) + v(db)
 meas tran td when either=$half rise=1
+meas tran tsefall when v(xdut.se)=$half fall=1
+meas tran teqrise when v(xdut.eq)=$half rise=1 td=$fall_at
 meas tran before find v(i1) when v(xdut.p)=0.1 rise=1
 meas tran i1int find v(i1) at=$&tref
 meas tran i2int find v(i2) at=$&tref
@@ -213,14 +224,16 @@ meas tran i1max max v(i1) from=$&tref to=$fall_at
 meas tran i1min min v(i1) from=$&tref to=$fall_at
 meas tran i2max max v(i2) from=$&tref to=$fall_at
 meas tran i2min min v(i2) from=$&tref to=$fall_at
-echo kick \$&tint \$&tse \$&tsefall \$&teqrise \$&td \$&before \$&i1int \$&i2int \$&i1se \$&i2se \$&i1max \$&i1min \$&i2max \$&i2min"
+meas tran idle avg i(vdd) from=[expr {$enable_at - 0.2e-9}] to=[expr {$enable_at - 0.05e-9}]
+meas tran charge integ i(vdd) from=$enable_at to=[expr {$enable_at + $period}]
+echo kick \$&tint \$&tse \$&tsplit \$&td \$&tsefall \$&teqrise \$&before \$&i1int \$&i2int \$&i1se \$&i2se \$&i1max \$&i1min \$&i2max \$&i2min \$&idle \$&charge"
 set log [run kick [deck "kick" $body]]
-set found [measure::lines $log kick 14]
+set found [measure::lines $log kick 17]
 if {[llength $found] != 1} {
     fail "the kick run printed [llength $found] result lines"
 }
 if {[catch {
-    lassign [lindex $found 0] tint tse tsefall teqrise td before i1int i2int i1se i2se i1max i1min i2max i2min
+    lassign [lindex $found 0] tint tse tsplit td tsefall teqrise before i1int i2int i1se i2se i1max i1min i2max i2min idle charge
     set rise [expr {[measure::number $i1int "V(I1) before EQ falls"] - [measure::number $before "V(I1) before P"]}]
     set kicks {}
     foreach node {1 2} {
@@ -232,10 +245,21 @@ if {[catch {
     }
     set order [expr {([measure::number $teqrise "EQ rise"] - [measure::number $tsefall "SE fall"]) * 1e12}]
     set latency [expr {([measure::number $td "D or DB rise"] - $enable_at) * 1e9}]
-    set window [expr {([measure::number $tse "SE rise"] - [measure::number $tint "INT rise"]) * 1e9}]
+    set parts [measure::latency_parts $enable_at $tint $tse $tsplit $td]
+
+    # ngspice counts a source's current from its plus to its minus terminal
+    # through the source, so i(vdd) is negative while VDD supplies the cell.
+    # Flip the sign to get the current and charge drawn from VDD.
+    set idle_current [expr {-[measure::number $idle "current of the vdd source in equalize"] * 1e6}]
+
+    # The energy holds everything the cell draws from VDD over the cycle, the
+    # static tail and bias current over the whole period among it, but not the
+    # plates' or E's drivers, which are sources to ground.
+    set energy [measure::energy [expr {-[measure::number $charge "charge of the vdd source"]}] $vdd]
 } problem]} {
     fail "kick run: $problem"
 }
+lassign $parts start window regeneration output
 puts [format "kick_i1_units = %.4f" [dict get $kicks 1]]
 puts [format "kick_i2_units = %.4f" [dict get $kicks 2]]
 puts [format "kick_diff_units = %.4f" [expr {abs([dict get $kicks 1] - [dict get $kicks 2])}]]
@@ -243,5 +267,10 @@ puts [format "kick_max_units = %.4f" [expr {abs([measure::worst [list [dict get 
 puts [format "kick_se_i1_units = %.4f" [dict get $kicks se1]]
 puts [format "kick_se_i2_units = %.4f" [dict get $kicks se2]]
 puts [format "eq_after_se_ps = %.1f" $order]
-puts [format "integration_ns = %.3f" $window]
+puts [format "start_ns = %.3f" [expr {$start * 1e9}]]
+puts [format "integration_ns = %.3f" [expr {$window * 1e9}]]
+puts [format "regeneration_ns = %.3f" [expr {$regeneration * 1e9}]]
+puts [format "output_ns = %.3f" [expr {$output * 1e9}]]
 puts [format "output_delay_ns = %.3f" $latency]
+puts [format "idle_current_ua = %.2f" $idle_current]
+puts [format "energy_fj = %.1f" $energy]

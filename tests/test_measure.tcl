@@ -225,6 +225,74 @@ expect_error "kick with a negative rise fails" {measure::kick_units 1e-3 200e-15
 expect_error "kick with a negative plate amplitude fails" {measure::kick_units 1e-3 200e-15 -0.4625 0.25 12e-15 1.2} "not positive"
 expect_error "kick with a shift 'nan' fails" {measure::kick_units nan 200e-15 0.4625 0.25 12e-15 1.2} "not a number"
 
+# Each of unit, supply and coupling not positive on its own
+foreach {name script} {
+    "a zero unit" {measure::kick_units 1e-3 200e-15 0.4625 0.25 0 1.2}
+    "a negative unit" {measure::kick_units 1e-3 200e-15 0.4625 0.25 -12e-15 1.2}
+    "a zero supply" {measure::kick_units 1e-3 200e-15 0.4625 0.25 12e-15 0}
+    "a negative supply" {measure::kick_units 1e-3 200e-15 0.4625 0.25 12e-15 -1.2}
+    "a zero coupling" {measure::kick_units 1e-3 0 0.4625 0.25 12e-15 1.2}
+    "a negative coupling" {measure::kick_units 1e-3 -200e-15 0.4625 0.25 12e-15 1.2}
+} {
+    expect_error "kick with $name fails" $script "not positive"
+}
+
+# Parts of the latency
+# E rises at 0.5 ns, INT at 0.62 ns, SE at 0.81 ns, SN and TN split at
+# 1.05 ns and D rises at 1.19 ns. The parts are 0.12, 0.19, 0.24 and 0.14 ns
+# and add up to the 0.69 ns output delay.
+puts "test_measure: parts of the latency"
+set parts [attempt {measure::latency_parts 0.5e-9 0.62e-9 0.81e-9 1.05e-9 1.19e-9}]
+check "latency parts of events in order pass" [expr {[llength $parts] == 4 && ![string match "error: *" $parts]}] "(returned '$parts')"
+foreach name {start integration regeneration output} expected {0.12e-9 0.19e-9 0.24e-9 0.14e-9} part $parts {
+    check "latency part $name is [format %g [expr {$expected * 1e9}]] ns" [near $part $expected 1e-18] "(returned '$part')"
+}
+check "latency parts add up to the output delay" \
+    [expr {[llength $parts] == 4 && [near [tcl::mathop::+ {*}$parts] 0.69e-9 1e-18]}] "(returned '$parts')"
+check "latency parts with a part of 1 fs pass" \
+    [expr {[llength [attempt {measure::latency_parts 0.5e-9 0.62e-9 0.81e-9 0.810001e-9 1.19e-9}]] == 4}]
+expect_error "latency parts with SE and the split swapped fail" \
+    {measure::latency_parts 0.5e-9 0.62e-9 1.05e-9 0.81e-9 1.19e-9} "out of order"
+expect_error "latency parts with INT before E fail" \
+    {measure::latency_parts 0.5e-9 0.42e-9 0.81e-9 1.05e-9 1.19e-9} "out of order"
+expect_error "latency parts with D before the split fail" \
+    {measure::latency_parts 0.5e-9 0.62e-9 0.81e-9 1.19e-9 1.05e-9} "out of order"
+expect_error "latency parts with the split at the time of SE fail" \
+    {measure::latency_parts 0.5e-9 0.62e-9 0.81e-9 0.81e-9 1.19e-9} "out of order"
+expect_error "latency parts with a split time 'nan' fail" \
+    {measure::latency_parts 0.5e-9 0.62e-9 0.81e-9 nan 1.19e-9} "not a number"
+expect_error "latency parts with an empty INT time fail" \
+    {measure::latency_parts 0.5e-9 "" 0.81e-9 1.05e-9 1.19e-9} "not a number"
+expect_error "latency parts with a D time 'abc' fail" \
+    {measure::latency_parts 0.5e-9 0.62e-9 0.81e-9 1.05e-9 abc} "not a number"
+
+# Energy
+# 60 fC drawn at 1.2 V is 72 fJ.
+puts "test_measure: energy"
+check "energy of 60 fC at 1.2 V is 72 fJ" [near [attempt {measure::energy 60e-15 1.2}] 72 1e-9]
+check "energy of no charge is 0 fJ" [near [attempt {measure::energy 0 1.2}] 0 0]
+expect_error "energy of a charge of -1 aC fails" {measure::energy -1e-18 1.2} "negative"
+expect_error "energy at a zero supply fails" {measure::energy 60e-15 0} "not positive"
+expect_error "energy at a negative supply fails" {measure::energy 60e-15 -1.2} "not positive"
+expect_error "energy of a charge 'abc' fails" {measure::energy abc 1.2} "not a number"
+expect_error "energy at a supply 'nan' fails" {measure::energy 60e-15 nan} "not a number"
+
+# Kick logs as ngspice prints them
+# The bench's kick line holds tint tse tsplit td first and idle charge last.
+# Its typical-corner line splits 0.6973 ns into 0.227532, 0.201172, 0.215896
+# and 0.0527 ns, and 1.81949 pC drawn at 1.2 V is 2183.388 fJ.
+puts "test_measure: kick logs"
+set found [attempt [list measure::lines [read_case kick.log] kick 17]]
+check "kick log has one line of 17 fields" [expr {[llength $found] == 1 && [llength [lindex $found 0]] == 17}] "(returned '$found')"
+set fields [lindex $found 0]
+set parts [attempt [list measure::latency_parts 0.5e-9 {*}[lrange $fields 0 3]]]
+foreach name {start integration regeneration output} expected {0.227532e-9 0.201172e-9 0.215896e-9 0.0527e-9} part $parts {
+    check "kick log latency part $name is [format %g [expr {$expected * 1e9}]] ns" [near $part $expected 1e-16] "(returned '$part')"
+}
+check "kick log energy is 2183.388 fJ" \
+    [near [attempt [list measure::energy [expr {-[lindex $fields 16]}] 1.2]] 2183.388 1e-3]
+expect_error "kick log with the split missing fails" [list measure::lines [read_case kick_missing_split.log] kick 17] "garbled"
+
 # Tagged lines
 puts "test_measure: tagged lines"
 set log [read_case lines.log]
