@@ -53,8 +53,8 @@ proc measure::decision {d db vdd} {
 
 # Checks a bisection that the deck ran and returns the input-referred offset.
 # Each step is {index vd d db vin}: the plate differential that was applied,
-# the outputs at the end, and V(I1) - V(I2) measured at SE. The deck starts
-# from the bracket lo..hi, halves it at each step, and moves hi down after a
+# the outputs at the end, and V(I1) - V(I2) measured at the latch enable. The
+# deck starts from the bracket lo..hi, halves it at each step, and moves hi down after a
 # one (I1 won) and lo up after a zero. The offset is the mean of the measured
 # input differentials at the last one and the last zero.
 proc measure::bisection {steps lo hi count vdd} {
@@ -78,7 +78,7 @@ proc measure::bisection {steps lo hi count vdd} {
             error "step $index applied $vd V where the bisection needs $middle V"
         }
         set one [decision $d $db $vdd]
-        set last($one) [number $vin "input differential at SE of step $index"]
+        set last($one) [number $vin "input differential at the latch enable of step $index"]
         if {$one} {
             set hi $middle
         } else {
@@ -125,8 +125,8 @@ proc measure::least {values} {
 
 # Each line is {k d db sn tn vin}, with I1 above I2 by half a unit, and there
 # must be one line for each of the count thresholds, in order. The correct
-# outcome is a one, so SN should be the lower node at SE and the pre-gain is
-# TN - SN, negative when TN is the lower. Returns the pre-gain of each
+# outcome is a one, so SN should be the lower node at the latch enable and
+# the pre-gain is TN - SN, negative when TN is the lower. Returns the pre-gain of each
 # threshold and the number of thresholds that decided zero.
 proc measure::pregain {lines vdd count} {
     if {[llength $lines] != $count} {
@@ -172,13 +172,13 @@ proc measure::kick_units {shift coupling amplitude rise unit vdd} {
 # Parts of the latency
 
 # Splits the output delay at the events of one evaluation: the start of E's
-# rise, INT rising, SE rising, SN and TN apart by half the supply, and D or DB
+# rise, INT rising, the latch enable, SN and TN apart by half the supply, and D or DB
 # rising. Returns the start, integration, regeneration and output parts in
 # seconds, which add up to the output delay. Every part must be positive, so
 # events out of order are an error.
 proc measure::latency_parts {enable integrate latch split output} {
     set times {}
-    foreach name {enable integrate latch split output} what {"E rise" "INT rise" "SE rise" "SN and TN split" "D or DB rise"} {
+    foreach name {enable integrate latch split output} what {"E rise" "INT rise" "latch enable" "SN and TN split" "D or DB rise"} {
         lappend times $what [number [set $name] "time of $what"]
     }
     set parts {}

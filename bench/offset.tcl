@@ -89,7 +89,20 @@ set noaskquit
 
 # One evaluation, measured
 
-# Leaves dd, dbd (outputs at the decision time), and vin, sn, tn at SE.
+# Measures tlatch, the latch enable: the earlier of the rise of SE (footer)
+# and the fall of SEB (header). The header turns on first in this comparator,
+# and a figure read at SE would include the start of the regeneration.
+proc latch_enable {half} {
+    return "meas tran tse when v(xdut.se)=$half rise=1
+meas tran tseb when v(xdut.seb)=$half fall=1
+let tlatch = tse
+if tseb < tse
+  let tlatch = tseb
+end"
+}
+
+# Leaves dd, dbd (outputs at the decision time), and vin, sn, tn at the
+# latch enable.
 proc evaluation {stop} {
     global decide_at vdd
     set half [expr {$vdd / 2.0}]
@@ -98,9 +111,10 @@ tran 10p $stop
 meas tran dd find v(d) at=$decide_at
 meas tran dbd find v(db) at=$decide_at
 let dvin = v(i1) - v(i2)
-meas tran vin find dvin when v(xdut.se)=$half rise=1
-meas tran sn find v(xdut.sn) when v(xdut.se)=$half rise=1
-meas tran tn find v(xdut.tn) when v(xdut.se)=$half rise=1"
+[latch_enable $half]
+meas tran vin find dvin at=\$&tlatch
+meas tran sn find v(xdut.sn) at=\$&tlatch
+meas tran tn find v(xdut.tn) at=\$&tlatch"
 }
 
 # Run one deck
@@ -208,7 +222,7 @@ tran 10p $stop
 meas tran tint when v(xdut.int)=$half rise=1
 meas tran tref when v(xdut.eq)=[expr {0.95 * $vdd}] fall=1
 meas tran tp when v(xdut.p)=$half rise=1
-meas tran tse when v(xdut.se)=$half rise=1
+[latch_enable $half]
 let split = abs(v(xdut.sn) - v(xdut.tn))
 meas tran tsplit when split=$half rise=1
 let either = v(d) + v(db)
@@ -218,22 +232,22 @@ meas tran teqrise when v(xdut.eq)=$half rise=1 td=$fall_at
 meas tran before find v(i1) when v(xdut.p)=0.1 rise=1
 meas tran i1int find v(i1) at=$&tref
 meas tran i2int find v(i2) at=$&tref
-meas tran i1se find v(i1) at=$&tse
-meas tran i2se find v(i2) at=$&tse
+meas tran i1se find v(i1) at=$&tlatch
+meas tran i2se find v(i2) at=$&tlatch
 meas tran i1max max v(i1) from=$&tref to=$fall_at
 meas tran i1min min v(i1) from=$&tref to=$fall_at
 meas tran i2max max v(i2) from=$&tref to=$fall_at
 meas tran i2min min v(i2) from=$&tref to=$fall_at
 meas tran idle avg i(vdd) from=[expr {$enable_at - 0.2e-9}] to=[expr {$enable_at - 0.05e-9}]
 meas tran charge integ i(vdd) from=$enable_at to=[expr {$enable_at + $period}]
-echo kick \$&tint \$&tse \$&tsplit \$&td \$&tsefall \$&teqrise \$&before \$&i1int \$&i2int \$&i1se \$&i2se \$&i1max \$&i1min \$&i2max \$&i2min \$&idle \$&charge"
+echo kick \$&tint \$&tlatch \$&tsplit \$&td \$&tsefall \$&teqrise \$&before \$&i1int \$&i2int \$&i1se \$&i2se \$&i1max \$&i1min \$&i2max \$&i2min \$&idle \$&charge"
 set log [run kick [deck "kick" $body]]
 set found [measure::lines $log kick 17]
 if {[llength $found] != 1} {
     fail "the kick run printed [llength $found] result lines"
 }
 if {[catch {
-    lassign [lindex $found 0] tint tse tsplit td tsefall teqrise before i1int i2int i1se i2se i1max i1min i2max i2min idle charge
+    lassign [lindex $found 0] tint tlatch tsplit td tsefall teqrise before i1int i2int i1se i2se i1max i1min i2max i2min idle charge
     set rise [expr {[measure::number $i1int "V(I1) before EQ falls"] - [measure::number $before "V(I1) before P"]}]
     set kicks {}
     foreach node {1 2} {
@@ -245,7 +259,7 @@ if {[catch {
     }
     set order [expr {([measure::number $teqrise "EQ rise"] - [measure::number $tsefall "SE fall"]) * 1e12}]
     set latency [expr {([measure::number $td "D or DB rise"] - $enable_at) * 1e9}]
-    set parts [measure::latency_parts $enable_at $tint $tse $tsplit $td]
+    set parts [measure::latency_parts $enable_at $tint $tlatch $tsplit $td]
 
     # ngspice counts a source's current from its plus to its minus terminal
     # through the source, so i(vdd) is negative while VDD supplies the cell.
