@@ -206,3 +206,13 @@ proc measure::energy {charge vdd} {
     }
     return [expr {$charge * $vdd * 1e15}]
 }
+
+# Interval between two events
+
+# Returns how long the later event follows the earlier one, in ps, negative
+# when it comes first. Both times are in seconds.
+proc measure::interval {earlier later what} {
+    set earlier [number $earlier "time of [lindex $what 0]"]
+    set later [number $later "time of [lindex $what 1]"]
+    return [expr {($later - $earlier) * 1e12}]
+}

@@ -5,7 +5,8 @@
 # $SIGNOFF_NETLIST in its own decks, works in $SIGNOFF_DIR and prints figures as
 # "name = number". A mismatch sample measures the offset only. A run without a
 # seed also measures the pre-gain, the kick, the parts of the latency, the
-# idle current, the energy per evaluation and the order of SE and EQ.
+# idle current, the energy per evaluation, the order of SE and EQ when E falls
+# and the order of R and P when E rises.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
@@ -222,6 +223,7 @@ tran 10p $stop
 meas tran tint when v(xdut.int)=$half rise=1
 meas tran tref when v(xdut.eq)=[expr {0.95 * $vdd}] fall=1
 meas tran tp when v(xdut.p)=$half rise=1
+meas tran trfall when v(xdut.r)=$half fall=1
 [latch_enable $half]
 let split = abs(v(xdut.sn) - v(xdut.tn))
 meas tran tsplit when split=$half rise=1
@@ -240,6 +242,7 @@ meas tran i2max max v(i2) from=$&tref to=$fall_at
 meas tran i2min min v(i2) from=$&tref to=$fall_at
 meas tran idle avg i(vdd) from=[expr {$enable_at - 0.2e-9}] to=[expr {$enable_at - 0.05e-9}]
 meas tran charge integ i(vdd) from=$enable_at to=[expr {$enable_at + $period}]
+echo release \$&trfall \$&tp
 echo kick \$&tint \$&tlatch \$&tsplit \$&td \$&tsefall \$&teqrise \$&before \$&i1int \$&i2int \$&i1se \$&i2se \$&i1max \$&i1min \$&i2max \$&i2min \$&idle \$&charge"
 set log [run kick [deck "kick" $body]]
 set found [measure::lines $log kick 17]
@@ -257,7 +260,13 @@ if {[catch {
         dict set kicks $node [measure::kick_units $shift $coupling $amplitude $rise $unit $vdd]
         dict set kicks se$node [measure::kick_units $atse $coupling $amplitude $rise $unit $vdd]
     }
-    set order [expr {([measure::number $teqrise "EQ rise"] - [measure::number $tsefall "SE fall"]) * 1e12}]
+    set order [measure::interval $tsefall $teqrise {"SE fall" "EQ rise"}]
+    set release_lines [measure::lines $log release 2]
+    if {[llength $release_lines] != 1} {
+        error "the kick run printed [llength $release_lines] release lines"
+    }
+    lassign [lindex $release_lines 0] trfall tp
+    set release [measure::interval $trfall $tp {"R fall" "P rise"}]
     set latency [expr {([measure::number $td "D or DB rise"] - $enable_at) * 1e9}]
     set parts [measure::latency_parts $enable_at $tint $tlatch $tsplit $td]
 
@@ -281,6 +290,7 @@ puts [format "kick_max_units = %.4f" [expr {abs([measure::worst [list [dict get 
 puts [format "kick_se_i1_units = %.4f" [dict get $kicks se1]]
 puts [format "kick_se_i2_units = %.4f" [dict get $kicks se2]]
 puts [format "eq_after_se_ps = %.1f" $order]
+puts [format "r_before_p_ps = %.1f" $release]
 puts [format "start_ns = %.3f" [expr {$start * 1e9}]]
 puts [format "integration_ns = %.3f" [expr {$window * 1e9}]]
 puts [format "regeneration_ns = %.3f" [expr {$regeneration * 1e9}]]

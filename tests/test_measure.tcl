@@ -277,6 +277,14 @@ expect_error "energy at a negative supply fails" {measure::energy 60e-15 -1.2} "
 expect_error "energy of a charge 'abc' fails" {measure::energy abc 1.2} "not a number"
 expect_error "energy at a supply 'nan' fails" {measure::energy 60e-15 nan} "not a number"
 
+# Interval between events
+puts "test_measure: interval between events"
+check "P 52 ps after R reads 52 ps" [near [attempt {measure::interval 0.59e-9 0.642e-9 {"R fall" "P rise"}}] 52 1e-6]
+check "P 52 ps before R reads -52 ps" [near [attempt {measure::interval 0.642e-9 0.59e-9 {"R fall" "P rise"}}] -52 1e-6]
+check "two equal times read 0 ps" [near [attempt {measure::interval 1e-9 1e-9 {"R fall" "P rise"}}] 0 0]
+expect_error "interval with a time 'nan' fails" {measure::interval nan 1e-9 {"R fall" "P rise"}} "R fall is not a number"
+expect_error "interval with a missing time fails" {measure::interval 1e-9 "" {"R fall" "P rise"}} "P rise is not a number"
+
 # Kick logs as ngspice prints them
 # The bench's kick line holds tint tse tsplit td first and idle charge last.
 # Its typical-corner line splits 0.6973 ns into 0.227532, 0.201172, 0.215896
