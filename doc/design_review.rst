@@ -257,32 +257,28 @@ Findings on the extracted netlist
      - offset bench (core_offset_mean, core_pregain_decisions).
    * - C9
      - major
-     - On the extracted netlist the kick on I1 and I2 is 0.099 unit at the
-       typical corner and 0.108 at the slow corner, against 0.02, and the two
-       kicks differ by 0.019 and 0.023 unit, against 0.01. When DUMP empties
-       CN at SE, DN steps by about 60 mV, the pair's common source CS follows,
-       and I1 and I2 follow CS through the pair's gate capacitance. The likely
-       path from CN to DN is the drain junction of each cascode, whose well is
-       tied to DN. EQ also couples 3.5 fF into TAILB, which moves CS when EQ
-       falls. The kicks on I1 and I2 agree within 0.001 unit at SE and part
-       afterwards, when the latch drives one sense node to VDD. A 30 fF
-       capacitor on TAILB, a slower dump switch or 50 fF on DN and DT, each
-       tried on the extracted netlist with the earlier replica of C11, left
-       the kick above 0.03.
-     - None yet. It stands in pending. A cascode whose drain junction does not
-       reach DN, or a dump node held at the sense level, are the next
-       candidates.
+     - On the extracted netlist of the first revision the kick on I1 and I2
+       was 0.099 unit at the typical corner and 0.108 at the slow corner,
+       against 0.02, and the two kicks differed by 0.019 and 0.023 unit,
+       against 0.01. When DUMP emptied CN at SE, DN stepped by about 60 mV,
+       the pair's common source CS followed, and I1 and I2 followed CS
+       through the pair's gate capacitance. A 30 fF capacitor on TAILB, a
+       slower dump switch or 50 fF on DN and DT, each tried on the extracted
+       netlist with the earlier replica of C11, left the kick above 0.03.
+     - None yet. The second revision changed the mechanism but not the
+       outcome (row S7), and both rows stand in pending.
      - offset bench (core_kick, core_kick_balance).
    * - C10
      - major
-     - The extracted comparator takes 6.8 ns from E to D or DB at the typical
-       corner and 11.8 ns at the slow corner, against the architecture's
-       estimate of 3 to 4 ns at the slow corner for a whole (15,4) counter.
-       The delay chain of 0.3/0.5 inverters drives long wires, R, P and EC
-       must wait for the tail's step and the common source to settle, and the
-       window of C11 lasts 2.0 ns (typical) and 3.6 ns (slow).
-     - None yet. It stands in pending as a budget item.
-     - offset bench (output_delay_ns).
+     - The extracted first revision took 6.8 ns from E to D or DB at the
+       typical corner and 11.8 ns at the slow corner, against the
+       architecture's estimate of 3 to 4 ns at the slow corner for a whole
+       (15,4) counter. The delay chain of 0.3/0.5 inverters drove long wires,
+       R, P and EC waited for the tail's step and the common source to
+       settle, and the window of C11 lasted 2.0 ns (typical) and 3.6 ns
+       (slow).
+     - The second revision (row S1).
+     - offset bench (output_delay_ns, core_latency).
 
    * - C11
      - critical
@@ -296,6 +292,125 @@ Findings on the extracted netlist
        the kick from 0.038 to 0.099 unit (row C9), which was accepted because
        core_offset is the specification's row.
      - offset bench (core_offset, core_pregain).
+
+Second revision of the comparator
+---------------------------------
+
+Row 18 of the plan's review found that no requirement bound the latency. The
+specification now locks it as core_latency, and the second revision was
+designed against it. doc/crtl_core.rst gives its circuit, its time table and
+the study's trade table. The runs named here are the offset bench on the
+extracted netlist and the comparator study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix or reason
+     - test or run
+   * - 18
+     - critical
+     - No requirement bound the comparator's latency, and the first
+       revision took 6.8 ns (typical) and 11.8 ns (slow) from E to D,
+       extracted (row C10).
+     - The specification locks core_latency, at most 1.5 ns at both
+       corners. The second revision meets it (row S1).
+     - offset bench (core_latency).
+   * - S1
+     - critical
+     - The first revision's time went to a chain of eleven 0.5 um
+       inverters (3.5 ns typical, 5.8 ns slow before the window), a window
+       of 2.0 and 3.6 ns on a 29 uA and 14.5 uA tail, and a 0.5 um latch
+       regenerating from mid-rail.
+     - One gate per control step, drivers sized for the extracted wiring,
+       a static tail of about four times the current, a 32/0.25 pair, a
+       latch of 0.25 and 0.18 um devices whose header turns on first, and
+       two-inverter output buffers.
+     - offset bench (core_latency, and the parts start_ns,
+       integration_ns, regeneration_ns and output_ns).
+   * - S2
+     - major
+     - With the fast control chain but a tail and bias switched on with E,
+       the bias node TAILB took about 3 ns to settle in a schematic run,
+       the tail current and CS followed it, and V(I1) drifted by 36 mV
+       through the evaluation. A switched tail also needs the reset hold
+       that drains its step through R.
+     - The tail and both bias branches run all the time, and the current
+       goes to VSS outside the window. This costs a static current (239 uA
+       typical, 118 uA slow, in the offset bench).
+     - comparator study (variant bias_switched), offset bench
+       (idle_current_ua, energy_fj).
+   * - S3
+     - major
+     - With the replica MRP on the tail's own bias, TAILB moved by about
+       46 mV during the evaluation in a schematic run, through MRP from the
+       swing of RP and through MP7 from the step of CS, and V(I1) followed
+       through CS.
+     - The replica has its own bias MB3, MB4 and MOS capacitor MCR, and
+       TAILB has the MOS capacitor MCB.
+     - comparator study (variants shared_replica_bias, no_bias_decap).
+   * - S4
+     - major
+     - With the footer on SE turning on first, the NMOS half pulled SN and
+       TN down from about 0.3 V to 0.14 V before SEB turned the PMOS half
+       on (extracted, slow corner), and regeneration then started from
+       mid-rail, where both halves are weak at 1.08 V.
+     - SEB = NAND(E, DET) turns the header on as the window ends, and SE
+       follows one gate later. The bench reads the pre-gain at the latch
+       enable, the earlier of the two.
+     - offset bench (regeneration_ns, core_pregain).
+   * - S5
+     - major
+     - The control nets of the extracted layout carry 20 to 29 fF of wiring
+       (R, INT, SE, SEB, EQ). In the first extracted layout of the revision
+       R fell 233 ps after E and P rose 221 ps after E at the slow corner,
+       so the plates moved before the floating nodes were released.
+     - The drivers were sized on the extracted netlist (R's NMOS is 3 um).
+       The bench now reports the time from the fall of R to the rise of P,
+       and the project row core_reset_order requires it to be positive.
+     - offset bench (r_before_p_ps, core_reset_order).
+   * - S6
+     - critical
+     - With 12/0.13 cascodes, DN sat about 0.48 V up and left the pair
+       almost no drain headroom at a common mode of 0.05 V. In 16 mismatch
+       seeds of such an extracted variant the offset (the worse of 0.05 V
+       and 0.45 V in each seed) had a sigma of 5.1 mV.
+     - 24/0.13 cascodes. The extracted offset over 30 samples is 2.19 mV.
+     - offset bench (core_offset, core_offset_mean).
+   * - S7
+     - major
+     - The kick is 0.183 unit (typical) and 0.178 unit (slow), extracted.
+       INT is still partly on when SEB falls, so the sense nodes' rise
+       towards mid-rail reaches CN and DN, TAILB drifts by about 40 mV over
+       the evaluation, and CN's ramp in the window passes through the
+       cascodes to DN. A stronger INT pull-down (MIN2 4 um) lowered the kick
+       to 0.153 unit but moved the layout and the replica trip, and the
+       pre-gain fell to 9.3 mV at the slow corner.
+     - None yet, it stands in pending. Gating SEB with DUMP would keep the
+       latch off CN, at the cost of about two gate delays that the latency
+       does not have.
+     - offset bench (core_kick, core_kick_balance).
+   * - S8
+     - major
+     - The pre-gain at the latch enable is 14.6 mV (typical) and 12.7 mV
+       (slow), against 15 mV, least at the lowest and highest thresholds.
+       The tail current that makes the window short puts the pair in
+       moderate inversion, and the window ends with SN near 0.15 to 0.2 V.
+     - None yet, it stands in pending. A longer window raises it and costs
+       latency, which has 34 ps to spare at the slow corner.
+     - offset bench (core_pregain), comparator study (long_window).
+   * - S9
+     - minor
+     - The replica MRP runs into MRR while PB holds RP low, about 56 uA of
+       the 234 uA that the schematic draws in equalize at the typical
+       corner. A switch in series with MRP, tried on the extracted netlist,
+       kicked the replica bias when it closed and lengthened the window
+       from 0.49 to 0.92 ns at the slow corner.
+     - None yet. The datasheet gives the idle current.
+     - offset bench (idle_current_ua).
 
 Cases of the second review of the plan
 --------------------------------------
