@@ -1,11 +1,13 @@
 # Comparator study variants
 
-# Each variant is the network of gen/crtl_core.tcl with a few edits, and
-# stands for one step of the study in doc/crtl_core.rst. An edit is
+# Each variant is the network of gen/crtl_core.tcl with one part changed, so
+# that the study shows what that part costs and gains against the final
+# network. An edit is
 #   set DEVICE FIELD VALUE   change one field of a device record
 #   drop DEVICE              remove a device
 #   join NET INTO            merge a net into another one
 # Fields are named as in the records: kind width length fingers drain gate source bulk.
+# Width is the total width of all fingers.
 
 namespace eval study {
     variable variants {
@@ -13,33 +15,62 @@ namespace eval study {
             about "the network as drawn"
             edits {}
         }
-        cascode_bulk_vdd {
-            about "cascodes MC5 and MC6 in the shared NWell, bulk at VDD"
-            edits {{set MC5 bulk VDD} {set MC6 bulk VDD}}
+        bias_switched {
+            about "the tail bias and the replica bias switched on with E, as in the first revision, with MCB and MCR kept"
+            edits {{set MB2 gate E} {set MB4 gate E}}
         }
-        no_cascode {
-            about "no cascodes, the pair's drains integrate directly"
-            edits {{drop MC5} {drop MC6} {join DN CN} {join DT CT}}
+        shared_replica_bias {
+            about "the replica MRP biased from the tail's own bias TAILB"
+            edits {{set MRP gate TAILB} {drop MB3} {drop MB4} {drop MCR}}
         }
-        small_cascode {
-            about "cascodes of 4/0.13 instead of 12/0.13"
-            edits {{set MC5 width 4.00} {set MC5 fingers 2} {set MC6 width 4.00} {set MC6 fingers 2}}
+        no_bias_decap {
+            about "no decoupling capacitor on TAILB"
+            edits {{drop MCB}}
         }
-        long_latch {
-            about "latch NMOS 3/1 and PMOS 1/0.5"
-            edits {{set MN3 width 3.00} {set MN3 length 1.00} {set MN4 width 3.00} {set MN4 length 1.00}
-                   {set MP1 width 1.00} {set MP1 length 0.50} {set MP2 width 1.00} {set MP2 length 0.50}}
+        slow_latch {
+            about "the first revision's latch, MN3 and MN4 2/0.5, MP1 and MP2 2/0.25, one finger each"
+            edits {{set MN3 width 2.00} {set MN3 length 0.50} {set MN3 fingers 1}
+                   {set MN4 width 2.00} {set MN4 length 0.50} {set MN4 fingers 1}
+                   {set MP1 width 2.00} {set MP1 length 0.25} {set MP1 fingers 1}
+                   {set MP2 width 2.00} {set MP2 length 0.25} {set MP2 fingers 1}}
         }
-        early_integration {
-            about "INT and the replica start two inverter pairs earlier"
-            edits {{drop MD1N} {drop MD1P} {drop MD2N} {drop MD2P} {drop MD3N} {drop MD3P}
-                   {drop MD4N} {drop MD4P} {join PD4 PB}}
+        fast_latch {
+            about "latch MN3 and MN4 4/0.13, MP1 and MP2 6/0.13"
+            edits {{set MN3 length 0.13} {set MN4 length 0.13} {set MP1 length 0.13} {set MP2 length 0.13}}
+        }
+        long_pair {
+            about "the first revision's pair, MP5 and MP6 16/0.5 in 8 fingers"
+            edits {{set MP5 width 16.00} {set MP5 length 0.50} {set MP5 fingers 8}
+                   {set MP6 width 16.00} {set MP6 length 0.50} {set MP6 fingers 8}}
+        }
+        short_pair {
+            about "pair MP5 and MP6 16/0.25 in 8 fingers, half the gate area"
+            edits {{set MP5 width 16.00} {set MP5 fingers 8} {set MP6 width 16.00} {set MP6 fingers 8}}
+        }
+        narrow_cascode {
+            about "cascodes MC5 and MC6 12/0.13 in 6 fingers"
+            edits {{set MC5 width 12.00} {set MC5 fingers 6} {set MC6 width 12.00} {set MC6 fingers 6}}
+        }
+        wide_cascode {
+            about "cascodes MC5 and MC6 36/0.13 in 18 fingers"
+            edits {{set MC5 width 36.00} {set MC5 fingers 18} {set MC6 width 36.00} {set MC6 fingers 18}}
+        }
+        long_window {
+            about "replica MRP 2.50 wide, so the replica trips later"
+            edits {{set MRP width 2.50}}
+        }
+        short_window {
+            about "replica MRP 5.00 wide, so the replica trips earlier"
+            edits {{set MRP width 5.00}}
         }
     }
 }
 
 # Apply a variant
 
+# An edit that names no device, field or net, or that sets a field to the
+# value it already holds, is an error, so that a variant can't silently
+# simulate the final network after the network changes.
 proc study::apply {records edits} {
     set fields {name kind width length fingers drain gate source bulk}
     foreach edit $edits {
@@ -50,6 +81,9 @@ proc study::apply {records edits} {
                 set position [lsearch -index 0 $records $first]
                 if {$index < 1 || $position < 0} {
                     error "edit '$edit' names no device or field"
+                }
+                if {[lindex $records $position $index] eq $third} {
+                    error "edit '$edit' changes nothing"
                 }
                 lset records $position $index $third
             }
@@ -62,13 +96,18 @@ proc study::apply {records edits} {
             }
             join {
                 set joined {}
+                set found 0
                 foreach record $records {
                     for {set index 5} {$index <= 8} {incr index} {
                         if {[lindex $record $index] eq $first} {
                             lset record $index $second
+                            incr found
                         }
                     }
                     lappend joined $record
+                }
+                if {$found == 0} {
+                    error "edit '$edit' names no net"
                 }
                 set records $joined
             }
