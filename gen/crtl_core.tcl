@@ -52,6 +52,7 @@ namespace eval crtl_core {
         {MRR   nmos 0.50 0.13 1 RP   PB   VSS  VSS}
         {MDTN  nmos 0.60 0.13 1 DETB RP   VSS  VSS}
         {MDTP  pmos 0.15 0.50 1 DETB RP   VDD  VDD}
+        {MDTR  pmos 1.00 0.13 1 DETB P    VDD  VDD}
         {MDIN  nmos 1.00 0.13 1 DET  DETB VSS  VSS}
         {MDIP  pmos 3.00 0.13 1 DET  DETB VDD  VDD}
 
