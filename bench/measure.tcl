@@ -216,3 +216,32 @@ proc measure::interval {earlier later what} {
     set later [number $later "time of [lindex $what 1]"]
     return [expr {($later - $earlier) * 1e12}]
 }
+
+# Decisions of evaluations in a row
+
+# Each line is {index d db}, one for each expected decision, in order. A line
+# whose outputs differ from the expected decision, or that made no decision,
+# counts as wrong. Returns the number of wrong lines.
+proc measure::wrong_decisions {lines expected vdd} {
+    if {[llength $lines] != [llength $expected]} {
+        error "[llength $lines] evaluations, not [llength $expected]"
+    }
+    set wrong 0
+    set index 1
+    foreach line $lines want $expected {
+        lassign $line number d db
+        if {[number $number "evaluation index"] != $index} {
+            error "evaluation $number where $index was expected"
+        }
+        if {[catch {decision $d $db $vdd} got]} {
+            if {![string match "no decision*" $got]} {
+                error "evaluation $index: $got"
+            }
+            incr wrong
+        } elseif {$got != $want} {
+            incr wrong
+        }
+        incr index
+    }
+    return $wrong
+}

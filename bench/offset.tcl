@@ -60,7 +60,9 @@ puts "offset bench: corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNO
 # Deck head
 
 # The plates follow the cell's own plate enable P through a steep tanh, as the
-# gate's input drivers do, and scale so that the node reaches vcm +- vd/2.
+# gate's input drivers do, and scale so that the node reaches vcm +- vd/2. E
+# rises once unless a run moves erise2 and erise3 into its time, and the input
+# changes sign at flip.
 proc deck {title body} {
     global env coupling ground vdd enable_at
     set scale [expr {($coupling + $ground) / $coupling}]
@@ -69,16 +71,17 @@ proc deck {title body} {
         @ENR@ [expr {$enable_at + 50e-12}] @BODY@ $body] {* crtl_core @TITLE@
 .include "@HEADER@"
 .include "@NETLIST@"
-.param vcm=0.25 vd=0 efall=1
+.param vcm=0.25 vd=0 efall=1 erise2=2 efall2=3 erise3=4 flip=5
 vdd vdd 0 @VDD@
 vss vss 0 0
-bp1 p1 0 v='(vcm+vd/2)*@SCALE@*0.5*(1+tanh((v(xdut.p)-@HALF@)/0.03))'
-bp2 p2 0 v='(vcm-vd/2)*@SCALE@*0.5*(1+tanh((v(xdut.p)-@HALF@)/0.03))'
+bp1 p1 0 v='(vcm+vd/2*(time < flip ? 1 : -1))*@SCALE@*0.5*(1+tanh((v(xdut.p)-@HALF@)/0.03))'
+bp2 p2 0 v='(vcm-vd/2*(time < flip ? 1 : -1))*@SCALE@*0.5*(1+tanh((v(xdut.p)-@HALF@)/0.03))'
 cc1 p1 i1 @CC@
 cc2 p2 i2 @CC@
 cl1 i1 0 @CL@
 cl2 i2 0 @CL@
-ve e 0 pwl(0 0 @EN@ 0 @ENR@ @VDD@ 'efall' @VDD@ 'efall+50p' 0)
+ve e 0 pwl(0 0 @EN@ 0 @ENR@ @VDD@ 'efall' @VDD@ 'efall+50p' 0 'erise2' 0 'erise2+50p' @VDD@
++ 'efall2' @VDD@ 'efall2+50p' 0 'erise3' 0 'erise3+50p' @VDD@)
 xdut i1 i2 e d db vdd vss crtl_core
 .control
 set noaskquit
@@ -298,3 +301,36 @@ puts [format "output_ns = %.3f" [expr {$output * 1e9}]]
 puts [format "output_delay_ns = %.3f" $latency]
 puts [format "idle_current_ua = %.2f" $idle_current]
 puts [format "energy_fj = %.1f" $energy]
+
+# Evaluations in a row
+
+# Three evaluations with 1 ns of E low between them, the second with the
+# first one's input and the third with the opposite input. A replica or
+# detector that has not reset in the short equalize makes the second
+# evaluation decide on the latch alone (design review table, row V3).
+puts "offset bench: three evaluations with 1 ns of E low between them"
+set high [expr {$fall_at - $enable_at}]
+set low 1e-9
+set erise2 [expr {$fall_at + 50e-12 + $low}]
+set efall2 [expr {$erise2 + $high}]
+set erise3 [expr {$efall2 + 50e-12 + $low}]
+set reads [list [expr {$fall_at - 0.1e-9}] [expr {$efall2 - 0.1e-9}] [expr {$erise3 + $decide_at - $enable_at}]]
+set body "alterparam vcm=0.25
+alterparam vd=$halfunit
+alterparam efall=$fall_at
+alterparam erise2=$erise2
+alterparam efall2=$efall2
+alterparam erise3=$erise3
+alterparam flip=$erise3
+reset
+tran 10p [expr {[lindex $reads end] + 0.1e-9}]\n"
+set index 0
+foreach at $reads {
+    incr index
+    append body "meas tran d$index find v(d) at=$at\nmeas tran db$index find v(db) at=$at\necho row $index \$&d$index \$&db$index\n"
+}
+set log [run short [deck "evaluations in a row" $body]]
+if {[catch {measure::wrong_decisions [measure::lines $log row 3] {1 1 0} $vdd} wrong]} {
+    fail "evaluations in a row: $wrong"
+}
+puts "short_low_wrong_decisions = $wrong"

@@ -277,6 +277,18 @@ expect_error "energy at a negative supply fails" {measure::energy 60e-15 -1.2} "
 expect_error "energy of a charge 'abc' fails" {measure::energy abc 1.2} "not a number"
 expect_error "energy at a supply 'nan' fails" {measure::energy 60e-15 nan} "not a number"
 
+# Decisions of evaluations in a row
+puts "test_measure: evaluations in a row"
+check "three right decisions count 0 wrong" [expr {[attempt {measure::wrong_decisions {{1 1.2 0} {2 1.2 0} {3 0 1.2}} {1 1 0} 1.2}] == 0}]
+check "a zero where a one was due counts 1 wrong" [expr {[attempt {measure::wrong_decisions {{1 1.2 0} {2 0 1.2} {3 0 1.2}} {1 1 0} 1.2}] == 1}]
+check "a one where a zero was due counts 1 wrong" [expr {[attempt {measure::wrong_decisions {{1 1.2 0} {2 1.2 0} {3 1.2 0}} {1 1 0} 1.2}] == 1}]
+check "D and DB both low counts as wrong" [expr {[attempt {measure::wrong_decisions {{1 1.2 0} {2 0.1 0.1} {3 0 1.2}} {1 1 0} 1.2}] == 1}]
+check "D and DB both high counts as wrong" [expr {[attempt {measure::wrong_decisions {{1 1.2 0} {2 1.1 1.1} {3 0 1.2}} {1 1 0} 1.2}] == 1}]
+expect_error "two evaluations where three are due fails" {measure::wrong_decisions {{1 1.2 0} {2 1.2 0}} {1 1 0} 1.2} "2 evaluations, not 3"
+expect_error "evaluations out of order fail" {measure::wrong_decisions {{1 1.2 0} {3 1.2 0} {2 0 1.2}} {1 1 0} 1.2} "where 2 was expected"
+expect_error "an output 'nan' fails" {measure::wrong_decisions {{1 1.2 0} {2 nan 0} {3 0 1.2}} {1 1 0} 1.2} "not a number"
+expect_error "an index 'x' fails" {measure::wrong_decisions {{x 1.2 0} {2 1.2 0} {3 0 1.2}} {1 1 0} 1.2} "not a number"
+
 # Interval between events
 puts "test_measure: interval between events"
 check "P 52 ps after R reads 52 ps" [near [attempt {measure::interval 0.59e-9 0.642e-9 {"R fall" "P rise"}}] 52 1e-6]
