@@ -412,6 +412,118 @@ extracted netlist and the comparator study.
      - None yet. The datasheet gives the idle current.
      - offset bench (idle_current_ua).
 
+Review of the second revision
+-----------------------------
+
+A reviewer who had no part in the second revision received the gate's
+requirements and the changed gate section, and worked three cases through it
+with short ngspice runs on the extracted netlist: seven gates on one shared
+I1, start-up and a 1 us idle at the slow corner, and the latency of a (15,4)
+counter with its enable driver. Its decks were not kept in the repository.
+The start-up case passed: after 1 us of E low with SN and TN at either rail,
+the first evaluation was correct at the slow corner and no node drifted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix or reason
+     - test or run
+   * - V1
+     - critical
+     - crtl_core makes its own R and P from E. In a two-layer case, g8 on
+       E1 and S2 on E2 1.6 ns later on one I1 at s = 12, S2's reset switch
+       held I1 until E2, I1 fell from 0.298 V to 0.013 V, and S2 read 0
+       where 12 - 8 >= 4 needs a 1. When E fell, I1 went to -0.29 V, the
+       fault of review row 6 again. The architecture's counters need one R
+       for the slice and one P for the plate drivers.
+     - Not built yet. The counters get a comparator whose R and P are
+       inputs driven by the slice, low from the rise of E1 until every
+       plate is back at VSS. A single gate keeps the chain inside its own
+       cell. It stands in pending as review:slice_reset.
+     - Not built yet: a two-layer bench at s = 5 and 12, both corners,
+       comes with cnt73_s.
+   * - V2
+     - major
+     - The kick of one gate is 0.11 to 0.18 unit at the bench's point and
+       at the ends of the common-mode range, and 0.47 unit on I1 with 0.06
+       on I2 when the whole tail flows on one side. Seven gates on one I1
+       at s = 7 put 6.4 mV (typical) and 6.5 mV (slow) on the wrong side
+       of g8's V(I1) - V(I2) at SE, against a margin of 12 mV on the right
+       side. With thresholds calibrated on the measured V(I1) curve, no
+       decision was wrong.
+     - None yet (row S7). The reviewer proposes steering that makes before
+       it breaks, SEB one gate after INT is off, and a dump node held at
+       the sense nodes' level.
+     - offset bench (core_kick). The one-sided and seven-gate cases come
+       with the margin benches of the counters (review:margin_window).
+   * - V3
+     - major
+     - DET fell only 2.17 ns (slow) after E fell, because DETB rose through
+       the 0.15/0.5 PMOS. With 1 ns of E low at the slow corner the next
+       evaluation turned the latch on at once, INT never rose, and a second
+       evaluation with the first one's input decided wrongly.
+     - MDTR (pmos 1.0/0.13 on P) pulls DETB up as soon as P falls. In the
+       same deck the second evaluation now decides correctly. The
+       minimum E-low width comes with the characteriser.
+     - offset bench (short_low_wrong_decisions, row core_short_equalize:
+       three evaluations with 1 ns of E low, the third with the opposite
+       input).
+   * - V4
+     - major
+     - INT starts two gates after P, which leaves no time for real plate
+       drivers. With and2_1 drivers per unit on a 390 fF node at the slow
+       corner, I1 and I2 were two-thirds settled when INT rose, the
+       pre-gain fell from about 30 to 20 mV, and E to D took 1.555 ns.
+       One and2_2 for 7.5 units of ONE gave a wrong decision at s = 7.
+     - Not built yet. The gate's chain starts INT from a replica of its
+       plate path, P is buffered for its fan-out, and ONE gets the same
+       driver per unit as the inputs. It stands in pending as
+       review:plate_path.
+     - Not built yet: the gate's latency and margin benches with the
+       generator's drivers come with crtl_tg_maj3.
+   * - V5
+     - major
+     - The pre-gain is below 15 mV at both ends of the common-mode range at
+       the slow corner, and the plan offered no change for it.
+     - None yet (row S8). It stands in pending.
+     - offset bench (core_pregain).
+   * - V6
+     - major
+     - The always-on tail and its bias follow the corner and the supply: in
+       equalize one comparator draws 116 uA (slow), 234 uA (typical) and
+       412 uA (fast, 1.32 V, -40 C, a corner the project does not sign
+       off), so a counter of 11 gates draws 1.3 to 4.5 mA with no way to
+       switch it off. R couples 9.7 fF into TAILB and moves it by about
+       60 mV at each edge, and it takes 3 to 4 ns to recover.
+     - None yet. A bias shared by the slice from a reference that does
+       not follow VDD, the replica off while PB is high, and TAILB shielded
+       from R. It stands in pending as review:static_current.
+     - offset bench (idle_current_ua, energy_fj).
+   * - V7
+     - minor
+     - The offset bench measures the kick at one balanced point, from the
+       fall of EQ, with plates that follow P at once. It cannot see the
+       one-sided case of V2, what happens between the release of R and the
+       fall of EQ, or the plate settling of V4.
+     - None yet in the bench. The gate benches take real drivers (V4) and
+       the margin benches every count (V2).
+     - Not built yet: review:plate_path and review:margin_window.
+   * - V8
+     - minor
+     - The kick difference compares the worst excursions of I1 and I2,
+       which may come at different times and with opposite signs. In the
+       study's final network at the slow corner, I1 went -0.035 unit and
+       I2 +0.034 unit, and the figure read 0.069.
+     - None yet. The figure reads high when the two worst excursions have
+       opposite signs and can read low when they come at different times
+       with the same sign. The difference of V(I1) and V(I2) taken at each
+       time would follow the requirement more closely.
+     - comparator study (kick_diff_units of every variant).
+
 Cases of the second review of the plan
 --------------------------------------
 
