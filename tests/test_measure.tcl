@@ -15,24 +15,6 @@ set high 0.0201
 set count 10
 set final_step [expr {($high - $low) / 2**$count}]
 
-# Returns the script's result, or its error message after "error:"
-proc attempt {script} {
-    if {[catch {uplevel #0 $script} result]} {
-        return "error: $result"
-    }
-    return $result
-}
-
-proc near {value expected margin} {
-    return [expr {[string is double -strict $value] && abs($value - $expected) <= $margin}]
-}
-
-# A failing case must fail for its own reason, so the message must match
-proc expect_error {label script pattern} {
-    set result [attempt $script]
-    check $label [string match -nocase "error: *$pattern*" $result] "(returned '$result', expected an error on '$pattern')"
-}
-
 proc read_case {name} {
     global cases
     set channel [open [file join $cases $name]]

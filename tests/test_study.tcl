@@ -13,24 +13,6 @@ file delete -force $run
 file mkdir $run
 puts "test_study: run folder $run"
 
-# Returns the script's result, or its error message after "error:"
-proc attempt {script} {
-    if {[catch {uplevel #0 $script} result]} {
-        return "error: $result"
-    }
-    return $result
-}
-
-proc near {value expected margin} {
-    return [expr {[string is double -strict $value] && abs($value - $expected) <= $margin}]
-}
-
-# A failing case must fail for its own reason, so the message must match
-proc expect_error {label script pattern} {
-    set result [attempt $script]
-    check $label [string match -nocase "error: *$pattern*" $result] "(returned '$result', expected an error on '$pattern')"
-}
-
 proc write_file {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
