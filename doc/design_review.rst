@@ -378,7 +378,8 @@ extracted netlist and the comparator study.
        almost no drain headroom at a common mode of 0.05 V. In 16 mismatch
        seeds of such an extracted variant the offset (the worse of 0.05 V
        and 0.45 V in each seed) had a sigma of 5.1 mV.
-     - 24/0.13 cascodes. The extracted offset over 30 samples is 2.19 mV.
+     - 24/0.13 cascodes. The offset of the drawn network is still near the
+       limit (row S10).
      - offset bench (core_offset, core_offset_mean).
    * - S7
      - major
@@ -411,6 +412,20 @@ extracted netlist and the comparator study.
        from 0.49 to 0.92 ns at the slow corner.
      - None yet. The datasheet gives the idle current.
      - offset bench (idle_current_ua).
+   * - S10
+     - critical
+     - The offset sigma of the extracted cell over signoff's 30 samples is
+       2.79 mV, against the specification's 2.5 mV. The previous layout of
+       the same network, without MDTR, gave 2.21 mV over the same seeds,
+       which land on other devices when the extraction orders them
+       differently. The latch decides from a pre-gain of 1.0 to 1.2, so
+       its own offset (1.59 mV input-referred over 30 schematic seeds)
+       adds to the pair's and the cascodes'. A longer NMOS latch (0.35 um)
+       gave 1.89 mV against 2.04 mV over 30 schematic seeds for 35 ps more
+       delay at the slow corner, which the latency does not have.
+     - None yet. It stands in pending. More pre-gain needs a longer window,
+       and the latency has about 20 ps to spare at the slow corner.
+     - offset bench (core_offset).
 
 Review of the second revision
 -----------------------------
