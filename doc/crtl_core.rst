@@ -4,7 +4,8 @@ crtl_core comparator
 crtl_core is the comparator under every gate and counter of sumweigh. It
 compares two floating nodes, I1 and I2, once each time the enable E rises, and
 answers on the dual-rail, return-to-zero outputs D and DB. This page describes
-the circuit as drawn, how you use it, and the study that chose it.
+the second revision of the circuit as drawn, how you use it, where its time
+goes, and the study that chose it.
 
 Pins
 ----
@@ -34,62 +35,60 @@ Pins
      - inout
      - supplies, on the Metal1 rails
 
-The cell is a block of 9 rows of the slice template, 36.48 um by 34.02 um
-(signoff reports 1280 um2 with the rails and NWell that overhang the outline),
+The cell is a block of 10 rows of the slice template, 48.96 um by 37.80 um
+(signoff reports 1891 um2 with the rails and NWell that overhang the outline),
 drawn by ``gen/layout/crtl_core.tcl`` from the device records in
-``gen/crtl_core.tcl``. Its signal pins are on Metal2, with I1, I2, D and DB at
-the bottom edge and E at the top. Metal5 and TopMetal1 are free for the
-capacitor arrays of the gates above it.
-
-Layout
-------
-
-The differential part is drawn as two mirror images about the cell's vertical
-centre line, in the bottom five rows. ``gen/layout/mirror.tcl`` finds the
-device pairs in the records (MR1 and MR2, MP5 and MP6, and so on, 13 pairs) and
-the net pairs that they imply (I1 and I2, DN and DT, CN and CT, SN and TN, OD
-and OB, D and DB). One device of each pair goes into a half that the slice
-router places and routes, and the other half is its mirror image. The shared
-devices MP7, MEQ, MN8 and MP9 are each drawn as two parallel devices of half
-width, one in each half, which LVS merges again. CS, FN and FP cross the centre
-line on straight bridges, and SN and TN cross on a twist whose two paths are
-mirror images. The bias, replica, detector, delay chain and logic sit in the
-four rows above, and their nets reach the halves on a pair of mirrored Metal4
-columns.
-
-Mirroring matters because the comparator integrates a current difference on
-CN and SN against CT and TN. A first layout routed without symmetry put 15.7 fF
-of wiring on SN against 19.7 fF on TN, and coupled the control nets unequally
-into the two sides. On its extracted netlist the offset bench found a
-systematic offset of 8.7 mV at the typical corner without mismatch, where the
-schematic shows none. In the mirrored
-layout every net of a pair couples to every other net within 0.1 fF, and the
-systematic offset is below 0.2 mV (design review row C8).
+``gen/crtl_core.tcl``. Its signal pins are on Metal2. Metal5 and TopMetal1 are
+free for the capacitor arrays of the gates above it.
 
 Circuit
 -------
 
-The PMOS input pair MP5 and MP6 (16/0.5 each) reads I1 and I2. Its tail MP7 is
-a current source biased from the diode MB1 while TON is high. The cascodes MC5
-and MC6 (12/0.13) sit in their own NWells, tied to their sources, with their
-gates at VSS, and hold the pair's drains DN and DT still. Their drains CN and
-CT go either to VSS through MSD1 and MSD2 (DUMP) or to the sense nodes SN and
-TN through MSI1 and MSI2 (INT). MCN and MCT add integration capacitance to CN
-and CT, so that the latch on SN and TN stays light when it regenerates.
+The comparator integrates the current difference of a PMOS pair on two sense
+nodes for a window set by a replica, then lets a latch regenerate.
 
-The latch is MN3 and MN4 (2/0.5) over the footer MN8 on SE, and MP1 and MP2
-(2/0.25) under the header MP9 on SEB. Both halves are off until SE. In
-equalize, EQ shorts SN and TN (MEQ) and pulls both to VSS (MRS1, MRS2). The
-outputs are D = NOR(SN, SEB) and DB = NOR(TN, SEB), skewed with weak PMOS so
-that a sense node partway up reads as a one.
+.. list-table::
+   :header-rows: 1
 
-The integration window ends on a replica. MRP (0.30/0.5), biased like the tail, charges
-the replica node RP (loaded by MRC) from the moment EQ falls. When RP reaches
-the trip point of the skewed inverter MDTN and MDTP, DET rises, INT falls and
-SE rises. The window therefore follows the tail current and the corner, and SN
-and TN reach about the same level at every common mode.
+   * - part
+     - devices, W/L in um
+     - role
+   * - reset
+     - MR1, MR2, nmos 1.0/0.13, gate R
+     - hold I1 and I2 at VSS in equalize, identical on both nodes
+   * - tail
+     - MP7, pmos 8/0.5, from the diode MB1 (2/0.5) and MB2 (0.3/1.0), with
+       the MOS capacitor MCB (4/2) on TAILB
+     - a current source that runs all the time, in equalize as well
+   * - input pair
+     - MP5, MP6, pmos 32/0.25
+     - gates I1 and I2, drains DN and DT
+   * - cascodes
+     - MC5, MC6, pmos 24/0.13, gate VSS, each in its own NWell tied to its
+       source
+     - hold DN and DT near one level, drains CN and CT
+   * - steering
+     - MSI1, MSI2 on INT and MSD1, MSD2 on DUMP, nmos 1.0/0.13
+     - send the cascodes' current into SN and TN during the window and to
+       VSS outside it
+   * - equalize
+     - MEQ, MRS1, MRS2, nmos 0.5/0.13, gate EQ
+     - short SN and TN and pull both to VSS
+   * - latch
+     - MN3, MN4, nmos 4/0.25, on the footer MN8 (6/0.13, SE); MP1, MP2,
+       pmos 6/0.18, under the header MP9 (6/0.13, SEB)
+     - both halves off until the latch enable
+   * - outputs
+     - MOD1 to MOD4 and MOB1 to MOB4, two inverters each
+     - D follows TN and DB follows SN
+   * - window replica
+     - MRP, pmos 3.8/0.5, from its own bias MB3 (2/0.5), MB4 (0.3/1.0) and
+       MCR (2/2), charges RP, loaded by MRC. MRR holds RP at VSS while PB is
+       high. DETB and DET detect the trip, and MDTR (pmos 1.0/0.13 on P)
+       pulls DETB up as soon as P falls.
+     - ends the window when a copy of the integration has reached its level
 
-A chain of slow inverters derives the other controls from E.
+The control signals are single CMOS gates of minimum length.
 
 .. list-table::
    :header-rows: 1
@@ -97,46 +96,73 @@ A chain of slow inverters derives the other controls from E.
    * - signal
      - logic
      - role
-   * - TON
-     - E or P
-     - turns the tail and its bias on with E, off after P has fallen
-   * - R
-     - NOR(EA, P)
-     - holds I1 and I2 at VSS until EA, two stages after E
+   * - EB
+     - not E
+     - the first stage towards P
    * - P
-     - E after four stages
+     - not EB
      - the plate enable of the gate's input drivers
+   * - PB
+     - not P
+     - releases RP and starts INT
+   * - R
+     - NOR(E, P)
+     - falls one gate after E rises, rises after P has fallen
    * - EQ
-     - NOR(EC, SE)
-     - equalize and reset of SN and TN, released when EC rises, closed only
-       after SE has fallen
+     - NOR(P, SE)
+     - equalize, released one gate after P, closed only after SE has fallen
    * - INT
-     - NOR(ECB, DET)
-     - integration window, from EC to the replica's trip
+     - NOR(PB, DET)
+     - integration window, from PB to the replica's trip
    * - DUMP
      - not INT
      - returns the cascodes' current to VSS outside the window
+   * - SEB
+     - NAND(E, DET)
+     - header enable, low from the replica's trip until E falls
    * - SE
-     - NOR(EB, DETB, INT)
-     - latch enable, after INT has fallen
+     - not SEB
+     - footer enable, one gate after SEB
 
 Sequence
 --------
 
-1. E rises. TON turns the tail on while R still holds I1 and I2 at VSS, so the
-   tail's step on the pair's common source is drained.
-2. R falls, then P rises and the gate's drivers raise the bottom plates.
-3. EC rises after six more stages, when the common source has followed the
-   new inputs. EQ falls, INT rises and the pair's current difference
-   integrates on CN, CT, SN and TN. RP starts to charge.
-4. RP trips DET. INT falls, DUMP rises and SE rises. The latch regenerates
-   from the difference between SN and TN. SN falls when V(I1) is above V(I2).
+1. E rises. R falls one gate later and P rises two gates after E, so the
+   floating nodes are released before the plates move. The tail is already
+   on and the pair's common source CS already sits at its operating point
+   with I1 and I2 at VSS, so there is no tail step to drain.
+2. P raises the bottom plates through the gate's input drivers. EQ falls one
+   gate after P and releases SN and TN.
+3. PB falls, RP is released and INT rises. The cascodes' currents charge CN
+   and SN, and CT and TN, and the pair integrates its current difference.
+4. When RP trips DETB and DET, INT falls and SEB falls. The PMOS half of the
+   latch pulls SN and TN up together and regenerates. SE rises one gate
+   later and turns on the NMOS half. SN falls when V(I1) is above V(I2).
 5. D or DB rises.
-6. When E falls, SE falls at once, then P, then TON, and R rises after P. EQ
-   rises after SE, when EC falls.
+6. When E falls, SEB rises at once and SE falls one gate later, so both
+   halves of the latch are off. P falls and the plates return to VSS. EQ
+   rises once SE and P are low, MDTR and PB reset DETB and RP, DET falls,
+   and R rises after P has fallen. The detector is ready again within 1 ns
+   of E low at the slow corner.
 
 The floating-node reset switches MR1 and MR2 close in equalize and open before
 the bottom plates move.
+
+Because the tail runs all the time, the cell draws a static current even while
+E is low. The next section gives it with the energy per evaluation.
+
+Layout
+------
+
+The differential part is drawn as two mirror images about the cell's vertical
+centre line, in the bottom rows. ``gen/layout/mirror.tcl`` finds the device
+pairs in the records (MR1 and MR2, MP5 and MP6, and so on, 12 pairs) and the
+net pairs that they imply. One device of each pair goes into a half that the
+slice router places and routes, and the other half is its mirror image. The
+shared devices MP7, MEQ, MN8 and MP9 are each drawn as two parallel devices of
+half width, one in each half, which LVS merges again. The control logic sits
+in the rows above. The order of the records sets the placement, so the
+steering switches, the equalize switches and the latch are listed together.
 
 Requirements and results
 ------------------------
@@ -144,7 +170,9 @@ Requirements and results
 The architecture's gate section sets the requirements. The offset bench
 ``bench/offset.tcl`` measures them on the extracted netlist in every
 ``signoff run``, with a floating node of 200 fF coupling and 170 fF to ground
-on each input and a unit of 12 fF, as in a (15,4) counter.
+on each input and a unit of 12 fF, as in a (15,4) counter. It reads each
+decision 3.9 ns after E rises and drops E after 4.0 ns. It reads the pre-gain
+at the latch enable, the earlier of the rise of SE and the fall of SEB.
 
 .. list-table::
    :header-rows: 1
@@ -155,11 +183,15 @@ on each input and a unit of 12 fF, as in a (15,4) counter.
    * - input-referred offset, 30 mismatch samples, typical corner
      - core_offset (the specification's)
      - sigma at most 2.5 mV
-   * - SN - TN at SE for each of 15 thresholds from 17 mV to 0.5 V, with
-       12 mV of input, both corners
+   * - E to D or DB with 12 mV of input, both corners
+     - core_latency (the specification's)
+     - at most 1.5 ns
+   * - SN - TN at the latch enable for each of 15 thresholds from 17 mV to
+       0.5 V, with 12 mV of input, both corners
      - core_pregain
-     - at least 15 mV, four times the latch's own offset sigma
-   * - largest excursion of V(I1) or V(I2) from INT to the fall of E
+     - at least 15 mV
+   * - largest excursion of V(I1) or V(I2) from the start of EQ's fall to
+       the fall of E
      - core_kick
      - at most 0.02 unit
    * - difference of the excursions on I1 and I2
@@ -170,19 +202,27 @@ on each input and a unit of 12 fF, as in a (15,4) counter.
      - positive
    * - mean offset over the 30 samples of core_offset
      - core_offset_mean
-     - within 2 mV, so that abs(mean) + 4 sigma stays within 12 mV
+     - within 2 mV
    * - thresholds of the pre-gain sweep that decide zero with 12 mV of input
      - core_pregain_decisions
+     - none
+   * - time from the fall of R to the rise of P after E rises
+     - core_reset_order
+     - positive
+   * - wrong decisions of three evaluations with 1 ns of E low between them,
+       the second with the first one's input and the third with the
+       opposite input
+     - core_short_equalize
      - none
 
 Every ``signoff run`` writes the extracted figures to
 ``build/signoff/sumweigh/report.json``. The table below comes from the
-``signoff run`` of ``.ci/run`` on a clean clone on 2026-12-20, on the netlist
-that signoff extracted from the mirrored layout. The offset samples use
-signoff's seeds 1 to 30, and each sample's figure is the larger of the offsets
-at common modes of 0.05 V and 0.45 V.
+``signoff run`` of ``.ci/run`` on a clean clone of main at the commit that
+added MDTR and the row core_short_equalize. The offset samples use signoff's
+seeds 1 to 30, and each sample's figure is the larger of the offsets at
+common modes of 0.05 V and 0.45 V.
 
-.. list-table:: Extracted crtl_core
+.. list-table:: Extracted crtl_core, second revision
    :header-rows: 1
 
    * - figure
@@ -191,229 +231,364 @@ at common modes of 0.05 V and 0.45 V.
      - limit
      - met
    * - offset sigma, 30 samples (mV)
-     - 2.08
+     - 2.79
      - not run
      - at most 2.5
-     - yes
+     - no
    * - offset mean, 30 samples (mV)
-     - 0.06
+     - -0.10
      - not run
      - within 2
      - yes
-   * - offset without mismatch, 0.05 V and 0.45 V (mV)
-     - -0.13, -0.06
-     - -0.16, -0.06
-     - 
-     - 
-   * - smallest pre-gain over 15 thresholds (mV)
-     - 34.1
-     - 29.4
-     - at least 14
+   * - E to D or DB (ns)
+     - 0.894
+     - 1.478
+     - at most 1.5
      - yes
+   * - smallest pre-gain over 15 thresholds (mV)
+     - 13.96
+     - 12.37
+     - at least 15
+     - no
    * - thresholds deciding wrongly with 12 mV of input
      - 0
      - 0
      - none
      - yes
    * - kick, largest of I1 and I2 (unit)
-     - 0.099
-     - 0.108
+     - 0.183
+     - 0.176
      - at most 0.02
      - no
    * - kick difference (unit)
-     - 0.019
-     - 0.023
+     - 0.026
+     - 0.027
      - at most 0.01
      - no
    * - fall of SE to rise of EQ (ps)
-     - 2124
-     - 3566
+     - 75.1
+     - 120.1
      - positive
      - yes
-   * - integration window, INT to SE (ns)
-     - 2.00
-     - 3.63
-     - 
-     - 
-   * - E to D or DB (ns)
-     - 6.8
-     - 11.8
-     - 
-     - 
+   * - fall of R to rise of P (ps)
+     - 43.2
+     - 67.3
+     - positive
+     - yes
+   * - wrong decisions in three evaluations with 1 ns of E low
+     - 0
+     - 0
+     - none
+     - yes
 
-The kick misses its limit on the extracted netlist, and the two open rows stand
-in ``signoff/pending`` with their reasons. Design review rows C9 to C11 say
-what was tried and what is next. The delay from E to the outputs is far longer
-than the architecture's estimate for a whole counter, and stands in pending as
-a budget item.
+The offset, the pre-gain, the kick and the kick difference miss their rows
+and stand in ``signoff/pending`` with their reasons. Design review rows S7,
+S8 and S10 say what was tried.
+
+A sigma over 30 samples is itself uncertain by about 13%. Over 90 seeds, the
+30 of signoff and seeds 31 to 90 in a separate run of the same bench on the
+same extracted netlist, the sigma is 2.59 mV and the mean 0.12 mV. The
+offset of this revision therefore lies just above the specification's limit.
+The previous layout of the same network, without MDTR, gave 2.21 mV over
+signoff's 30 samples, because the seeds land on other devices when the
+extraction orders them differently.
+
+Where the time goes
+-------------------
+
+The offset bench splits the delay from E to D or DB into four parts: from E
+to the rise of INT, the integration window up to the latch enable, the
+regeneration until SN and TN are half the supply apart, and the output stage.
+The first revision's figures come from a separate run on its extracted netlist
+with the same floating nodes and E high for 20 ns, since the present bench
+reads its decision too early for it.
+
+.. list-table:: E to D or DB with 12 mV of input, extracted (ns)
+   :header-rows: 1
+
+   * - revision and corner
+     - E to INT
+     - window
+     - regeneration
+     - output
+     - total
+   * - first, typical
+     - 3.478
+     - 1.998
+     - 0.952
+     - 0.384
+     - 6.812
+   * - first, slow
+     - 5.767
+     - 3.634
+     - 1.572
+     - 0.841
+     - 11.814
+   * - second, typical
+     - 0.243
+     - 0.277
+     - 0.282
+     - 0.092
+     - 0.894
+   * - second, slow
+     - 0.368
+     - 0.491
+     - 0.466
+     - 0.152
+     - 1.478
+
+In the first revision the window runs to the rise of SE, which was also its
+latch enable.
+
+In the first revision a chain of eleven inverters of 0.5 um length took most
+of the time before the window, and each rising edge took two to three times
+as long as a falling one. Its tail of 29 uA (typical) and 14.5 uA (slow) then
+charged about 42 fF on each side for the window, and its latch of 0.5 um
+devices regenerated from mid-rail.
+
+As a hand check of the first revision's window, the tail current and the
+capacitance on CN and SN give C V / (I/2). With the plain sum of wiring and
+device capacitance (65.7 fF typical, 65.1 fF slow) and SN at 0.30 and 0.29 V
+at SE, the estimate is 1.37 ns (typical) and 2.58 ns (slow), against 2.00 and
+3.63 ns simulated. The window includes about 0.9 ns (typical) and 1.5 ns
+(slow) in which no charge reaches SN, from the delay of DUMP at its start and
+the SE gate at its end. Taking only the charging phase and the capacitance
+that the current sees, 41.7 and 42.4 fF from the slope of SN, the estimate is
+1.03 and 2.00 ns against 1.12 and 2.17 ns simulated.
+
+The second revision shortens every part. The control chain is one gate per
+step, with drivers sized for the wiring of the extracted layout. The tail
+carries about four times the current. The window ends with SN near 0.15 to
+0.2 V. The header turns on as the window ends, and the latch devices are
+shorter.
+
+Power
+-----
+
+The tail, the two bias branches and the replica draw current all the time.
+The replica's MRP runs into MRR while PB holds RP low, which is about a
+quarter of the idle current.
+
+.. list-table:: Supply current and energy, extracted, offset bench
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+   * - current from VDD in equalize (uA)
+     - 239
+     - 118
+   * - energy from VDD over one 8 ns cycle, E high for half (fJ)
+     - 2787
+     - 1545
+
+At the typical corner the schematic draws 234 uA in equalize, of which the
+tail takes 118 uA, each bias branch 30 uA and the replica 56 uA.
+
+As a hand check, the idle current times VDD over the 8 ns period plus the
+switched capacitance times VDD squared gives the energy per evaluation. On
+the extracted netlist about 575 fF switches once per evaluation (the control
+nets with their wiring and gates, one sense node, one output and the latch
+header node), which is 827 fJ at 1.2 V and 670 fJ at 1.08 V. With the idle
+current of the table, the estimate is 3.12 pJ (typical) and 1.69 pJ (slow)
+against the bench's 2.79 and 1.54 pJ. The estimate counts coupling
+capacitance between two switching nets twice, so it is the larger.
 
 Comparator study
 ----------------
 
-The study started from the first candidate of the architecture's gate section
-and changed it until every requirement was met at schematic level. Each change
-and its reason is a row of doc/design_review.rst (rows C1 to C7). You can repeat
-the study with ``bench/study/run.sh``, which runs the offset bench on the
-schematic netlist of every variant in ``bench/study/variants.tcl`` at both
-corners without mismatch, and on the final network over 30 mismatch samples.
-The figures below come from one such run on 2026-12-20 with the final network
-of this page, summarised in ``build/study/summary.txt``. The bench reads each
-decision 17.9 ns after E and takes the kick from just before EQ falls.
+The study changes one part of the final network at a time and runs the offset
+bench on each variant's schematic netlist at both corners without mismatch,
+and over mismatch seeds at the typical corner. You can repeat it with
+``make study`` (``bench/study/run.sh``, about 10 minutes on 8 cores), which
+writes ``build/study/summary.txt``. The figures below come from one such run
+of this revision. Schematic netlists have no wiring, so every variant is
+faster and has more pre-gain than the drawn cell. The gate area is the sum of
+width times length over the devices, not the layout area.
 
-.. list-table:: Nominal runs of the study variants (schematic netlists)
+.. list-table:: Trade table, schematic netlists (delay, pre-gain, kick and energy at typical / slow)
    :header-rows: 1
 
    * - variant
-     - corner
-     - pre-gain min (mV)
+     - E to D (ns)
+     - pre-gain (mV)
      - kick (unit)
-     - kick difference (unit)
-     - SE to EQ (ps)
-     - E to D or DB (ns)
+     - offset sigma (mV, seeds)
+     - energy (fJ)
+     - gate area (um2)
    * - final
-     - typical
-     - 30.8
-     - 0.064
-     - 0.016
-     - 1344
-     - 3.61
-   * - final
-     - slow
-     - 27.4
-     - 0.071
-     - 0.019
-     - 2192
-     - 6.14
-   * - cascode_bulk_vdd
-     - typical
-     - 25.7
-     - 0.036
-     - 0.012
-     - 1344
-     - 3.61
-   * - cascode_bulk_vdd
-     - slow
-     - 21.4
-     - 0.039
-     - 0.015
-     - 2192
-     - 6.13
-   * - small_cascode
-     - typical
-     - 20.4
-     - 0.095
-     - 0.028
-     - 1344
-     - 3.61
-   * - small_cascode
-     - slow
-     - 16.5
-     - 0.107
-     - 0.036
-     - 2192
-     - 6.15
-   * - no_cascode
-     - typical
-     - 40.2
-     - 0.252
-     - 0.028
-     - 1344
-     - 3.60
-   * - no_cascode
-     - slow
-     - 36.9
-     - 0.251
-     - 0.033
-     - 2192
-     - 6.12
-   * - early_integration
-     - typical
-     - 52.9
-     - 0.181
-     - 0.013
-     - 752
-     - 3.01
-   * - early_integration
-     - slow
-     - 42.0
-     - 0.152
-     - 0.018
-     - 1236
-     - 5.17
-   * - long_latch
-     - typical
-     - 33.9
-     - 0.050
-     - 0.014
-     - 1344
-     - 3.47
-   * - long_latch
-     - slow
-     - 31.1
-     - 0.055
-     - 0.016
-     - 2193
-     - 5.91
+     - 0.674 / 1.080
+     - 19.6 / 18.2
+     - 0.041 / 0.036
+     - 2.28 (30), 2.74 (seeds 1 to 10)
+     - 2483 / 1295
+     - 64.2
+   * - bias_switched
+     - no decision
+     - no decision
+     - no decision
+     - no decision
+     - no decision
+     - 64.2
+   * - shared_replica_bias
+     - 0.675 / 1.083
+     - 19.6 / 18.0
+     - 0.059 / 0.055
+     - 1.65 (10)
+     - 2198 / 1166
+     - 58.9
+   * - no_bias_decap
+     - 0.674 / 1.081
+     - 19.7 / 18.2
+     - 0.050 / 0.043
+     - 2.10 (10)
+     - 2473 / 1286
+     - 56.2
+   * - slow_latch
+     - 0.806 / 1.293
+     - 24.3 / 22.6
+     - 0.044 / 0.045
+     - 3.09 (10)
+     - 2459 / 1274
+     - 63.0
+   * - fast_latch
+     - 0.628 / 1.016
+     - 19.4 / 17.8
+     - 0.041 / 0.042
+     - 3.34 (10)
+     - 2474 / 1282
+     - 62.6
+   * - long_pair
+     - 0.691 / 1.104
+     - 13.4 / 14.0
+     - 0.028 / 0.024
+     - 3.55 (10)
+     - 2467 / 1285
+     - 64.2
+   * - short_pair
+     - 0.679 / 1.085
+     - 18.7 / 18.8
+     - 0.042 / 0.046
+     - 3.57 (10)
+     - 2469 / 1281
+     - 56.2
+   * - narrow_cascode
+     - 0.675 / 1.082
+     - 12.7 / 11.8
+     - 0.098 / 0.091
+     - 3.36 (10)
+     - 2489 / 1285
+     - 61.1
+   * - wide_cascode
+     - 0.675 / 1.083
+     - 21.5 / 19.9
+     - 0.031 / 0.040
+     - 2.66 (10)
+     - 2475 / 1295
+     - 67.3
+   * - long_window
+     - 0.739 / 1.189
+     - 18.9 / 18.0
+     - 0.084 / 0.079
+     - 2.94 (10)
+     - 2394 / 1240
+     - 63.5
+   * - short_window
+     - 0.644 / 1.031
+     - 18.0 / 16.5
+     - 0.041 / 0.039
+     - 2.83 (10)
+     - 2577 / 1328
+     - 64.8
 
-What each variant shows:
+The variants are:
 
-* The cascodes in the shared NWell (cascode_bulk_vdd) and the smaller cascodes
-  (small_cascode) lose pre-gain, because the cascode's source level leaves the
-  pair too little drain headroom at the low thresholds. The small cascodes also
-  kick I1 and I2 harder.
-* Without cascodes (no_cascode) the pair's drains follow the integration and
-  the kick is four times that of the final network.
-* Integration that starts before the pair's common source has settled
-  (early_integration) gains pre-gain but nearly triples the kick.
-* The longer latch (long_latch) decides in this run, but only because the bench
-  now reads the decision 17.9 ns after E. An earlier bench that read it 3.5 ns
-  after SE found no decision at the slow corner for an input near the offset,
-  which is why the final latch is shorter (design review row C5).
-* Even the final network kicks by 0.064 unit at schematic level, so the kick is
-  not a layout effect alone (design review row C9). The cascodes in the shared
-  NWell kick least, at the cost of pre-gain.
+* bias_switched turns the tail bias and the replica bias on with E, as the
+  first revision did, and keeps MCB and MCR. The bias node starts near VDD
+  and takes more than 2 ns to settle, so the pair integrates almost nothing
+  and the latch decides on its own. No run decided by the input.
+* shared_replica_bias feeds the replica from TAILB and saves 30 uA, but the
+  swing of RP reaches the tail and the kick rises by half.
+* no_bias_decap drops MCB. The kick rises by about a fifth.
+* slow_latch is the first revision's latch of 0.5 and 0.25 um devices. It has
+  more pre-gain and regenerates 0.13 ns (typical) and 0.21 ns (slow) slower.
+  On the extracted netlist those 0.2 ns do not fit.
+* fast_latch shortens the latch to 0.13 um. It saves 0.05 to 0.06 ns.
+* long_pair is the first revision's 16/0.5 pair. It loses a third of the
+  pre-gain, because the same current sits deeper in strong inversion.
+  short_pair halves the gate area on I1 at a small loss of pre-gain.
+* narrow_cascode leaves the pair little drain headroom at the lowest
+  threshold, which costs a third of the pre-gain and more than doubles the
+  kick.
+  wide_cascode does the opposite at 3 um2 more gate area and more wiring on
+  CN.
+* long_window and short_window move the replica's trip. The pre-gain follows
+  the level that SN reaches, and the delay follows the window.
 
-Offset over 30 mismatch samples of the final network at the typical corner, in
-the same study run:
+A sigma over 10 seeds is uncertain by about a quarter. In this run the final
+network gives 2.74 mV over its first 10 seeds and 2.28 mV over 30, so the
+offset column tells the variants apart only where they differ by more than
+that. The final network's latch devices alone give 1.59 mV over the same 30
+seeds.
 
-.. list-table::
+The drawn cell behaves differently from the schematic. On the extracted
+netlist SN and CN carry about 22 and 20 fF of wiring and the control nets 20
+to 29 fF, so the final network takes 0.89 and 1.47 ns instead of 0.67 and
+1.07 ns, and its pre-gain falls below 15 mV. The table below sets the two
+drawn revisions against the rows of the gate's requirements.
+
+.. list-table:: The two drawn revisions against the comparator's rows, extracted
    :header-rows: 1
 
-   * - mismatch on
-     - mean (mV)
-     - sigma (mV)
-     - abs(mean) + 4 sigma (mV)
-   * - every device
-     - 0.036
-     - 2.294
-     - 9.21
-   * - latch devices only (MN3, MN4, MP1, MP2, MN8, MP9)
-     - 0.037
-     - 1.215
-     - 4.90
+   * - row
+     - first revision
+     - second revision
+   * - core_offset (the specification's)
+     - 2.08 mV, met
+     - 2.79 mV, not met
+   * - core_latency (the specification's)
+     - 6.8 / 11.8 ns, not met
+     - 0.89 / 1.48 ns, met
+   * - core_offset_mean
+     - 0.06 mV, met
+     - -0.10 mV, met
+   * - core_pregain
+     - 34.1 / 29.4 mV, met
+     - 14.0 / 12.4 mV, not met
+   * - core_pregain_decisions
+     - none, met
+     - none, met
+   * - core_kick
+     - 0.099 / 0.108 unit, not met
+     - 0.183 / 0.176 unit, not met
+   * - core_kick_balance
+     - 0.019 / 0.023 unit, not met
+     - 0.026 / 0.027 unit, not met
+   * - core_equalize_order
+     - 2124 / 3566 ps, met
+     - 75 / 120 ps, met
+   * - core_reset_order
+     - 340 / 560 ps in a separate run, met
+     - 43 / 67 ps, met
+   * - core_short_equalize
+     - not run
+     - none, met
 
-The latch's own offset, referred to SN and TN, is its input-referred sigma times
-the pre-gain per volt of input at the lowest thresholds: 1.215 mV times
-35.0 mV / 12 mV, which is 3.54 mV. Four times that is 14.2 mV, which the
-core_pregain row rounds up to 15 mV. The smallest pre-gain of the final network
-is 27.4 mV at schematic level and 29.4 mV on the extracted netlist, both at the
-slow corner.
-
-As a hand check of the offset, the kit's PMOS threshold mismatch coefficient is
-2.2 mV um per device, so the pair of 8 um2 devices alone gives
-2.2 / sqrt(8) * sqrt(2) = 1.10 mV. The latch adds 1.22 mV, so in quadrature
-the remaining devices (cascodes, switches, integration capacitors) account for
-about 1.6 mV of the 2.29 mV.
+The second revision meets six of the ten rows and the first six of the nine
+that were run on it. Each meets one of the specification's two rows. The
+second is the one drawn, because the latency is the row that every gate and
+counter inherits and the one the first revision missed by a factor of eight,
+while its offset lies near the limit (row S10 of the design review table).
+Its price is the pre-gain, a kick almost twice the first revision's, and the
+static current of the Power section.
 
 What was not done
 -----------------
 
 * The offset at the slow corner with mismatch was not simulated. The
   specification's row asks for the typical corner only.
-* The pre-gain requirement is checked against the latch's own offset measured
-  at the typical corner only.
-* The mean offset plus four sigma is reported at schematic level only. A signoff
-  row for it over both corners and every common mode is still open (see the
-  design review table, case R5).
-* Energy per evaluation and the tail current are not measured here. They come
-  with the characteriser.
+* The study's variants are schematic-level runs. Only the final network and
+  the first revision were drawn and extracted.
+* The kick, the kick balance and the pre-gain miss their rows on the
+  extracted netlist. They stand in ``signoff/pending`` with the mechanism
+  found, and doc/design_review.rst says what was tried.
