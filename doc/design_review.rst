@@ -415,7 +415,8 @@ extracted netlist and the comparator study.
    * - S10
      - critical
      - The offset sigma of the extracted cell over signoff's 30 samples is
-       2.79 mV, against the specification's 2.5 mV. The previous layout of
+       2.79 mV, and 2.59 mV over 90 seeds of the same netlist, against the
+       specification's 2.5 mV. The previous layout of
        the same network, without MDTR, gave 2.21 mV over the same seeds,
        which land on other devices when the extraction orders them
        differently. The latch decides from a pre-gain of 1.0 to 1.2, so
