@@ -43,6 +43,11 @@ for schematic in "$@"; do
     echo "netlist: $schematic -> $netlist"
 
     [ -f "$schematic" ] || { echo "netlist: error: $schematic does not exist" >&2; exit 1; }
+
+    # xschem takes the port order from the cell's own symbol, and without one
+    # it falls back on the schematic's pin order without a word.
+    symbol=${schematic%.sch}.sym
+    [ -f "$symbol" ] || { echo "netlist: error: $symbol does not exist" >&2; exit 1; }
     rm -f "$netlist"
 
     # Find the cell's symbol in the schematic's own folder

@@ -98,7 +98,7 @@ foreach view {sch sym} {
     set committed [file join xschem $cell.$view]
     check "committed $committed matches the network" \
         [expr {$fresh ne "" && $fresh eq [read_text $committed]}] \
-        "(run tclsh gen/schematic.tcl $network xschem)"
+        "(run make, then make views)"
 }
 
 # Netlist from xschem
@@ -247,8 +247,16 @@ set text [read_text [file join $views $cell.sch]]
 set channel [open [file join $broken $cell.sch] w]
 puts -nonewline $channel [string map {sg13_lv_nmos.sym sg13_lv_nokit.sym} $text]
 close $channel
+file copy -force [file join $views $cell.sym] [file join $broken $cell.sym]
 set code [catch {exec sh gen/netlist.sh -o $broken [file join $broken $cell.sch] 2>@1} output]
-check "netlist step fails on a missing symbol" [expr {$code == 1}] "(output '$output')"
+check "netlist step fails on a missing kit symbol" \
+    [expr {$code == 1 && [string match "*sg13_lv_nokit*" $output]}] "(output '$output')"
+set lone [file join $run lone]
+file mkdir $lone
+file copy -force [file join $views $cell.sch] [file join $lone $cell.sch]
+set code [catch {exec sh gen/netlist.sh -o $lone [file join $lone $cell.sch] 2>@1} output]
+check "netlist step fails without the cell's own symbol" \
+    [expr {$code == 1 && [string match "*$cell.sym does not exist*" $output]}] "(output '$output')"
 set code [catch {exec sh gen/netlist.sh -o $broken [file join $broken none.sch] 2>@1} output]
 check "netlist step fails on a missing schematic" [expr {$code == 1}] "(output '$output')"
 
