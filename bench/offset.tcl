@@ -123,14 +123,17 @@ meas tran tn find v(xdut.tn) at=\$&tlatch"
 
 # Run one deck
 
-proc run {name text} {
+# ngspice may exit non-zero or write to stderr after a deck that ran. Keep
+# such a run only if it echoed result lines of its tag, which the caller then
+# counts and checks.
+proc run {name tag text} {
     global folder
     set path [file join $folder $name.spice]
     set channel [open $path w]
     puts $channel $text
     close $channel
     if {[catch {exec ngspice -b $path 2>@1} log]} {
-        if {![regexp -line {^(echo|step|gain|kick)} $log]} {
+        if {![regexp -line "^$tag " $log]} {
             fail "ngspice failed on $name: [string range $log end-400 end]"
         }
     }
@@ -165,7 +168,7 @@ while k < $steps
   end
   let k = k + 1
 end"
-    set log [run offset_[string map {. p} $mode] [deck "offset at $mode V" $body]]
+    set log [run offset_[string map {. p} $mode] step [deck "offset at $mode V" $body]]
     if {[catch {measure::bisection [measure::lines $log step 5] $low $high $steps $vdd} offset]} {
         fail "common mode $mode V: $offset"
     }
@@ -189,7 +192,7 @@ for {set k 1} {$k <= $thresholds} {incr k} {
     set mode [expr {$swing * ($k - 0.5) / ($thresholds - 0.5)}]
     append body "alterparam vcm=$mode\n[evaluation $decide_at]\necho gain $k \$&dd \$&dbd \$&sn \$&tn \$&vin\n"
 }
-set log [run pregain [deck "pre-gain" $body]]
+set log [run pregain gain [deck "pre-gain" $body]]
 if {[catch {measure::pregain [measure::lines $log gain 6] $vdd $thresholds} result]} {
     fail "pre-gain: $result"
 }
@@ -247,7 +250,7 @@ meas tran idle avg i(vdd) from=[expr {$enable_at - 0.2e-9}] to=[expr {$enable_at
 meas tran charge integ i(vdd) from=$enable_at to=[expr {$enable_at + $period}]
 echo release \$&trfall \$&tp
 echo kick \$&tint \$&tlatch \$&tsplit \$&td \$&tsefall \$&teqrise \$&before \$&i1int \$&i2int \$&i1se \$&i2se \$&i1max \$&i1min \$&i2max \$&i2min \$&idle \$&charge"
-set log [run kick [deck "kick" $body]]
+set log [run kick kick [deck "kick" $body]]
 set found [measure::lines $log kick 17]
 if {[llength $found] != 1} {
     fail "the kick run printed [llength $found] result lines"
@@ -329,7 +332,7 @@ foreach at $reads {
     incr index
     append body "meas tran d$index find v(d) at=$at\nmeas tran db$index find v(db) at=$at\necho row $index \$&d$index \$&db$index\n"
 }
-set log [run short [deck "evaluations in a row" $body]]
+set log [run short row [deck "evaluations in a row" $body]]
 if {[catch {measure::wrong_decisions [measure::lines $log row 3] {1 1 0} $vdd} wrong]} {
     fail "evaluations in a row: $wrong"
 }

@@ -570,8 +570,9 @@ the rule here and an item in ``signoff/pending``.
        integration window.
      - The kick figure of crtl_core is already the worst excursion from INT to
        the fall of E. Rule for the margin and settle benches: take the worst
-       from INT to SE, and run settle with the deciding first-layer gate offset
-       by 10 mV towards its slower decision.
+       from INT to the latch enable (the earlier of SE and SEB since the
+       second revision), and run settle with the deciding first-layer gate
+       offset by 10 mV towards its slower decision.
      - offset bench for the kick. The margin and settle parts are not built
        yet (review:margin_window in pending).
    * - R3
