@@ -169,6 +169,56 @@ proc schematic::mos_instances {cell devices} {
     return $instances
 }
 
+# MIM capacitors, one record each: name, side of the square in um, top plate
+# net and bottom plate net. The kit's cap_cmim takes the top plate on c0.
+proc schematic::capacitor_instances {cell capacitors} {
+    set instances {}
+    foreach record $capacitors {
+        if {[llength $record] != 4} {
+            fail "$cell: capacitor record {$record} has [llength $record] fields, expected 4 (name side top bottom)"
+        }
+        lassign $record name side top bottom
+        if {![is_net $name]} {
+            fail "$cell: capacitor name '$name' is not a plain identifier"
+        }
+        if {![string is double -strict $side] || $side <= 0} {
+            fail "$cell: capacitor $name has side '$side', expected a positive number of um"
+        }
+        foreach field {top bottom} net [list $top $bottom] {
+            if {![is_net $net]} {
+                fail "$cell: capacitor $name has $field net '$net', which is not a plain identifier"
+            }
+        }
+        lappend instances [dict create \
+            name $name \
+            symbol sg13g2_pr/cap_cmim.sym \
+            rank 2 \
+            attributes [list model cap_cmim w [number $side]u l [number $side]u m 1 spiceprefix X] \
+            nets [dict create c0 $top c1 $bottom]]
+    }
+    return $instances
+}
+
+# Subcells, one record each: instance name, cell, and pairs of its pin and
+# the net it joins. The cell's own symbol must lie in the output folder.
+proc schematic::subcell_instances {cell records} {
+    set instances {}
+    foreach record $records {
+        if {[llength $record] != 3} {
+            fail "$cell: subcell record {$record} has [llength $record] fields, expected 3 (name cell pins)"
+        }
+        lassign $record name subcell pins
+        if {![is_net $name] || ![is_net $subcell]} {
+            fail "$cell: subcell record {$record} has a name that is not a plain identifier"
+        }
+        if {[catch {dict size $pins}]} {
+            fail "$cell: subcell $name has pins '$pins', expected pairs of pin and net"
+        }
+        lappend instances [dict create name $name symbol $subcell.sym rank 3 attributes {} nets $pins]
+    }
+    return $instances
+}
+
 # Name a port's direction as the pin table of the sumweigh architecture,
 # section Cells, does: supplies are inout, results are outputs and every
 # other pin is an input.
@@ -479,9 +529,17 @@ proc schematic::write_file {path text} {
 # nothing if any record is bad.
 proc schematic::write_views {network folder} {
     lassign [load_network $network] cell ports devices
-    puts "schematic: $cell from $network, [llength $devices] devices, [llength $ports] pins"
+    return [write_cell $cell $ports $devices {} {} $network $folder]
+}
 
-    set instances [mos_instances $cell $devices]
+# Write <cell>.sch and <cell>.sym from device, capacitor and subcell records,
+# or nothing if any record is bad.
+proc schematic::write_cell {cell ports devices capacitors subcells source folder} {
+    puts "schematic: $cell from $source, [llength $devices] transistors, [llength $capacitors] capacitors,\
+        [llength $subcells] subcells, [llength $ports] pins"
+
+    set instances [concat [mos_instances $cell $devices] [capacitor_instances $cell $capacitors] \
+        [subcell_instances $cell $subcells]]
     check_ports $cell $ports $instances
 
     # Read the pin positions of every symbol used
@@ -499,8 +557,8 @@ proc schematic::write_views {network folder} {
         }
     }
 
-    set schematic [schematic_text $cell $ports $instances $symbols $network]
-    set symbol [symbol_text $cell $ports $network]
+    set schematic [schematic_text $cell $ports $instances $symbols $source]
+    set symbol [symbol_text $cell $ports $source]
 
     # Write both views beside their final names first, so that a failure
     # leaves the old views in place.

@@ -1,0 +1,283 @@
+# Threshold gate network
+
+# Derives a gate's capacitor network, drivers and output latch from its
+# integer weights and threshold, by the rules of the sumweigh architecture,
+# sections Signalling and The CRTL gate. network::gate returns a dict that
+# the schematic writer, the layout script and the Verilog writer all read.
+
+package require Tcl 8.6
+
+namespace eval network {
+    # Non-MIM capacitance on crtl_core's I1, in fF. The extracted crtl_core
+    # showed 52 fF at the slow corner, from V(I1) at the rise of INT with 20 fF
+    # between I1 and a plate stepped to VDD (doc/crtl_tg.rst, section Unit
+    # size). The gate's riser and top plate add about 4 fF.
+    variable core_load_ff 52.0
+    variable wiring_ff 4.0
+
+    # The unit is sized so that the largest sum reaches this level at the
+    # slow corner's supply.
+    variable swing 0.5
+    variable slow_vdd 1.08
+
+    # cap_cmim area capacitance in fF/um2 and the kit's MIM rules in um. A
+    # half unit needs a Vmim contact region of 1.14 um inside a 0.2 um ring.
+    variable mim_ff_per_um2 1.5
+    variable mim_contact_min 1.14
+    variable mim_ring 0.2
+    variable grid 0.005
+
+    variable most_inputs 31
+
+    # Drivers, in um of width for each fF of plate load
+    variable pmos_per_ff 0.2
+    variable nmos_per_ff 0.08
+    variable plate_wiring_ff 3.0
+}
+
+proc network::refuse {parameter message} {
+    return -code error -errorcode [list NETWORK $parameter] "$parameter: $message"
+}
+
+# Parameter checks
+
+proc network::check_name {name} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        refuse name "cell name '$name' must start with a letter and hold only lower-case letters, digits and underscores"
+    }
+}
+
+proc network::check_weights {weights} {
+    variable most_inputs
+    if {[catch {llength $weights} count]} {
+        refuse weights "'$weights' is not a list of integers"
+    }
+    if {$count == 0} {
+        refuse weights "no weights given, so the gate has no inputs"
+    }
+    if {$count > $most_inputs} {
+        refuse weights "$count inputs, more than the $most_inputs that a gate may have"
+    }
+    set index 0
+    foreach weight $weights {
+        if {![regexp {^[+-]?[0-9]+$} $weight] || [regexp {^[+-]?0[0-9]} $weight]} {
+            refuse weights "weight of A$index is '$weight', which is not a decimal integer"
+        }
+        if {$weight == 0} {
+            refuse weights "weight of A$index is zero, so A$index does not bear on the function"
+        }
+        incr index
+    }
+}
+
+proc network::check_threshold {threshold weights} {
+    if {![regexp {^[+-]?[0-9]+$} $threshold] || [regexp {^[+-]?0[0-9]} $threshold]} {
+        refuse threshold "'$threshold' is not a decimal integer"
+    }
+    set positive 0
+    set negative 0
+    foreach weight $weights {
+        if {$weight > 0} {
+            incr positive $weight
+        } else {
+            incr negative [expr {-$weight}]
+        }
+    }
+    if {$threshold > $positive} {
+        refuse threshold "$threshold is above $positive, the sum of the positive weights, so the gate is constant 0"
+    }
+    if {$threshold <= -$negative} {
+        refuse threshold "$threshold is at or below -$negative, minus the sum of the negative weights, so the gate is constant 1"
+    }
+}
+
+# Sizes
+
+proc network::on_grid {microns} {
+    variable grid
+    return [format %.3f [expr {ceil($microns / $grid - 1e-6) * $grid}]]
+}
+
+# Unit capacitance for the largest node of M units, in fF, by the rule
+# Cu = swing C_load / ((VDD - swing) M) at the slow corner.
+proc network::unit_ff {largest} {
+    variable core_load_ff
+    variable wiring_ff
+    variable swing
+    variable slow_vdd
+    set load [expr {$core_load_ff + $wiring_ff}]
+    return [expr {$swing * $load / (($slow_vdd - $swing) * $largest)}]
+}
+
+# Side of a square MIM of a capacitance in fF, in um on the grid
+proc network::side {capacitance} {
+    variable mim_ff_per_um2
+    return [on_grid [expr {sqrt($capacitance / $mim_ff_per_um2)}]]
+}
+
+# Network
+
+# Returns the gate's network as a dict. Nothing is written, so a refusal
+# leaves every file as it was.
+proc network::gate {name weights threshold} {
+    variable mim_contact_min
+    variable mim_ring
+    variable mim_ff_per_um2
+    variable core_load_ff
+    variable wiring_ff
+
+    check_name $name
+    check_weights $weights
+    check_threshold $threshold $weights
+    set weights [lmap weight $weights {expr {$weight + 0}}]
+    set threshold [expr {$threshold + 0}]
+
+    # Units on each node, counted in half units
+    set halves [dict create I1 0 I2 0]
+    set plates {}
+    set index 0
+    foreach weight $weights {
+        set node [expr {$weight > 0 ? "I1" : "I2"}]
+        set units [expr {abs($weight)}]
+        dict incr halves $node [expr {2 * $units}]
+        lappend plates [dict create net PA$index input A$index node $node halves [expr {2 * $units}] weight $weight]
+        incr index
+    }
+
+    # Threshold on ONE
+    if {$threshold >= 1} {
+        set one_node I2
+        set one_halves [expr {2 * $threshold - 1}]
+    } else {
+        set one_node I1
+        set one_halves [expr {1 - 2 * $threshold}]
+    }
+    dict incr halves $one_node $one_halves
+    lappend plates [dict create net ONE input "" node $one_node halves $one_halves weight ""]
+
+    # Balance to the larger node
+    set larger [expr {max([dict get $halves I1], [dict get $halves I2])}]
+    foreach node {I1 I2} {
+        set missing [expr {$larger - [dict get $halves $node]}]
+        if {$missing > 0} {
+            lappend plates [dict create net VSS input "" node $node halves $missing weight ""]
+        }
+    }
+    set largest [expr {$larger / 2.0}]
+
+    # Unit and half unit
+    set unit [unit_ff $largest]
+    set unit_side [side $unit]
+    set half_side [side [expr {$unit / 2.0}]]
+    set smallest [expr {$mim_contact_min + 2 * $mim_ring}]
+    if {$half_side < $smallest} {
+        refuse weights "the unit of [format %.2f $unit] fF for $largest units on a node would need a half unit\
+            of [format %.2f $half_side] um, below the kit's [format %.2f $smallest] um"
+    }
+    set unit [expr {$unit_side * $unit_side * $mim_ff_per_um2}]
+
+    # Capacitors, one MIM for each whole unit and one for a half
+    set capacitors {}
+    set count 0
+    foreach plate $plates {
+        set whole [expr {[dict get $plate halves] / 2}]
+        set half [expr {[dict get $plate halves] % 2}]
+        set stem [expr {[dict get $plate net] eq "VSS" ? "CB[dict get $plate node]" : "C[dict get $plate net]"}]
+        for {set part 1} {$part <= $whole + $half} {incr part} {
+            set size [expr {$part > $whole ? $half_side : $unit_side}]
+            lappend capacitors [dict create name ${stem}_$part top [dict get $plate node] \
+                bottom [dict get $plate net] side $size kind [expr {$part > $whole ? "half" : "unit"}]]
+        }
+        incr count [dict get $plate halves]
+    }
+
+    set network [dict create name $name weights $weights threshold $threshold \
+        unit_ff $unit unit_side $unit_side half_side $half_side largest $largest \
+        load_ff [expr {$core_load_ff + $wiring_ff}] \
+        units_total [expr {$count / 2.0}] plates $plates capacitors $capacitors]
+    dict set network inputs [lmap plate $plates {expr {[dict get $plate input] ne "" ? [dict get $plate input] : [continue]}}]
+    dict set network pins [concat [dict get $network inputs] E Y YB VDD VSS]
+    dict set network devices [devices $network]
+    dict set network instances [list [list xcore crtl_core {I1 I1 I2 I2 E E D D DB DB VDD VDD VSS VSS}]]
+    return $network
+}
+
+# Drivers and latch
+
+proc network::width {microns} {
+    return [format %.2f [expr {max(0.15, round($microns * 20) / 20.0)}]]
+}
+
+# Each plate is driven by NOR(not A, not E), which is A AND E, and ONE by
+# NOR(VSS, not E), the same gate with its data held at one, so that ONE and
+# the inputs rise and fall together. Both follow E through two stages: the
+# plates rise after crtl_core's R has fallen one stage after E and fall
+# before it rises three stages after E falls.
+proc network::devices {network} {
+    variable pmos_per_ff
+    variable nmos_per_ff
+    variable plate_wiring_ff
+    set unit [dict get $network unit_ff]
+    set records {}
+    set enable_load 0
+    foreach plate [dict get $network plates] {
+        set net [dict get $plate net]
+        if {$net eq "VSS"} {
+            continue
+        }
+        set load [expr {[dict get $plate halves] * $unit / 2.0 + $plate_wiring_ff}]
+        set wp [width [expr {$pmos_per_ff * $load}]]
+        set wn [width [expr {$nmos_per_ff * $load}]]
+        set fp [expr {max(1, int(ceil($wp / 2.0)))}]
+        set stem [expr {$net eq "ONE" ? "O" : [string range [dict get $plate input] 1 end]}]
+        if {$net eq "ONE"} {
+            set data VSS
+        } else {
+            set data NA$stem
+            set input [dict get $plate input]
+            lappend records \
+                [list MI${stem}N nmos 0.50 0.13 1 $data $input VSS VSS] \
+                [list MI${stem}P pmos 1.00 0.13 1 $data $input VDD VDD]
+        }
+        lappend records \
+            [list MD${stem}N1 nmos $wn 0.13 1 $net $data VSS VSS] \
+            [list MD${stem}N2 nmos $wn 0.13 1 $net NE VSS VSS] \
+            [list MD${stem}P1 pmos $wp 0.13 $fp DA$stem $data VDD VDD] \
+            [list MD${stem}P2 pmos $wp 0.13 $fp $net NE DA$stem VDD]
+        set enable_load [expr {$enable_load + $wp + $wn}]
+    }
+
+    # Local enable complement, sized for a fan-out of about four
+    set wn [width [expr {max(0.5, $enable_load / 12.0)}]]
+    set wp [width [expr {2 * $wn}]]
+    lappend records \
+        [list MEN nmos $wn 0.13 1 NE E VSS VSS] \
+        [list MEP pmos $wp 0.13 [expr {max(1, int(ceil($wp / 2.0)))}] NE E VDD VDD]
+
+    # Output latch, set by D and reset by DB, and its output inverters
+    lappend records \
+        [list MLSN1 nmos 0.50 0.13 1 L DB VSS VSS] \
+        [list MLSN2 nmos 0.50 0.13 1 L LB VSS VSS] \
+        [list MLSP1 pmos 1.00 0.13 1 LA DB VDD VDD] \
+        [list MLSP2 pmos 1.00 0.13 1 L LB LA VDD] \
+        [list MLRN1 nmos 0.50 0.13 1 LB D VSS VSS] \
+        [list MLRN2 nmos 0.50 0.13 1 LB L VSS VSS] \
+        [list MLRP1 pmos 1.00 0.13 1 LBA D VDD VDD] \
+        [list MLRP2 pmos 1.00 0.13 1 LB L LBA VDD] \
+        [list MYN nmos 1.00 0.13 1 Y LB VSS VSS] \
+        [list MYP pmos 2.00 0.13 1 Y LB VDD VDD] \
+        [list MYBN nmos 1.00 0.13 1 YB L VSS VSS] \
+        [list MYBP pmos 2.00 0.13 1 YB L VDD VDD]
+    return $records
+}
+
+# Function
+
+# Whether the gate fires for a vector of input bits, first bit A0
+proc network::fires {network bits} {
+    set sum 0
+    foreach weight [dict get $network weights] bit $bits {
+        incr sum [expr {$weight * $bit}]
+    }
+    return [expr {$sum >= [dict get $network threshold]}]
+}
