@@ -1,20 +1,41 @@
 # sumweigh library build
 
 SHELL := /bin/bash
-BUILT := crtl_core
+BUILT := crtl_core crtl_tg_maj3 crtl_tg_and4
 
-.PHONY: all schematics layout views test signoff check study clean
+# Threshold gates and their parameters
+GATES := crtl_tg_maj3 crtl_tg_and4
+crtl_tg_maj3_PARAMETERS := -weights "1 1 1" -threshold 2
+crtl_tg_and4_PARAMETERS := -weights "1 1 1 1" -threshold 4
+GATE_SOURCES := gen/sumweigh gen/network.tcl gen/schematic.tcl gen/verilog.tcl gen/netlist.sh
 
-all: schematics layout
+.PHONY: all schematics layout verilog views test signoff check study clean
+
+all: schematics layout verilog
 
 # xschem views and netlists
 schematics: $(BUILT:%=build/xschem/%.spice)
+
+verilog: $(GATES:%=build/verilog/%.v)
 
 build/xschem/crtl_core.sch build/xschem/crtl_core.sym &: gen/schematic.tcl gen/crtl_core.tcl
 	tclsh gen/schematic.tcl gen/crtl_core.tcl build/xschem
 
 build/xschem/%.spice: build/xschem/%.sch build/xschem/%.sym gen/netlist.sh
 	sh gen/netlist.sh $<
+
+# Gate schematics, netlists and Verilog models, then layouts, GDS and LEF.
+# The gates read crtl_core's symbol and place its layout.
+define gate_rules
+build/xschem/$(1).sch build/xschem/$(1).sym build/xschem/$(1).spice build/verilog/$(1).v &: \
+		$(GATE_SOURCES) build/xschem/crtl_core.sym
+	gen/sumweigh gate $(1) $$($(1)_PARAMETERS) -views "schematic verilog"
+
+build/gds/$(1).gds build/lef/$(1).lef &: $(GATE_SOURCES) gen/template.tcl $(wildcard gen/layout/*.tcl) \
+		gen/layout/run_magic.sh build/gds/crtl_core.gds build/lef/crtl_core.lef
+	gen/sumweigh gate $(1) $$($(1)_PARAMETERS) -views layout
+endef
+$(foreach gate,$(GATES),$(eval $(call gate_rules,$(gate))))
 
 # Magic layout, GDS and LEF
 layout: $(BUILT:%=build/gds/%.gds) $(BUILT:%=build/lef/%.lef)
@@ -24,9 +45,12 @@ build/gds/crtl_core.gds build/lef/crtl_core.lef &: gen/crtl_core.tcl gen/templat
 
 # Copy the built LEF and xschem views over the committed ones. It is not part
 # of all, since the sign-off compares the committed views with the built ones.
-views: $(BUILT:%=build/lef/%.lef) $(BUILT:%=build/xschem/%.sch) $(BUILT:%=build/xschem/%.sym)
+views: $(BUILT:%=build/lef/%.lef) $(BUILT:%=build/xschem/%.sch) $(BUILT:%=build/xschem/%.sym) \
+		$(GATES:%=build/verilog/%.v)
 	cp $(BUILT:%=build/lef/%.lef) lef/
 	cp $(BUILT:%=build/xschem/%.sch) $(BUILT:%=build/xschem/%.sym) xschem/
+	mkdir -p verilog
+	cp $(GATES:%=build/verilog/%.v) verilog/
 
 # unit tests, then the sign-off
 test:

@@ -20,9 +20,11 @@ namespace eval network {
     variable swing 0.5
     variable slow_vdd 1.08
 
-    # cap_cmim area capacitance in fF/um2 and the kit's MIM rules in um. A
-    # half unit needs a Vmim contact region of 1.14 um inside a 0.2 um ring.
+    # cap_cmim area and edge capacitance of the kit's model, in fF/um2 and
+    # fF/um, and the kit's MIM rules in um. A half unit needs a Vmim contact
+    # region of 1.14 um inside a 0.2 um ring.
     variable mim_ff_per_um2 1.5
+    variable mim_ff_per_um 0.04
     variable mim_contact_min 1.14
     variable mim_ring 0.2
     variable grid 0.005
@@ -109,10 +111,25 @@ proc network::unit_ff {largest} {
     return [expr {$swing * $load / (($slow_vdd - $swing) * $largest)}]
 }
 
-# Side of a square MIM of a capacitance in fF, in um on the grid
-proc network::side {capacitance} {
+# Capacitance in fF of a square MIM of a side in um, edge included
+proc network::mim_ff {side} {
     variable mim_ff_per_um2
-    return [on_grid [expr {sqrt($capacitance / $mim_ff_per_um2)}]]
+    variable mim_ff_per_um
+    return [expr {$mim_ff_per_um2 * $side * $side + 4 * $mim_ff_per_um * $side}]
+}
+
+# Side in um of a square MIM of a capacitance in fF, the next one up on the
+# grid, or the nearest one
+proc network::side {capacitance {way up}} {
+    variable mim_ff_per_um2
+    variable mim_ff_per_um
+    variable grid
+    set edge [expr {4 * $mim_ff_per_um}]
+    set exact [expr {(-$edge + sqrt($edge * $edge + 4 * $mim_ff_per_um2 * $capacitance)) / (2 * $mim_ff_per_um2)}]
+    if {$way eq "up"} {
+        return [on_grid $exact]
+    }
+    return [format %.3f [expr {round($exact / $grid) * $grid}]]
 }
 
 # Network
@@ -155,26 +172,36 @@ proc network::gate {name weights threshold} {
     dict incr halves $one_node $one_halves
     lappend plates [dict create net ONE input "" node $one_node halves $one_halves weight ""]
 
-    # Balance to the larger node
+    # Unit and half unit
+
+    # A network of many units would need a unit whose half is below the
+    # kit's smallest MIM with a Vmim contact. It takes the smallest unit
+    # instead, and both nodes take MIM to VSS until the largest sum is back
+    # at the swing at the slow corner.
     set larger [expr {max([dict get $halves I1], [dict get $halves I2])}]
+    set largest [expr {$larger / 2.0}]
+    set unit [unit_ff $largest]
+    set smallest [expr {$mim_contact_min + 2 * $mim_ring}]
+    set least [expr {2 * [mim_ff $smallest]}]
+    set ground 0
+    if {$unit < $least} {
+        variable swing
+        variable slow_vdd
+        set unit $least
+        set needed [expr {$slow_vdd / $swing * $largest - ($core_load_ff + $wiring_ff) / $unit}]
+        set ground [expr {int(ceil(2 * ($needed - $largest) - 1e-9))}]
+    }
+    set unit_side [side $unit]
+    set unit [mim_ff $unit_side]
+    set half_side [side [expr {$unit / 2.0}] nearest]
+
+    # Balance to the larger node, and ground on both
     foreach node {I1 I2} {
-        set missing [expr {$larger - [dict get $halves $node]}]
+        set missing [expr {$larger - [dict get $halves $node] + $ground}]
         if {$missing > 0} {
             lappend plates [dict create net VSS input "" node $node halves $missing weight ""]
         }
     }
-    set largest [expr {$larger / 2.0}]
-
-    # Unit and half unit
-    set unit [unit_ff $largest]
-    set unit_side [side $unit]
-    set half_side [side [expr {$unit / 2.0}]]
-    set smallest [expr {$mim_contact_min + 2 * $mim_ring}]
-    if {$half_side < $smallest} {
-        refuse weights "the unit of [format %.2f $unit] fF for $largest units on a node would need a half unit\
-            of [format %.2f $half_side] um, below the kit's [format %.2f $smallest] um"
-    }
-    set unit [expr {$unit_side * $unit_side * $mim_ff_per_um2}]
 
     # Capacitors, one MIM for each whole unit and one for a half
     set capacitors {}
@@ -192,7 +219,8 @@ proc network::gate {name weights threshold} {
     }
 
     set network [dict create name $name weights $weights threshold $threshold \
-        unit_ff $unit unit_side $unit_side half_side $half_side largest $largest \
+        unit_ff $unit unit_side $unit_side half_side $half_side half_ff [mim_ff $half_side] \
+        largest $largest ground_units [expr {$ground / 2.0}] \
         load_ff [expr {$core_load_ff + $wiring_ff}] \
         units_total [expr {$count / 2.0}] plates $plates capacitors $capacitors]
     dict set network inputs [lmap plate $plates {expr {[dict get $plate input] ne "" ? [dict get $plate input] : [continue]}}]
@@ -204,8 +232,10 @@ proc network::gate {name weights threshold} {
 
 # Drivers and latch
 
+# Round a width to 0.2 um, which the layout can always split into fingers on
+# its 10 nm grid
 proc network::width {microns} {
-    return [format %.2f [expr {max(0.15, round($microns * 20) / 20.0)}]]
+    return [format %.2f [expr {max(0.4, round($microns * 5) / 5.0)}]]
 }
 
 # Each plate is driven by NOR(not A, not E), which is A AND E, and ONE by

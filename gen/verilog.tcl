@@ -45,9 +45,10 @@ proc verilog::text {network source} {
 
 proc verilog::write {network source path} {
     file mkdir [file dirname $path]
-    set channel [open $path.new w]
+    set scratch $path.[pid]
+    set channel [open $scratch w]
     puts -nonewline $channel [text $network $source]
     close $channel
-    file rename -force $path.new $path
+    file rename -force $scratch $path
     puts "verilog: wrote $path"
 }

@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source gen/schematic.tcl
+source gen/network.tcl
 source tests/check.tcl
 fconfigure stdout -buffering line
 
@@ -259,6 +260,163 @@ check "netlist step fails without the cell's own symbol" \
     [expr {$code == 1 && [string match "*$cell.sym does not exist*" $output]}] "(output '$output')"
 set code [catch {exec sh gen/netlist.sh -o $broken [file join $broken none.sch] 2>@1} output]
 check "netlist step fails on a missing schematic" [expr {$code == 1}] "(output '$output')"
+
+# Gate records
+puts "test_schematic: gate records"
+set gate [network::gate crtl_tg_maj3 {1 1 1} 2]
+set gate_cell [dict get $gate name]
+set gate_capacitors [lmap record [dict get $gate capacitors] {
+    list [dict get $record name] [dict get $record side] [dict get $record top] [dict get $record bottom]
+}]
+set gate_subcells [dict get $gate instances]
+
+# Write the gate into its own folder, which holds crtl_core's committed views
+# for the subcell's symbol and for the netlist of the hierarchy.
+proc write_gate {label capacitors subcells} {
+    global run gate gate_cell
+    set folder [file join $run gates $label]
+    file mkdir $folder
+    foreach view {sch sym} {
+        file copy -force [file join xschem crtl_core.$view] $folder
+    }
+    set before [folder_contents $folder]
+    set code [catch {schematic::write_cell $gate_cell [dict get $gate pins] [dict get $gate devices] \
+        $capacitors $subcells tests/test_schematic.tcl $folder} message]
+    return [list $code $message $folder $before]
+}
+
+proc expect_gate_failure {label capacitors subcells expected} {
+    lassign [write_gate $label $capacitors $subcells] code message folder before
+    check "$label fails" [expr {$code == 1}] "(returned '$message')"
+    check "$label names $expected" [string match "*$expected*" $message] "(message '$message')"
+    check "$label writes nothing" [expr {$before eq [folder_contents $folder]}]
+}
+
+# Put a side into the half unit of ONE
+proc with_side {side} {
+    global gate_capacitors
+    set index [lsearch -index 0 $gate_capacitors CONE_2]
+    return [lreplace $gate_capacitors $index $index [lreplace [lindex $gate_capacitors $index] 1 1 $side]]
+}
+check "crtl_tg_maj3 has the half unit CONE_2" [expr {[lsearch -index 0 $gate_capacitors CONE_2] >= 0}]
+expect_gate_failure "capacitor side 0" [with_side 0] $gate_subcells CONE_2
+expect_gate_failure "capacitor side 2.32u" [with_side 2.32u] $gate_subcells CONE_2
+expect_gate_failure "subcell with an odd pin list" $gate_capacitors \
+    {{xcore crtl_core {I1 I1 I2 I2 E E D D DB DB VDD VDD VSS}}} xcore
+
+lassign [write_gate good $gate_capacitors $gate_subcells] code message folder
+set schematic [file join $folder $gate_cell.sch]
+check "gate crtl_tg_maj3 passes" [expr {$code == 0 && [file isfile $schematic]}] "(error '$message')"
+
+# Pin centres of a symbol, read from its B 5 boxes
+proc symbol_pins {path} {
+    set pins {}
+    foreach {-> x0 y0 x1 y1 pin} [regexp -all -inline -line \
+            {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)} [read_text $path]] {
+        dict set pins $pin [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+    }
+    return $pins
+}
+
+proc point {x y} {
+    return [format "%.3f %.3f" $x $y]
+}
+
+# Net of each wire end in the schematic, and its instances of a symbol
+set text [read_text $schematic]
+set ends {}
+foreach {-> x0 y0 x1 y1 net} [regexp -all -inline -line {^N (\S+) (\S+) (\S+) (\S+) \{lab=(\w+)\}$} $text] {
+    dict set ends [point $x0 $y0] $net
+    dict set ends [point $x1 $y1] $net
+}
+proc instances_of {text symbol} {
+    set found {}
+    set pattern [format {\nC \{%s\} (\S+) (\S+) (\S+) (\S+) \{name=(\w+)\n([^\}]*)\}} [string map {. \\.} $symbol]]
+    foreach {-> x y rotation flip name attributes} [regexp -all -inline $pattern $text] {
+        set pairs {}
+        foreach line [split [string trim $attributes] \n] {
+            lassign [split $line =] key value
+            dict set pairs $key $value
+        }
+        lappend found [dict create name $name x $x y $y turned [expr {$rotation != 0 || $flip != 0}] \
+            attributes $pairs]
+    }
+    return $found
+}
+
+# Nets that a placed instance's pins meet, in pin order
+proc pin_nets {instance pins} {
+    global ends
+    set nets {}
+    dict for {pin centre} $pins {
+        set end [point [expr {[dict get $instance x] + [lindex $centre 0]}] \
+            [expr {[dict get $instance y] + [lindex $centre 1]}]]
+        lappend nets $pin [expr {[dict exists $ends $end] ? [dict get $ends $end] : "none"}]
+    }
+    return $nets
+}
+
+set kit_symbols [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem]
+set mim_pins [symbol_pins [file join $kit_symbols sg13g2_pr cap_cmim.sym]]
+set mims [instances_of $text sg13g2_pr/cap_cmim.sym]
+check "kit's cap_cmim has pins c0 and c1" [expr {[lsort [dict keys $mim_pins]] eq {c0 c1}}] "(pins $mim_pins)"
+check "gate schematic holds [llength $gate_capacitors] cap_cmim, one for each MIM" \
+    [expr {[lsort [lmap mim $mims {dict get $mim name}]] eq [lsort [lmap record $gate_capacitors {lindex $record 0}]]}] \
+    "(found [lmap mim $mims {dict get $mim name}])"
+set wrong {}
+foreach record $gate_capacitors {
+    lassign $record name side top bottom
+    set mim [lsearch -inline -index 1 $mims $name]
+    if {$mim eq ""} {
+        continue
+    }
+    set nets [pin_nets $mim $mim_pins]
+    set attributes [dict get $mim attributes]
+    set sized [expr {[dict exists $attributes w] && [dict exists $attributes l]
+        && [near [string trimright [dict get $attributes w] u] $side 1e-9]
+        && [near [string trimright [dict get $attributes l] u] $side 1e-9]}]
+    if {[dict get $mim turned] || [dict get $nets c0] ne $top || [dict get $nets c1] ne $bottom || !$sized} {
+        lappend wrong "$name ($nets, $attributes)"
+    }
+}
+check "every cap_cmim has its top plate on c0, its bottom plate on c1 and its side" \
+    [expr {[llength $wrong] == 0}] "([join $wrong {; }])"
+
+set cores [instances_of $text crtl_core.sym]
+set core_pins {I1 I1 I2 I2 E E D D DB DB VDD VDD VSS VSS}
+check "gate schematic holds one crtl_core" [expr {[llength $cores] == 1}] "(found [llength $cores])"
+if {[llength $cores] == 1} {
+    set nets [pin_nets [lindex $cores 0] [symbol_pins [file join $folder crtl_core.sym]]]
+    check "crtl_core joins $core_pins" [expr {[lsort -stride 2 $nets] eq [lsort -stride 2 $core_pins]}] \
+        "(joins $nets)"
+}
+
+# Netlist of the gate
+puts "test_schematic: netlisting crtl_tg_maj3 with xschem"
+set code [catch {exec -ignorestderr sh gen/netlist.sh -o $folder $schematic} output]
+set netlist [file join $folder $gate_cell.spice]
+check "gate netlist step runs" [expr {$code == 0 && [file isfile $netlist]}] $output
+set body {}
+if {[file isfile $netlist]} {
+    regexp "\n\\.subckt $gate_cell \[^\n\]*\n(.*?)\n\\.ends" [read_text $netlist] -> body
+}
+set lines [split $body \n]
+set found [lsearch -all -inline $lines "* cap_cmim *"]
+set wrong {}
+foreach record $gate_capacitors {
+    lassign $record name side top bottom
+    set line [lsearch -all -inline $found "X$name *"]
+    if {[llength $line] != 1 || ![regexp {^X\w+ (\w+) (\w+) cap_cmim w=(\S+)u l=(\S+)u m=1$} [lindex $line 0] -> c0 c1 w l]
+            || $c0 ne $top || $c1 ne $bottom || ![near $w $side 1e-9] || ![near $l $side 1e-9]} {
+        lappend wrong "$name ($line)"
+    }
+}
+check "gate netlist has each MIM from its top plate to its bottom plate with its side" \
+    [expr {[llength $wrong] == 0 && [llength $found] == [llength $gate_capacitors]}] \
+    "([join $wrong {; }]; [llength $found] cap_cmim lines)"
+set found [lsearch -all -inline $lines "* crtl_core"]
+check "gate netlist has one crtl_core on I1 I2 E D DB VDD VSS" \
+    [expr {$found eq [list "xcore I1 I2 E D DB VDD VSS crtl_core"]}] "(found $found)"
 
 file delete -force $run
 puts "$passed passed, $failed failed"

@@ -3,14 +3,19 @@
 
 # Draws one cell with its script in gen/layout, inside Magic with the kit's
 # rc file, and fails when Magic does or when a view is missing afterwards.
-# Run it from anywhere: gen/layout/run_magic.sh crtl_core
+# Run it from anywhere: gen/layout/run_magic.sh crtl_core, or for a generated
+# gate gen/layout/run_magic.sh NAME gate NETWORK_FILE.
 
 set -euo pipefail
 
-cell=${1:?usage: gen/layout/run_magic.sh CELL}
+cell=${1:?usage: gen/layout/run_magic.sh CELL [SCRIPT NETWORK_FILE]}
+script_name=${2:-$cell}
+if [ -n "${3:-}" ]; then
+    export SUMWEIGH_NETWORK=$3
+fi
 root=$(cd "$(dirname "$0")/../.." && pwd)
 rcfile=${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-script=gen/layout/$cell.tcl
+script=gen/layout/$script_name.tcl
 log=build/mag/$cell.log
 
 cd "$root"

@@ -17,11 +17,12 @@
 namespace eval slice {
     variable size [dict create]
 
-    # Options of a cell drawn in parts (see the mirror builder): the edge that
-    # takes every pin, points of nets that lie outside the part's own rows or
+    # Options of a cell drawn in parts (see the mirror and gate builders): the
+    # edge that takes every pin or the edge of each named pin, points of nets that lie outside the part's own rows or
     # beyond its width, Metal4 columns that another part already holds, and
     # the row count of the whole cell, whose straps every part keeps free.
     variable pin_edge ""
+    variable pin_sides [dict create]
     variable extra {}
     variable held {}
     variable strap_rows 0
@@ -527,6 +528,7 @@ proc slice::place_islands {slots count reserved} {
 # band in that many rows.
 proc slice::place {slots pins nets count} {
     variable pin_edge
+    variable pin_sides
     set reserved [slice::reserved $count]
     set plain {}
     set island_slots {}
@@ -593,6 +595,11 @@ proc slice::place {slots pins nets count} {
             bottom {set edge 0}
             top {set edge [expr {$count - 1}]}
         }
+        set side [expr {$edge == 0 ? "bottom" : "top"}]
+        if {[dict exists $pin_sides $pin]} {
+            set side [dict get $pin_sides $pin]
+            set edge [expr {$side eq "top" ? $count - 1 : 0}]
+        }
         set row [lindex $laid $edge]
         set at 0
         foreach slot $row {
@@ -602,7 +609,7 @@ proc slice::place {slots pins nets count} {
             incr at
         }
         set slot [slice::pin_slot $pin $net]
-        dict set slot side [expr {$edge == 0 ? "bottom" : "top"}]
+        dict set slot side $side
         lassign [slice::lay_row [linsert $row $at $slot] [lindex $starts $edge]] placed width
         lset laid $edge $placed
         lset widths $edge $width

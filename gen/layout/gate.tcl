@@ -1,0 +1,538 @@
+# Threshold gate layout
+
+# Run inside Magic from the project root, with SUMWEIGH_NETWORK naming the
+# network file that gen/sumweigh wrote. It draws the gate from that network:
+#
+#   rows          contents
+#   latch band    the output latch and its inverters, with Y and YB on the bottom edge
+#   channel A     D and DB down to the latch, I1 and I2 up to TopMetal1
+#   crtl_core     the comparator, as drawn for its own cell
+#   channel B     E down to the core, each plate up to Metal5
+#   drive band    the input inverters, the plate drivers and the local enable
+#                 complement, with the inputs and E on the top edge
+#
+# The MIM units lie over the upper five rows of crtl_core, which hold its
+# delay chain and replica, away from the differential half below them. Each
+# node's units form one row, I1 right of the centre line and I2 left of it,
+# each joined by a TopMetal1 strip that comes up from channel A. Every plate
+# comes down on Metal5 from channel B. The script writes build/mag/NAME.mag,
+# build/gds/NAME.gds and build/lef/NAME.lef.
+
+namespace eval gate {
+    # MIM rules of the kit, in um: MIM.b spacing, MIM.c Metal5 enclosure,
+    # the Vmim ring inside the MIM, TM1.a width, M5.b spacing of wide plates
+    variable mim_space 0.60
+    variable mim_enclose 0.60
+    variable mim_ring 0.20
+    variable top_width 1.64
+    variable plate_space 0.30
+    variable via5_square 0.62
+
+    # Metal5 width of a plate's riser
+    variable riser 0.40
+}
+
+# Core pins
+
+# Read the pin rectangles of a LEF abstract, in grid units
+proc gate::lef_pins {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set pins [dict create]
+    set pin ""
+    foreach line [split $text \n] {
+        if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} {
+            continue
+        }
+        if {[regexp {^\s*END\s+(\S+)} $line -> ended] && $ended eq $pin} {
+            set pin ""
+            continue
+        }
+        if {$pin ne "" && [regexp {RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> x1 y1 x2 y2]} {
+            dict lappend pins $pin [lmap value [list $x1 $y1 $x2 $y2] {slice::units $value}]
+        }
+    }
+    return $pins
+}
+
+proc gate::centre_x {rectangle} {
+    lassign $rectangle x1 - x2 -
+    return [expr {($x1 + $x2) / 2}]
+}
+
+# Bands
+
+# Place and route a band of devices as a cell of its own, in the fewest rows
+# that keep it within widest, with each pin on the edge that sides names, and
+# return its pin shapes and its size.
+proc gate::band {name records pins sides widest} {
+    set devices [lmap record $records {devices::check $record}]
+    set slots [slice::pair_up [lmap device $devices {slice::slot $device}]]
+    set names [dict create]
+    foreach pin $pins {
+        lassign $pin label net
+        dict set names $label $net
+    }
+    set slice::pin_sides $sides
+    set plan ""
+    for {set count 1} {$count <= 8 && $plan eq ""} {incr count} {
+        set placement [slice::place $slots [dict keys $names] $names $count]
+        if {$placement eq "" || [dict get $placement width] > $widest} {
+            continue
+        }
+        set routing [slice::route $placement]
+        if {[tcl::mathfunc::max {*}[dict get $routing needed]] <= [slice::get tracks]} {
+            set plan [dict create placement $placement routing $routing]
+        }
+    }
+    set slice::pin_sides [dict create]
+    if {$plan eq ""} {
+        error "$name fits no count of rows up to 8 within [slice::microns $widest] um"
+    }
+    set placement [dict get $plan placement]
+    cellname create $name
+    load $name
+    set slice::instances {}
+    set found [slice::draw $plan]
+    property FIXED_BBOX "0 0 [dict get $placement width] [expr {[dict get $placement count] * [slice::get row]}]"
+    puts [format "%s: %d devices in %d rows, %.2f um wide" $name [llength $devices] \
+        [dict get $placement count] [slice::microns [dict get $placement width]]]
+    return [dict create found $found width [dict get $placement width] count [dict get $placement count]]
+}
+
+proc gate::pin_shape {band pin} {
+    foreach shape [dict get $band found] {
+        lassign $shape text layer rectangle
+        if {$text eq $pin && $layer eq "metal2"} {
+            return $rectangle
+        }
+    }
+    error "band has no pin $pin"
+}
+
+# Moved shapes
+
+proc gate::moved {rectangle dx dy} {
+    lassign $rectangle x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# Draw shapes into a fresh dict and add them moved up by dy
+proc gate::draw_moved {dy script} {
+    set kept $slice::shapes
+    set slice::shapes [dict create]
+    uplevel 1 $script
+    set drawn $slice::shapes
+    set slice::shapes $kept
+    dict for {layer list} $drawn {
+        foreach rectangle $list {
+            slice::add $layer {*}[moved $rectangle 0 $dy]
+        }
+    }
+}
+
+# Wiring pieces
+
+proc gate::wire {layer x1 y1 x2 y2} {
+    set half [expr {[slice::get wire] / 2}]
+    set pad [slice::get pad]
+    set grow [expr {max(0, ([slice::get wire_length] - abs($x2 - $x1) - abs($y2 - $y1) - 2 * $pad + 1) / 2)}]
+    if {$x1 == $x2} {
+        slice::add $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $pad - $grow}] \
+            [expr {$x1 + $half}] [expr {max($y1, $y2) + $pad + $grow}]
+    } else {
+        slice::add $layer [expr {min($x1, $x2) - $pad - $grow}] [expr {$y1 - $half}] \
+            [expr {max($x1, $x2) + $pad + $grow}] [expr {$y1 + $half}]
+    }
+}
+
+# Jog from a Metal2 pin end at (x1, y1) to another at (x2, y2) on a Metal3
+# track at y
+proc gate::jog {x1 y1 x2 y2 y} {
+    set via [slice::get via]
+    wire metal2 $x1 $y1 $x1 $y
+    wire metal2 $x2 $y2 $x2 $y
+    slice::square via2 $x1 $y $via
+    slice::square via2 $x2 $y $via
+    wire metal3 $x1 $y $x2 $y
+}
+
+# Climb from Metal2 at (x, y) to Metal5, one via a step of dy so that no two
+# vias of the stack overlap, and return the height of the Metal5 end.
+proc gate::climb {x y dy} {
+    set via [slice::get via]
+    slice::square via2 $x $y $via
+    wire metal3 $x $y $x [expr {$y + $dy}]
+    slice::square via3 $x [expr {$y + $dy}] $via
+    wire metal4 $x [expr {$y + $dy}] $x [expr {$y + 2 * $dy}]
+    slice::square via4 $x [expr {$y + 2 * $dy}] $via
+    return [expr {$y + 2 * $dy}]
+}
+
+# Supply straps
+
+# Join the rails of the rows below and above the core on the strap columns
+# that the core keeps free, the VSS column at the left edge and the VDD one
+# beside it. A VDD strap runs on to the core's nearest VDD rail, where the
+# core's own strap takes over, and a VSS strap ends on the core's edge rail.
+proc gate::straps {lower core_rows upper} {
+    set row [slice::get row]
+    set site [slice::get site]
+    set via [slice::get via]
+    set pad [slice::get pad]
+    set half [expr {[slice::get wire] / 2}]
+    set core_y [expr {$lower * $row}]
+    set core_top [expr {($lower + $core_rows) * $row}]
+    set top [expr {($lower + $core_rows + $upper) * $row}]
+    foreach supply {VSS VDD} x [list [expr {$site / 2}] [expr {$site / 2 + $site}]] {
+        foreach {first last join} [list 0 $lower [expr {$core_y + $row}] \
+                [expr {$lower + $core_rows}] [expr {$lower + $core_rows + $upper}] [expr {$core_top - $row}]] {
+            set heights {}
+            for {set boundary $first} {$boundary <= $last} {incr boundary} {
+                if {($boundary % 2 == 0) != ($supply eq "VSS")} {
+                    continue
+                }
+                set y [expr {$boundary * $row}]
+                if {$y == $core_y || $y == $core_top} {
+                    lappend heights $y
+                } elseif {$boundary == 0} {
+                    lappend heights [slice::rail_via $x $y 1]
+                } elseif {$y == $top} {
+                    lappend heights [slice::rail_via $x $y -1]
+                } else {
+                    slice::square via1 $x $y $via
+                    lappend heights $y
+                }
+            }
+            if {$supply eq "VDD"} {
+                lappend heights $join
+            }
+            if {[llength $heights] > 1} {
+                slice::add metal2 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$heights] - $pad}] \
+                    [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$heights] + $pad}]
+            }
+        }
+    }
+}
+
+# MIM array of one node
+
+# Lays out the node's plates in one row from x0 outward (way +1 to the right,
+# -1 to the left), centred on height y. Returns the plates with their Metal5
+# extents and the x range of the MIMs.
+proc gate::node_row {network node x0 way y} {
+    variable mim_space
+    variable mim_enclose
+    set unit [slice::units [dict get $network unit_side]]
+    set half [slice::units [dict get $network half_side]]
+    set enclose [slice::units $mim_enclose]
+    set space [slice::units $mim_space]
+    set gap [slice::units $gate::plate_space]
+    set plates {}
+    set x $x0
+    foreach plate [dict get $network plates] {
+        if {[dict get $plate node] ne $node} {
+            continue
+        }
+        set whole [expr {[dict get $plate halves] / 2}]
+        set sides [lrepeat $whole $unit]
+        if {[dict get $plate halves] % 2} {
+            lappend sides $half
+        }
+        set length [expr {[tcl::mathop::+ {*}$sides] + ([llength $sides] - 1) * $space + 2 * $enclose}]
+        set left [expr {$way > 0 ? $x : $x - $length}]
+        set right [expr {$left + $length}]
+        set mims {}
+        set at [expr {$left + $enclose}]
+        foreach side $sides {
+            lappend mims [list $at [expr {$y - $side / 2}] [expr {$at + $side}] [expr {$y + $side / 2}]]
+            incr at [expr {$side + $space}]
+        }
+        set tall [expr {[tcl::mathfunc::max {*}$sides] / 2 + $enclose}]
+        lappend plates [dict create net [dict get $plate net] plate [list $left [expr {$y - $tall}] $right [expr {$y + $tall}]] \
+            mims $mims]
+        set x [expr {$way > 0 ? $right + $gap : $left - $gap}]
+    }
+    return $plates
+}
+
+proc gate::draw_mims {plates} {
+    variable mim_ring
+    variable top_width
+    set ring [slice::units $mim_ring]
+    foreach plate $plates {
+        slice::add metal5 {*}[dict get $plate plate]
+        foreach mim [dict get $plate mims] {
+            lassign $mim x1 y1 x2 y2
+            slice::add mimcap {*}$mim
+            slice::add mimcc [expr {$x1 + $ring}] [expr {$y1 + $ring}] [expr {$x2 - $ring}] [expr {$y2 - $ring}]
+        }
+    }
+}
+
+# Build
+
+proc gate::build {network core_lef} {
+    variable top_width
+    variable riser
+    set name [dict get $network name]
+    set row [slice::get row]
+    set via [slice::get via]
+    set pad [slice::get pad]
+
+    # Devices of each band
+    set latch_nets {D DB L LB LA LBA Y YB}
+    set latch {}
+    set drive {}
+    foreach record [dict get $network devices] {
+        lassign $record - - - - - drain gate source
+        if {$drain in $latch_nets || $gate in $latch_nets} {
+            lappend latch $record
+        } else {
+            lappend drive $record
+        }
+    }
+
+    # Core
+    set core [lef_pins $core_lef]
+    load crtl_core
+    lassign [property FIXED_BBOX] - - width core_height
+    set core_rows [expr {$core_height / $row}]
+    set site [slice::get site]
+    set widest [expr {$width - 4 * $site}]
+
+    # Latch band
+    set latch_band [band ${name}_latch $latch {{D D} {DB DB} {Y Y} {YB YB} {VDD VDD} {VSS VSS}} \
+        {D top DB top Y bottom YB bottom} $widest]
+
+    # Drive band
+    set pins {}
+    set sides [dict create]
+    foreach input [dict get $network inputs] {
+        lappend pins [list $input $input]
+        dict set sides $input top
+    }
+    lappend pins {E E} {EC E}
+    dict set sides E top
+    dict set sides EC bottom
+    set plate_nets {}
+    foreach plate [dict get $network plates] {
+        if {[dict get $plate net] ne "VSS"} {
+            lappend plate_nets [dict get $plate net]
+            lappend pins [list [dict get $plate net] [dict get $plate net]]
+            dict set sides [dict get $plate net] bottom
+        }
+    }
+    lappend pins {VDD VDD} {VSS VSS}
+    set drive_band [band ${name}_drive $drive $pins $sides $widest]
+
+    # Rows
+    set latch_rows [dict get $latch_band count]
+    set lower [expr {$latch_rows + ($latch_rows % 2 ? 1 : 2)}]
+    set core_y [expr {$lower * $row}]
+    set core_top [expr {$core_y + $core_height}]
+    set upper [expr {2 + [dict get $drive_band count]}]
+    set drive_y [expr {$core_top + 2 * $row}]
+    set count [expr {$lower + $core_rows + $upper}]
+    set height [expr {$count * $row}]
+    set latch_x [expr {(($width - [dict get $latch_band width]) / 2 / $site) * $site}]
+    set drive_x [expr {(($width - [dict get $drive_band width]) / 2 / $site) * $site}]
+    puts [format "%s: %d rows, %.2f by %.2f um, crtl_core from row %d" $name $count \
+        [slice::microns $width] [slice::microns $height] $lower]
+
+    # Top cell
+    cellname create $name
+    load $name
+    set slice::shapes [dict create]
+    box values 0 0 0 0
+    getcell ${name}_latch child 0 0 parent $latch_x 0
+    identify latch
+    getcell crtl_core child 0 0 parent 0 $core_y
+    identify xcore
+    getcell ${name}_drive child 0 0 parent $drive_x $drive_y
+    identify drive
+
+    # Template of the rows around the core, and the straps of the whole cell
+    slice::draw_template $width $lower {}
+    draw_moved $core_top {slice::draw_template $width $upper {}}
+    straps $lower $core_rows $upper
+
+    # Channel A
+    set track_a [expr {$lower - 1}]
+    foreach {pin track} {D 1 DB 3} {
+        set core_x [centre_x [lindex [dict get $core $pin] 0]]
+        set band_x [expr {[centre_x [pin_shape $latch_band $pin]] + $latch_x}]
+        jog $core_x $core_y $band_x [expr {$latch_rows * $row}] [slice::track_y $track_a $track]
+    }
+    set step [slice::units 0.5]
+    foreach node {I1 I2} {
+        set x [centre_x [lindex [dict get $core $node] 0]]
+        set y [slice::track_y $track_a 0]
+        wire metal2 $x $y $x $core_y
+        set top [climb $x $y $step]
+        set y5 [expr {$top + $step + [slice::units 0.2]}]
+        wire metal5 $x $top $x $y5
+        slice::square via5 $x $y5 [slice::units $gate::via5_square]
+        dict set risers $node [list $x $y5]
+    }
+
+    # MIM rows over the core's upper half
+    set centre [expr {$width / 2}]
+    set unit [slice::units [dict get $network unit_side]]
+    set enclose [slice::units $gate::mim_enclose]
+    set y_mims [expr {$core_y + ($core_rows / 2) * $row + $unit / 2 + $enclose + [slice::units 0.5]}]
+    set start [slice::units 0.5]
+    set rows_of [dict create]
+    dict set rows_of I1 [node_row $network I1 [expr {$centre + $start}] 1 $y_mims]
+    dict set rows_of I2 [node_row $network I2 [expr {$centre - $start}] -1 $y_mims]
+    set top_half [expr {[slice::units $top_width] / 2}]
+    foreach node {I1 I2} {
+        set plates [dict get $rows_of $node]
+        draw_mims $plates
+        lassign [dict get $risers $node] x y5
+        set mims [concat {*}[lmap plate $plates {dict get $plate mims}]]
+        set left [tcl::mathfunc::min {*}[lmap mim $mims {lindex $mim 0}]]
+        set right [tcl::mathfunc::max {*}[lmap mim $mims {lindex $mim 2}]]
+        set low [tcl::mathfunc::min {*}[lmap mim $mims {lindex $mim 1}]]
+        set high [tcl::mathfunc::max {*}[lmap mim $mims {lindex $mim 3}]]
+        slice::add metal6 $left $low $right $high
+        slice::add metal6 [expr {min($left, $x - $top_half)}] [expr {$y_mims - $top_half}] \
+            [expr {max($right, $x + $top_half)}] [expr {$y_mims + $top_half}]
+        slice::add metal6 [expr {$x - $top_half}] [expr {$y5 - $top_half}] [expr {$x + $top_half}] $y_mims
+    }
+
+    # Channel B: E down to the core
+    set lower_b [expr {$core_top / $row}]
+    set core_x [centre_x [lindex [dict get $core E] 0]]
+    set band_x [expr {[centre_x [pin_shape $drive_band EC]] + $drive_x}]
+    jog $core_x $core_top $band_x $drive_y [slice::track_y $lower_b 3]
+
+    # Channel B: each plate up to Metal5 and down to its plate
+    set track 0
+    set half_riser [expr {[slice::units $riser] / 2}]
+    foreach node {I1 I2} {
+        foreach plate [dict get $rows_of $node] {
+            lassign [dict get $plate plate] left bottom right top
+            set x [expr {(($left + $right) / 2 / 10) * 10}]
+            set net [dict get $plate net]
+            if {$net eq "VSS"} {
+
+                # Balance plate: up from the VSS rail on the core's top
+                # edge, staggered sideways so that no two vias overlap
+                set y [slice::rail_via $x $core_top 1]
+                wire metal2 $x $y [expr {$x + $step}] $y
+                slice::square via2 [expr {$x + $step}] $y $via
+                wire metal3 [expr {$x + $step}] $y [expr {$x + 2 * $step}] $y
+                slice::square via3 [expr {$x + 2 * $step}] $y $via
+                wire metal4 [expr {$x + 2 * $step}] $y $x $y
+                slice::square via4 $x $y $via
+                set y_end $y
+            } else {
+                set band_x [expr {[centre_x [pin_shape $drive_band $net]] + $drive_x}]
+                set y [slice::track_y [expr {$lower_b + 1}] $track]
+                incr track
+                wire metal2 $band_x $y $band_x $drive_y
+                slice::square via2 $band_x $y $via
+                wire metal3 $band_x $y $x $y
+                slice::square via3 $x $y $via
+                wire metal4 $x $y $x [expr {$y - $step}]
+                set y_end [expr {$y - $step}]
+                slice::square via4 $x $y_end $via
+            }
+            slice::add metal5 [expr {$x - $half_riser}] $top [expr {$x + $half_riser}] [expr {$y_end + $pad}]
+        }
+    }
+    if {$track > [slice::get tracks] - 2} {
+        error "$name has $track plates, more than channel B's tracks hold"
+    }
+
+    slice::paint_all
+    foreach layer {metal5 metal6 mimcap mimcc via4 via5} {
+        if {[dict exists $slice::shapes $layer]} {
+            foreach rectangle [dict get $slice::shapes $layer] {
+                box values {*}$rectangle
+                paint $layer
+            }
+        }
+    }
+
+    # Ports
+    set found {}
+    foreach pin {Y YB} {
+        lappend found [list $pin metal2 [moved [pin_shape $latch_band $pin] $latch_x 0]]
+    }
+    foreach pin [concat [dict get $network inputs] E] {
+        lappend found [list $pin metal2 [moved [pin_shape $drive_band $pin] $drive_x $drive_y]]
+    }
+    set rail [slice::get rail_half]
+    for {set boundary 0} {$boundary <= $count} {incr boundary} {
+        set y [expr {$boundary * $row}]
+        lappend found [list [expr {$boundary % 2 == 0 ? "VSS" : "VDD"}] metal1 [list 0 [expr {$y - $rail}] $width [expr {$y + $rail}]]]
+    }
+    set devices [lmap record [dict get $network devices] {devices::check $record}]
+    slice::make_ports [dict get $network pins] $devices $found $width $height $count
+    return [dict create width $width height $height count $count]
+}
+
+# Views
+
+proc gate::write_views {name mag gds lef} {
+    foreach folder [list $mag [file dirname $gds] [file dirname $lef]] {
+        file mkdir $folder
+    }
+    cellname filepath $name $mag
+    cellname filepath ${name}_latch $mag
+    cellname filepath ${name}_drive $mag
+    writeall force
+    puts "$name: wrote [file join $mag $name.mag]"
+
+    gds write $gds
+    puts "$name: wrote $gds"
+
+    # Magic's abstract obstructs every layer over the whole cell but for the
+    # pins, which covers the MIM array on Metal5, TopVia1 and TopMetal1.
+    lef write $lef -hide
+    set channel [open $lef]
+    set text [read $channel]
+    close $channel
+    set channel [open $lef w]
+    puts $channel "# $name abstract, generated by gen/layout/gate.tcl from gen/sumweigh's network. Do not edit."
+    puts -nonewline $channel $text
+    close $channel
+    puts "$name: wrote $lef"
+}
+
+proc main {root} {
+    foreach part {gen/template.tcl gen/layout/rules.tcl gen/layout/devices.tcl
+                  gen/layout/slice.tcl gen/layout/draw.tcl gen/layout/build.tcl} {
+        uplevel #0 [list source [file join $root $part]]
+    }
+    if {![info exists ::env(SUMWEIGH_NETWORK)] || ![file readable $::env(SUMWEIGH_NETWORK)]} {
+        error "SUMWEIGH_NETWORK names no readable network file"
+    }
+    source $::env(SUMWEIGH_NETWORK)
+    set name [dict get $network name]
+
+    # The gate's own transistor cells go into a folder of their own, so that
+    # gates drawn at the same time never rewrite each other's cells or the
+    # ones that crtl_core reads.
+    set mag [file join $root build mag]
+    set devices::folder [file join $mag $name]
+    file mkdir $devices::folder
+    addpath $mag
+    units internal
+    drc off
+    slice::dimensions [cif scale out]
+
+    gate::build $network [file join $root build lef crtl_core.lef]
+    slice::check_drc $name
+    gate::write_views $name $mag [file join $root build gds $name.gds] [file join $root build lef $name.lef]
+}
+
+if {[catch {main [file normalize [file join [file dirname [info script]] .. ..]]} message]} {
+    puts stderr "gate layout failed: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+exit 0

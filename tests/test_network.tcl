@@ -1,0 +1,326 @@
+# Gate network test
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source gen/network.tcl
+source gen/verilog.tcl
+source tests/check.tcl
+fconfigure stdout -buffering line
+
+# Run folder
+set run [file join /tmp test_network.[pid]]
+file delete -force $run
+file mkdir $run
+puts "test_network: run folder $run"
+
+# Units that a network puts on a node from the plates whose net matches
+proc units {network node pattern} {
+    set halves 0
+    foreach plate [dict get $network plates] {
+        if {[dict get $plate node] eq $node && [string match $pattern [dict get $plate net]]} {
+            incr halves [dict get $plate halves]
+        }
+    }
+    return [expr {$halves / 2.0}]
+}
+
+# Units that the capacitors draw between a node and a net, a half unit as 0.5
+proc drawn_units {network node net} {
+    set units 0.0
+    foreach capacitor [dict get $network capacitors] {
+        if {[dict get $capacitor top] eq $node && [dict get $capacitor bottom] eq $net} {
+            set units [expr {$units + ([dict get $capacitor kind] eq "half" ? 0.5 : 1.0)}]
+        }
+    }
+    return $units
+}
+
+# Network arithmetic
+puts "test_network: network arithmetic"
+
+# Each case gives, for I1 and then I2, the units of the inputs, of ONE and of
+# the balance to VSS.
+set arithmetic_cases {
+    crtl_tg_maj3 {1 1 1}     2 {3 0 0}     {0 1.5 1.5}
+    crtl_tg_and4 {1 1 1 1}   4 {4 0 0}     {0 3.5 0.5}
+    tg_nor2      {-1 -1}     0 {0 0.5 1.5} {2 0 0}
+    tg_nand2     {-1 -1}    -1 {0 1.5 0.5} {2 0 0}
+    tg_mixed     {2 -1 1}    2 {3 0 0}     {1 1.5 0.5}
+    tg_inhibit   {1 -2 -1}   1 {1 0 2.5}   {3 0.5 0}
+}
+foreach {name weights threshold first second} $arithmetic_cases {
+    set label "$name (weights $weights, threshold $threshold)"
+    if {[catch {network::gate $name $weights $threshold} network]} {
+        check "$label is accepted" 0 "(error '$network')"
+        continue
+    }
+    foreach node {I1 I2} expected [list $first $second] {
+        set found [lmap pattern {PA* ONE VSS} {units $network $node $pattern}]
+        set same [expr {[llength $found] == 3}]
+        foreach value $found wanted $expected {
+            set same [expr {$same && abs($value - $wanted) < 1e-9}]
+        }
+        lassign $expected inputs one balance
+        check "$label: $node holds $inputs units of inputs, $one of ONE and $balance of balance" $same \
+            "(found $found)"
+    }
+
+    # Check both nodes against the larger one
+    set largest [format %g [expr {max([tcl::mathop::+ {*}$first], [tcl::mathop::+ {*}$second])}]]
+    check "$label: both nodes hold $largest units" \
+        [expr {[units $network I1 *] == $largest && [units $network I2 *] == $largest
+            && [dict get $network largest] == $largest}] \
+        "(I1 [units $network I1 *], I2 [units $network I2 *], largest [dict get $network largest])"
+
+    # Find each input's plate on the node of its sign
+    set wrong {}
+    set index 0
+    foreach weight $weights {
+        set plate ""
+        foreach candidate [dict get $network plates] {
+            if {[dict get $candidate net] eq "PA$index"} {
+                set plate $candidate
+            }
+        }
+        set node [expr {$weight > 0 ? "I1" : "I2"}]
+        if {$plate eq "" || [dict get $plate input] ne "A$index" || [dict get $plate node] ne $node
+                || [dict get $plate halves] != 2 * abs($weight)} {
+            lappend wrong "A$index ($plate)"
+        }
+        incr index
+    }
+    check "$label: every input's plate is on the node of its sign with its weight" \
+        [expr {[llength $wrong] == 0}] "([join $wrong {; }])"
+
+    # Compare the capacitors with the plates
+    set wrong {}
+    foreach plate [dict get $network plates] {
+        set node [dict get $plate node]
+        set net [dict get $plate net]
+        if {[drawn_units $network $node $net] != [dict get $plate halves] / 2.0} {
+            lappend wrong "$node to $net draws [drawn_units $network $node $net] units"
+        }
+    }
+    foreach capacitor [dict get $network capacitors] {
+        set side [dict get $network [expr {[dict get $capacitor kind] eq "half" ? "half_side" : "unit_side"}]]
+        if {[dict get $capacitor side] != $side} {
+            lappend wrong "[dict get $capacitor name] has side [dict get $capacitor side]"
+        }
+    }
+    check "$label: the capacitors draw the plates' units" [expr {[llength $wrong] == 0}] "([join $wrong {; }])"
+}
+
+# Unit size of maj3
+puts "test_network: unit size of crtl_tg_maj3"
+
+# C_load is crtl_core's 52 fF on I1 and 4 fF of riser and top plate, 56 fF.
+# Cu = 0.5 * 56 / ((1.08 - 0.5) * 3) = 28 / 1.74 = 16.092 fF. The kit's
+# cap_cmim holds 1.5 fF/um2 and 0.04 fF/um of edge, so a square of side s
+# holds 1.5 s^2 + 0.16 s, which is 16.092 fF at s = 3.223 um.
+set hand_unit_ff [expr {0.5 * 56.0 / ((1.08 - 0.5) * 3)}]
+set mim_ff_per_um2 1.5
+set mim_ff_per_um 0.04
+set grid 0.005
+set network [network::gate crtl_tg_maj3 {1 1 1} 2]
+proc mim {side} {
+    return [expr {$::mim_ff_per_um2 * $side * $side + 4 * $::mim_ff_per_um * $side}]
+}
+
+check "C_load is the 56 fF of the hand calculation" \
+    [expr {abs($::network::core_load_ff + $::network::wiring_ff - 56.0) < 1e-9}] \
+    "(core_load_ff $::network::core_load_ff, wiring_ff $::network::wiring_ff)"
+check "unit of crtl_tg_maj3 is [format %.3f $hand_unit_ff] fF within 1%" \
+    [near [dict get $network unit_ff] $hand_unit_ff [expr {0.01 * $hand_unit_ff}]] \
+    "(unit_ff [dict get $network unit_ff])"
+
+set unit_side [dict get $network unit_side]
+set half_side [dict get $network half_side]
+check "drawn unit side $unit_side um holds [format %.3f $hand_unit_ff] fF within 1%" \
+    [near [mim $unit_side] $hand_unit_ff [expr {0.01 * $hand_unit_ff}]] \
+    "(unit [mim $unit_side] fF)"
+check "drawn half unit side $half_side um holds half the unit's capacitance within 0.5%" \
+    [near [mim $half_side] [expr {[mim $unit_side] / 2}] [expr {0.005 * [mim $unit_side] / 2}]] \
+    "(half unit [mim $half_side] fF, unit [mim $unit_side] fF)"
+foreach {what side} [list unit $unit_side "half unit" $half_side] {
+    check "$what side $side um lies on the $grid um grid" \
+        [expr {abs($side / $grid - round($side / $grid)) < 1e-6}]
+}
+
+# Refusals
+puts "test_network: refusals"
+
+# Expect a refusal with the NETWORK error code of the parameter and a message
+# that starts with its name and holds the reason.
+proc expect_refusal {label weights threshold parameter {reason ""} {name tg_case}} {
+    set code [catch {network::gate $name $weights $threshold} message options]
+    set errorcode [expr {$code == 1 ? [dict get $options -errorcode] : ""}]
+    check "$label is refused on $parameter" \
+        [expr {$code == 1 && $errorcode eq [list NETWORK $parameter]}] \
+        "(returned '$message', error code '$errorcode')"
+    check "$label message names $parameter" [string match "$parameter: *$reason*" $message] \
+        "(message '$message')"
+}
+
+proc expect_accepted {label weights threshold} {
+    set code [catch {network::gate tg_case $weights $threshold} message]
+    check "$label is accepted" [expr {$code == 0}] "(error '$message')"
+}
+
+# Use weights 1 -2 -1, whose positive weights sum to 1 and negative to 3
+expect_refusal "threshold 2, above the positive sum 1 (constant 0)," {1 -2 -1} 2 threshold "constant 0"
+expect_accepted "threshold 1, at the positive sum 1," {1 -2 -1} 1
+expect_refusal "threshold -3, at minus the negative sum 3 (constant 1)," {1 -2 -1} -3 threshold "constant 1"
+expect_accepted "threshold -2, one above minus the negative sum 3," {1 -2 -1} -2
+
+expect_refusal "a zero weight" {1 0 1} 1 weights "zero"
+expect_refusal "weight 1.5" {1 1.5 1} 2 weights "1.5"
+expect_refusal "threshold 1.5" {1 1 1} 1.5 threshold "1.5"
+expect_refusal "cell name Maj3" {1 1 1} 2 name "Maj3" Maj3
+
+# The 31-input case stands for the architecture's limit, whatever else the
+# generator may refuse for so many units.
+expect_accepted "31 inputs of weight 1, threshold 16," [lrepeat 31 1] 16
+expect_refusal "32 inputs of weight 1, threshold 16," [lrepeat 32 1] 16 weights "32 inputs"
+expect_accepted "7 inputs of weight 1, threshold 4 (maj7)," [lrepeat 7 1] 4
+
+# Garbled parameters
+expect_refusal "an empty weight list" {} 1 weights
+expect_refusal "weights '1,1'" 1,1 1 weights "1,1"
+expect_refusal "weights 'x'" x 1 weights "'x'"
+expect_refusal "weights '1 010 1'" {1 010 1} 2 weights "010"
+expect_refusal "weights '\{1 1' with an open brace" "\{1 1" 1 weights
+expect_refusal "threshold 'x'" {1 1 1} x threshold "'x'"
+expect_refusal "threshold '010'" {1 1 1} 010 threshold "010"
+expect_refusal "an empty threshold" {1 1 1} "" threshold "''"
+
+# Generator command line
+puts "test_network: generator command line"
+
+# Run gen/sumweigh into an empty folder and return its exit status and output
+proc generate {folder arguments} {
+    file mkdir $folder
+    set code [catch {exec tclsh gen/sumweigh {*}$arguments -out $folder 2>@1} output options]
+    if {$code == 0} {
+        return [list 0 $output]
+    }
+    set errorcode [dict get $options -errorcode]
+    if {[lindex $errorcode 0] eq "CHILDSTATUS"} {
+        return [list [lindex $errorcode 2] $output]
+    }
+    return [list -1 $output]
+}
+
+proc folder_entries {folder} {
+    set entries {}
+    foreach path [glob -nocomplain -directory $folder -types hidden *] {
+        if {[file tail $path] ni {. ..}} {
+            lappend entries [file tail $path]
+        }
+    }
+    return [concat $entries [lmap path [glob -nocomplain -directory $folder *] {file tail $path}]]
+}
+
+# Each case gives its arguments, the exit status (any for a non-zero one)
+# and a text that the message must hold.
+set command_cases {
+    "name Maj3"          {gate Maj3 -weights "1 1 1" -threshold 2}                   any "name:"
+    "weights 1 0 1"      {gate tg_case -weights "1 0 1" -threshold 1}                any "weights:"
+    "threshold 4 of maj3" {gate crtl_tg_maj3 -weights "1 1 1" -threshold 4}          any "threshold:"
+    "view gds"           {gate crtl_tg_maj3 -weights "1 1 1" -threshold 2 -views "schematic gds"} any "views:"
+    "unknown option -wieghts" {gate crtl_tg_maj3 -wieghts "1 1 1" -threshold 2}      2   "-wieghts"
+    "missing -threshold" {gate crtl_tg_maj3 -weights "1 1 1"}                        2   "threshold:"
+}
+set index 0
+foreach {label arguments expected text} $command_cases {
+    set folder [file join $run generate [incr index]]
+    lassign [generate $folder $arguments] status output
+    if {$expected eq "any"} {
+        check "generator on $label exits non-zero" [expr {$status > 0}] "(status $status, output '$output')"
+    } else {
+        check "generator on $label exits with $expected" [expr {$status == $expected}] \
+            "(status $status, output '$output')"
+    }
+    check "generator on $label says '$text'" [expr {[string first $text $output] >= 0}] "(output '$output')"
+    set entries [folder_entries $folder]
+    check "generator on $label writes nothing" [expr {[llength $entries] == 0}] "(found $entries)"
+}
+
+# Verilog model
+puts "test_network: Verilog model"
+
+# Read the module name, ports, signed weight of each input and the threshold
+# from a model's text. A model without a threshold line is an error.
+proc model_terms {text} {
+    if {![regexp -line {^module (\w+) \(([^)]*)\);$} $text -> module ports]} {
+        error "no module line"
+    }
+    set weights {}
+    foreach {-> sign weight input} [regexp -all -inline -line {^\s*sum = sum ([+-]) (\d+) \* (\w+);$} $text] {
+        if {[dict exists $weights $input]} {
+            error "input $input is summed twice"
+        }
+        dict set weights $input [expr {$sign eq "-" ? -$weight : $weight}]
+    }
+    set thresholds [regexp -all -inline -line {^\s*state <= \(sum >= (-?\d+)\);$} $text]
+    if {[llength $thresholds] != 2} {
+        error "[expr {[llength $thresholds] / 2}] threshold lines, expected one"
+    }
+    return [dict create module $module ports [split [string map {" " ""} $ports] ,] \
+        weights $weights threshold [lindex $thresholds 1]]
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set yosys [auto_execok yosys]
+set model_cases {
+    crtl_tg_maj3 {1 1 1}  2 {A0 1 A1 1 A2 1}
+    tg_mixed     {2 -1 1} 2 {A0 2 A1 -1 A2 1}
+    tg_nand2     {-1 -1} -1 {A0 -1 A1 -1}
+}
+foreach {name weights threshold expected} $model_cases {
+    set path [file join $run verilog $name.v]
+    verilog::write [network::gate $name $weights $threshold] "tests/test_network.tcl" $path
+    if {[catch {model_terms [read_text $path]} terms]} {
+        check "model of $name states its sum and threshold" 0 "($terms)"
+        continue
+    }
+    set ports [concat [dict keys $expected] E Y YB]
+    check "model of $name is module $name with ports $ports" \
+        [expr {[dict get $terms module] eq $name && [dict get $terms ports] eq $ports}] \
+        "(module [dict get $terms module], ports [dict get $terms ports])"
+    check "model of $name sums $expected" [expr {[dict get $terms weights] eq $expected}] \
+        "(sums [dict get $terms weights])"
+    check "model of $name compares the sum with $threshold" \
+        [expr {[dict get $terms threshold] eq $threshold}] "(threshold [dict get $terms threshold])"
+
+    if {$yosys eq ""} {
+        check "yosys reads the model of $name" 0 "(yosys is not on the PATH)"
+        continue
+    }
+    set code [catch {exec {*}$yosys -q -p "read_verilog $path" 2>@1} output]
+    check "yosys reads the model of $name" [expr {$code == 0}] "(output '$output')"
+}
+
+# Garbled models
+set text [read_text [file join $run verilog crtl_tg_maj3.v]]
+set code [catch {model_terms [regsub -line {^\s*state <= \(sum >= .*$} $text ""]} message]
+check "model without its threshold line is refused" [expr {$code == 1}] "(returned '$message')"
+set truncated [file join $run verilog truncated.v]
+set channel [open $truncated w]
+puts -nonewline $channel [string range $text 0 [expr {[string first "endmodule" $text] - 1}]]
+close $channel
+if {$yosys eq ""} {
+    check "yosys refuses a model without endmodule" 0 "(yosys is not on the PATH)"
+} else {
+    set code [catch {exec {*}$yosys -q -p "read_verilog $truncated" 2>@1} output]
+    check "yosys refuses a model without endmodule" [expr {$code == 1}] "(output '$output')"
+}
+
+file delete -force $run
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
