@@ -179,4 +179,6 @@ dict for {count value} [dict get $figures counts] {
 }
 puts [format "i1_all_mv = %.3f" [expr {[dict get $figures i1_all] * 1e3}]]
 puts [format "i2_all_mv = %.3f" [expr {[dict get $figures i2_all] * 1e3}]]
+puts [format "i1_none_mv = %.3f" [expr {[dict get $figures i1_none] * 1e3}]]
+puts [format "i2_none_mv = %.3f" [expr {[dict get $figures i2_none] * 1e3}]]
 puts "errors = [dict get $figures errors]"

@@ -321,7 +321,7 @@ proc margin::evaluations {log windows} {
 # Takes the evaluations in counting order of vectors and returns a dict of
 # the figures in volts: min (least signed margin of all), counts (least of
 # each input count), least_vector, i1_all and i2_all (at SE with every input
-# high), and errors (evaluations whose output is wrong).
+# high), i1_none and i2_none (with every input low), and errors (evaluations whose output is wrong).
 proc margin::figures {evaluations weights threshold vdd} {
     set vectors [vectors [llength $weights]]
     if {[llength $evaluations] != [llength $vectors]} {
@@ -341,7 +341,8 @@ proc margin::figures {evaluations weights threshold vdd} {
             set least_vector $bits
         }
     }
+    lassign [lindex $evaluations 0] tse i1_none i2_none
     lassign [lindex $evaluations end] tse i1 i2
     return [dict create min $least least_vector $least_vector counts [least_by_count $pairs [llength $weights]] \
-        i1_all $i1 i2_all $i2 errors $errors]
+        i1_all $i1 i2_all $i2 i1_none $i1_none i2_none $i2_none errors $errors]
 }

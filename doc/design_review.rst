@@ -9,6 +9,12 @@ part is not built yet says so, and its item stands in ``signoff/pending``.
 
 The runs named here are:
 
+``margin benches``
+   ``bench/margin.tcl``, run by ``signoff run`` as benches ``margin_maj3`` and
+   ``margin_and4`` on the extracted gates at both corners. Each applies every
+   input vector and reads V(I1) - V(I2) at the rise of SE, signed so that
+   positive is correct.
+
 ``offset bench``
    ``bench/offset.tcl``, run by ``signoff run`` as bench ``offset`` on the
    extracted crtl_core. It judges the rows core_offset (30 mismatch samples at
@@ -51,14 +57,17 @@ Findings of the design review
      - No neutralizer. The tail turns on with E while R holds I1 and I2. The
        cascodes hold the pair's drains, and the current reaches SN and TN only
        in the integration window.
-     - offset bench (core_kick, core_kick_balance). The margin benches come with
-       the gates and counters.
+     - offset bench (core_kick, core_kick_balance), and the margin benches of
+       crtl_tg_maj3 and crtl_tg_and4 (margin_maj3, margin_and4: V(I1) - V(I2)
+       at SE for every input vector, both corners). The counters' margin
+       benches come with the counters.
    * - 3
      - critical
      - A balance made only of MIM did not track I1 across the cap corners.
      - Each I2 gets I1's MIM total and replicas of its non-MIM loads.
-     - Not built yet: the networks come with the gate generator, and the margin
-       benches cover it then.
+     - LVS of crtl_tg_maj3 and crtl_tg_and4 (each I2 carries I1's MIM total),
+       and their margin benches at the slow corner, where signoff simulates
+       cap_wcs. cap_bcs is not run.
    * - 4
      - critical
      - The offset budget did not close, and benches that read V(I1) - V(I2)
@@ -103,7 +112,8 @@ Findings of the design review
      - minor
      - A threshold at or below zero could not be drawn.
      - ONE units go on I1 for T of 0 or less.
-     - Not built yet: generator unit tests come with the gate subcommand.
+     - ``tests/test_network.tcl``: one case for each refusal, the cases just
+       past each limit, and the NOR2 network (weights -1 -1, threshold 0).
    * - 11
      - major
      - The (31,5) counter cannot reach a 4-sigma margin.
@@ -116,7 +126,8 @@ Findings of the design review
      - The tail runs through the whole evaluation. DUMP returns the current to
        VSS at SE, and the cascodes keep the drains still.
      - offset bench (core_kick: at most 0.02 unit from just before EQ falls to
-       the fall of E). Unmet on the extracted netlist, see row C9.
+       the fall of E). Unmet on the extracted netlist, see row C9. The margin
+       benches of the gates read what the kick leaves at SE.
    * - 13
      - critical
      - A switched tail made the overdrive depend on V(I), so low thresholds

@@ -345,6 +345,28 @@ check "hand check: V(I1) of maj3 at SE with every input high is within 15% of th
     [expr {[string is double -strict $measured] && abs($measured - $hand) <= 0.15 * $hand}] \
     [format "(%.1f mV by hand, %s V at SE)" [expr {$hand * 1e3}] $measured]
 
+# Hand check of the unit step on the extracted gate
+
+# The charge equation gives each unit's step of V(I1), VDD Cu / C_tot. With
+# every input low V(I1) is not at VSS at SE, since the pair carries I2's rise
+# to I1 through its common source, so the step is read as the difference
+# between every input high and every input low, over the three units.
+puts "test_margin: hand check of the unit step of maj3 on the extracted netlist"
+set step_hand [expr {$vdd * $unit / $total}]
+set figures [attempt [list figures_of maj3_typ_extracted.log {1 1 1} 2]]
+if {[string match "error: *" $figures]} {
+    check "maj3_typ_extracted.log gives figures" 0 "($figures)"
+} else {
+    set step [expr {([dict get $figures i1_all] - [dict get $figures i1_none]) / 3.0}]
+    puts [format "test_margin: %.2f fF in %.2f fF gives %.1f mV a unit by hand, the extracted gate %.1f mV" \
+        $unit $total [expr {$step_hand * 1e3}] [expr {$step * 1e3}]]
+    check "hand check: the unit step of maj3 on the extracted netlist is within 15% of the charge equation" \
+        [expr {abs($step - $step_hand) <= 0.15 * $step_hand}] \
+        [format "(%.1f mV by hand, %.1f mV extracted)" [expr {$step_hand * 1e3}] [expr {$step * 1e3}]]
+    check "the extracted maj3 log reads 64.384 mV of least margin, as signoff printed" \
+        [near [expr {[dict get $figures min] * 1e3}] 64.384 0.0006] "(returned [dict get $figures min])"
+}
+
 file delete -force $run
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

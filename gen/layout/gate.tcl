@@ -1,7 +1,8 @@
 # Threshold gate layout
 
 # Run inside Magic from the project root, with SUMWEIGH_NETWORK naming the
-# network file that gen/sumweigh wrote. It draws the gate from that network:
+# network file that gen/sumweigh wrote and SUMWEIGH_OUT the folder of the
+# views, build unless it is set. It draws the gate from that network:
 #
 #   rows          contents
 #   latch band    the output latch and its inverters, with Y and YB on the bottom edge
@@ -15,8 +16,9 @@
 # delay chain and replica, away from the differential half below them. Each
 # node's units form one row, I1 right of the centre line and I2 left of it,
 # each joined by a TopMetal1 strip that comes up from channel A. Every plate
-# comes down on Metal5 from channel B. The script writes build/mag/NAME.mag,
-# build/gds/NAME.gds and build/lef/NAME.lef.
+# comes down on Metal5 from channel B. The script writes mag/NAME.mag,
+# gds/NAME.gds and lef/NAME.lef in the views folder. crtl_core is read from
+# build/mag and build/lef.
 
 namespace eval gate {
     # MIM rules of the kit, in um: MIM.b spacing, MIM.c Metal5 enclosure,
@@ -389,6 +391,13 @@ proc gate::build {network core_lef} {
     set top_half [expr {[slice::units $top_width] / 2}]
     foreach node {I1 I2} {
         set plates [dict get $rows_of $node]
+        set ends [concat {*}[lmap plate $plates {lmap index {0 2} {lindex [dict get $plate plate] $index}}]]
+        if {[tcl::mathfunc::min {*}$ends] < $site || [tcl::mathfunc::max {*}$ends] > $width - $site} {
+            error [format "the MIMs of %s need %.2f um beside the centre line, more than the %.2f um there;\
+                the layout draws one row of MIMs a node" $node \
+                [slice::microns [expr {max($centre - [tcl::mathfunc::min {*}$ends], [tcl::mathfunc::max {*}$ends] - $centre)}]] \
+                [slice::microns [expr {$centre - $site}]]]
+        }
         draw_mims $plates
         lassign [dict get $risers $node] x y5
         set mims [concat {*}[lmap plate $plates {dict get $plate mims}]]
@@ -517,17 +526,18 @@ proc main {root} {
     # The gate's own transistor cells go into a folder of their own, so that
     # gates drawn at the same time never rewrite each other's cells or the
     # ones that crtl_core reads.
-    set mag [file join $root build mag]
+    set out [expr {[info exists ::env(SUMWEIGH_OUT)] ? [file normalize $::env(SUMWEIGH_OUT)] : [file join $root build]}]
+    set mag [file join $out mag]
     set devices::folder [file join $mag $name]
     file mkdir $devices::folder
-    addpath $mag
+    addpath [file join $root build mag]
     units internal
     drc off
     slice::dimensions [cif scale out]
 
     gate::build $network [file join $root build lef crtl_core.lef]
     slice::check_drc $name
-    gate::write_views $name $mag [file join $root build gds $name.gds] [file join $root build lef $name.lef]
+    gate::write_views $name $mag [file join $out gds $name.gds] [file join $out lef $name.lef]
 }
 
 if {[catch {main [file normalize [file join [file dirname [info script]] .. ..]]} message]} {

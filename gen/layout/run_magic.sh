@@ -4,7 +4,8 @@
 # Draws one cell with its script in gen/layout, inside Magic with the kit's
 # rc file, and fails when Magic does or when a view is missing afterwards.
 # Run it from anywhere: gen/layout/run_magic.sh crtl_core, or for a generated
-# gate gen/layout/run_magic.sh NAME gate NETWORK_FILE.
+# gate gen/layout/run_magic.sh NAME gate NETWORK_FILE. SUMWEIGH_OUT names the
+# folder of the views, build unless it is set.
 
 set -euo pipefail
 
@@ -16,7 +17,8 @@ fi
 root=$(cd "$(dirname "$0")/../.." && pwd)
 rcfile=${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 script=gen/layout/$script_name.tcl
-log=build/mag/$cell.log
+out=${SUMWEIGH_OUT:-build}
+log=$out/mag/$cell.log
 
 cd "$root"
 for needed in "$rcfile" "$script"; do
@@ -29,7 +31,7 @@ if ! command -v magic >/dev/null; then
     echo "run_magic: magic is not on the PATH" >&2
     exit 1
 fi
-mkdir -p build/mag build/gds build/lef
+mkdir -p "$out/mag" "$out/gds" "$out/lef"
 
 # Show the script's own progress lines as they come, and keep all of Magic's
 # output in the log.
@@ -42,7 +44,7 @@ if ! magic -dnull -noconsole -rcfile "$rcfile" "$script" </dev/null 2>&1 | tee "
 fi
 
 # Check that this run wrote each view, since an older one may still be there.
-for view in "build/mag/$cell.mag" "build/gds/$cell.gds" "build/lef/$cell.lef"; do
+for view in "$out/mag/$cell.mag" "$out/gds/$cell.gds" "$out/lef/$cell.lef"; do
     if ! grep -q "^$cell: wrote .*$view\$" "$log" || [ ! -s "$view" ]; then
         echo "run_magic: $view was not written" >&2
         exit 1

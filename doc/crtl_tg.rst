@@ -1,0 +1,233 @@
+Threshold gates
+===============
+
+A threshold gate of sumweigh fires when the weighted sum of its inputs is at
+least its threshold. You give the generator the integer weights and the
+threshold, and it draws the gate around the comparator crtl_core, with one
+capacitor network for the positive weights and one for the negative weights
+and the threshold. The library holds two gates drawn this way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - weights
+     - threshold
+     - function
+   * - crtl_tg_maj3
+     - 1 1 1
+     - 2
+     - majority of A0, A1 and A2
+   * - crtl_tg_and4
+     - 1 1 1 1
+     - 4
+     - AND of A0 to A3
+
+This page describes how you generate a gate, how it works, how it is drawn,
+and the decision margins measured on the extracted netlist. Timing, energy
+and Liberty come with the characteriser, which is not built yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - meaning
+   * - A0 ... A(n-1)
+     - input
+     - data, sampled after the rising edge of E
+   * - E
+     - input
+     - enable, high to evaluate
+   * - Y
+     - output
+     - the function, held from one evaluation until the next decision
+   * - YB
+     - output
+     - the complement of Y
+   * - VDD, VSS
+     - inout
+     - supplies, on the Metal1 rails
+
+Seen from outside, the gate is a positive-edge flip-flop clocked by E whose
+next state is the threshold function. Y and YB are unknown until the first
+evaluation after power-up.
+
+Generating a gate
+-----------------
+
+Run the generator from the project root, after ``make`` has built crtl_core::
+
+    gen/sumweigh gate crtl_tg_maj3 -weights "1 1 1" -threshold 2
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - meaning
+   * - ``-weights``
+     - the integer weight of each input, A0 first
+   * - ``-threshold``
+     - the integer threshold
+   * - ``-out``
+     - the folder that receives the views, build unless you give one
+   * - ``-views``
+     - any of ``schematic``, ``layout`` and ``verilog``, all three unless you
+       give a list
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - file
+   * - network
+     - ``build/net/NAME.tcl``, read by the layout script and the margin bench
+   * - schematic, symbol and netlist
+     - ``build/xschem/NAME.sch``, ``.sym`` and ``.spice``, netlisted by xschem
+       with the kit's xschemrc
+   * - layout
+     - ``build/mag/NAME.mag`` and ``build/gds/NAME.gds``, drawn in Magic
+   * - LEF
+     - ``build/lef/NAME.lef``
+   * - Verilog model
+     - ``build/verilog/NAME.v``
+
+The generator refuses a gate it cannot draw and writes nothing then. Each
+message starts with the name of the parameter at fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - refused
+     - parameter
+   * - a constant function, with the threshold above the sum of the positive
+       weights or at or below minus the sum of the negative ones
+     - threshold
+   * - a weight of zero, or a weight that is not a decimal integer
+     - weights
+   * - a threshold that is not a decimal integer
+     - threshold
+   * - no weights, or more than 31 inputs
+     - weights
+   * - a cell name that is not lower-case letters, digits and underscores
+     - name
+
+The library's gates are listed with their parameters in the Makefile, and
+``make views`` copies their LEF, schematic, symbol and Verilog model into the
+committed folders.
+
+Network
+-------
+
+Every weight is a MIM capacitor between a plate and a floating node. The
+positive weights go on I1 and the magnitudes of the negative weights on I2,
+one unit capacitor for each unit of weight. The threshold T is drawn on the
+line ONE: T - 1/2 units on I2 for T of 1 or more, and 1/2 - T units on I1
+otherwise. The half unit is a MIM of half the unit's capacitance. The node
+with fewer units gets MIM to VSS until both carry the same total, so that I1
+and I2 move together across the cap corners.
+
+The unit is sized by the architecture's rule, so that the largest sum of M
+units on a node would reach 0.5 V at the slow corner's 1.08 V:
+
+    Cu = 0.5 C_load / ((1.08 - 0.5) M)
+
+C_load is 56 fF. crtl_core's I1 showed 52 fF on the extracted netlist at the
+slow corner, read from V(I1) at the rise of INT with 20 fF between I1 and a
+plate stepped to VDD, and the gate's riser and top plate add about 4 fF. The
+architecture's estimate of about 7 fF for maj3 assumed a 2 um2 pair; the
+second revision's pair is 8 um2 a side. Each side is solved with the kit's
+cap_cmim model, 1.5 fF/um2 and 0.04 fF/um of edge, so the half unit holds half
+the unit's capacitance edge included.
+
+A gate of many units would need a unit whose half unit is below the kit's
+smallest MIM with a Vmim contact (1.54 um a side). The generator then takes
+that smallest unit, 7.6 fF, and adds the same MIM to VSS on both nodes until
+the largest sum is back at 0.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - on I1
+     - on I2
+     - unit
+     - unit side
+     - half side
+   * - crtl_tg_maj3
+     - A0, A1, A2, one unit each
+     - ONE 1.5, VSS 1.5
+     - 16.12 fF
+     - 3.225 um
+     - 2.265 um
+   * - crtl_tg_and4
+     - A0 to A3, one unit each
+     - ONE 3.5, VSS 0.5
+     - 12.08 fF
+     - 2.785 um
+     - 1.955 um
+
+Operation
+---------
+
+Each plate is driven by NOR(NA, NE), where NA is the inverted input and NE a
+local complement of E, so a plate is its input ANDed with E. ONE is the same
+gate with its data input tied to VSS, so ONE and the inputs rise and fall
+together. The drivers are sized by their plate load. Balance capacitors keep
+their bottom plate on VSS.
+
+1. While E is low, crtl_core holds I1 and I2 at VSS through its reset
+   switches, every plate is at VSS and the output latch holds Y.
+2. E rises. The reset R falls one stage later, and the plates follow E two
+   stages later, so the floating-node reset switch opens before the bottom
+   plates move. It closes again during equalize.
+3. The plates of the high inputs and ONE rise, and I1 and I2 settle at their
+   shares of VDD.
+4. crtl_core integrates and decides as described in doc/crtl_core.rst. D or DB
+   rises.
+5. D sets and DB resets a NOR latch, whose inverters drive Y and YB. The latch
+   holds while D and DB return to zero in equalize.
+
+The inputs must be stable from before the rising edge of E until the plates
+have settled. Setup and hold times come with the characteriser.
+
+Layout
+------
+
+The gate is a block on the slice template, as wide as crtl_core, 48.96 um,
+and 16 rows tall, 60.48 um, for both gates. From the bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rows
+     - contents
+   * - 1
+     - latch band: the output latch and its inverters, with Y and YB on the
+       bottom edge
+   * - 1
+     - channel A: D and DB down to the latch, and I1 and I2 up to TopMetal1
+   * - 10
+     - crtl_core as drawn for its own cell
+   * - 2
+     - channel B: E down to crtl_core, and each plate up to Metal5
+   * - 2
+     - drive band: the input inverters, the plate drivers and NE, with the
+       inputs and E on the top edge
+
+The bands are placed and routed by the slice placer in the fewest rows that
+fit the core's width. The MIM units lie over the upper five rows of
+crtl_core, which hold its delay chain and replica, and stay off the
+differential half below them. Each node's units form one row, I1 right of
+the centre line and I2 left of it. Units of one plate share a Metal5 bottom
+plate, and the TopMetal1 top plate of a node covers all its units and comes
+up from channel A on a riser above the core's pin. The balance plates meet
+the VSS rail on the core's top edge.
+
+The LEF abstract obstructs every layer but the pins, the MIM array on Metal5,
+TopVia1 and TopMetal1 included. The gate layout draws one row of MIMs a node,
+which holds about six units of the smallest size, so a larger network stops
+the layout script with a message until the array is drawn in several rows.

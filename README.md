@@ -15,6 +15,14 @@ From a clone, two commands set everything up:
 
 `.ci/run` is what CI runs. It installs the Debian packages the project uses, calls `make` and `make check`, and prints `signoff/pending`.
 
+## Generating a threshold gate
+
+`gen/sumweigh gate` draws a threshold gate from its integer weights and threshold. The gate fires when the weighted sum of its inputs is at least the threshold:
+
+    gen/sumweigh gate crtl_tg_maj3 -weights "1 1 1" -threshold 2
+
+It writes the network, the xschem schematic and netlist, the Magic layout, GDS, LEF and a Verilog model under build/. crtl_core must be built first, which `make` does. The library's own gates and their parameters are listed in the Makefile. doc/crtl_tg.rst describes the gate, its network and its layout.
+
 ## Tools you need
 
 | tool | used for |
