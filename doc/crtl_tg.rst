@@ -231,3 +231,79 @@ The LEF abstract obstructs every layer but the pins, the MIM array on Metal5,
 TopVia1 and TopMetal1 included. The gate layout draws one row of MIMs a node,
 which holds about six units of the smallest size, so a larger network stops
 the layout script with a message until the array is drawn in several rows.
+
+Decision margins
+----------------
+
+The margin bench, ``bench/margin.tcl``, applies every input vector to the
+extracted gate, one evaluation each, and reads V(I1) - V(I2) at the rise of
+the comparator's SE. It signs the difference so that positive is correct and
+reports the least over all vectors and over each input count. The
+specification asks for at least 12 mV at both corners. The figures below come
+from ``make check`` on the gates of commit 7e88531, with signoff's typical
+corner (1.2 V, 25 C, cap_typ) and slow corner (1.08 V, 125 C, cap_wcs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - least margin
+     - least by input count, 0 first
+     - V(I1) at SE, all inputs high
+     - wrong outputs
+   * - crtl_tg_maj3
+     - typical
+     - 64.4 mV
+     - 194.6, 64.4, 70.3, 232.9 mV
+     - 599 mV
+     - 0
+   * - crtl_tg_maj3
+     - slow
+     - 65.9 mV
+     - 201.4, 65.9, 71.7, 236.1 mV
+     - 575 mV
+     - 0
+   * - crtl_tg_and4
+     - typical
+     - 50.3 mV
+     - 407.4, 281.6, 158.7, 50.3, 58.2 mV
+     - 633 mV
+     - 0
+   * - crtl_tg_and4
+     - slow
+     - 51.5 mV
+     - 407.0, 285.7, 163.5, 51.5, 59.2 mV
+     - 601 mV
+     - 0
+
+The margins sit well below half a unit step by the charge equation, 93 mV
+for maj3 and 69 mV for and4 at the typical corner, because each evaluation's own events move the
+floating nodes. The pair carries the rise of one node to the other through its
+common source, so with every input low V(I1) already stands at 77 mV at SE,
+and crtl_core's kick of about 0.18 unit (see doc/crtl_core.rst) narrows the
+difference before SE. The largest sums also reach about 0.6 V instead of the
+0.5 V that the unit is sized for, which leaves the pair less headroom than the
+rule intends.
+
+Hand check
+~~~~~~~~~~
+
+The charge equation of the architecture gives each unit's step of V(I1) as
+VDD Cu / C_tot. For crtl_tg_maj3 at the typical corner, C_tot is three units
+of 16.12 fF on I1 plus 56 fF of load, 104.35 fF, and the step is
+1.2 V x 16.12 / 104.35 = 185.3 mV. The extracted gate steps from 76.9 mV with
+every input low to 599.0 mV with every input high, 174.0 mV a unit, 6% less,
+which puts the real load near 63 fF. ``tests/test_margin.tcl`` repeats this
+check on the committed log of that run. The same check on V(I1) alone, on the
+schematic netlist, misses by 19%, because it leaves out the 77 mV that the
+pair adds and the schematic has less wiring, and it stays in the suite as a
+listed miss.
+
+What is not done yet
+--------------------
+
+The gates have no Liberty, timing arcs, setup and hold times, energy or
+powerup bench yet, and the KLayout LVS deck is not run on them; these come
+with the characteriser. The margin bench runs nominal devices only, at the
+typical and slow corners, and not at cap_bcs.

@@ -229,6 +229,7 @@ set command_cases {
     "view gds"           {gate crtl_tg_maj3 -weights "1 1 1" -threshold 2 -views "schematic gds"} any "views:"
     "unknown option -wieghts" {gate crtl_tg_maj3 -wieghts "1 1 1" -threshold 2}      2   "-wieghts"
     "missing -threshold" {gate crtl_tg_maj3 -weights "1 1 1"}                        2   "threshold:"
+    "a folder without crtl_core's symbol" {gate crtl_tg_maj3 -weights "1 1 1" -threshold 2 -views schematic} any "crtl_core.sym is missing"
 }
 set index 0
 foreach {label arguments expected text} $command_cases {
