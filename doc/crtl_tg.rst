@@ -183,7 +183,8 @@ their bottom plate on VSS.
    switches, every plate is at VSS and the output latch holds Y.
 2. E rises. The reset R falls one stage later, and the plates follow E two
    stages later, so the floating-node reset switch opens before the bottom
-   plates move. It closes again during equalize.
+   plates move, for E edges of up to 400 ps. The switch closes again during
+   equalize.
 3. The plates of the high inputs and ONE rise, and I1 and I2 settle at their
    shares of VDD.
 4. crtl_core integrates and decides as described in doc/crtl_core.rst. D or DB
@@ -191,8 +192,19 @@ their bottom plate on VSS.
 5. D sets and DB resets a NOR latch, whose inverters drive Y and YB. The latch
    holds while D and DB return to zero in equalize.
 
-The inputs must be stable from before the rising edge of E until the plates
-have settled. Setup and hold times come with the characteriser.
+When E falls, R rises while the plates are still falling, so I1 and I2 dip
+below VSS and the reset switches pull them back. The review of this drive
+path measured dips of 14 to 36 mV, gone to within 1 mV after 0.7 to 0.8 ns at
+the typical corner and 1.2 to 1.4 ns at the slow corner. The next evaluation
+was still correct after 0.4 ns of E low at the typical corner and 0.75 ns at
+the slow corner, where crtl_core's equalize, not the plates, set the limit.
+
+The inputs are sampled shortly after E rises. In the same review a change up
+to 100 ps after E (200 ps at the slow corner) was taken, and one from 300 ps
+(400 ps) on was not. Keep E's transition near 400 ps or faster. With slower
+edges the integration starts before the plates have settled and the
+comparator loses pre-gain, up to half of it with a 2 ns edge. Setup and hold
+times and the limit on E's transition come with the characteriser.
 
 Layout
 ------

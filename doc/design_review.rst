@@ -551,6 +551,114 @@ the first evaluation was correct at the slow corner and no node drifted.
        time would follow the requirement more closely.
      - comparator study (kick_diff_units of every variant).
 
+Threshold gates
+---------------
+
+The gate generator changed the plan in one place. The architecture drives
+each plate with an AND gated by crtl_core's P, which stays inside the core,
+so each plate is driven by NOR(not A, not E) from a local complement of E,
+two stages after E (doc/crtl_tg.rst, section Operation). A reviewer who had
+no part in the change received the gate's requirements and the changed drive
+path, and worked five cases through it with 51 short ngspice runs on the
+extracted crtl_tg_maj3 and crtl_tg_and4 at the typical and slow corners. Its
+decks were not kept in the repository. Rows G5 to G7 are its faults; rows G1
+to G4 and G8 came from the generator's tests and the margin benches.
+
+The cases that passed in that review: with a 50 ps edge on E, R reached 10%
+of VDD 9 to 13 ps (typical) and 12 to 25 ps (slow) before the first plate
+moved. ONE lagged the plates by at most 15 ps at the slow corner and moved
+the threshold by 2.4 to 4.0 mV. An input change up to 100 ps after E (200 ps
+at the slow corner) was taken, and one from 300 ps (400 ps) on was not. The
+shortest E-low that kept every evaluation correct was 0.4 ns at the typical
+corner and 0.75 ns at the slow corner, set by crtl_core's equalize; the
+offset bench's core_short_equalize row tries 1 ns only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix or reason
+     - test or run
+   * - G1
+     - minor
+     - The unit rule sized a node of more than 6.5 units below the kit's
+       smallest MIM with a Vmim contact (1.54 um a side for the half unit),
+       so maj7 and every gate up to the 31 inputs that the architecture
+       allows were refused.
+     - The generator takes the smallest unit, 7.6 fF, and adds the same MIM
+       to VSS on both nodes until the largest sum is back at 0.5 V.
+     - ``tests/test_network.tcl`` (31 inputs and maj7 accepted).
+   * - G2
+     - minor
+     - The gate layout draws one row of MIMs a node beside the centre line,
+       which holds about six units of the smallest size. maj7 needs 29.8 um
+       where 24 um are free.
+     - None yet. The layout script stops with a message that names the node
+       and the width. The arrays of several rows come with cap_share.
+     - ``tests/test_gate_layout.tcl`` (tg_seven refused, tg_mixed drawn).
+   * - G3
+     - minor
+     - The kit's cap_cmim adds 0.04 fF/um of edge, so a half unit drawn at half
+       the area held 0.507 unit, and the threshold moved by 0.007 unit.
+     - Each side is solved from the area and edge capacitance together.
+     - ``tests/test_network.tcl`` (half unit within 0.5% of half the unit).
+   * - G4
+     - minor
+     - ``gen/sumweigh -out`` into a new folder failed after writing the
+       network, because the schematic needs crtl_core's symbol beside it, and
+       the layout views went into build/ whatever the folder.
+     - The generator checks crtl_core's views before it writes anything, and
+       the layout writes into the given folder.
+     - ``tests/test_network.tcl`` (a folder without crtl_core's symbol) and
+       ``tests/test_gate_layout.tcl`` (nothing written into build).
+   * - G5
+     - major
+     - With slower E edges the integration starts before the plates have
+       risen. In crtl_tg_and4 with every input high, plate PA1 stood at 97%
+       at INT with a 50 ps edge and 35% (typical) or 52% (slow) with a 2 ns
+       edge, and SN - TN at SE fell from 61.4 to 31.4 mV (typical). The
+       local NE inverter, at a fan-out of about four, lags crtl_core's EB by
+       29 to 178 ps.
+     - None yet. INT should start from a replica of the plate drivers, which
+       needs a change to crtl_core (review:plate_path). A faster NE would
+       move the plates ahead of R's fall. Until then the characteriser bounds
+       E's transition near 400 ps, where the pre-gain loss was 12% (typical)
+       and 4% (slow).
+     - Review runs. review:plate_path stands in pending.
+   * - G6
+     - minor
+     - R rises while the plates are still falling, so the plan's order on the
+       falling edge does not hold. I1 and I2 dipped to -14 to -36 mV and were
+       back within 1 mV after 0.7 to 0.8 ns (typical) and 1.2 to 1.4 ns
+       (slow). With R = NOR(E, P, ONE) in a scratch variant the dip stayed,
+       so the race adds only about 1 mV of residue at 1 ns of E low.
+     - The drivers' comment and the datasheet now say what happens. The
+       minimum E-low width is to be characterised against the residue at the
+       next rise of E.
+     - Review runs. Pulse-width characterisation comes with the
+       characteriser (review:pulse_width_pattern).
+   * - G7
+     - minor
+     - The plates move before R is fully off. NE's fall pulls every plate 17
+       to 71 mV below VSS while R is still at 0.11 to 0.65 V, and with 1 to
+       2 ns edges the plates start rising while R is at 0.16 to 0.38 V.
+     - None. The data-dependent charge difference between I1 and I2 was at
+       most 0.11 fC, 0.0055 unit, under the kick rows' 0.02 and 0.01 unit.
+     - Review runs.
+   * - G8
+     - minor
+     - The largest sums reach about 0.6 V, not the 0.5 V that the unit is
+       sized for. The extracted I1 carries about 63 fF of load against the
+       56 fF of the rule, and the pair lifts I1 by 77 mV at SE when only I2
+       rises.
+     - None yet. The margins are 50 mV or more at both corners. The rule's
+       load is to be revisited with the counters' calibration.
+     - margin benches (i1_all_mv, i1_none_mv) and the hand check in
+       ``tests/test_margin.tcl``.
+
 Cases of the second review of the plan
 --------------------------------------
 

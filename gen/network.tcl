@@ -240,9 +240,11 @@ proc network::width {microns} {
 
 # Each plate is driven by NOR(not A, not E), which is A AND E, and ONE by
 # NOR(VSS, not E), the same gate with its data held at one, so that ONE and
-# the inputs rise and fall together. Both follow E through two stages: the
-# plates rise after crtl_core's R has fallen one stage after E and fall
-# before it rises three stages after E falls.
+# the inputs rise and fall together. The plates follow E through two stages
+# and start to rise just after crtl_core's R, one stage after E, has turned
+# the reset switches off. When E falls they are still partly high as R rises,
+# and the switches pull I1 and I2 back from below VSS within about 1.4 ns at
+# the slow corner (design review rows G5 to G7).
 proc network::devices {network} {
     variable pmos_per_ff
     variable nmos_per_ff
