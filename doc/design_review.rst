@@ -624,9 +624,9 @@ offset bench's core_short_equalize row tries 1 ns only.
        29 to 178 ps.
      - None yet. INT should start from a replica of the plate drivers, which
        needs a change to crtl_core (review:plate_path). A faster NE would
-       move the plates ahead of R's fall. Until then the characteriser bounds
-       E's transition near 400 ps, where the pre-gain loss was 12% (typical)
-       and 4% (slow).
+       move the plates ahead of R's fall. Until then the characteriser is to
+       bound E's transition near 400 ps, where the pre-gain loss was 12%
+       (typical) and 4% (slow).
      - Review runs. review:plate_path stands in pending.
    * - G6
      - minor

@@ -33,6 +33,7 @@ It writes the network, the xschem schematic and netlist, the Magic layout, GDS, 
 | ngspice 45 | benches and characterisation, with the kit's models |
 | KLayout | the kit's DRC deck, run by `signoff` |
 | tclsh 8.6 with tcllib | the generator, the benches and the tests |
+| Yosys | reading the generated Verilog models in the tests |
 
 The process kit is ihp-sg13g2 under `$PDK_ROOT`.
 
