@@ -37,15 +37,9 @@ if {[catch {dict get $network weights} weights] || [catch {dict get $network thr
     fail "$network_file holds no weights and threshold"
 }
 set inputs [llength $weights]
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set; run this bench through signoff"
-    }
-}
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![file readable $env($name)]} {
-        fail "$name names $env($name), which can't be read"
-    }
+set fault [measure::environment_fault]
+if {$fault ne ""} {
+    fail $fault
 }
 if {[catch {measure::number $env(SIGNOFF_VDD) "SIGNOFF_VDD"} vdd] || $vdd <= 0} {
     fail "SIGNOFF_VDD of '$env(SIGNOFF_VDD)' is not a positive supply"

@@ -245,3 +245,21 @@ proc measure::wrong_decisions {lines expected vdd} {
     }
     return $wrong
 }
+
+# Signoff's environment
+
+# Return why a bench can't run when signoff has not set a variable that it
+# needs, or when a file it names can't be read, and "" when all is there.
+proc measure::environment_fault {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            return "$name is not set; run this bench through signoff"
+        }
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![file readable $::env($name)]} {
+            return "$name names $::env($name), which can't be read"
+        }
+    }
+    return ""
+}

@@ -42,15 +42,9 @@ proc fail {message} {
 
 # Environment
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set; run this bench through signoff"
-    }
-}
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![file readable $env($name)]} {
-        fail "$name names $env($name), which can't be read"
-    }
+set fault [measure::environment_fault]
+if {$fault ne ""} {
+    fail $fault
 }
 set vdd [measure::number $env(SIGNOFF_VDD) "SIGNOFF_VDD"]
 set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : ""}]

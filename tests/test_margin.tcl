@@ -339,11 +339,11 @@ foreach plate [dict get $network plates] {
 set hand [expr {$vdd * $coupled / $total}]
 set log [read_case maj3_typ.log]
 set measured [lindex [attempt [list margin::evaluations $log [margin::windows 8]]] end 1]
-puts [format "test_margin: %.2f fF of %.2f fF on I1 gives %.1f mV by hand, and the log has %s V at SE" \
+puts [format "test_margin: %.2f fF of %.2f fF on I1 gives %.1f mV by the charge equation, and the log has %s V at SE" \
     $coupled $total [expr {$hand * 1e3}] $measured]
 check "hand check: V(I1) of maj3 at SE with every input high is within 15% of the charge equation" \
     [expr {[string is double -strict $measured] && abs($measured - $hand) <= 0.15 * $hand}] \
-    [format "(%.1f mV by hand, %s V at SE)" [expr {$hand * 1e3}] $measured]
+    [format "(%.1f mV by the charge equation, %s V at SE)" [expr {$hand * 1e3}] $measured]
 
 # Hand check of the unit step on the extracted gate
 
@@ -358,11 +358,11 @@ if {[string match "error: *" $figures]} {
     check "maj3_typ_extracted.log gives figures" 0 "($figures)"
 } else {
     set step [expr {([dict get $figures i1_all] - [dict get $figures i1_none]) / 3.0}]
-    puts [format "test_margin: %.2f fF in %.2f fF gives %.1f mV a unit by hand, the extracted gate %.1f mV" \
+    puts [format "test_margin: %.2f fF in %.2f fF gives %.1f mV a unit by the charge equation, the extracted gate %.1f mV" \
         $unit $total [expr {$step_hand * 1e3}] [expr {$step * 1e3}]]
     check "hand check: the unit step of maj3 on the extracted netlist is within 15% of the charge equation" \
         [expr {abs($step - $step_hand) <= 0.15 * $step_hand}] \
-        [format "(%.1f mV by hand, %.1f mV extracted)" [expr {$step_hand * 1e3}] [expr {$step * 1e3}]]
+        [format "(%.1f mV by the charge equation, %.1f mV extracted)" [expr {$step_hand * 1e3}] [expr {$step * 1e3}]]
     check "the extracted maj3 log reads 64.384 mV of least margin, as signoff printed" \
         [near [expr {[dict get $figures min] * 1e3}] 64.384 0.0006] "(returned [dict get $figures min])"
 }

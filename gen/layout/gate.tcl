@@ -288,7 +288,7 @@ proc gate::build {network core_lef} {
     set latch {}
     set drive {}
     foreach record [dict get $network devices] {
-        lassign $record - - - - - drain gate source
+        lassign $record - - - - - drain gate
         if {$drain in $latch_nets || $gate in $latch_nets} {
             lappend latch $record
         } else {
@@ -318,10 +318,8 @@ proc gate::build {network core_lef} {
     lappend pins {E E} {EC E}
     dict set sides E top
     dict set sides EC bottom
-    set plate_nets {}
     foreach plate [dict get $network plates] {
         if {[dict get $plate net] ne "VSS"} {
-            lappend plate_nets [dict get $plate net]
             lappend pins [list [dict get $plate net] [dict get $plate net]]
             dict set sides [dict get $plate net] bottom
         }
@@ -423,7 +421,7 @@ proc gate::build {network core_lef} {
     foreach node {I1 I2} {
         foreach plate [dict get $rows_of $node] {
             lassign [dict get $plate plate] left bottom right top
-            set x [expr {(($left + $right) / 2 / 10) * 10}]
+            set x [expr {($left + $right) / 2}]
             set net [dict get $plate net]
             if {$net eq "VSS"} {
 
