@@ -252,7 +252,7 @@ extracted gate, one evaluation each, and reads V(I1) - V(I2) at the rise of
 the comparator's SE. It signs the difference so that positive is correct and
 reports the least over all vectors and over each input count. The
 specification asks for at least 12 mV at both corners. The figures below come
-from ``make check`` on the gates of commit 7e88531, with signoff's typical
+from ``.ci/run`` on a clean clone of commit 028863f, with signoff's typical
 corner (1.2 V, 25 C, cap_typ) and slow corner (1.08 V, 125 C, cap_wcs).
 
 .. list-table::
@@ -285,7 +285,7 @@ corner (1.2 V, 25 C, cap_typ) and slow corner (1.08 V, 125 C, cap_wcs).
    * - crtl_tg_and4
      - slow
      - 51.5 mV
-     - 407.0, 285.7, 163.5, 51.5, 59.2 mV
+     - 407.0, 285.7, 163.5, 51.5, 59.3 mV
      - 601 mV
      - 0
 
