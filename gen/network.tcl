@@ -302,14 +302,3 @@ proc network::devices {network} {
         [list MYBP pmos 2.00 0.13 1 YB L VDD VDD]
     return $records
 }
-
-# Function
-
-# Whether the gate fires for a vector of input bits, first bit A0
-proc network::fires {network bits} {
-    set sum 0
-    foreach weight [dict get $network weights] bit $bits {
-        incr sum [expr {$weight * $bit}]
-    }
-    return [expr {$sum >= [dict get $network threshold]}]
-}

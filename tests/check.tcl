@@ -33,3 +33,12 @@ proc expect_error {label script pattern} {
     set result [attempt $script]
     check $label [string match -nocase "error: *$pattern*" $result] "(returned '$result', expected an error on '$pattern')"
 }
+
+# Text of a committed case file in the test's own cases folder
+proc read_case {name} {
+    global cases
+    set channel [open [file join $cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}

@@ -17,14 +17,6 @@ file delete -force $run
 file mkdir $run
 puts "test_margin: run folder $run"
 
-proc read_case {name} {
-    global cases
-    set channel [open [file join $cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Vectors and function
 puts "test_margin: vectors and function"
 set vectors [attempt {margin::vectors 3}]

@@ -15,14 +15,6 @@ set high 0.0201
 set count 10
 set final_step [expr {($high - $low) / 2**$count}]
 
-proc read_case {name} {
-    global cases
-    set channel [open [file join $cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Bench steps
 
 proc offset_of {log} {
