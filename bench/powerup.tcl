@@ -1,0 +1,180 @@
+# Threshold gate power-up bench
+
+# Run by signoff as the command of bench powerup_maj3, once for each corner,
+# from the project root, with the cell's name as argument: tclsh
+# bench/powerup.tcl crtl_tg_maj3. It includes $SIGNOFF_HEADER and
+# $SIGNOFF_NETLIST in its decks, works in $SIGNOFF_DIR and prints figures as
+# "name = number". Each case is one ngspice run of the first evaluation after
+# the start, with SN and TN set to a pair of rails and the output latch set
+# opposite to the function. Up to three runs go at once, one thread each.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here measure.tcl]
+source [file join $here margin_measure.tcl]
+source [file join $here powerup_measure.tcl]
+fconfigure stdout -buffering line
+
+proc fail {message} {
+    puts stderr "powerup bench: $message"
+    exit 1
+}
+
+# Gate function
+
+# Take the weights and the threshold from the network that gen/sumweigh
+# wrote for the cell, so that the bench judges the gate that was drawn.
+if {[llength $argv] != 1 || ![regexp {^[a-z][a-z0-9_]*$} [lindex $argv 0]]} {
+    fail "usage: tclsh bench/powerup.tcl CELL"
+}
+set cell [lindex $argv 0]
+set network_file [file join build net $cell.tcl]
+if {![file readable $network_file]} {
+    fail "$network_file can't be read; run make to generate $cell"
+}
+if {[catch {source $network_file} message] || ![info exists network]} {
+    fail "$network_file does not load: [expr {[info exists message] ? $message : {no network}}]"
+}
+if {[catch {dict get $network weights} weights] || [catch {dict get $network threshold} threshold]} {
+    fail "$network_file holds no weights and threshold"
+}
+set fault [measure::environment_fault]
+if {$fault ne ""} {
+    fail $fault
+}
+if {[catch {measure::number $env(SIGNOFF_VDD) "SIGNOFF_VDD"} vdd] || $vdd <= 0} {
+    fail "SIGNOFF_VDD of '$env(SIGNOFF_VDD)' is not a positive supply"
+}
+set folder $env(SIGNOFF_DIR)
+set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}]
+puts "powerup bench: $cell, weights $weights, threshold $threshold, corner $corner, vdd $vdd V"
+
+# Netlist nodes
+
+set channel [open $env(SIGNOFF_NETLIST)]
+set text [read $channel]
+close $channel
+if {[catch {
+    set subcircuits [margin::subcircuits [margin::cards $text]]
+    set nodes [powerup::nodes $subcircuits $cell]
+    set ports [margin::connections $subcircuits $cell [llength $weights]]
+} problem]} {
+    fail "$env(SIGNOFF_NETLIST): $problem"
+}
+puts "powerup bench: SN, TN and SE probed as xdut.[dict get $nodes sn], xdut.[dict get $nodes tn]\
+    and xdut.[dict get $nodes se]"
+
+# Start-up file
+
+# signoff names its start-up file, with the kit's device libraries, in
+# SPICE_USERINIT_DIR. The runs read a copy with one thread.
+if {![info exists env(SPICE_USERINIT_DIR)] || ![file readable [file join $env(SPICE_USERINIT_DIR) .spiceinit]]} {
+    fail "SPICE_USERINIT_DIR names no readable .spiceinit; run this bench through signoff"
+}
+set channel [open [file join $env(SPICE_USERINIT_DIR) .spiceinit]]
+set startup [powerup::spiceinit [read $channel]]
+close $channel
+set channel [open [file join $folder .spiceinit] w]
+puts -nonewline $channel $startup
+close $channel
+set env(SPICE_USERINIT_DIR) $folder
+set env(OMP_NUM_THREADS) 1
+
+# Decks
+
+set cases [powerup::cases $weights $threshold]
+foreach case $cases {
+    set name [dict get $case name]
+    set channel [open [file join $folder powerup_$name.spice] w]
+    puts -nonewline $channel [powerup::deck $case $cell $ports $nodes $vdd $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    close $channel
+}
+
+# Runs
+
+# Starts the next case's run, if one is left
+proc start_next {} {
+    global queue running output folder
+    if {[llength $queue] == 0} {
+        return
+    }
+    set name [lindex $queue 0]
+    set queue [lrange $queue 1 end]
+    set path [file join $folder powerup_$name.spice]
+    if {[catch {open |[list ngspice -b $path 2>@1] r} channel]} {
+        fail "ngspice failed on case $name: $channel"
+    }
+    fconfigure $channel -blocking 0
+    set output($name) ""
+    dict set running $name $channel
+    fileevent $channel readable [list collect $name $channel]
+}
+
+# Reads a run's output and, at its end, keeps its exit status
+proc collect {name channel} {
+    global running output status cases
+    append output($name) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status($name) [catch {close $channel} message]
+    if {$status($name)} {
+        append output($name) "\n$message"
+    }
+    dict unset running $name
+    puts "powerup bench: case $name ended, [array size status] of [llength $cases]"
+    start_next
+}
+
+set began [clock milliseconds]
+set queue [lmap case $cases {dict get $case name}]
+set running [dict create]
+puts "powerup bench: running [llength $cases] cases, $powerup::jobs at a time, in $folder"
+for {set slot 0} {$slot < $powerup::jobs} {incr slot} {
+    start_next
+}
+while {[dict size $running] > 0} {
+    vwait running
+}
+puts [format "powerup bench: the runs took %.0f s" [expr {([clock milliseconds] - $began) / 1000.0}]]
+
+# Results
+
+# ngspice may exit non-zero or write to stderr after a deck that ran. Keep
+# such a run only if it echoed its result line, which is then checked.
+set results {}
+foreach case $cases {
+    set name [dict get $case name]
+    set log $output($name)
+    set path [file join $folder powerup_$name.log]
+    set channel [open $path w]
+    puts $channel $log
+    close $channel
+    if {$status($name) && ![regexp -line {^powerup } $log]} {
+        fail "ngspice failed on case $name: [string range $log end-400 end]"
+    }
+    if {[catch {
+        margin::check_log $log
+        set values [powerup::result $log $case $vdd]
+    } problem]} {
+        fail "$path: $problem"
+    }
+    lappend results $values
+}
+
+# Figures
+
+puts "powerup bench: a case is named by its E low time, SN and TN at the start, and the vector, A0 first"
+foreach case $cases values $results {
+    dict with values {}
+    set due [dict get $case due]
+    puts [format "powerup bench: %-18s function %d, SN %s TN %s at the start, %s at E's rise,\
+        SE %.3f ns after E, margin %.2f mV, Y %.3f V YB %.3f V decided, Y %.3f V YB %.3f V held, %s" \
+        [dict get $case name] $due [expr {[dict get $case sn] ? "VDD" : "VSS"}] \
+        [expr {[dict get $case tn] ? "VDD" : "VSS"}] \
+        [format "%.1f and %.1f mV" [expr {$snrise * 1e3}] [expr {$tnrise * 1e3}]] \
+        [expr {($tse - [dict get $case low]) * 1e9}] [expr {[margin::signed $ione $itwo $due] * 1e3}] \
+        $yread $ybread $yhold $ybhold [expr {$wrong ? "WRONG" : "right"}]]
+}
+puts "cases = [llength $cases]"
+puts "errors = [powerup::errors $results]"
