@@ -293,6 +293,66 @@ The previous layout of the same network, without MDTR, gave 2.21 mV over
 signoff's 30 samples, because the seeds land on other devices when the
 extraction orders them differently.
 
+Hand check of the offset
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Signoff measures the offset sigma but does not set it against the kit's
+mismatch data. The unit test ``tests/test_offset_hand.tcl`` does, each time
+you run the unit tests.
+
+The kit's MOS model library, mismatch section, gives sg13_lv_pmos a threshold
+mismatch coefficient A_VT of 2.2 mV um. The model draws each instance's
+threshold shift with a sigma of A_VT over the square root of m W L, where W is
+the total width over all fingers and W and L are in um. MP5 and MP6 are 32/0.25
+in 16 fingers, so W L is 8 um2 and each device's threshold has a sigma of
+0.78 mV. The pair's input-referred share is the sigma of the difference of the
+two thresholds:
+
+    A_VT sqrt(2) / sqrt(W L) = 2.2 mV um x 1.414 / 2.83 um = 1.10 mV
+
+The extracted netlist holds each side as 32 devices of 1/0.25, each with its
+own draw, which gives the same figure.
+
+A separate run put the kit's model on 120 instances of one pair device with
+mismatch on, 40 at each of seeds 1 to 3, each diode-connected at 59 uA, half
+the tail current. The drawn threshold shifts spread by 0.79 mV and the
+source-gate voltages by 0.84 mV. The model also draws each instance's current
+factor, width and length, which the source-gate voltage includes. The test
+repeats the run on 40 instances at seed 1 and compares the spread of the
+drawn shifts with the hand figure of one device.
+
+The test reads the measured sigma and the latch devices' own share from the
+row core_offset of ``signoff/pending``. The table gives the hand figures as
+fractions of the measured sigma over signoff's 30 samples and over the 90
+seeds of the results above.
+
+.. list-table:: Hand figures against the extracted offset sigma
+   :header-rows: 1
+
+   * - figure
+     - sigma (mV)
+     - fraction of the sigma over 30 samples
+     - fraction of the sigma over 90 seeds
+   * - threshold mismatch of the pair, by hand
+     - 1.10
+     - 0.39
+     - 0.42
+   * - pair and latch devices, root-sum-square
+     - 1.93
+     - 0.69
+     - 0.75
+
+The pair's share lies below the measured sigma, as it must. The test also
+asks that the measured sigma be at most twice the pair's share, and it is
+more than that. The root-sum-square with the latch lies further below
+signoff's figure than twice the uncertainty of a 30-sample sigma given above,
+which is the band that the test allows. Taken as root-sum-square, between
+1.7 mV (90 seeds) and 2.0 mV (30 samples) of the extracted cell's offset
+therefore comes from devices outside the pair and the latch. The cascodes,
+the steering switches, the equalize switches and the reset switches are the
+other devices on the signal path. Their shares were not simulated. Both
+comparisons stand in ``tests/misses.txt`` as listed misses of the test.
+
 Where the time goes
 -------------------
 

@@ -322,6 +322,70 @@ if {$yosys eq ""} {
     check "yosys refuses a model without endmodule" [expr {$code == 1}] "(output '$output')"
 }
 
+# Unit count of crtl_tg_and4 by hand
+puts "test_network: unit count of crtl_tg_and4 by hand"
+
+# By the architecture's gate rules, weights 1 1 1 1 put one unit for each
+# input on I1, 4 units. Threshold 4 puts 4 - 1/2 = 3.5 units of ONE on I2,
+# and I2 takes half a unit to VSS to match I1's 4. The unit for 4 units,
+# 0.5 * 56 / ((1.08 - 0.5) * 4) = 12.07 fF, is above the smallest unit of
+# 7.6 fF, so neither node takes ground units. That is 8 units in 9
+# capacitors, 4 whole ones on I1 and 3 whole ones and 2 halves on I2.
+set hand_count {
+    I1 {units 4 whole 4 halves 0}
+    I2 {units 4 whole 3 halves 2}
+}
+set hand_total 8
+set hand_drawn {I1 {PA0 1 PA1 1 PA2 1 PA3 1} I2 {ONE 3.5 VSS 0.5}}
+
+if {[catch {network::gate crtl_tg_and4 {1 1 1 1} 4} network]} {
+    check "crtl_tg_and4 by hand: the network is made" 0 "(error '$network')"
+} else {
+    check "crtl_tg_and4 by hand: units_total is $hand_total" \
+        [expr {[dict get $network units_total] == $hand_total}] "(units_total [dict get $network units_total])"
+    check "crtl_tg_and4 by hand: no ground units" \
+        [expr {[dict get $network ground_units] == 0}] "(ground_units [dict get $network ground_units])"
+
+    # Count the capacitors of each node, a half unit as 0.5
+    set found [dict create]
+    set elsewhere {}
+    foreach capacitor [dict get $network capacitors] {
+        set node [dict get $capacitor top]
+        if {$node ni {I1 I2}} {
+            lappend elsewhere [dict get $capacitor name]
+            continue
+        }
+        set kind [expr {[dict get $capacitor kind] eq "half" ? "halves" : "whole"}]
+        foreach {field step} [list $kind 1 units [expr {$kind eq "halves" ? 0.5 : 1}]] {
+            set value [expr {[dict exists $found $node $field] ? [dict get $found $node $field] : 0}]
+            dict set found $node $field [expr {$value + $step}]
+        }
+    }
+    check "crtl_tg_and4 by hand: every capacitor has I1 or I2 as its top" \
+        [expr {[llength $elsewhere] == 0}] "(elsewhere $elsewhere)"
+
+    set total 0
+    dict for {node expected} $hand_count {
+        foreach field {units whole halves} what {units "capacitors of a whole unit" "capacitors of a half unit"} {
+            set value [expr {[dict exists $found $node $field] ? [dict get $found $node $field] : 0}]
+            check "crtl_tg_and4 by hand: $node holds [dict get $expected $field] $what" \
+                [expr {$value == [dict get $expected $field]}] "(found $value)"
+        }
+        set total [expr {$total + ([dict exists $found $node units] ? [dict get $found $node units] : 0)}]
+    }
+    check "crtl_tg_and4 by hand: the capacitors add up to $hand_total units" \
+        [expr {$total == $hand_total}] "(found $total)"
+
+    # Check each node's units by the net of their bottom plate
+    dict for {node nets} $hand_drawn {
+        dict for {net units} $nets {
+            set value [drawn_units $network $node $net]
+            check "crtl_tg_and4 by hand: $node draws $units of its units from $net" \
+                [expr {$value == $units}] "(found $value)"
+        }
+    }
+}
+
 file delete -force $run
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
