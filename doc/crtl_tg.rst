@@ -23,9 +23,16 @@ and the threshold. The library holds two gates drawn this way.
      - 4
      - AND of A0 to A3
 
-This page describes how you generate a gate, how it works, how it is drawn,
-and the decision margins measured on the extracted netlist. Timing, energy
-and Liberty come with the characteriser, which is not built yet.
+This page is the gates' datasheet. It gives their pins, their timing and
+power from the Liberty files, how you generate a gate, how it works, how it
+is drawn, and the decision margins measured on the extracted netlist.
+
+.. figure:: images/crtl_tg_maj3.png
+   :width: 60%
+
+   crtl_tg_maj3 as drawn, 48.96 by 60.48 um, made from its GDS with
+   ``klayout -zz`` by ``make pictures``. The MIM units are the hatched squares
+   over the middle of the cell.
 
 Pins
 ----
@@ -55,6 +62,67 @@ Pins
 Seen from outside, the gate is a positive-edge flip-flop clocked by E whose
 next state is the threshold function. Y and YB are unknown until the first
 evaluation after power-up.
+
+Timing and power
+----------------
+
+The Liberty files ``lib/sumweigh_typ_1p20V_25C.lib`` and
+``lib/sumweigh_slow_1p08V_125C.lib`` describe each gate as an ``ff`` group
+clocked on E whose next state is the function, with Y as IQ and YB as IQN.
+They hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - contents
+   * - E to Y, E to YB
+     - rising_edge delay and transition tables over E's transition (0.02,
+       0.1 and 0.3 ns, 20% to 80%) and the output load (1, 10 and 40 fF)
+   * - each input
+     - setup_rising and hold_rising to E, for a rising and a falling input
+   * - E
+     - min_pulse_width, high and low
+   * - every pin
+     - capacitance, rise and fall
+   * - E and each input
+     - internal energy of a rise and a fall, the inputs with E high and with
+       E low
+   * - the cell
+     - leakage power of every state of the inputs, E and Y
+
+The tables below are written by ``char/datasheet.tcl`` from the committed
+Liberty files. ``make`` rebuilds both the Liberty files and these tables, and
+signoff's rebuilt check compares them with the committed copies, so the
+tables always hold the figures of the characteriser run of the same commit.
+Delays are from 50% of E to 50% of the output.
+
+.. include:: crtl_tg_tables.rst
+
+A negative setup time means that an input may still change after E rises.
+The gate takes its inputs shortly after the rise of E, once crtl_core's reset
+switches have opened and the plates have settled. A change soon after that
+no longer changes Y, but it still moves the plates while crtl_core
+integrates and slows the decision, so the hold time runs longer than the
+instant of sampling. Setup, hold and the pulse widths are the least times at
+which Y takes its value with a single transition no more than 1% later than
+with the input far from E, the definition by which signoff's arcs check
+simulates them again. Hold each input from the setup time before E to the
+hold time after it.
+
+Keep E's transition at or below 0.3 ns, the end of the Liberty grid and its
+``max_transition``. With slower edges the integration starts before the
+plates have settled and the comparator loses pre-gain (design review row
+G5).
+
+The supply power is static power, and it is large. crtl_core's bias draws
+current through the whole cycle, and more in equalize than in evaluation
+(design review row V6). The energies in Liberty are what an edge adds to it.
+
+The Verilog models in ``verilog/`` take their timing from the typical
+corner's Liberty file: E to Y and YB at the middle of the grid, one
+``$setuphold`` an input with the larger setup and hold of its two edges, and
+``$width`` for E high and E low.
 
 Generating a gate
 -----------------
@@ -244,6 +312,57 @@ TopVia1 and TopMetal1 included. The gate layout draws one row of MIMs a node,
 which holds about six units of the smallest size, so a larger network stops
 the layout script with a message until the array is drawn in several rows.
 
+Characterisation
+----------------
+
+``char/characterise.tcl`` measures the gates on the netlists that
+``signoff extract`` writes, with the parallel fingers of each transistor
+merged into one device by ``char/reduce.tcl``, at the two corners of the
+specification's limits. signoff's own checks simulate the same netlists. Magic
+writes every finger as a device of its own, and the merged netlist runs about
+three times faster. In one grid run of crtl_tg_maj3 at the typical corner the
+delays and transitions of both netlists agreed within 1%. ``make``
+runs it for every gate of the Makefile. Each ngspice run has its own folder
+under ``build/char`` and one thread, and ``JOBS`` runs go at once. An
+evaluation holds E high for 2.5 ns and low for 1.6 ns, and a new vector
+arrives halfway through E's low time with a 50 ps transition. Y and YB count
+as a 1 above 90% of VDD and a 0 below 10%. A run whose measure is missing or
+not a number, whose first evaluation is wrong, or whose log holds an ngspice
+error stops the characteriser without a Liberty file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - slowest side state
+     - every vector after a vector of the other outcome, at 0.05 ns on E and
+       10 fF; each output edge takes the vector of its largest delay
+   * - delay and transition tables
+     - one run for each grid point, applying the slowest vectors in turn
+   * - setup and hold
+     - bisection in 8 steps, between 0.7 and -1.2 ns for setup and 1.2 and
+       -0.7 ns for hold, after both ends were run; an input's change must
+       give the outcome of the vector it sets (setup) or leaves (hold), with
+       one crossing of Y no more than 1% later than at the passing end. The
+       input with the most wire capacitance on its pin, inverter and plate
+       nets stands for each group of equal weights, and its figures are
+       written for every input of the group.
+   * - least E-high and E-low widths
+     - bisection in 8 steps of all ones followed by all zeros, with E high
+       (or low) for the width between them, judged as setup and hold are
+   * - capacitance
+     - the charge that the source delivers over its edge, over the swing;
+       the inputs with E low
+   * - energy
+     - the supply's energy over an edge, less the static current just
+       before it; for E, over the evaluation or the equalize that follows,
+       with no change of Y
+   * - leakage
+     - the supply current 4.5 to 5 ns after an operating point in which the
+       output latch, and with E high the comparator's decision, are held at
+       the state
+
 Decision margins
 ----------------
 
@@ -311,6 +430,18 @@ check on the committed log of that run. The same check on V(I1) alone, on the
 schematic netlist, misses by 19%, because it leaves out the 77 mV that the
 pair adds and the schematic has less wiring, and it stays in the suite as a
 listed miss.
+
+Unit count
+~~~~~~~~~~
+
+You can count crtl_tg_and4's units by hand from the architecture's gate
+rules. I1 carries one unit for each of the 4 inputs, in 4 whole capacitors.
+I2 carries T - 1/2 = 3.5 units of ONE, drawn as 3 whole capacitors and a half,
+and the generator adds a half unit to VSS so that I2 also holds 4 units.
+Neither node needs ground units at this unit size, so the gate holds 8 units
+in 9 capacitors. The hand-count section of ``tests/test_network.tcl`` checks
+that the generator's network agrees in its total, in each node's units and
+capacitors, and in the units on each bottom-plate net.
 
 What is not done yet
 --------------------

@@ -29,6 +29,29 @@ The runs named here are:
 ``LVS``
    signoff's lvs check, Magic extraction against the xschem netlist in netgen.
 
+``KLayout LVS``
+   ``lvs/klayout_lvs.sh`` by ``make klayout_lvs``, part of ``make check``: the
+   kit's KLayout deck on the GDS of crtl_core, crtl_tg_maj3 and crtl_tg_and4
+   against the same xschem netlist.
+
+``powerup bench``
+   ``bench/powerup.tcl``, run by ``signoff run`` as bench ``powerup_maj3`` on
+   the extracted crtl_tg_maj3 at both corners: the first evaluation of every
+   vector from SN and TN at each pair of rails with the output latch set
+   against the result, and the closest vectors after 1 us of E low.
+
+``characteriser``
+   ``char/characterise.tcl``, run by ``make`` on the extracted gates at both
+   corners. It writes the Liberty files in lib/, with delays, setup and hold,
+   the least E-high and E-low widths, capacitance, energy and leakage.
+
+``signoff models``
+   signoff's logic, liberty and arcs checks on crtl_tg_maj3 and crtl_tg_and4.
+   logic applies every input vector to the extracted gate at both corners
+   and compares Y and YB with the Verilog model and the Liberty function.
+   arcs simulates the Liberty tables, constraints, pulse widths, capacitance,
+   energy and leakage again.
+
 Findings of the design review
 -----------------------------
 
@@ -48,8 +71,8 @@ Findings of the design review
      - Header MP9 on SEB and footer MN8 on SE keep both halves off until SE.
        The study went further: EQ now shorts SN and TN and pulls both to VSS, so
        every integration starts from VSS (change C2 below).
-     - offset bench (core_offset, core_pregain). The powerup bench comes with
-       crtl_tg_maj3.
+     - offset bench (core_offset, core_pregain), and the powerup bench
+       (powerup_maj3).
    * - 2
      - critical
      - The shared I1 collected every gate's disturbance (tail steps, a
@@ -59,38 +82,43 @@ Findings of the design review
        in the integration window.
      - offset bench (core_kick, core_kick_balance), and the margin benches of
        crtl_tg_maj3 and crtl_tg_and4 (margin_maj3, margin_and4: V(I1) - V(I2)
-       at SE for every input vector, both corners). The counters' margin
-       benches come with the counters.
+       at SE for every input vector, both corners), and signoff models
+       (logic: every vector of both gates at both corners). The counters'
+       margin benches come with the counters.
    * - 3
      - critical
      - A balance made only of MIM did not track I1 across the cap corners.
      - Each I2 gets I1's MIM total and replicas of its non-MIM loads.
-     - LVS of crtl_tg_maj3 and crtl_tg_and4 (each I2 carries I1's MIM total),
-       and their margin benches at the slow corner, where signoff simulates
-       cap_wcs. cap_bcs is not run.
+     - LVS and KLayout LVS of crtl_tg_maj3 and crtl_tg_and4 (each I2 carries
+       I1's MIM total), and their margin benches at the slow corner, where
+       signoff simulates cap_wcs. cap_bcs is not run.
    * - 4
      - critical
      - The offset budget did not close, and benches that read V(I1) - V(I2)
        could not see device mismatch.
      - Offset is bisected on crtl_core with mismatch on. The pair grew from
        2 um2 to 8 um2 a side in the study (change C4).
-     - offset bench (core_offset).
+     - offset bench (core_offset), and the hand check of the pair's share
+       in ``tests/test_offset_hand.tcl`` (doc/crtl_core.rst, section Hand
+       check of the offset).
    * - 5
      - major
      - Equalize polarity and the sense of D were wrong.
      - MEQ is one NMOS on EQ, high in equalize. D = NOR(SN, SEB), and SN falls
        when I1 wins.
      - offset bench (every bisection step checks that exactly one of D and DB
-       rises, and the pre-gain run that I1 above I2 gives a one). signoff logic
-       on the gates comes with them.
+       rises, and the pre-gain run that I1 above I2 gives a one), and signoff
+       models (logic: Y and YB of both gates as the function says, at both
+       corners).
    * - 6
      - major
      - The second layer's reset closed while its plates were high, and a short
        E-high pulse reset nodes before the second layer decided.
-     - R = NOR(EA, P) rises only after P has fallen. Minimum pulse widths come
-       with the characteriser.
-     - Not built yet: characterisation of pulse widths comes with the
-       characteriser.
+     - R = NOR(EA, P) rises only after P has fallen. The least E-high and
+       E-low widths are characterised with all ones followed by all zeros.
+     - characteriser (min_pulse_width of E in the Liberty files), and
+       signoff models (arcs: each width works and fails 30% short of it).
+       The counters' second layer comes with the counters.
    * - 7
      - major
      - A settling limit in per cent of the last first-layer output left charge
@@ -127,7 +155,7 @@ Findings of the design review
        VSS at SE, and the cascodes keep the drains still.
      - offset bench (core_kick: at most 0.02 unit from just before EQ falls to
        the fall of E). Unmet on the extracted netlist, see row C9. The margin
-       benches of the gates read what the kick leaves at SE.
+       and powerup benches of the gates read what the kick leaves at SE.
    * - 13
      - critical
      - A switched tail made the overdrive depend on V(I), so low thresholds
@@ -135,21 +163,26 @@ Findings of the design review
      - MP7 is a current source biased from the replica MB1. The integration
        ends on a replica current (change C3), so SN and TN reach the same level
        at every common mode.
-     - offset bench (core_pregain over 15 thresholds, both corners).
+     - offset bench (core_pregain over 15 thresholds, both corners), and the
+       margin benches of the gates, whose least margins lie at a low and a
+       high common mode.
    * - 14
      - major
      - From SN and TN at 1.08 V a first evaluation could not pass.
      - EQ pulls SN and TN to VSS in equalize, so no evaluation starts from a
        rail other than VSS.
-     - Not built yet: the powerup bench comes with crtl_tg_maj3.
+     - powerup bench (powerup_maj3: no wrong first evaluation from either
+       rail or after 1 us of E low, at both corners).
    * - 15
      - major
      - The two reset switches differed, and the reset hold, latency and tail
        energy were not budgeted.
      - MR1 and MR2 are identical, on one R. The bench prints the latency from
        E to D.
-     - LVS (crtl_core matches the records), and the offset bench
-       (output_delay_ns). Energy comes with the characteriser.
+     - LVS and KLayout LVS (crtl_core matches the records), the offset bench
+       (output_delay_ns), and the characteriser (delays from E, and the
+       energy and leakage of E in the Liberty files), which signoff models
+       simulate again (arcs).
    * - 16
      - minor
      - The tail and the equalize shared one signal, so the equalize shorted a
@@ -157,7 +190,7 @@ Findings of the design review
      - Separate TON, SE and EQ. EQ = NOR(EC, SE) rises only after SE has
        fallen.
      - offset bench (core_equalize_order, the time from the fall of SE to the
-       rise of EQ, positive).
+       rise of EQ, positive), and the characteriser's least E-low width.
    * - 17
      - critical
      - The gate charge that a pair draws from the shared I1 bends V(I1)
@@ -658,6 +691,25 @@ offset bench's core_short_equalize row tries 1 ns only.
        load is to be revisited with the counters' calibration.
      - margin benches (i1_all_mv, i1_none_mv) and the hand check in
        ``tests/test_margin.tcl``.
+   * - G9
+     - major
+     - The gate layout drew each MIM from its centre line with integer
+       halves, so a side of an odd number of grid units came out 5 nm short
+       (3.225 by 3.220 um in crtl_tg_maj3). The kit's KLayout deck compares
+       MIM area and perimeter exactly and failed both gates. Netgen allows 1%
+       on MIMs and passed them.
+     - Each MIM is drawn its full side from its lower edge, and the Metal5
+       plate grows with it.
+     - KLayout LVS (``make klayout_lvs``) of crtl_tg_maj3 and crtl_tg_and4,
+       and signoff's lvs.
+   * - G10
+     - minor
+     - A gate's layout run rewrote build/mag/crtl_core.mag. A transistor cell
+       that the gate draws with crtl_core's parameters takes the same name,
+       and ``writeall force`` then saved crtl_core pointing at the gate's copy.
+     - The gate run writes only its own three cells.
+     - ``tests/test_klayout_lvs.tcl`` patches a copy of
+       build/mag/crtl_core.mag, whose lines must be crtl_core's own.
 
 Cases of the second review of the plan
 --------------------------------------

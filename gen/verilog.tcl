@@ -3,11 +3,95 @@
 # Writes the functional model of a threshold gate: a positive-edge flip-flop
 # clocked by E whose next state is the weighted sum of the inputs at or above
 # the threshold. Y is unknown until the first rising edge of E, and an input
-# that is not 0 or 1 at the edge makes Y unknown.
+# that is not 0 or 1 at the edge makes Y unknown. With a Liberty file, the
+# model gets a specify block whose delays, setup, hold and pulse widths are
+# that file's.
 
-namespace eval verilog {}
+namespace eval verilog {
+    # Grid point of the delay tables that the specify block takes: the
+    # middle transition of E and the middle load
+    variable slew_index 1
+    variable load_index 1
+}
 
-proc verilog::text {network source} {
+# Timing from Liberty
+
+# Reads the cell's figures from parsed Liberty (liberty::read) and returns a
+# dict: the library's name, delays {OUTPUT {rise fall}}, checks {INPUT {setup hold}} with the
+# larger of the rise and fall constraints, and widths {high low}, all in ns.
+proc verilog::timing {groups name inputs} {
+    variable slew_index
+    variable load_index
+    set library [lindex $groups 0]
+    set cell [liberty::child $library cell $name]
+    set template [liberty::child $library lu_table_template delay_template]
+    set columns [llength [regexp -all -inline {[^\s,]+} [liberty::attribute $template index_2]]]
+    set rows [llength [regexp -all -inline {[^\s,]+} [liberty::attribute $template index_1]]]
+    if {$slew_index >= $rows || $load_index >= $columns} {
+        error "the delay template of $name has no point ($slew_index, $load_index)"
+    }
+    set point [expr {$slew_index * $columns + $load_index}]
+
+    set delays {}
+    foreach output {Y YB} {
+        set arc [arc [liberty::child $cell pin $output] E rising_edge]
+        set pair {}
+        foreach kind {cell_rise cell_fall} {
+            set values [liberty::values [liberty::child $arc $kind delay_template]]
+            if {[llength $values] != $rows * $columns} {
+                error "$kind of $name/$output holds [llength $values] values, not [expr {$rows * $columns}]"
+            }
+            lappend pair [lindex $values $point]
+        }
+        dict set delays $output $pair
+    }
+
+    set checks {}
+    foreach input $inputs {
+        set pin [liberty::child $cell pin $input]
+        set pair {}
+        foreach type {setup_rising hold_rising} {
+            set arc [arc $pin E $type]
+            set values {}
+            foreach kind {rise_constraint fall_constraint} {
+                lappend values {*}[liberty::values [liberty::child $arc $kind scalar]]
+            }
+            lappend pair [tcl::mathfunc::max {*}$values]
+        }
+        dict set checks $input $pair
+    }
+
+    set arc [arc [liberty::child $cell pin E] E min_pulse_width]
+    set widths [list [liberty::values [liberty::child $arc rise_constraint scalar]] \
+        [liberty::values [liberty::child $arc fall_constraint scalar]]]
+    return [dict create library [lindex $library 1] delays $delays checks $checks widths $widths]
+}
+
+# The timing group of a pin with the related pin and type
+proc verilog::arc {pin related type} {
+    foreach timing [liberty::children $pin timing] {
+        if {[liberty::attribute $timing related_pin] eq $related && [liberty::attribute $timing timing_type] eq $type} {
+            return $timing
+        }
+    }
+    error "pin [lindex $pin 1] has no $type arc from $related"
+}
+
+proc verilog::specify {timing} {
+    set lines [list "" "    // Timing of library [dict get $timing library], delays at the middle of its grid" "    specify"]
+    dict for {output pair} [dict get $timing delays] {
+        lappend lines [format "        (E => %s) = (%.3f, %.3f);" $output {*}$pair]
+    }
+    dict for {input pair} [dict get $timing checks] {
+        lappend lines [format "        \$setuphold(posedge E, %s, %.3f, %.3f);" $input {*}$pair]
+    }
+    lassign [dict get $timing widths] high low
+    lappend lines [format "        \$width(posedge E, %.3f);" $high] [format "        \$width(negedge E, %.3f);" $low] \
+        "    endspecify"
+    return $lines
+}
+
+proc verilog::text {network source {timing {}}} {
     set name [dict get $network name]
     set inputs [dict get $network inputs]
     set lines [list \
@@ -38,16 +122,19 @@ proc verilog::text {network source} {
         "    end" \
         "" \
         "    assign Y = state;" \
-        "    assign YB = ~state;" \
-        "endmodule"
+        "    assign YB = ~state;"
+    if {$timing ne ""} {
+        lappend lines {*}[specify $timing]
+    }
+    lappend lines "endmodule"
     return "[join $lines \n]\n"
 }
 
-proc verilog::write {network source path} {
+proc verilog::write {network source path {timing {}}} {
     file mkdir [file dirname $path]
     set scratch $path.[pid]
     set channel [open $scratch w]
-    puts -nonewline $channel [text $network $source]
+    puts -nonewline $channel [text $network $source $timing]
     close $channel
     file rename -force $scratch $path
     puts "verilog: wrote $path"

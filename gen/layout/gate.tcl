@@ -247,13 +247,16 @@ proc gate::node_row {network node x0 way y} {
         set right [expr {$left + $length}]
         set mims {}
         set at [expr {$left + $enclose}]
+        # Keep each MIM square when its side is an odd number of grid units
         foreach side $sides {
-            lappend mims [list $at [expr {$y - $side / 2}] [expr {$at + $side}] [expr {$y + $side / 2}]]
+            set bottom [expr {$y - $side / 2}]
+            lappend mims [list $at $bottom [expr {$at + $side}] [expr {$bottom + $side}]]
             incr at [expr {$side + $space}]
         }
-        set tall [expr {[tcl::mathfunc::max {*}$sides] / 2 + $enclose}]
-        lappend plates [dict create net [dict get $plate net] plate [list $left [expr {$y - $tall}] $right [expr {$y + $tall}]] \
-            mims $mims]
+        set largest [tcl::mathfunc::max {*}$sides]
+        set bottom [expr {$y - $largest / 2 - $enclose}]
+        set top [expr {$y - $largest / 2 + $largest + $enclose}]
+        lappend plates [dict create net [dict get $plate net] plate [list $left $bottom $right $top] mims $mims]
         set x [expr {$way > 0 ? $right + $gap : $left - $gap}]
     }
     return $plates
@@ -491,7 +494,11 @@ proc gate::write_views {name mag gds lef} {
     cellname filepath $name $mag
     cellname filepath ${name}_latch $mag
     cellname filepath ${name}_drive $mag
-    writeall force
+
+    # Write only the gate's own cells. A transistor cell that the gate draws
+    # with crtl_core's parameters takes the same name, and Magic would then
+    # rewrite crtl_core.mag to point at the gate's copy.
+    writeall force $name ${name}_latch ${name}_drive
     puts "$name: wrote [file join $mag $name.mag]"
 
     gds write $gds

@@ -8,10 +8,12 @@ From a clone, two commands set everything up:
 
 | command | what it does |
 |---|---|
-| `make` | builds the library: schematics and their netlists, layouts, GDS and LEF |
-| `make check` | runs the unit tests and then `signoff run signoff/sumweigh.toml`, and prints the time of each stage |
+| `make` | builds the library: schematics and their netlists, layouts, GDS, LEF, the extracted netlists, Liberty at both corners and the Verilog models |
+| `make check` | runs the unit tests, the kit's KLayout LVS deck on every cell (`make klayout_lvs`) and then `signoff run signoff/sumweigh.toml`, and prints the time of each stage |
 
-`make` writes every view under build/ and leaves the committed views in xschem/ and lef/ as they are. The sign-off compares the committed views with the built ones, so after you change a cell on purpose, run `make views` to copy the built LEF, schematic and symbol over the committed copies.
+`make` writes every view under build/ and leaves the committed views in xschem/, lef/, lib/ and verilog/ as they are. The sign-off compares the committed views with the built ones, so after you change a cell on purpose, run `make views` to copy the built LEF, schematic, symbol, Liberty and Verilog over the committed copies.
+
+The characteriser, `char/characterise.tcl`, runs ngspice on the netlists that `signoff extract` writes, up to `JOBS` runs at once (the number of cores unless you set it, as in `make JOBS=4`). It takes about ten minutes on eight cores.
 
 `.ci/run` is what CI runs. It installs the Debian packages the project uses, calls `make` and `make check`, and prints `signoff/pending`.
 
@@ -21,7 +23,7 @@ From a clone, two commands set everything up:
 
     gen/sumweigh gate crtl_tg_maj3 -weights "1 1 1" -threshold 2
 
-It writes the network, the xschem schematic and netlist, the Magic layout, GDS, LEF and a Verilog model under build/. crtl_core must be built first, which `make` does. The library's own gates and their parameters are listed in the Makefile. doc/crtl_tg.rst describes the gate, its network and its layout.
+It writes the network, the xschem schematic and netlist, the Magic layout, GDS, LEF and a Verilog model under build/. crtl_core must be built first, which `make` does. With `-liberty FILE`, the Verilog model takes its delays, setup, hold and pulse widths from that Liberty file, as `make` does for the library's gates with the typical corner's file. The library's own gates and their parameters are listed in the Makefile. doc/crtl_tg.rst is the gates' datasheet.
 
 ## Tools you need
 
@@ -31,7 +33,7 @@ It writes the network, the xschem schematic and netlist, the Magic layout, GDS, 
 | Magic 8.3 and Netgen | layout, extraction and LVS, with the kit's rc files |
 | xschem | schematics and their netlists, with the kit's xschemrc |
 | ngspice 45 | benches and characterisation, with the kit's models |
-| KLayout | the kit's DRC deck, run by `signoff` |
+| KLayout | the kit's DRC deck, run by `signoff`, and the kit's LVS deck, run by `lvs/klayout_lvs.sh` |
 | tclsh 8.6 with tcllib | the generator, the benches and the tests |
 | Yosys | reading the generated Verilog models in the tests |
 
@@ -45,7 +47,8 @@ The process kit is ihp-sg13g2 under `$PDK_ROOT`.
 
 | folder | contents |
 |---|---|
-| gen/ | the generator: networks, template, schematic writer, Magic layout scripts |
+| gen/ | the generator: networks, template, schematic writer, Verilog writer, Magic layout scripts |
+| lvs/ | the KLayout LVS run of the kit's deck |
 | bench/ | ngspice benches and their Tcl drivers |
 | char/ | the characteriser and the Liberty writer |
 | flow/ | the routed block |
