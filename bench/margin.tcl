@@ -22,30 +22,11 @@ proc fail {message} {
 
 # Take the weights and the threshold from the network that gen/sumweigh
 # wrote for the cell, so that the bench judges the gate that was drawn.
-if {[llength $argv] != 1 || ![regexp {^[a-z][a-z0-9_]*$} [lindex $argv 0]]} {
-    fail "usage: tclsh bench/margin.tcl CELL"
+if {[catch {margin::setup margin $argv} gate]} {
+    fail $gate
 }
-set cell [lindex $argv 0]
-set network_file [file join build net $cell.tcl]
-if {![file readable $network_file]} {
-    fail "$network_file can't be read; run make to generate $cell"
-}
-if {[catch {source $network_file} message] || ![info exists network]} {
-    fail "$network_file does not load: [expr {[info exists message] ? $message : {no network}}]"
-}
-if {[catch {dict get $network weights} weights] || [catch {dict get $network threshold} threshold]} {
-    fail "$network_file holds no weights and threshold"
-}
+dict with gate {}
 set inputs [llength $weights]
-set fault [measure::environment_fault]
-if {$fault ne ""} {
-    fail $fault
-}
-if {[catch {measure::number $env(SIGNOFF_VDD) "SIGNOFF_VDD"} vdd] || $vdd <= 0} {
-    fail "SIGNOFF_VDD of '$env(SIGNOFF_VDD)' is not a positive supply"
-}
-set folder $env(SIGNOFF_DIR)
-set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}]
 puts "margin bench: $cell, weights $weights, threshold $threshold, corner $corner, vdd $vdd V"
 
 # Netlist form

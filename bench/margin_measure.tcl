@@ -22,6 +22,38 @@ namespace eval margin {
     variable read_before_fall 0.1e-9
 }
 
+# Gate of a bench
+
+# Reads the bench's command line, the network that gen/sumweigh wrote for the
+# cell and signoff's environment. Returns a dict of cell, weights, threshold,
+# vdd, folder and corner, or raises an error that the bench prints.
+proc margin::setup {bench arguments} {
+    global env
+    if {[llength $arguments] != 1 || ![regexp {^[a-z][a-z0-9_]*$} [lindex $arguments 0]]} {
+        error "usage: tclsh bench/$bench.tcl CELL"
+    }
+    set cell [lindex $arguments 0]
+    set network_file [file join build net $cell.tcl]
+    if {![file readable $network_file]} {
+        error "$network_file can't be read; run make to generate $cell"
+    }
+    if {[catch {apply {{path} {source $path; return $network}} $network_file} network]} {
+        error "$network_file does not load: $network"
+    }
+    if {[catch {dict get $network weights} weights] || [catch {dict get $network threshold} threshold]} {
+        error "$network_file holds no weights and threshold"
+    }
+    set fault [measure::environment_fault]
+    if {$fault ne ""} {
+        error $fault
+    }
+    if {[catch {measure::number $env(SIGNOFF_VDD) "SIGNOFF_VDD"} vdd] || $vdd <= 0} {
+        error "SIGNOFF_VDD of '$env(SIGNOFF_VDD)' is not a positive supply"
+    }
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}]
+    return [dict create cell $cell weights $weights threshold $threshold vdd $vdd folder $env(SIGNOFF_DIR) corner $corner]
+}
+
 # Windows of E
 
 # Returns {rise fall} of E for each of count evaluations, in seconds

@@ -51,7 +51,11 @@ namespace eval char {
 
     # Windows of the supply current after an edge of E
     variable settle_high 2.0e-9
-    variable toggle_gap 0.8e-9
+    # Input toggles: 1 ns for each edge while E is high, where the plates
+    # settle slowly, and 0.4 ns while E is low. A rise 1 ns after its fall
+    # with E low drew a quarter more charge than signoff measures for the
+    # pin, and one 0.4 ns after it matched within 3%.
+    variable toggle_gaps {high 2e-9 low 0.8e-9}
 
     variable failures {}
     variable results
@@ -426,14 +430,23 @@ proc char::sweep_names {plan context} {
 }
 
 
-proc char::sweep_done {context plan measures outcomes timeline} {
-    set index 0
+# Every evaluation of a sweep or grid run must give its vector's outcome
+proc char::check_outcomes {context plan outcomes} {
     foreach evaluation $plan outcome $outcomes {
         set vector [dict get $evaluation vector]
         set due [expected $context $vector]
         if {$outcome ne $due} {
             error "vector [join $vector {}] gave Y = $outcome where the function is $due"
         }
+    }
+}
+
+proc char::sweep_done {context plan measures outcomes timeline} {
+    check_outcomes $context $plan $outcomes
+    set index 0
+    foreach evaluation $plan {
+        set vector [dict get $evaluation vector]
+        set due [expected $context $vector]
         if {$index % 2} {
             set delays [stored $context delays]
             dict lappend delays Y,$due [list $vector [dict get $measures dy$index]]
@@ -478,18 +491,10 @@ proc char::leakage_deck {context name enable state vectors} {
     variable options
     set vdd [dict get $context vdd]
     set inputs [dict get $context inputs]
-    set nodes {}
-    foreach port [dict get $context ports] {
-        switch -- [string toupper $port] {
-            VDD { lappend nodes vdd }
-            VSS { lappend nodes vss }
-            default { lappend nodes [string tolower $port] }
-        }
-    }
     set high [expr {$state * $vdd}]
     set low [expr {(1 - $state) * $vdd}]
     set lines [list "* [dict get $context cell] $name" ".include \"[dict get $context header]\"" \
-        ".include \"[dict get $context netlist]\"" "xdut [join $nodes] [dict get $context cell]" \
+        ".include \"[dict get $context netlist]\"" "xdut [join [nodes [dict get $context ports]]] [dict get $context cell]" \
         "vvdd vdd 0 $vdd" "vvss vss 0 0" "ve e 0 dc [expr {$enable * $vdd}]"]
     foreach input $inputs {
         lappend lines "v[string tolower $input] [string tolower $input] 0 dc 0"
@@ -618,13 +623,11 @@ proc char::grid_names {plan context} {
 }
 
 proc char::grid_done {context plan slew load measures outcomes timeline} {
+    check_outcomes $context $plan $outcomes
     set index 0
-    foreach evaluation $plan outcome $outcomes {
+    foreach evaluation $plan {
         set vector [dict get $evaluation vector]
         set due [expected $context $vector]
-        if {$outcome ne $due} {
-            error "vector [join $vector {}] gave Y = $outcome where the function is $due"
-        }
 
         # Keep the figures of the slowest side state of each edge
         foreach output {Y YB} prefix {y yb} state [list $due [expr {!$due}]] {
@@ -670,26 +673,35 @@ proc char::constraint_plan {context kind edge bit value} {
     return [list $plan [list [expected $context $first] [expected $context $sampled]]]
 }
 
-# Plan of one try of a pulse width: all ones after all zeros, with E high or
-# E low for the width between them
-proc char::pulse_plan {context kind width} {
+# Plan of one try of a pulse width. E high: the vector of the given input
+# count with the width, once after the other outcome and once after the same
+# outcome, each from all ones or all zeros (design review case R4); the
+# characteriser searches every count and keeps the largest width. E low: all
+# ones after all zeros, with E low for the width between them.
+proc char::pulse_plan {context kind ones width} {
     variable high
     variable low
+    variable last_low
     set count [llength [dict get $context inputs]]
     set zeros [lrepeat $count 0]
-    set ones [lrepeat $count 1]
-    if {[expected $context $zeros] == [expected $context $ones]} {
-        set ones [opposite $context $zeros]
+    set ones_vector [lrepeat $count 1]
+    if {[expected $context $zeros] == [expected $context $ones_vector]} {
+        set ones_vector [opposite $context $zeros]
     }
-    variable last_low
     switch -- $kind {
         high {
-            set plan [list [dict create vector $zeros high $high low $low] \
-                [dict create vector $ones high $width low $low] [dict create vector $zeros high $width low $low]]
+            set extremes [dict create [expected $context $zeros] $zeros [expected $context $ones_vector] $ones_vector]
+            set vector [lindex [counts $count] $ones]
+            set due [expected $context $vector]
+            set plan {}
+            foreach previous [list [expr {!$due}] $due] {
+                lappend plan [dict create vector [dict get $extremes $previous] high $high low $low] \
+                    [dict create vector $vector high $width low $low]
+            }
         }
         low {
-            set plan [list [dict create vector $zeros high $high low $low] [dict create vector $ones high $high low $width] \
-                [dict create vector $zeros high $high low $width] [dict create vector $ones high $high low $last_low]]
+            set plan [list [dict create vector $zeros high $high low $low] [dict create vector $ones_vector high $high low $width] \
+                [dict create vector $zeros high $high low $width] [dict create vector $ones_vector high $high low $last_low]]
         }
         default { error "no pulse width $kind" }
     }
@@ -698,6 +710,18 @@ proc char::pulse_plan {context kind width} {
         lappend due [expected $context [dict get $evaluation vector]]
     }
     return [list $plan $due]
+}
+
+# One vector of each input count, the first in counting order
+proc char::counts {count} {
+    set chosen {}
+    foreach vector [vectors $count] {
+        set ones [tcl::mathop::+ {*}$vector]
+        if {![dict exists $chosen $ones]} {
+            dict set chosen $ones $vector
+        }
+    }
+    return [lmap ones [lsort -integer [dict keys $chosen]] {dict get $chosen $ones}]
 }
 
 # Starts a bisection: both ends of the bracket first, then the steps. The
@@ -772,16 +796,19 @@ proc char::search_try {context name planner value due measures outcomes timeline
 
 # Energy and capacitance
 
-# One run: zeros, ones, then ones with each input toggled low and back while
-# E is high after the decision and again while E is low, then ones again.
-# The ones evaluation after ones gives E's energy with no output change.
+# Two runs of zeros, ones, ones again with long E high and low, then ones.
+# In the first each input is toggled and back while E is high after the
+# decision and again while E is low; the second has no toggles. An input
+# edge's energy is the difference of the two runs' supply charge over the
+# same window, which leaves out the comparator's large static current. The
+# ones evaluation after ones gives E's energy with no output change.
 proc char::energy {context} {
     variable high
     variable low
     variable nominal_slew
     variable nominal_load
     variable settle_high
-    variable toggle_gap
+    variable toggle_gaps
     set inputs [dict get $context inputs]
     set count [llength $inputs]
     set zeros [lrepeat $count 0]
@@ -790,32 +817,35 @@ proc char::energy {context} {
         set ones [opposite $context $zeros]
     }
     set start_high [expr {$settle_high + 0.6e-9}]
-    set long_high [expr {$start_high + $count * $toggle_gap + 0.4e-9}]
+    set long_high [expr {$start_high + $count * [dict get $toggle_gaps high] + 0.4e-9}]
     set start_low 1.2e-9
-    set long_low [expr {$start_low + $count * $toggle_gap + 0.4e-9}]
+    set long_low [expr {$start_low + $count * [dict get $toggle_gaps low] + 0.4e-9}]
     set events {}
     foreach bit [range 0 $count 1] {
         set level [lindex $ones $bit]
         set flipped [expr {!$level}]
-        foreach base [list $start_high [expr {$long_high + $start_low}]] {
-            set away [expr {$base + $bit * $toggle_gap}]
-            lappend events [list $bit $away $flipped] [list $bit [expr {$away + $toggle_gap / 2}] $level]
+        foreach base [list $start_high [expr {$long_high + $start_low}]] gap [dict values $toggle_gaps] {
+            set away [expr {$base + $bit * $gap}]
+            lappend events [list $bit $away $flipped] [list $bit [expr {$away + $gap / 2}] $level]
         }
     }
-    set plan [list [dict create vector $zeros high $high low $low] [dict create vector $ones high $high low $low] \
-        [dict create vector $ones high $long_high low $long_low events $events] \
-        [dict create vector $ones high $high low $low arrive 0.3e-9]]
-    # Hold the step to 0.1 ns, so that each average has points in its window
-    set vdd [dict get $context vdd]
-    run [dict replace $context step 10e-12] energy $plan $nominal_slew $nominal_load \
-        [list timeline "char::energy_cards [list $context] [list $ones] $start_high $long_high $start_low \$timeline"] \
-        [list timeline "char::energy_names [list $context]"] \
-        [list char::energy_done $context $ones $start_high $long_high $start_low]
+    store $context energy_runs {}
+    foreach name {energy energy_base} toggles [list $events {}] {
+        set plan [list [dict create vector $zeros high $high low $low] [dict create vector $ones high $high low $low] \
+            [dict create vector $ones high $long_high low $long_low events $toggles] \
+            [dict create vector $ones high $high low $low arrive 0.3e-9]]
+
+        # Hold the step to 0.1 ns, so that each average has points in its window
+        run [dict replace $context step 10e-12] $name $plan $nominal_slew $nominal_load \
+            [list timeline "char::energy_cards [list $context] [list $ones] $start_high $start_low \$timeline"] \
+            [list timeline "char::energy_names [list $context]"] \
+            [list char::energy_done $context $name $ones $start_high $start_low]
+    }
 }
 
-proc char::energy_cards {context ones start_high long_high start_low timeline} {
+proc char::energy_cards {context ones start_high start_low timeline} {
     variable settle_high
-    variable toggle_gap
+    variable toggle_gaps
     variable nominal_slew
     set ramp [ramp $nominal_slew]
     set rise [lindex [dict get $timeline rises] 2]
@@ -830,18 +860,15 @@ proc char::energy_cards {context ones start_high long_high start_low timeline} {
         [integral_card charge_e_rise ve [expr {$rise - $ramp}] [expr {$rise + $ramp}]] \
         [integral_card charge_e_fall ve [expr {$fall - $ramp}] [expr {$fall + $ramp}]]]
 
-    # Each input's toggles while E is high and while E is low. The supply
-    # current drifts through a long E low, so each edge takes its own
-    # baseline from just before it.
-    set window [expr {$toggle_gap / 2}]
+    # Each input's windows while E is high and while E is low
     foreach input [dict get $context inputs] bit [range 0 [llength $ones] 1] {
         set source v[string tolower $input]
         foreach state {high low} base [list [expr {$rise + $start_high}] [expr {$fall + $start_low}]] {
-            set away [expr {$base + $bit * $toggle_gap}]
+            set window [expr {[dict get $toggle_gaps $state] / 2}]
+            set away [expr {$base + $bit * [dict get $toggle_gaps $state]}]
             set back [expr {$away + $window}]
             foreach edge {away back} time [list $away $back] {
-                lappend cards [integral_card energy_${state}_${edge}_$bit vvdd [expr {$time - 0.05e-9}] [expr {$time + $window - 0.05e-9}]] \
-                    [average_card base_${state}_${edge}_$bit vvdd [expr {$time - 0.3e-9}] [expr {$time - 0.05e-9}]]
+                lappend cards [integral_card energy_${state}_${edge}_$bit vvdd [expr {$time - 0.05e-9}] [expr {$time + $window - 0.05e-9}]]
             }
             if {$state eq "low"} {
                 lappend cards [integral_card charge_away_$bit $source [expr {$away - 0.1e-9}] [expr {$away + 0.2e-9}]] \
@@ -856,15 +883,14 @@ proc char::energy_names {context} {
     set names {steady_high steady_low energy_rise energy_fall charge_e_rise charge_e_fall}
     foreach bit [range 0 [llength [dict get $context inputs]] 1] {
         foreach state {high low} {
-            lappend names energy_${state}_away_$bit energy_${state}_back_$bit base_${state}_away_$bit base_${state}_back_$bit
+            lappend names energy_${state}_away_$bit energy_${state}_back_$bit
         }
         lappend names charge_away_$bit charge_back_$bit
     }
     return $names
 }
 
-proc char::energy_done {context ones start_high long_high start_low measures outcomes timeline} {
-    variable toggle_gap
+proc char::energy_done {context name ones start_high start_low measures outcomes timeline} {
     variable nominal_slew
     set vdd [dict get $context vdd]
     set due {}
@@ -872,8 +898,14 @@ proc char::energy_done {context ones start_high long_high start_low measures out
         lappend due [expected $context $vector]
     }
     if {![judge $outcomes $due]} {
-        error "the energy run gave outcomes $outcomes where $due were due"
+        error "the $name run gave outcomes $outcomes where $due were due"
     }
+    store $context energy_runs $name $measures
+    if {[dict size [stored $context energy_runs]] < 2} {
+        return
+    }
+    set measures [stored $context energy_runs energy]
+    set base [stored $context energy_runs energy_base]
     set ramp [ramp $nominal_slew]
     set high_watts [expr {-[dict get $measures steady_high] * $vdd}]
     set low_watts [expr {-[dict get $measures steady_low] * $vdd}]
@@ -886,24 +918,47 @@ proc char::energy_done {context ones start_high long_high start_low measures out
         [expr {[capacitance [dict get $measures charge_e_fall] $vdd fall] * 1e12}]]
 
     # Inputs: an away edge falls from the ones vector's 1
-    set window [expr {$toggle_gap / 2}]
     foreach input [dict get $context inputs] bit [range 0 [llength $ones] 1] {
         set away_edge [expr {[lindex $ones $bit] ? "fall" : "rise"}]
         set energies {}
         foreach state {high low} enable {1 0} {
             foreach edge {away back} {
-                set watts [expr {-[dict get $measures base_${state}_${edge}_$bit] * $vdd}]
-                set $edge [switching_energy [dict get $measures energy_${state}_${edge}_$bit] $vdd $window $watts 0]
+                set key energy_${state}_${edge}_$bit
+                set $edge [expr {-([dict get $measures $key] - [dict get $base $key]) * $vdd}]
             }
             set pair [expr {$away_edge eq "fall" ? [list $back $away] : [list $away $back]}]
             lappend energies [expr {$enable ? "E" : "!E"}] [lmap value $pair {expr {$value * 1e12}}]
         }
         store $context energy $input $energies
-        set away [capacitance [dict get $measures charge_away_$bit] $vdd $away_edge]
-        set back [capacitance [dict get $measures charge_back_$bit] $vdd [expr {$away_edge eq "fall" ? "rise" : "fall"}]]
+
+        # Take out what the other nodes couple into the still input as well
+        set charges {}
+        foreach edge {away back} {
+            lappend charges [expr {[dict get $measures charge_${edge}_$bit] - [dict get $base charge_${edge}_$bit]}]
+        }
+        set away [capacitance [lindex $charges 0] $vdd $away_edge]
+        set back [capacitance [lindex $charges 1] $vdd [expr {$away_edge eq "fall" ? "rise" : "fall"}]]
         set pair [expr {$away_edge eq "fall" ? [list $back $away] : [list $away $back]}]
         store $context capacitance $input [lmap value $pair {expr {$value * 1e12}}]
     }
+}
+
+# The least E-high or E-low width: the largest that the searches of E found
+proc char::widest {searches kind} {
+    set widths {}
+    dict for {name search} $searches {
+        if {[lindex $name 0] ne $kind || [lindex $name 1] ne "E"} {
+            continue
+        }
+        if {![dict get $search done]} {
+            error "the pulse width search, [join $name], did not finish"
+        }
+        lappend widths [dict get $search value]
+    }
+    if {[llength $widths] == 0} {
+        error "no pulse width search of E $kind"
+    }
+    return [tcl::mathfunc::max {*}$widths]
 }
 
 # Cell record for the Liberty writer
@@ -936,11 +991,10 @@ proc char::record {context} {
 
     set pulse {}
     foreach kind {high low} {
-        set search [stored $context searches [list $kind E both]]
-        if {![dict get $search done]} {
-            error "$cell: the pulse width search, E $kind, did not finish"
+        if {[catch {widest [stored $context searches] $kind} width]} {
+            error "$cell: $width"
         }
-        dict set pulse $kind [expr {[dict get $search value] * 1e9}]
+        dict set pulse $kind [expr {$width * 1e9}]
     }
 
     set arcs {}
@@ -1038,9 +1092,10 @@ proc char::main {arguments} {
                         }
                     }
                 }
-                foreach kind {high low} {
-                    search $context [list $kind E both] [list char::pulse_plan $context $kind]
+                foreach ones [range 0 [expr {[llength [dict get $context inputs]] + 1}] 1] {
+                    search $context [list high E count$ones] [list char::pulse_plan $context high $ones]
                 }
+                search $context [list low E both] [list char::pulse_plan $context low {}]
                 energy $context
                 leakage $context
             } problem]} {

@@ -229,4 +229,6 @@ proc datasheet::main {arguments} {
     puts "datasheet: wrote $out"
 }
 
-datasheet::main $argv
+if {[file normalize [info script]] eq [file normalize $argv0]} {
+    datasheet::main $argv
+}

@@ -131,6 +131,19 @@ proc char::timeline {plan vdd enable_slew} {
 
 # Deck
 
+# Each port of the subcircuit to its own node, the supplies to vdd and vss
+proc char::nodes {ports} {
+    set nodes {}
+    foreach port $ports {
+        switch -- [string toupper $port] {
+            VDD { lappend nodes vdd }
+            VSS { lappend nodes vss }
+            default { lappend nodes [string tolower $port] }
+        }
+    }
+    return $nodes
+}
+
 proc char::seconds {time} {
     return [format %.6g $time]
 }
@@ -150,16 +163,7 @@ proc char::deck {title context timeline cards} {
     set inputs [dict get $context inputs]
     set lines [list "* $title" ".include \"[dict get $context header]\"" ".include \"[dict get $context netlist]\""]
 
-    # Ports of the subcircuit, each to its own node
-    set nodes {}
-    foreach port [dict get $context ports] {
-        switch -- [string toupper $port] {
-            VDD { lappend nodes vdd }
-            VSS { lappend nodes vss }
-            default { lappend nodes [string tolower $port] }
-        }
-    }
-    lappend lines "xdut [join $nodes] [dict get $context cell]" "vvdd vdd 0 $vdd" "vvss vss 0 0"
+    lappend lines "xdut [join [nodes [dict get $context ports]]] [dict get $context cell]" "vvdd vdd 0 $vdd" "vvss vss 0 0"
 
     # Sources and loads
     set points {}

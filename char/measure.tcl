@@ -71,37 +71,20 @@ proc char::level {value vdd} {
     return x
 }
 
-# Function
+# Function and vectors
 
-# Returns 1 when the weighted sum of the bits reaches the threshold
+# The margin bench's readers of the gate function serve here too
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench margin_measure.tcl]
+
 proc char::fires {weights threshold bits} {
-    if {[llength $weights] != [llength $bits] || [llength $bits] == 0} {
-        error "a vector of [llength $bits] bits for [llength $weights] weights"
+    if {[llength $bits] == 0} {
+        error "an empty vector"
     }
-    set sum 0
-    foreach weight $weights bit $bits {
-        if {$bit ni {0 1}} {
-            error "bit '$bit' of vector {$bits} is not 0 or 1"
-        }
-        incr sum [expr {$weight * $bit}]
-    }
-    return [expr {$sum >= $threshold}]
+    return [margin::fires $weights $threshold $bits]
 }
 
-# Every vector of the inputs, A0 first, in counting order
 proc char::vectors {count} {
-    if {![string is integer -strict $count] || $count < 1 || $count > 16} {
-        error "'$count' is not a number of inputs from 1 to 16"
-    }
-    set vectors {}
-    for {set index 0} {$index < (1 << $count)} {incr index} {
-        set bits {}
-        for {set bit 0} {$bit < $count} {incr bit} {
-            lappend bits [expr {($index >> $bit) & 1}]
-        }
-        lappend vectors $bits
-    }
-    return $vectors
+    return [margin::vectors $count]
 }
 
 # Liberty's condition for a state: inputs, then E, then the outputs

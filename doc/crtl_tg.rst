@@ -269,10 +269,10 @@ the slow corner, where crtl_core's equalize, not the plates, set the limit.
 
 The inputs are sampled shortly after E rises. In the same review a change up
 to 100 ps after E (200 ps at the slow corner) was taken, and one from 300 ps
-(400 ps) on was not. Keep E's transition near 400 ps or faster. With slower
-edges the integration starts before the plates have settled and the
-comparator loses pre-gain, up to half of it with a 2 ns edge. Setup and hold
-times and the limit on E's transition come with the characteriser.
+(400 ps) on was not. With slower edges on E the integration starts before
+the plates have settled and the comparator loses pre-gain, up to half of it
+with a 2 ns edge. The Liberty files give the setup and hold times and bound
+E's transition, as section Timing and power describes.
 
 Layout
 ------
@@ -348,16 +348,23 @@ error stops the characteriser without a Liberty file.
        input with the most wire capacitance on its pin, inverter and plate
        nets stands for each group of equal weights, and its figures are
        written for every input of the group.
-   * - least E-high and E-low widths
-     - bisection in 8 steps of all ones followed by all zeros, with E high
-       (or low) for the width between them, judged as setup and hold are
+   * - least E-high width
+     - the largest of one bisection in 8 steps for each input count, judged
+       as setup and hold are; the count's vector with E high for the width,
+       once after all ones or all zeros of the other outcome and once after
+       those of the same outcome (design review case R4)
+   * - least E-low width
+     - bisection in 8 steps, judged as setup and hold are; all ones, E low
+       for the width, all zeros, E low for the width, all ones
    * - capacitance
      - the charge that the source delivers over its edge, over the swing;
        the inputs with E low
    * - energy
-     - the supply's energy over an edge, less the static current just
-       before it; for E, over the evaluation or the equalize that follows,
-       with no change of Y
+     - for an input, the supply's charge over 1 ns (E high, after the
+       decision) or 0.4 ns (E low) after its edge less that of the same run
+       with no edge, times VDD; for E, the supply's energy over the
+       evaluation or the equalize that follows, with no change of Y, less
+       the static current at the end of it
    * - leakage
      - the supply current 4.5 to 5 ns after an operating point in which the
        output latch, and with E high the comparator's decision, are held at
@@ -431,8 +438,22 @@ schematic netlist, misses by 19%, because it leaves out the 77 mV that the
 pair adds and the schematic has less wiring, and it stays in the suite as a
 listed miss.
 
+Power-up
+--------
+
+The power-up bench, ``bench/powerup.tcl``, checks that the first evaluation
+after power-up is right whatever state the sense nodes come up in. For each
+input vector it starts SN and TN at each of the four pairs of rails, with the
+output latch set against the expected result, and rises E after 1 ns of E
+low. It then repeats the vectors of one and two high inputs after 1 us of E
+low. Y and YB must show the majority with a single clean value, read before
+E falls and again 1 ns after. The specification's row powerup_maj3 allows no
+wrong evaluation at either corner. crtl_core's equalize pulls SN and TN to
+VSS within the first nanosecond of E low, so no evaluation starts from a
+rail.
+
 Unit count
-~~~~~~~~~~
+----------
 
 You can count crtl_tg_and4's units by hand from the architecture's gate
 rules. I1 carries one unit for each of the 4 inputs, in 4 whole capacitors.
@@ -446,7 +467,9 @@ capacitors, and in the units on each bottom-plate net.
 What is not done yet
 --------------------
 
-The gates have no Liberty, timing arcs, setup and hold times, energy or
-powerup bench yet, and the KLayout LVS deck is not run on them; these come
-with the characteriser. The margin bench runs nominal devices only, at the
-typical and slow corners, and not at cap_bcs.
+The margin and powerup benches and the characteriser run nominal devices only, at
+the typical and slow corners, and not at cap_bcs. The Liberty constraints are
+scalars at a 50 ps transition on E and on the input. The gates inherit the
+comparator's open rows, core_offset, core_pregain, core_kick and
+core_kick_balance, which ``signoff/pending`` lists with their measured
+values.

@@ -657,10 +657,12 @@ offset bench's core_short_equalize row tries 1 ns only.
        29 to 178 ps.
      - None yet. INT should start from a replica of the plate drivers, which
        needs a change to crtl_core (review:plate_path). A faster NE would
-       move the plates ahead of R's fall. Until then the characteriser is to
-       bound E's transition near 400 ps, where the pre-gain loss was 12%
-       (typical) and 4% (slow).
-     - Review runs. review:plate_path stands in pending.
+       move the plates ahead of R's fall. Until then the Liberty files bound
+       E's transition at 0.3 ns (max_transition), the end of their grid,
+       below the 400 ps where the pre-gain loss was 12% (typical) and 4%
+       (slow).
+     - Review runs, and the characteriser (max_transition of E).
+       review:plate_path stands in pending.
    * - G6
      - minor
      - R rises while the plates are still falling, so the plan's order on the
@@ -669,10 +671,10 @@ offset bench's core_short_equalize row tries 1 ns only.
        (slow). With R = NOR(E, P, ONE) in a scratch variant the dip stayed,
        so the race adds only about 1 mV of residue at 1 ns of E low.
      - The drivers' comment and the datasheet now say what happens. The
-       minimum E-low width is to be characterised against the residue at the
-       next rise of E.
-     - Review runs. Pulse-width characterisation comes with the
-       characteriser (review:pulse_width_pattern).
+       least E-low width is characterised with all ones followed by all
+       zeros, so that the residue of the ones meets the zeros.
+     - Review runs, the characteriser (min_pulse_width of E, low), and
+       signoff models (arcs).
    * - G7
      - minor
      - The plates move before R is fully off. NE's fall pulls every plate 17
@@ -760,7 +762,9 @@ the rule here and an item in ``signoff/pending``.
      - Rule for the characteriser: the E-high width is the worst over every
        input count, with previous outputs equal and opposite. E-low keeps the
        present pattern.
-     - Not built yet (review:pulse_width_pattern in pending).
+     - characteriser (min_pulse_width of E, high, for crtl_tg_maj3 and
+       crtl_tg_and4). The counters come with their own characterisation
+       (review:pulse_width_pattern in pending).
    * - R5
      - major
      - core_offset limits only the sigma, so a systematic mean offset could use

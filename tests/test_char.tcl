@@ -216,6 +216,27 @@ expect_error "specify: a grid without a middle load" {verilog::timing [liberty::
 set missing [regsub {timing_type : min_pulse_width;} $text {timing_type : minimum_period;}]
 expect_error "specify: no pulse width arc" {verilog::timing [liberty::read $missing] crtl_tg_test {A0 A1}} "no min_pulse_width arc"
 
+# Datasheet figures from the Liberty text, the worst input in both orders
+puts "== datasheet figures"
+source [file join $root char datasheet.tcl]
+set figures [attempt {datasheet::figures $library crtl_tg_test}]
+check "datasheet: the larger setup of the two inputs" [expr {[dict get $figures setup] == -0.1}] "($figures)"
+check "datasheet: the larger hold of the two inputs" [expr {[dict get $figures hold] == 0.55}]
+check "datasheet: E high and E low leakage apart" \
+    [expr {[dict get $figures leakage_high] == 1.5e8 && [dict get $figures leakage_low] == 2.5e8}]
+set later [dict replace $record constraints {A0 {setup {-0.1 -0.12} hold {0.5 0.55}} A1 {setup {-0.02 -0.3} hold {0.6 0.1}}}]
+set figures [datasheet::figures [lindex [liberty::read [liberty::text sumweigh_test $corner [list $later] test]] 0] crtl_tg_test]
+check "datasheet: the larger setup on the second input" [expr {[dict get $figures setup] == -0.02}]
+check "datasheet: the larger hold on the second input" [expr {[dict get $figures hold] == 0.6}]
+set earlier [dict replace $record constraints {A0 {setup {-0.02 -0.3} hold {0.6 0.1}} A1 {setup {-0.1 -0.12} hold {0.5 0.55}}}]
+set figures [datasheet::figures [lindex [liberty::read [liberty::text sumweigh_test $corner [list $earlier] test]] 0] crtl_tg_test]
+check "datasheet: the larger setup on the first input" [expr {[dict get $figures setup] == -0.02}]
+check "datasheet: the larger hold on the first input" [expr {[dict get $figures hold] == 0.6}]
+set no_energy [dict replace $record energy {E {0.4 0.1} A0 {!E {0.002 0.002}} A1 {!E {0.002 0.002}}}]
+expect_error "datasheet: no input energy with E high" \
+    {datasheet::figures [lindex [liberty::read [liberty::text sumweigh_test $corner [list $no_energy] test]] 0] crtl_tg_test} \
+    "no input energy when E"
+
 # Parallel device reduction
 puts "== parallel device reduction"
 source [file join $root char reduce.tcl]
@@ -276,9 +297,25 @@ lassign [char::constraint_plan $gate hold fall 0 2e-10] plan due
 check "hold plan: A0 falls 0.2 ns after E" [expr {[dict get [lindex $plan 1] events] eq [list [list 0 2e-10 0]]}]
 check "hold plan: the vector before the fall is sampled" [expr {$due eq {0 1}}] "($due)"
 expect_error "constraint plan: an unknown kind" {char::constraint_plan $gate recovery rise 0 0} "no constraint"
-lassign [char::pulse_plan $gate low 0.3e-9] plan due
+lassign [char::pulse_plan $gate high 1 0.5e-9] plan due
+check "pulse plan: E high, one count after the other and the same outcome" \
+    [expr {[llength $plan] == 4 && $due eq {1 0 0 0}}] "($due)"
+check "pulse plan: E high for the width on the count's evaluations" \
+    [expr {[dict get [lindex $plan 1] high] == 0.5e-9 && [dict get [lindex $plan 3] vector] eq {1 0 0} && [dict get [lindex $plan 2] high] == 2.5e-9}]
+lassign [char::pulse_plan $gate high 2 0.5e-9] plan due
+check "pulse plan: two high inputs after zeros, then after ones" \
+    [expr {$due eq {0 1 1 1} && [dict get [lindex $plan 0] vector] eq {0 0 0}}] "($due)"
+check "counts: one vector of each count" [expr {[char::counts 3] eq {{0 0 0} {1 0 0} {1 1 0} {1 1 1}}}]
+lassign [char::pulse_plan $gate low {} 0.3e-9] plan due
 check "pulse plan: E low for the width between ones and zeros" \
     [expr {[dict get [lindex $plan 1] low] == 0.3e-9 && [dict get [lindex $plan 2] low] == 0.3e-9 && $due eq {0 1 0 1}}]
+set searches [dict create {high E count0} {done 1 value 0.6e-9} {high E count1} {done 1 value 0.7e-9} {low E both} {done 1 value 0.4e-9}]
+check "widest: the larger width second" [expr {[char::widest $searches high] == 0.7e-9}]
+set searches [dict create {high E count0} {done 1 value 0.8e-9} {high E count1} {done 1 value 0.7e-9} {low E both} {done 1 value 0.4e-9}]
+check "widest: the larger width first" [expr {[char::widest $searches high] == 0.8e-9}]
+check "widest: E low on its own" [expr {[char::widest $searches low] == 0.4e-9}]
+expect_error "widest: a search that did not finish" {char::widest {{high E count0} {done 0}} high} "did not finish"
+expect_error "widest: no search" {char::widest {{low E both} {done 1 value 1e-9}} high} "no pulse width search"
 check "judge: every outcome as due" [expr {[char::judge {0 1 0 1} {0 1 0 1}] == 1}]
 check "judge: an undecided outcome fails" [expr {[char::judge {0 1 x 1} {0 1 0 1}] == 0}]
 check "judge: a wrong last outcome fails" [expr {[char::judge {0 1 0 0} {0 1 0 1}] == 0}]

@@ -32,7 +32,7 @@ module crtl_tg_maj3 (A0, A1, A2, E, Y, YB);
         $setuphold(posedge E, A0, -0.050, 0.295);
         $setuphold(posedge E, A1, -0.050, 0.295);
         $setuphold(posedge E, A2, -0.050, 0.295);
-        $width(posedge E, 0.613);
+        $width(posedge E, 0.631);
         $width(negedge E, 0.393);
     endspecify
 endmodule

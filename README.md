@@ -13,7 +13,7 @@ From a clone, two commands set everything up:
 
 `make` writes every view under build/ and leaves the committed views in xschem/, lef/, lib/ and verilog/ as they are. The sign-off compares the committed views with the built ones, so after you change a cell on purpose, run `make views` to copy the built LEF, schematic, symbol, Liberty and Verilog over the committed copies.
 
-The characteriser, `char/characterise.tcl`, runs ngspice on the netlists that `signoff extract` writes, up to `JOBS` runs at once (the number of cores unless you set it, as in `make JOBS=4`). It takes about ten minutes on eight cores.
+The characteriser, `char/characterise.tcl`, runs ngspice on the netlists that `signoff extract` writes, up to `JOBS` runs at once (the number of cores unless you set it, as in `make JOBS=4`).
 
 `.ci/run` is what CI runs. It installs the Debian packages the project uses, calls `make` and `make check`, and prints `signoff/pending`.
 
