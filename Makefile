@@ -56,7 +56,7 @@ build/gds/crtl_core.gds build/lef/crtl_core.lef &: gen/crtl_core.tcl gen/templat
 extracted: $(GATES:%=build/reduced/%.spice)
 
 build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
-	signoff extract signoff/sumweigh.toml $*
+	signoff extract $(GATES:%=-D %_netlist=) signoff/sumweigh.toml $*
 
 build/reduced/%.spice: build/extracted/%.spice char/reduce.tcl
 	tclsh char/reduce.tcl $< $@

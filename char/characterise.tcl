@@ -580,7 +580,6 @@ proc char::grid {context} {
         lappend plan [dict create vector $vector high $high low $low]
         set state $due
     }
-    store $context grid_left [expr {[llength $slews] * [llength $loads]}]
     set vdd [dict get $context vdd]
     foreach slew $slews {
         foreach load $loads {
@@ -639,8 +638,6 @@ proc char::grid_done {context plan slew load measures outcomes timeline} {
         }
         incr index
     }
-    set left [expr {[stored $context grid_left] - 1}]
-    store $context grid_left $left
 }
 
 # Constraints and pulse widths

@@ -201,6 +201,10 @@ set timing [attempt {verilog::timing $groups crtl_tg_test {A0 A1}}]
 check "specify: Y's delays at the middle of the grid" [expr {[dict get $timing delays Y] eq {1.15 1.15}}] "($timing)"
 check "specify: setup is the larger of rise and fall" [expr {[lindex [dict get $timing checks A1] 0] == -0.1}]
 check "specify: hold is the larger of rise and fall" [expr {[lindex [dict get $timing checks A1] 1] == 0.55}]
+set swapped [dict replace $record constraints {A0 {setup {-0.12 -0.1} hold {0.55 0.5}} A1 {setup {-0.12 -0.1} hold {0.55 0.5}}}]
+set other [attempt {verilog::timing [liberty::read [liberty::text sumweigh_test $corner [list $swapped] test]] crtl_tg_test {A0 A1}}]
+check "specify: the larger setup when it is the fall constraint" [expr {[lindex [dict get $other checks A0] 0] == -0.1}] "($other)"
+check "specify: the larger hold when it is the rise constraint" [expr {[lindex [dict get $other checks A0] 1] == 0.55}]
 check "specify: pulse widths high then low" [expr {[dict get $timing widths] eq {1.2 0.4}}]
 set model [verilog::text {name crtl_tg_test inputs {A0 A1} weights {1 1} threshold 2} test $timing]
 check "specify: the model holds the delay line" [string match "*(E => YB) = (1.150, 1.150);*" $model]
