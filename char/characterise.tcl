@@ -18,9 +18,10 @@ source [file join $here liberty.tcl]
 fconfigure stdout -buffering line
 
 namespace eval char {
-    # Normal evaluation: E high, then low. The slow corner decides in up to
-    # 2 ns with the slowest edge and the largest load, and equalizes in
-    # 0.75 ns. A search's last evaluation needs only the time to read Y.
+    # Normal evaluation: E high, then low. At the slow corner the outputs
+    # settle within 2.2 ns of E with the slowest edge and the largest load,
+    # and crtl_tg_and4 needs 0.92 ns of E low. A search's last evaluation
+    # needs only the time to read Y.
     variable high 2.5e-9
     variable low 1.6e-9
     variable last_low 0.4e-9
@@ -51,6 +52,7 @@ namespace eval char {
 
     # Windows of the supply current after an edge of E
     variable settle_high 2.0e-9
+
     # Input toggles: 1 ns for each edge while E is high, where the plates
     # settle slowly, and 0.4 ns while E is low. A rise 1 ns after its fall
     # with E low drew a quarter more charge than signoff measures for the
@@ -1009,9 +1011,21 @@ proc char::record {context} {
         }
     }
 
+    # Leakage states in a fixed order, since their decks end in any order
     set leakage {}
-    dict for {when watts} [stored $context leakage] {
-        lappend leakage $when $watts
+    set measured [stored $context leakage]
+    foreach vector [vectors [llength $inputs]] {
+        foreach enable {0 1} {
+            foreach state {0 1} {
+                set when [when $inputs $vector $enable $state]
+                if {[dict exists $measured $when]} {
+                    lappend leakage $when [dict get $measured $when]
+                }
+            }
+        }
+    }
+    if {[llength $leakage] != 2 * [dict size $measured]} {
+        error "$cell: [dict size $measured] leakage states, of which [expr {[llength $leakage] / 2}] are states of the gate"
     }
     return [dict create name $cell area [dict get $context area] inputs $inputs \
         function [liberty::function $inputs $weights [dict get $context threshold]] \

@@ -95,7 +95,9 @@ The tables below are written by ``char/datasheet.tcl`` from the committed
 Liberty files. ``make`` rebuilds both the Liberty files and these tables, and
 signoff's rebuilt check compares them with the committed copies, so the
 tables always hold the figures of the characteriser run of the same commit.
-Delays are from 50% of E to 50% of the output.
+Delays are from 50% of E to 50% of the output. In the run of ``.ci/run`` on
+commit 054a688, signoff's arcs check simulated every kind of figure of both
+gates again at both corners, and all of them agreed within its tolerances.
 
 .. include:: crtl_tg_tables.rst
 
@@ -378,7 +380,7 @@ extracted gate, one evaluation each, and reads V(I1) - V(I2) at the rise of
 the comparator's SE. It signs the difference so that positive is correct and
 reports the least over all vectors and over each input count. The
 specification asks for at least 12 mV at both corners. The figures below come
-from ``.ci/run`` on a clean clone of commit 028863f, with signoff's typical
+from ``.ci/run`` on a clean clone of commit 054a688, with signoff's typical
 corner (1.2 V, 25 C, cap_typ) and slow corner (1.08 V, 125 C, cap_wcs).
 
 .. list-table::
@@ -393,27 +395,32 @@ corner (1.2 V, 25 C, cap_typ) and slow corner (1.08 V, 125 C, cap_wcs).
    * - crtl_tg_maj3
      - typical
      - 64.4 mV
-     - 194.6, 64.4, 70.3, 232.9 mV
+     - 194.8, 64.4, 70.4, 233.2 mV
      - 599 mV
      - 0
    * - crtl_tg_maj3
      - slow
-     - 65.9 mV
-     - 201.4, 65.9, 71.7, 236.1 mV
+     - 66.0 mV
+     - 201.6, 66.0, 71.8, 236.3 mV
      - 575 mV
      - 0
    * - crtl_tg_and4
      - typical
      - 50.3 mV
-     - 407.4, 281.6, 158.7, 50.3, 58.2 mV
+     - 408.0, 282.1, 158.9, 50.3, 58.3 mV
      - 633 mV
      - 0
    * - crtl_tg_and4
      - slow
      - 51.5 mV
-     - 407.0, 285.7, 163.5, 51.5, 59.3 mV
+     - 407.4, 286.0, 163.7, 51.5, 59.3 mV
      - 601 mV
      - 0
+
+In the same run crtl_core's input-referred offset had a sigma of 2.79 mV and
+a mean of -0.10 mV over signoff's 30 mismatch samples at the typical corner.
+The sigma misses the specification's 2.5 mV, and doc/crtl_core.rst gives the
+mechanism. A margin of 50 mV is 18 sigma of that offset.
 
 The margins sit well below half a unit step by the charge equation, 93 mV
 for maj3 and 69 mV for and4 at the typical corner, because each evaluation's own events move the
@@ -430,10 +437,11 @@ Hand check
 The charge equation of the architecture gives each unit's step of V(I1) as
 VDD Cu / C_tot. For crtl_tg_maj3 at the typical corner, C_tot is three units
 of 16.12 fF on I1 plus 56 fF of load, 104.35 fF, and the step is
-1.2 V x 16.12 / 104.35 = 185.3 mV. The extracted gate steps from 76.9 mV with
-every input low to 599.0 mV with every input high, 174.0 mV a unit, 6% less,
-which puts the real load near 63 fF. ``tests/test_margin.tcl`` repeats this
-check on the committed log of that run. The same check on V(I1) alone, on the
+1.2 V x 16.12 / 104.35 = 185.3 mV. In the run of ``.ci/run`` on commit
+028863f the extracted gate stepped from 76.9 mV with every input low to
+599.0 mV with every input high, 174.0 mV a unit, 6% less, which puts the real
+load near 63 fF. ``tests/test_margin.tcl`` repeats this check on the
+committed log of that run. The same check on V(I1) alone, on the
 schematic netlist, misses by 19%, because it leaves out the 77 mV that the
 pair adds and the schematic has less wiring, and it stays in the suite as a
 listed miss.

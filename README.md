@@ -8,12 +8,12 @@ From a clone, two commands set everything up:
 
 | command | what it does |
 |---|---|
-| `make` | builds the library: schematics and their netlists, layouts, GDS, LEF, the extracted netlists, Liberty at both corners and the Verilog models |
+| `make` | builds the library: schematics and their netlists, layouts, GDS, LEF, the extracted netlists, Liberty at both corners, the datasheet tables and the Verilog models |
 | `make check` | runs the unit tests, the kit's KLayout LVS deck on every cell (`make klayout_lvs`) and then `signoff run signoff/sumweigh.toml`, and prints the time of each stage |
 
 `make` writes every view under build/ and leaves the committed views in xschem/, lef/, lib/ and verilog/ as they are. The sign-off compares the committed views with the built ones, so after you change a cell on purpose, run `make views` to copy the built LEF, schematic, symbol, Liberty and Verilog over the committed copies.
 
-The characteriser, `char/characterise.tcl`, runs ngspice on the netlists that `signoff extract` writes, up to `JOBS` runs at once (the number of cores unless you set it, as in `make JOBS=4`).
+The characteriser, `char/characterise.tcl`, runs ngspice on the netlists that `signoff extract` writes, up to `JOBS` runs at once (the number of cores unless you set it, as in `make JOBS=4`). In the run of `.ci/run` on commit 054a688 it made 452 runs in 705 s on eight cores, and the whole run took 1938 s.
 
 `.ci/run` is what CI runs. It installs the Debian packages the project uses, calls `make` and `make check`, and prints `signoff/pending`.
 
@@ -57,4 +57,4 @@ The process kit is ihp-sg13g2 under `$PDK_ROOT`.
 | doc/ | datasheets, studies and the design review table |
 | tests/ | unit tests, tests/cases (written here), tests/fixtures (from elsewhere), tests/faults (patches) |
 
-Run the unit tests alone with `make test`. `make study` repeats the comparator study of doc/crtl_core.rst at schematic level.
+Run the unit tests alone with `make test`. `make study` repeats the comparator study of doc/crtl_core.rst at schematic level, and `make pictures` redraws the layout pictures of the datasheets from the GDS.
