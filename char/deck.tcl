@@ -4,8 +4,9 @@
 # vector (A0 first), E's high and low times that follow its rise, and
 # optional input events {input offset level} timed from the 50% point of
 # its rise of E. The vector arrives halfway through the low time before the
-# rise, or the time arrive before it. char::timeline turns a plan into source waveforms and the
-# times that the measures read, and char::deck writes the ngspice deck.
+# rise, or the time arrive before it. char::timeline turns a plan into
+# source waveforms and the times that the measures read, and char::deck
+# writes the ngspice deck.
 
 namespace eval char {
     # E first rises this long after the operating point, a settled equalize

@@ -10,10 +10,10 @@ namespace eval char {}
 # Measures
 
 # Reads every "name = value" line that ngspice's meas prints, with the
-# trig, targ, from or to times that may follow. A line for a
-# name that was not asked for is ignored, a name asked for that is missing or
-# not a number is an error, and so is any error or failed measure in the log.
-# The optional names may fail or be missing, and are then left out.
+# trig, targ, from or to times that may follow. A line for a name that was
+# not asked for is ignored, a name asked for that is missing or not a number
+# is an error, and so is any error or failed measure in the log. The
+# optional names may fail or be missing, and are then left out.
 proc char::measures {log names {optional {}}} {
     foreach line [split $log \n] {
         set mentioned ""
