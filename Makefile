@@ -1,7 +1,10 @@
 # sumweigh library build
 
 SHELL := /bin/bash
-BUILT := crtl_core crtl_tg_maj3 crtl_tg_and4
+
+# Row cells, each drawn from its network in gen/NAME.tcl
+ROWS := enbuf_x2
+BUILT := crtl_core crtl_tg_maj3 crtl_tg_and4 $(ROWS)
 
 # Threshold gates and their parameters
 GATES := crtl_tg_maj3 crtl_tg_and4
@@ -49,6 +52,16 @@ layout: $(BUILT:%=build/gds/%.gds) $(BUILT:%=build/lef/%.lef)
 
 build/gds/crtl_core.gds build/lef/crtl_core.lef &: gen/crtl_core.tcl gen/template.tcl $(wildcard gen/layout/*.tcl) gen/layout/run_magic.sh
 	gen/layout/run_magic.sh crtl_core
+
+# Row cell schematics, layouts, GDS and LEF
+define row_rules
+build/xschem/$(1).sch build/xschem/$(1).sym &: gen/schematic.tcl gen/$(1).tcl
+	tclsh gen/schematic.tcl gen/$(1).tcl build/xschem
+
+build/gds/$(1).gds build/lef/$(1).lef &: gen/$(1).tcl gen/template.tcl $(wildcard gen/layout/*.tcl) gen/layout/run_magic.sh
+	gen/layout/run_magic.sh $(1) row gen/$(1).tcl
+endef
+$(foreach row,$(ROWS),$(eval $(call row_rules,$(row))))
 
 # Netlists that signoff extracts from the gate layouts, with their parallel
 # fingers merged, which signoff and the characteriser simulate, and the

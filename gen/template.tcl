@@ -7,6 +7,7 @@
 namespace eval template {
     variable row_height 3.78
     variable site_width 0.48
+    variable site_name CoreSite
 
     variable rail_width 0.44
     variable tap_height 0.30

@@ -76,9 +76,14 @@ proc slice::build {name pins records} {
     foreach pin $pins {
         dict set nets $pin $pin
     }
-    set plan [slice::plan $slots $pins $nets]
+    variable row_cell
+    set plan [slice::plan $slots $pins $nets [expr {$row_cell ? 1 : 60}]]
     set placement [dict get $plan placement]
     set routing [dict get $plan routing]
+    if {$row_cell} {
+        set plan [slice::clear_sides $plan]
+        set placement [dict get $plan placement]
+    }
     set width [dict get $placement width]
     set count [dict get $placement count]
     set height [expr {$count * [slice::get row]}]
@@ -98,12 +103,39 @@ proc slice::build {name pins records} {
     return [dict create width $width height $height count $count]
 }
 
+# Side clearance
+
+# A Metal3 track that ends near a row cell's side would come within its
+# spacing of a mirrored neighbour's track, since both lie at the same height.
+# Widen the cell by whole sites until every track ends half a spacing inside.
+proc slice::clear_sides {plan} {
+    set placement [dict get $plan placement]
+    set width [dict get $placement width]
+    set keep [expr {([slice::get wire_space] + 1) / 2}]
+    set reach 0
+    dict for {net by_row} [dict get $plan routing tracks] {
+        dict for {row segment} $by_row {
+            if {[dict get $segment lo] < $keep} {
+                error "the Metal3 track of $net starts within [slice::microns $keep] um of the left side"
+            }
+            set reach [expr {max($reach, [dict get $segment hi])}]
+        }
+    }
+    while {$width - $reach < $keep} {
+        incr width [slice::get site]
+    }
+    dict set placement width $width
+    dict set plan placement $placement
+    return $plan
+}
+
 # Ports
 
 # Each rail is labelled at its right end, clear of the tap contacts and
 # vias along it, so that Magic keeps the label on plain Metal1.
 proc slice::make_ports {pins devices shapes width height count} {
     variable pin_shapes $shapes
+    variable devices_of $devices
     variable outline [list $width $height $count]
     variable directions [dict create]
     set end [expr {$width - [slice::get via] / 2}]
@@ -131,7 +163,14 @@ proc slice::make_ports {pins devices shapes width height count} {
     }
     select clear
     property FIXED_BBOX "0 0 $width $height"
-    property LEFclass BLOCK
+    variable row_cell
+    if {$row_cell} {
+        property LEFclass CORE
+        property LEFsite $template::site_name
+        property LEFsymmetry "X Y"
+    } else {
+        property LEFclass BLOCK
+    }
 }
 
 # Views
@@ -170,11 +209,17 @@ proc slice::write_lef {name network path} {
     puts $channel "BUSBITCHARS \"\[\]\" ;"
     puts $channel "DIVIDERCHAR \"/\" ;"
     puts $channel ""
+    variable row_cell
+    variable devices_of
     puts $channel "MACRO $name"
-    puts $channel "  CLASS BLOCK ;"
+    puts $channel "  CLASS [expr {$row_cell ? "CORE" : "BLOCK"}] ;"
     puts $channel "  FOREIGN $name 0 0 ;"
     puts $channel "  ORIGIN 0 0 ;"
     puts $channel "  SIZE [slice::lef_number $width] BY [slice::lef_number $height] ;"
+    if {$row_cell} {
+        puts $channel "  SYMMETRY X Y ;"
+        puts $channel "  SITE $template::site_name ;"
+    }
 
     # Pins
     set drawn {}
@@ -185,6 +230,9 @@ proc slice::write_lef {name network path} {
         puts $channel "    USE [string toupper $use] ;"
         if {$use ne "signal"} {
             puts $channel "    SHAPE ABUTMENT ;"
+        }
+        if {$row_cell && $class eq "input"} {
+            puts $channel "    ANTENNAGATEAREA [format %.4f [slice::gate_area $pin $devices_of]] ;"
         }
         puts $channel "    PORT"
         set layer ""
@@ -228,6 +276,17 @@ proc slice::write_lef {name network path} {
     puts $channel ""
     puts $channel "END LIBRARY"
     close $channel
+}
+
+# Gate area of a pin's transistors in um2, for the router's antenna check
+proc slice::gate_area {pin devices} {
+    set area 0.0
+    foreach device $devices {
+        if {[dict get $device gate] eq $pin} {
+            set area [expr {$area + [dict get $device width] * [dict get $device length]}]
+        }
+    }
+    return $area
 }
 
 proc slice::lef_number {units} {

@@ -458,10 +458,23 @@ proc slice::draw_wiring {plan} {
     }
 
     # Pin shapes
+
+    # A row cell's pin stands inside its row over the height of every track,
+    # clear of the rails, where the router reaches it from Metal3 above or
+    # below the cell's own tracks.
+    variable row_cell
     set length [slice::get wire_length]
     set found {}
     foreach pin $pins {
         lassign $pin name x bottom way net
+        if {$row_cell} {
+            set margin [slice::get track_margin]
+            set rectangle [list [expr {$x - $half}] [expr {$margin - $pad}] \
+                [expr {$x + $half}] [expr {$height - $margin + $pad}]]
+            slice::add metal2 {*}$rectangle
+            lappend found [list $name metal2 $rectangle]
+            continue
+        }
         if {$way eq "wire"} {
             set edge_row [expr {$bottom ? 0 : $count - 1}]
             set y_track [slice::track_y $edge_row [dict get $routing tracks $net $edge_row track]]

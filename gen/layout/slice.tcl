@@ -30,6 +30,10 @@ namespace eval slice {
     # Metal4 columns sit this many track pitches apart at least. A part whose
     # columns run side by side for several rows spaces them wider.
     variable column_pitches 1
+
+    # A row cell is one row tall and has neighbours on every side, so its
+    # pins stand inside it and its LEF is a CORE macro on the site.
+    variable row_cell 0
 }
 
 # Grid units

@@ -1,0 +1,48 @@
+# Row cell layout
+
+# Run inside Magic by gen/layout/run_magic.sh NAME row gen/NAME.tcl, which
+# names the network file in SUMWEIGH_NETWORK. The file defines the namespace
+# NAME with its pins and devices. The views go to build, or to SUMWEIGH_OUT.
+
+proc main {root} {
+    foreach part {gen/template.tcl gen/layout/rules.tcl gen/layout/devices.tcl
+                  gen/layout/slice.tcl gen/layout/draw.tcl gen/layout/build.tcl} {
+        uplevel #0 [list source [file join $root $part]]
+    }
+
+    # Network
+    if {![info exists ::env(SUMWEIGH_NETWORK)] || ![file readable $::env(SUMWEIGH_NETWORK)]} {
+        error "SUMWEIGH_NETWORK names no readable network file"
+    }
+    set network $::env(SUMWEIGH_NETWORK)
+    set name [file rootname [file tail $network]]
+    uplevel #0 [list source $network]
+    foreach part {pins devices} {
+        if {![info exists ::${name}::$part]} {
+            error "$network defines no ${name}::$part"
+        }
+    }
+
+    # The cell's own transistor cells go into a folder of their own, so that
+    # cells drawn at the same time never rewrite each other's.
+    set out [expr {[info exists ::env(SUMWEIGH_OUT)] ? [file normalize $::env(SUMWEIGH_OUT)] : [file join $root build]}]
+    set mag [file join $out mag]
+    set devices::folder [file join $mag $name]
+    file mkdir $devices::folder
+    units internal
+    drc off
+    slice::dimensions [cif scale out]
+
+    set slice::row_cell 1
+    slice::build $name [set ::${name}::pins] [set ::${name}::devices]
+    slice::check_drc $name
+    slice::write_views $name [file join gen [file tail $network]] $mag \
+        [file join $out gds $name.gds] [file join $out lef $name.lef]
+}
+
+if {[catch {main [file normalize [file join [file dirname [info script]] .. ..]]} message]} {
+    puts stderr "row cell layout failed: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+exit 0
