@@ -15,4 +15,8 @@ namespace eval template {
     variable nwell_above_vss 1.75
     variable nwell_beyond_vdd 0.39
     variable nwell_beyond_side 0.24
+
+    variable psd_above_vss 1.76
+    variable psd_below_vdd 0.18
+    variable psd_beyond_side 0.07
 }

@@ -60,12 +60,17 @@ proc slice::build {name pins records} {
     foreach device $devices {
         lappend slots [slice::slot $device]
     }
-    set fingers [tcl::mathop::+ {*}[lmap slot $slots {dict get $slot count}]]
     set slots [slice::pair_up $slots]
     set pairs 0
+    set fingers 0
     foreach slot $slots {
         if {[dict get $slot type] eq "pair"} {
             incr pairs
+            foreach part [dict get $slot parts] {
+                incr fingers [dict get $part count]
+            }
+        } else {
+            incr fingers [dict get $slot count]
         }
     }
     puts "$name: drew [llength [dict get $devices::cells]] transistor cells, $fingers fingers in all,\
@@ -95,6 +100,9 @@ proc slice::build {name pins records} {
     cellname create $name
     load $name
     set shapes [slice::draw $plan]
+    if {$row_cell} {
+        slice::implant_band $width
+    }
     set routed [dict size [dict get $routing tracks]]
     set upper [dict size [dict get $routing verticals]]
     puts "$name: routed $routed nets, $upper of them across rows on Metal4"
@@ -127,6 +135,20 @@ proc slice::clear_sides {plan} {
     dict set placement width $width
     dict set plan placement $placement
     return $plan
+}
+
+# Implant band of a row cell
+
+# The kit's cells draw pSD as one band over the PMOS half of the row, a
+# little beyond both sides, so that it merges with the neighbour's band. A
+# row cell draws the same band, or its own PMOS implant would end within
+# the pSD spacing of the neighbour's. Magic has no layer for the implant
+# alone, so the band is a mask hint that Magic adds to pSD in the GDS.
+proc slice::implant_band {width} {
+    set side [slice::units $template::psd_beyond_side]
+    set low [slice::units $template::psd_above_vss]
+    set high [expr {[slice::get row] - [slice::units $template::psd_below_vdd]}]
+    property MASKHINTS_PSD "[expr {-$side}] $low [expr {$width + $side}] $high"
 }
 
 # Ports

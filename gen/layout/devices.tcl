@@ -75,6 +75,26 @@ proc devices::fingers {device widest narrowest grid} {
     return [list $count [expr {round($width / $count / $grid) * $grid}]]
 }
 
+# Fewest fingers, at or above both schematic counts, into which two devices
+# both split within their own widest finger, or an empty string
+proc devices::shared_fingers {first second widest_first widest_second narrowest grid} {
+    set base [expr {max([dict get $first fingers], [dict get $second fingers])}]
+    for {set count $base} {$count <= 64} {incr count} {
+        set fits 1
+        foreach device [list $first $second] widest [list $widest_first $widest_second] {
+            set finger [expr {[dict get $device width] / $count}]
+            set steps [expr {$finger / $grid}]
+            if {$finger > $widest + 1e-9 || $finger < $narrowest - 1e-9 || abs($steps - round($steps)) > 1e-6} {
+                set fits 0
+            }
+        }
+        if {$fits} {
+            return $count
+        }
+    }
+    return ""
+}
+
 # Mag file reader
 
 # A .mag file holds whole lambdas unless its magscale line says otherwise, and

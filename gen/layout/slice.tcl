@@ -186,19 +186,22 @@ proc slice::seat {slot row} {
 # to the device's own rail on Metal1, it carries no Metal2, so the gate's
 # vertical takes that column and the slot is one column narrower. Source and
 # drain swap where that brings such a column to the right.
-proc slice::slot {device} {
+proc slice::slot {device {count ""}} {
     set kind [dict get $device kind]
-    set band [slice::get band $kind]
-    set widest [slice::microns [expr {[dict get $band far] - [dict get $band gate]}]]
+    set widest [slice::widest $kind]
 
     # Draw every width and length on twice the grid, since the generator
     # centres the gate on the origin and halves both.
-    set grid [expr {2 * [slice::get grid_um]}]
+    set grid [slice::finger_grid]
     set steps [expr {[dict get $device length] / $grid}]
     if {abs($steps - round($steps)) > 1e-6} {
         error "device [dict get $device name]: length [dict get $device length] um is off the $grid um grid"
     }
-    lassign [devices::fingers $device $widest $rules::finger_min $grid] count finger
+    if {$count eq ""} {
+        lassign [devices::fingers $device $widest $rules::finger_min $grid] count finger
+    } else {
+        set finger [expr {round([dict get $device width] / $count / $grid) * $grid}]
+    }
     set geometry [devices::cell $kind $finger [dict get $device length] $count top \
         [slice::get contact_endcap]]
 
@@ -243,6 +246,16 @@ proc slice::slot {device} {
         dict set slot left [expr {min($x1, $well_left)}]
     }
     return $slot
+}
+
+# Widest finger that a kind's band holds, in um
+proc slice::widest {kind} {
+    set band [slice::get band $kind]
+    return [slice::microns [expr {[dict get $band far] - [dict get $band gate]}]]
+}
+
+proc slice::finger_grid {} {
+    return [expr {2 * [slice::get grid_um]}]
 }
 
 proc slice::pin_slot {pin net} {
@@ -364,8 +377,12 @@ proc slice::pair {nmos pmos} {
 }
 
 # Gather pairs in the order of the devices: each NMOS takes the nearest
-# later PMOS that goes with it, and the pair takes the NMOS's place.
+# later PMOS that goes with it, and the pair takes the NMOS's place. In a row
+# cell, an NMOS and a PMOS of one gate net whose finger counts differ are
+# split again into the fewest fingers that both can share, since a pair
+# takes about half the width of its two devices side by side.
 proc slice::pair_up {slots} {
+    variable row_cell
     set taken {}
     set result {}
     set count [llength $slots]
@@ -382,6 +399,9 @@ proc slice::pair_up {slots} {
                     continue
                 }
                 set pair [slice::pair $slot $candidate]
+                if {$pair eq "" && $row_cell} {
+                    set pair [slice::pair_shared $slot $candidate]
+                }
                 if {$pair ne ""} {
                     lappend taken $other
                     set slot $pair
@@ -392,6 +412,21 @@ proc slice::pair_up {slots} {
         lappend result $slot
     }
     return $result
+}
+
+# Pair of an NMOS and a PMOS split into one finger count, or an empty list
+proc slice::pair_shared {nmos pmos} {
+    set n [dict get $nmos device]
+    set p [dict get $pmos device]
+    if {[dict get $n gate] ne [dict get $p gate] || [dict get $n length] != [dict get $p length]} {
+        return ""
+    }
+    set count [devices::shared_fingers $n $p [slice::widest nmos] [slice::widest pmos] \
+        $rules::finger_min [slice::finger_grid]]
+    if {$count eq ""} {
+        return ""
+    }
+    return [slice::pair [slice::slot $n $count] [slice::slot $p $count]]
 }
 
 # Row layout
