@@ -85,9 +85,9 @@ build/doc/crtl_tg_tables.rst: $(LIBERTY) char/datasheet.tcl char/liberty.tcl gen
 	tclsh char/datasheet.tcl $@ $(LIBERTY)
 
 # Layout pictures of the datasheets, written into doc/images
-pictures: $(GATES:%=build/gds/%.gds) gen/layout/picture.py
+pictures: $(GATES:%=build/gds/%.gds) $(ROWS:%=build/gds/%.gds) gen/layout/picture.py
 	mkdir -p doc/images
-	for cell in $(GATES); do klayout -zz -r gen/layout/picture.py -rd gds=build/gds/$$cell.gds -rd png=doc/images/$$cell.png; done
+	for cell in $(GATES) $(ROWS); do klayout -zz -r gen/layout/picture.py -rd gds=build/gds/$$cell.gds -rd png=doc/images/$$cell.png; done
 
 # Copy the built LEF and xschem views over the committed ones. It is not part
 # of all, since the sign-off compares the committed views with the built ones.

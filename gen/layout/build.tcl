@@ -55,6 +55,17 @@ proc slice::build {name pins records} {
     set devices [slice::read_network $name $pins $records]
     puts "$name: read [llength $devices] devices and [llength $pins] pins"
 
+    # A row cell has no inner VDD rail, whose NWell band would hold an island.
+    variable row_cell
+    if {$row_cell} {
+        foreach device $devices {
+            if {[dict get $device kind] eq "pmos" && [dict get $device bulk] ne "VDD"} {
+                error "device [dict get $device name]: a row cell has no NWell island, so its PMOS bulk must be VDD,\
+                    not [dict get $device bulk]"
+            }
+        }
+    }
+
     # Slots
     set slots {}
     foreach device $devices {
@@ -81,7 +92,6 @@ proc slice::build {name pins records} {
     foreach pin $pins {
         dict set nets $pin $pin
     }
-    variable row_cell
     set plan [slice::plan $slots $pins $nets [expr {$row_cell ? 1 : 60}]]
     set placement [dict get $plan placement]
     set routing [dict get $plan routing]
