@@ -56,6 +56,8 @@ proc read_lef {path} {
             dict set lef pins $pin [dict create use "" rectangles {}]
         } elseif {[regexp {^USE (\S+) ;$} $line -> use] && $section eq "pin"} {
             dict set lef pins $pin use $use
+        } elseif {[regexp {^(ANTENNA(?:GATE|DIFF)AREA) (\S+) ;$} $line -> key value] && $section eq "pin"} {
+            dict set lef pins $pin $key $value
         } elseif {$line eq "OBS"} {
             set section obstructions
         } elseif {[regexp {^LAYER (\S+) ;$} $line -> layer]} {
@@ -153,6 +155,30 @@ if {[file exists $lef_path]} {
         }
         check "pin $pin stays 0.105 um or more inside every side ($least um)" \
             [expr {$least >= 0.105 - 1e-6}]
+    }
+
+    # Antenna areas
+
+    # The gate area of A is the sum of W L over the gates on A in the network.
+    # The diffusion of E and of EB, by hand: each output pair has 8 fingers
+    # and 9 contact columns, of which 5 are drains, the 2 outer ones 0.34 um
+    # long and the 3 inner ones 0.38 um, under 1.0 um PMOS and 0.5 um NMOS
+    # fingers, so (2 * 0.34 + 3 * 0.38) * 1.5 = 2.73 um2.
+    namespace eval network [list source gen/enbuf_x2.tcl]
+    set gate_area 0.0
+    foreach record $network::enbuf_x2::devices {
+        lassign $record - - device_width length - - gate
+        if {$gate eq "A"} {
+            set gate_area [expr {$gate_area + $device_width * $length}]
+        }
+    }
+    set given [expr {[dict exists $lef pins A ANTENNAGATEAREA] ? [dict get $lef pins A ANTENNAGATEAREA] : ""}]
+    check "A's ANTENNAGATEAREA '$given' is the network's [format %.3f $gate_area] um2" \
+        [expr {$given ne "" && abs($given - $gate_area) < 0.001}]
+    foreach pin {E EB} {
+        set given [expr {[dict exists $lef pins $pin ANTENNADIFFAREA] ? [dict get $lef pins $pin ANTENNADIFFAREA] : ""}]
+        check "$pin's ANTENNADIFFAREA '$given' is the hand count of 2.73 um2" \
+            [expr {$given ne "" && abs($given - 2.73) < 0.001}]
     }
 
     # Obstructions of the router's own wires
