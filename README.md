@@ -25,6 +25,10 @@ The characteriser, `char/characterise.tcl`, runs ngspice on the netlists that `s
 
 It writes the network, the xschem schematic and netlist, the Magic layout, GDS, LEF and a Verilog model under build/. crtl_core must be built first, which `make` does. With `-liberty FILE`, the Verilog model takes its delays, setup, hold and pulse widths from that Liberty file, as `make` does for the library's gates with the typical corner's file. The library's own gates and their parameters are listed in the Makefile. doc/crtl_tg.rst is the gates' datasheet.
 
+## Row cells
+
+A row cell, such as the enable driver enbuf_x2, is one 3.78 um row tall and is placed by the router among the kit's cells. It is drawn from its network in gen/NAME.tcl by the same placer and router as the blocks, through gen/layout/row.tcl. Unlike a block, it keeps every signal wire inside its outline, stands its Metal2 pins inside the row where the router reaches them from Metal3, draws the kit's pSD band over its PMOS half, and has a LEF of CLASS CORE on CoreSite. To add one, write gen/NAME.tcl, add NAME to ROWS in the Makefile, and give it a [[cell]] entry with `row = true` and its ports in signoff/sumweigh.toml.
+
 ## Tools you need
 
 | tool | used for |
