@@ -536,6 +536,13 @@ proc main {root} {
     set devices::folder [file join $mag $name]
     file mkdir $devices::folder
     addpath [file join $root build mag]
+
+    # Magic locks the .mag file of every cell that it edits. A gate drawn at
+    # the same time as another finds crtl_core's transistor cells locked, reads
+    # them read-only, and cannot save its own cells of the same names. Gates
+    # write only into their own folders, so they need no locks.
+    locking disable
+
     units internal
     drc off
     slice::dimensions [cif scale out]
