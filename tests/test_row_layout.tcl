@@ -208,6 +208,14 @@ foreach {name pattern} {
         "(output: [string range $output 0 400])"
     check "$name writes no GDS" [expr {![file exists [file join $run $name gds $name.gds]]}]
 }
+puts "test_row_layout: drawing row_unused_input"
+lassign [draw row_unused_input [file join $cases row_unused_input.tcl]] code output
+check "row_unused_input is refused" [expr {$code != 0}] "(exit status 0)"
+check "row_unused_input's refusal says that B has no gate area" \
+    [string match "*gives pin B no ANTENNAGATEAREA*" $output] "(output: [string range $output 0 400])"
+check "row_unused_input writes no LEF" \
+    [expr {![file exists [file join $run row_unused_input lef row_unused_input.lef]]}]
+
 puts "test_row_layout: drawing a network file that does not exist"
 lassign [draw row_missing [file join $cases row_missing.tcl]] code output
 check "a missing network file is refused" [expr {$code != 0}] "(exit status 0)"

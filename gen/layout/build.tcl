@@ -334,6 +334,15 @@ proc slice::antenna_areas {name path} {
             dict lappend found $pin $statement
         }
     }
+
+    # Refuse an abstract that leaves out an input's gates or an output's drains.
+    variable directions
+    dict for {pin direction} $directions {
+        set wanted [dict get {input GATE output DIFF inout ""} [lindex $direction 0]]
+        if {$wanted ne "" && ![regexp "ANTENNA${wanted}AREA" [expr {[dict exists $found $pin] ? [dict get $found $pin] : ""}]]} {
+            error "Magic's abstract of $name gives pin $pin no ANTENNA${wanted}AREA"
+        }
+    }
     return $found
 }
 

@@ -14,8 +14,9 @@ proc main {root} {
     if {![info exists ::env(SUMWEIGH_NETWORK)] || ![file readable $::env(SUMWEIGH_NETWORK)]} {
         error "SUMWEIGH_NETWORK names no readable network file"
     }
-    set network $::env(SUMWEIGH_NETWORK)
+    set network [file normalize $::env(SUMWEIGH_NETWORK)]
     set name [file rootname [file tail $network]]
+    set shown [expr {[string first $root/ $network] == 0 ? [string range $network [string length $root/] end] : $network}]
     uplevel #0 [list source $network]
     foreach part {pins devices} {
         if {![info exists ::${name}::$part]} {
@@ -36,7 +37,7 @@ proc main {root} {
     set slice::row_cell 1
     slice::build $name [set ::${name}::pins] [set ::${name}::devices]
     slice::check_drc $name
-    slice::write_views $name [file join gen [file tail $network]] $mag \
+    slice::write_views $name $shown $mag \
         [file join $out gds $name.gds] [file join $out lef $name.lef]
 }
 
