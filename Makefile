@@ -14,9 +14,9 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBERTY := $(CORNERS:%=build/lib/sumweigh_%.lib)
 JOBS ?= $(shell nproc)
 
-.PHONY: all schematics layout extracted liberty verilog views pictures test signoff klayout_lvs check study clean
+.PHONY: all schematics layout extracted liberty verilog block views pictures test signoff klayout_lvs check study clean
 
-all: schematics layout liberty verilog
+all: schematics layout liberty verilog block
 
 # xschem views and netlists
 schematics: $(BUILT:%=build/xschem/%.spice)
@@ -70,6 +70,21 @@ $(LIBERTY) &: $(GATES:%=build/reduced/%.spice) $(GATES:%=build/lef/%.lef) $(wild
 # Datasheet tables from the Liberty files
 build/doc/crtl_tg_tables.rst: $(LIBERTY) char/datasheet.tcl char/liberty.tcl gen/verilog.tcl
 	tclsh char/datasheet.tcl $@ $(LIBERTY)
+
+# Routed block from flow/config.mk, placed and routed by OpenROAD-flow-scripts
+# in build/flow. It is rebuilt from scratch whenever a row cell's LEF or GDS
+# changes, because signoff compares the block's copy of each cell with its
+# drawing.
+BLOCK_CELLS := $(shell sed -n 's/^ROW_CELLS = //p' flow/config.mk)
+BLOCK_RESULTS := build/flow/results/ihp-sg13g2/sumweigh_block/base
+
+block: $(BLOCK_RESULTS)/6_final.gds
+
+$(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds &: flow/config.mk flow/sumweigh_block.v flow/sumweigh_block.sdc \
+		$(BLOCK_CELLS:%=build/lef/%.lef) $(BLOCK_CELLS:%=build/gds/%.gds) lib/sumweigh_typ_1p20V_25C.lib lib/sumweigh_slow_1p08V_125C.lib
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
+	rm -rf build/flow
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow NUM_CORES=$(JOBS) finish
 
 # Layout pictures of the datasheets, written into doc/images
 pictures: $(GATES:%=build/gds/%.gds) gen/layout/picture.py
