@@ -81,10 +81,12 @@ BLOCK_RESULTS := build/flow/results/ihp-sg13g2/sumweigh_block/base
 block: $(BLOCK_RESULTS)/6_final.gds
 
 $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds &: flow/config.mk flow/sumweigh_block.v flow/sumweigh_block.sdc \
-		$(BLOCK_CELLS:%=build/lef/%.lef) $(BLOCK_CELLS:%=build/gds/%.gds) lib/sumweigh_typ_1p20V_25C.lib lib/sumweigh_slow_1p08V_125C.lib
+		flow/cells.tcl $(BLOCK_CELLS:%=build/lef/%.lef) $(BLOCK_CELLS:%=build/gds/%.gds) \
+		lib/sumweigh_typ_1p20V_25C.lib lib/sumweigh_slow_1p08V_125C.lib
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
 	rm -rf build/flow
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow NUM_CORES=$(JOBS) finish
+	tclsh flow/cells.tcl $(BLOCK_RESULTS)/6_final.v flow/sumweigh_block.v || { rm -f $(BLOCK_RESULTS)/6_final.gds; exit 1; }
 
 # Layout pictures of the datasheets, written into doc/images
 pictures: $(GATES:%=build/gds/%.gds) gen/layout/picture.py

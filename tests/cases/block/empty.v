@@ -1,0 +1,3 @@
+module block_case (clk);
+ input clk;
+endmodule
