@@ -25,6 +25,42 @@ The characteriser, `char/characterise.tcl`, runs ngspice on the netlists that `s
 
 It writes the network, the xschem schematic and netlist, the Magic layout, GDS, LEF and a Verilog model under build/. crtl_core must be built first, which `make` does. With `-liberty FILE`, the Verilog model takes its delays, setup, hold and pulse widths from that Liberty file, as `make` does for the library's gates with the typical corner's file. The library's own gates and their parameters are listed in the Makefile. doc/crtl_tg.rst is the gates' datasheet.
 
+## The routed block
+
+sumweigh_block is a small block placed and routed by OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform. It places the library's row cells beside sg13g2_stdcell registers and gates, and signoff's routed check runs the kit's DRC and LVS on its GDS and compares its copy of each row cell with the cell as drawn. It is the first step towards the block of use case 5, whose counter slice will sit in it as a macro.
+
+The enable register drives enbuf_x2. E gates the four partial products of the registered operands, and EB is registered again.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | clock, 5 ns period |
+| enable | input | registered, then buffered by enbuf_x2 into E and EB |
+| a[3:0], b[3:0] | input | operands, registered |
+| product[3:0] | output | registered a & b while E is high, else 0 |
+| enable_complement | output | EB, registered |
+
+The block's files are in flow/:
+
+| file | contents |
+|---|---|
+| config.mk | the flow's configuration |
+| sumweigh_block.v | the block's Verilog |
+| sumweigh_block.sdc | its clock and port delays |
+| cells.tcl | the count of the project's cells in the routed netlist |
+
+`make block`, which `make` runs after the cell views, empties build/flow and runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish` with `NUM_CORES` set to `JOBS`. The flow reads the row cells' LEF and GDS from build/lef and build/gds and their Liberty from lib/, and writes 6_final.odb and 6_final.gds in build/flow/results/ihp-sg13g2/sumweigh_block/base, which the [routed] entry of signoff/sumweigh.toml names. The block is built again from the start whenever a row cell's LEF or GDS, the Liberty or a file of flow/ changes. Then flow/cells.tcl checks that each cell of the project stands in the routed netlist as often as the Verilog instantiates it, so that synthesis and the resizer have added or removed none.
+
+A few settings of flow/config.mk differ from the platform's defaults:
+
+| setting | value | reason |
+|---|---|---|
+| DONT_USE_CELLS | every cell of the project's Liberty | synthesis and the resizer place only kit cells of their own |
+| FILL_CELLS | sg13g2_fill_1 and sg13g2_fill_2 | the kit's decap cells break its rule M1.b |
+| CORE_AREA | 100.32 um by 102.06 um, 20.16 um and 22.68 um inside the die | the platform's power ring needs a core of at least 100 um, 20 um inside the die |
+| OR_SEED | 7 | the detailed router's seed, fixed so that the layout repeats |
+
+signoff judges the block's GDS and database. The flow's own `make lvs` is not used, and the block's timing, antennas and metal density are not signed off.
+
 ## Tools you need
 
 | tool | used for |
@@ -36,6 +72,7 @@ It writes the network, the xschem schematic and netlist, the Magic layout, GDS, 
 | KLayout | the kit's DRC deck, run by `signoff`, and the kit's LVS deck, run by `lvs/klayout_lvs.sh` |
 | tclsh 8.6 with tcllib | the generator, the benches and the tests |
 | Yosys | reading the generated Verilog models in the tests |
+| OpenROAD-flow-scripts with OpenROAD and Yosys | the routed block, with `FLOW_HOME` set to its flow folder |
 
 The process kit is ihp-sg13g2 under `$PDK_ROOT`.
 
