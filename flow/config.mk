@@ -18,7 +18,7 @@ export ADDITIONAL_SLOW_LIBS = $(PROJECT_HOME)/lib/sumweigh_slow_1p08V_125C.lib
 
 # Keep synthesis and the resizer off every cell of the project's Liberty.
 # The Verilog places the row cells by name, and those instances stay.
-export DONT_USE_CELLS := $(shell sed -n 's/^ *cell *( *\([A-Za-z0-9_]*\) *).*/\1/p' $(ADDITIONAL_TYP_LIBS))
+export DONT_USE_CELLS := $(shell sed -n 's/^ *cell *( *"\{0,1\}\([A-Za-z0-9_]*\)"\{0,1\} *).*/\1/p' $(ADDITIONAL_TYP_LIBS))
 
 # Fill cells alone, since the kit's decap cells break rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
