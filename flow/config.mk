@@ -9,7 +9,7 @@ PROJECT_HOME := $(abspath $(BLOCK_HOME)/..)
 export VERILOG_FILES = $(BLOCK_HOME)/sumweigh_block.v
 export SDC_FILE = $(BLOCK_HOME)/sumweigh_block.sdc
 
-# Row cells of the project, drawn and characterised by its own build
+# Row cells of the project, with LEF and GDS as built and Liberty as committed
 ROW_CELLS = enbuf_x2
 export ADDITIONAL_LEFS = $(ROW_CELLS:%=$(PROJECT_HOME)/build/lef/%.lef)
 export ADDITIONAL_GDS = $(ROW_CELLS:%=$(PROJECT_HOME)/build/gds/%.gds)
