@@ -16,6 +16,9 @@ export ADDITIONAL_GDS = $(ROW_CELLS:%=$(PROJECT_HOME)/build/gds/%.gds)
 export ADDITIONAL_TYP_LIBS = $(PROJECT_HOME)/lib/sumweigh_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(PROJECT_HOME)/lib/sumweigh_slow_1p08V_125C.lib
 
+# Timing at the specification's two corners
+export CORNERS = typ slow
+
 # Keep synthesis and the resizer off every cell of the project's Liberty.
 # The Verilog places the row cells by name, and those instances stay.
 export DONT_USE_CELLS := $(shell sed -n 's/^ *cell *( *"\{0,1\}\([A-Za-z0-9_]*\)"\{0,1\} *).*/\1/p' $(ADDITIONAL_TYP_LIBS))

@@ -59,6 +59,7 @@ A few settings of flow/config.mk differ from the platform's defaults:
 | DONT_USE_CELLS | every cell of the project's Liberty | synthesis and the resizer place only kit cells of their own |
 | FILL_CELLS | sg13g2_fill_1 and sg13g2_fill_2 | the kit's decap cells break its rule M1.b |
 | CORE_AREA | 100.32 um by 102.06 um, 20.16 um and 22.68 um inside the die | the platform's power ring needs a core of at least 100 um, 20 um inside the die |
+| CORNERS | typ and slow | the flow times the block at the specification's two corners, with both Liberty files of lib/ |
 | OR_SEED | 7 | the detailed router's seed, fixed so that the layout repeats |
 
 signoff judges the block's GDS and database. The flow's own `make lvs` is not used, and the block's timing, antennas and metal density are not signed off.
