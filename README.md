@@ -50,7 +50,7 @@ The block's files are in flow/:
 
 `make block`, which `make` runs after the cell views, empties build/flow and runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish` with `NUM_CORES` set to `JOBS`. The flow reads the row cells' LEF and GDS from build/lef and build/gds and their Liberty from lib/, and writes 6_final.odb and 6_final.gds in build/flow/results/ihp-sg13g2/sumweigh_block/base, which the [routed] entry of signoff/sumweigh.toml names. The block is built again from the start whenever a row cell's LEF or GDS, the Liberty or a file of flow/ changes. Then flow/cells.tcl checks that each cell of the project stands in the routed netlist as often as the Verilog instantiates it, so that synthesis and the resizer have added or removed none.
 
-On this machine, `make block JOBS=2` took 129 s at commit 67848f7, with the enbuf_x2 layout of commit 68b6af8 and a stand-in Liberty for its timing, and `signoff run signoff/sumweigh.toml --only routed` then took 30 s.
+On this machine, `make block JOBS=2` took 145 s at commit 3301d5d, with the enbuf_x2 layout of commit af6c017 and its Liberty of commit 1ad08bf, and `signoff run signoff/sumweigh.toml --only routed` then took 37 s.
 
 A few settings of flow/config.mk differ from the platform's defaults:
 
