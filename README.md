@@ -29,6 +29,45 @@ It writes the network, the xschem schematic and netlist, the Magic layout, GDS, 
 
 A row cell, such as the enable driver enbuf_x2, is one 3.78 um row tall and is placed by the router among the kit's cells. It is drawn from its network in gen/NAME.tcl by the same placer and router as the blocks, through gen/layout/row.tcl. Unlike a block, it keeps every signal wire inside its outline, stands its Metal2 pins inside the row where the router reaches them from Metal3, draws the kit's pSD band over its PMOS half, and has a LEF of CLASS CORE on CoreSite. To add one, write gen/NAME.tcl, add NAME to ROWS in the Makefile, and give it a [[cell]] entry with `row = true` and its ports in signoff/sumweigh.toml.
 
+## The routed block
+
+sumweigh_block is a small block placed and routed by OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform. It places the library's row cells beside sg13g2_stdcell registers and gates, and signoff's routed check runs the kit's DRC and LVS on its GDS and compares its copy of each row cell with the cell as drawn. It is the first step towards the block of use case 5, whose counter slice will sit in it as a macro.
+
+The enable register drives enbuf_x2. E gates the four partial products of the registered operands, and EB is registered again.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | clock, 5 ns period |
+| enable | input | registered, then buffered by enbuf_x2 into E and EB |
+| a[3:0], b[3:0] | input | operands, registered |
+| product[3:0] | output | registered a & b while E is high, else 0 |
+| enable_complement | output | EB, registered |
+
+The block's files are in flow/:
+
+| file | contents |
+|---|---|
+| config.mk | the flow's configuration |
+| sumweigh_block.v | the block's Verilog |
+| sumweigh_block.sdc | its clock and port delays |
+| cells.tcl | the count of the project's cells in the routed netlist |
+
+`make block`, which `make` runs after the cell views, empties build/flow and runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish` with `NUM_CORES` set to `JOBS`. The flow reads the row cells' LEF and GDS from build/lef and build/gds and their Liberty from lib/, and writes 6_final.odb and 6_final.gds in build/flow/results/ihp-sg13g2/sumweigh_block/base, which the [routed] entry of signoff/sumweigh.toml names. The block is built again from the start whenever a row cell's LEF or GDS, the Liberty or a file of flow/ changes. Then flow/cells.tcl checks that each cell of the project stands in the routed netlist as often as the Verilog instantiates it, so that synthesis and the resizer have added or removed none.
+
+On this machine, `make block JOBS=2` took 145 s at commit 3301d5d, with the enbuf_x2 layout of commit af6c017 and its Liberty of commit 1ad08bf, and `signoff run signoff/sumweigh.toml --only routed` then took 37 s.
+
+A few settings of flow/config.mk differ from the platform's defaults:
+
+| setting | value | reason |
+|---|---|---|
+| DONT_USE_CELLS | every cell of the project's Liberty | synthesis and the resizer place only kit cells of their own |
+| FILL_CELLS | sg13g2_fill_1 and sg13g2_fill_2 | the kit's decap cells break its rule M1.b |
+| CORE_AREA | 100.32 um by 102.06 um, 20.16 um and 22.68 um inside the die | the platform's power ring needs a core of at least 100 um, 20 um inside the die |
+| CORNERS | typ and slow | the flow times the block at the specification's two corners, with both Liberty files of lib/ |
+| OR_SEED | 7 | the detailed router's seed, fixed so that the layout repeats |
+
+signoff judges the block's GDS and database. The flow's own `make lvs` is not used, and the block's timing, antennas and metal density are not signed off.
+
 ## Tools you need
 
 | tool | used for |
@@ -40,6 +79,7 @@ A row cell, such as the enable driver enbuf_x2, is one 3.78 um row tall and is p
 | KLayout | the kit's DRC deck, run by `signoff`, and the kit's LVS deck, run by `lvs/klayout_lvs.sh` |
 | tclsh 8.6 with tcllib | the generator, the benches and the tests |
 | Yosys | reading the generated Verilog models in the tests |
+| OpenROAD-flow-scripts with OpenROAD and Yosys | the routed block, with `FLOW_HOME` set to its flow folder |
 
 The process kit is ihp-sg13g2 under `$PDK_ROOT`.
 
