@@ -16,6 +16,11 @@ namespace eval template {
     variable nwell_beyond_vdd 0.39
     variable nwell_beyond_side 0.24
 
+    # The platform's power grid lands a via stack on every rail under its
+    # TopMetal1 stripes, whose Metal2 pad reaches this far from the row
+    # boundary. A row cell keeps its own Metal2 one Metal2 space beyond it.
+    variable rail_via_pad_reach 0.145
+
     variable psd_above_vss 1.76
     variable psd_below_vdd 0.18
     variable psd_beyond_side 0.07

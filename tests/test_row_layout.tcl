@@ -181,6 +181,30 @@ if {[file exists $lef_path]} {
             [expr {$given ne "" && abs($given - 2.73) < 0.001}]
     }
 
+    # Metal2 clear of the power grid's via pads on the rails
+    source gen/template.tcl
+    set keep [expr {$::template::rail_via_pad_reach + 0.21}]
+    set nearest Inf
+    foreach pin {A E EB} {
+        if {[dict exists $lef pins $pin]} {
+            foreach entry [dict get $lef pins $pin rectangles] {
+                lassign $entry layer rectangle
+                if {$layer eq "Metal2"} {
+                    lassign $rectangle - y1 - y2
+                    set nearest [expr {min($nearest, $y1, $height - $y2)}]
+                }
+            }
+        }
+    }
+    if {[dict exists $lef obstructions Metal2]} {
+        foreach rectangle [dict get $lef obstructions Metal2] {
+            lassign $rectangle - y1 - y2
+            set nearest [expr {min($nearest, $y1, $height - $y2)}]
+        }
+    }
+    check "every Metal2 stays [format %.3f $keep] um or more from the rails' boundaries ($nearest um)" \
+        [expr {$nearest >= $keep - 1e-6}]
+
     # Obstructions of the router's own wires
     set least Inf
     foreach layer {Metal2 Metal3 Metal4} {

@@ -26,14 +26,19 @@ proc slice::read_network {name pins records} {
 
 # Pin direction
 
-# A pin that reaches only sources and drains is driven by the cell. Every
-# other signal pin, one on a gate or on nothing, is an input.
+# A pin that the network names as an output, or that reaches only sources
+# and drains, is driven by the cell. Every other signal pin, one on a gate or
+# on nothing, is an input.
 proc slice::direction {pin devices} {
+    variable outputs
     if {$pin eq "VDD"} {
         return {inout power}
     }
     if {$pin eq "VSS"} {
         return {inout ground}
+    }
+    if {$pin in $outputs} {
+        return {output signal}
     }
     set gate 0
     set diffusion 0

@@ -32,9 +32,12 @@ proc main {root} {
     file mkdir $devices::folder
     units internal
     drc off
+    if {[info exists ::${name}::outputs]} {
+        set slice::outputs [set ::${name}::outputs]
+    }
+    set slice::row_cell 1
     slice::dimensions [cif scale out]
 
-    set slice::row_cell 1
     slice::build $name [set ::${name}::pins] [set ::${name}::devices]
     slice::check_drc $name
     slice::write_views $name $shown $mag \

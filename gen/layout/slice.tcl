@@ -34,6 +34,9 @@ namespace eval slice {
     # A row cell is one row tall and has neighbours on every side, so its
     # pins stand inside it and its LEF is a CORE macro on the site.
     variable row_cell 0
+
+    # Pins that the network names as outputs
+    variable outputs {}
 }
 
 # Grid units
@@ -108,6 +111,13 @@ proc slice::dimensions {grid_um} {
     dict set size activ_strip [expr {int(ceil($rules::activ_min_area / $template::tap_height / [dict get $size grid_um]))}]
     dict set size track_pitch [expr {[dict get $size wire] + [dict get $size wire_space]}]
     dict set size track_margin [expr {[dict get $size pad] + [dict get $size wire_space] + $via / 2}]
+
+    # Hold a row cell's Metal2 clear of the power grid's vias on its rails
+    variable row_cell
+    if {$row_cell} {
+        set clear [slice::units [expr {$template::rail_via_pad_reach + $rules::metal_space}]]
+        dict set size track_margin [expr {max([dict get $size track_margin], $clear + [dict get $size pad])}]
+    }
     set span [expr {[dict get $size row] - 2 * [dict get $size track_margin]}]
     dict set size tracks [expr {$span / [dict get $size track_pitch] + 1}]
     return $size
