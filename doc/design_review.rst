@@ -40,6 +40,12 @@ The runs named here are:
    vector from SN and TN at each pair of rails with the output latch set
    against the result, and the closest vectors after 1 us of E low.
 
+``enable order bench``
+   ``bench/enbuf_order.tcl``, run by ``signoff run`` as bench ``enbuf_order``
+   on the extracted enbuf_x2 at both corners: five drivers with E and EB
+   under different loads, and the time from each 50% crossing of E to the
+   opposite crossing of EB on both edges of A.
+
 ``characteriser``
    ``char/characterise.tcl``, run by ``make`` on the extracted gates at both
    corners. It writes the Liberty files in lib/, with delays, setup and hold,
@@ -712,6 +718,75 @@ offset bench's core_short_equalize row tries 1 ns only.
      - The gate run writes only its own three cells.
      - ``tests/test_klayout_lvs.tcl`` patches a copy of
        build/mag/crtl_core.mag, whose lines must be crtl_core's own.
+
+Row cells
+---------
+
+enbuf_x2 is the first row cell, and it changed the slice template in one
+place. The architecture puts every cell's Metal2 pins at its top and bottom
+edges, where the flipped cells of the rows above and below would meet them.
+A row cell instead stands its pins inside the row, keeps every signal wire
+inside its outline, widens by whole sites until its Metal3 tracks end inside
+its sides, and draws the kit's pSD band over its PMOS half (README, section
+Row cells). A reviewer who had no part in the change received the
+requirements of the enable driver and the changed plan, and worked its
+cases with KLayout runs of the kit's DRC and LVS decks on placed and routed
+blocks of enbuf_x2 among kit cells, OpenROAD placements under the platform's
+power grid, and ngspice runs of the schematic and extracted netlists at both
+corners. Its scripts were not kept in the repository. Rows W1 to W3 are its
+faults.
+
+The cases that passed in that review: enbuf_x2 beside itself and beside the
+kit's inv_1, nand2_1, buf_2, dfrbp_1, fill and decap cells, in every flip
+and in flipped rows above and below, and beside crtl_tg_maj3 as a stand-in
+for a counter macro, all clean in the kit's DRC. The router reached every pin
+with no violation. With 215 fF on each output the 20% to 80% transitions were
+0.207 to 0.234 ns at the slow corner, and 0.3 ns was reached at about 285 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix or reason
+     - test or run
+   * - W1
+     - critical
+     - Under a TopMetal1 stripe of the platform's power grid, the via stack
+       on each rail lands a Metal2 pad that reaches 0.145 um from the row
+       boundary. The cell's Metal2 started 0.31 um from the boundary, 0.165 um
+       from the pad against the 0.21 um of rule M2.b, and six enbuf_x2 placed
+       under two stripes gave 3 errors in the kit's DRC.
+     - A row cell keeps its Metal2 0.355 um or more from each row boundary
+       (gen/template.tcl, rail_via_pad_reach, and one Metal2 space). Pins now
+       run from 0.355 to 3.425 um.
+     - ``tests/test_row_layout.tcl`` (every Metal2 of the LEF clear of the
+       pads), and signoff's routed check on the block.
+   * - W2
+     - major
+     - EB came from A through one more stage than E, so its order against E
+       followed the loads. With 215 fF on E and 10 fF on EB, EB fell 16 ps
+       (typical) and 24 ps (slow) before E rose on the extracted netlist. A
+       counter's reset opens as EB falls, and its tails start with E, so the
+       reset could open first.
+     - EB is driven from E itself, so it crosses only after E has. On the
+       extracted netlist EB follows E by 25 ps (typical) and 43 ps (slow) at
+       the least, with E at 20 fF and EB at 5 fF. The counter's own reset
+       hold is drawn with the counter.
+     - enable order bench (project row enbuf_x2_order, at least 0 ps, E and
+       EB from 5 to 300 fF, both edges, both corners), and the second
+       simulation in ``tests/test_enbuf_order.tcl``.
+   * - W3
+     - minor
+     - The row cell had no Liberty or Verilog model yet, so the flow warned
+       of a LEF master without a Liberty cell and could not time E and EB.
+       The kit's KLayout LVS of a block left enbuf_x2 unmatched until its
+       netlist's transistor calls were written as devices.
+     - enbuf_x2 has Liberty at both corners and a Verilog model from the
+       characteriser. The block's LVS is signoff's, which matches enbuf_x2.
+     - signoff's liberty, arcs and routed checks.
 
 Cases of the second review of the plan
 --------------------------------------
