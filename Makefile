@@ -9,6 +9,13 @@ crtl_tg_maj3_PARAMETERS := -weights "1 1 1" -threshold 2
 crtl_tg_and4_PARAMETERS := -weights "1 1 1 1" -threshold 4
 GATE_SOURCES := gen/sumweigh gen/network.tcl gen/schematic.tcl gen/verilog.tcl gen/netlist.sh char/liberty.tcl
 
+# Shared input networks of the counters, by their number of inputs
+SHARES := cap_share7 cap_share15
+cap_share7_INPUTS := 7
+cap_share15_INPUTS := 15
+SHARE_SOURCES := gen/sumweigh gen/network.tcl gen/schematic.tcl gen/netlist.sh
+BUILT += $(SHARES)
+
 # Corners of the specification's limits, one Liberty file each
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBERTY := $(CORNERS:%=build/lib/sumweigh_%.lib)
@@ -43,6 +50,28 @@ build/gds/$(1).gds build/lef/$(1).lef &: $(GATE_SOURCES) gen/template.tcl $(wild
 	gen/sumweigh gate $(1) $$($(1)_PARAMETERS) -views layout
 endef
 $(foreach gate,$(GATES),$(eval $(call gate_rules,$(gate))))
+
+# Shared input networks: schematics, netlists, layouts, GDS and LEF, and the
+# unit-capacitor report, which make views copies into doc
+define share_rules
+build/xschem/$(1).sch build/xschem/$(1).sym build/xschem/$(1).spice &: $(SHARE_SOURCES)
+	gen/sumweigh share $(1) -inputs $$($(1)_INPUTS) -views schematic
+
+build/gds/$(1).gds build/lef/$(1).lef &: $(SHARE_SOURCES) gen/template.tcl gen/layout/share.tcl \
+		gen/layout/slice.tcl gen/layout/draw.tcl gen/layout/build.tcl gen/layout/run_magic.sh
+	gen/sumweigh share $(1) -inputs $$($(1)_INPUTS) -views layout
+endef
+$(foreach share,$(SHARES),$(eval $(call share_rules,$(share))))
+
+all: build/doc/unit_capacitors.rst
+
+build/doc/unit_capacitors.rst: gen/sumweigh gen/network.tcl
+	gen/sumweigh units $@
+
+views: doc/unit_capacitors.rst
+
+doc/unit_capacitors.rst: build/doc/unit_capacitors.rst
+	cp $< $@
 
 # Magic layout, GDS and LEF
 layout: $(BUILT:%=build/gds/%.gds) $(BUILT:%=build/lef/%.lef)

@@ -101,13 +101,16 @@ proc network::on_grid {microns} {
 }
 
 # Unit capacitance for the largest node of M units, in fF, by the rule
-# Cu = swing C_load / ((VDD - swing) M) at the slow corner.
-proc network::unit_ff {largest} {
+# Cu = swing C_load / ((VDD - swing) M) at the slow corner. C_load is one
+# gate's unless a load in fF is given.
+proc network::unit_ff {largest {load ""}} {
     variable core_load_ff
     variable wiring_ff
     variable swing
     variable slow_vdd
-    set load [expr {$core_load_ff + $wiring_ff}]
+    if {$load eq ""} {
+        set load [expr {$core_load_ff + $wiring_ff}]
+    }
     return [expr {$swing * $load / (($slow_vdd - $swing) * $largest)}]
 }
 
@@ -301,4 +304,113 @@ proc network::devices {network} {
         [list MYBN nmos 1.00 0.13 1 YB L VSS VSS] \
         [list MYBP pmos 2.00 0.13 1 YB L VDD VDD]
     return $records
+}
+
+# Counters
+
+namespace eval network {
+    # Inputs and sum bits of each counter of this release
+    variable counter_sizes {3 2 7 3 15 4}
+}
+
+# Returns the counter's network by Minnick's scheme (sumweigh architecture,
+# section Counters) as a dict: every gate of both layers with its threshold,
+# its weights from the inputs and from the first layer, its units on I2 and
+# its balance, the unit-capacitor counts and the unit. With s the number of
+# ones, the first layer computes g_k = [s >= k] for every even k, and sum bit
+# j of the second layer subtracts 2^(j+1) for every g_k with k a multiple of
+# 2^(j+1). The top sum bit is a first-layer gate. Every input has weight 1
+# on the shared I1, and every threshold is 1 or more, so I1 holds one unit
+# per input and each gate's threshold goes on its own I2.
+proc network::counter {inputs} {
+    variable counter_sizes
+    variable core_load_ff
+    variable wiring_ff
+
+    if {![regexp {^[0-9]+$} $inputs]} {
+        refuse inputs "'$inputs' is not a whole number of inputs"
+    }
+    set inputs [scan $inputs %d]
+    if {$inputs == 31} {
+        refuse inputs "31 inputs belong to the next release, whose (31,5) counter needs offset cancellation or a wider swing"
+    }
+    if {![dict exists $counter_sizes $inputs]} {
+        refuse inputs "$inputs inputs, but this release builds counters of 3, 7 and 15 inputs only"
+    }
+    set bits [dict get $counter_sizes $inputs]
+    set top [expr {1 << ($bits - 1)}]
+    set data {}
+    for {set index 0} {$index < $inputs} {incr index} {
+        lappend data A$index
+    }
+
+    # First layer
+    set gates {}
+    for {set k 2} {$k < $inputs} {incr k 2} {
+        set weights [lmap input $data {list $input 1}]
+        lappend gates [dict create name g$k layer 1 threshold $k weights $weights \
+            output [expr {$k == $top ? "S[expr {$bits - 1}]" : ""}]]
+    }
+
+    # Second layer
+    for {set bit 0} {$bit < $bits - 1} {incr bit} {
+        set step [expr {1 << ($bit + 1)}]
+        set weights [lmap input $data {list $input 1}]
+        for {set k $step} {$k < $inputs} {incr k $step} {
+            lappend weights [list g$k [expr {-$step}]]
+        }
+        lappend gates [dict create name s$bit layer 2 threshold [expr {1 << $bit}] weights $weights output S$bit]
+    }
+
+    # Units of each I2: T - 1/2 on ONE and the negative weights
+    set larger $inputs
+    set counted {}
+    foreach gate $gates {
+        set negative 0
+        foreach pair [dict get $gate weights] {
+            if {[lindex $pair 1] < 0} {
+                incr negative [expr {-[lindex $pair 1]}]
+            }
+        }
+        set units [expr {[dict get $gate threshold] - 0.5 + $negative}]
+        dict set gate i2_units $units
+        set larger [expr {max($larger, $units)}]
+        lappend counted $gate
+    }
+
+    # Balance of every node to the largest
+    set gates {}
+    set units $inputs
+    foreach gate $counted {
+        dict set gate balance_units [expr {$larger - [dict get $gate i2_units]}]
+        set units [expr {$units + [dict get $gate i2_units]}]
+        lappend gates $gate
+    }
+    set balanced [expr {$larger * (1 + [llength $gates])}]
+
+    # Unit: the shared I1 carries every gate's crtl_core input and its riser
+    set load [expr {[llength $gates] * ($core_load_ff + $wiring_ff)}]
+    set unit_side [side [unit_ff $larger $load]]
+
+    return [dict create inputs $inputs bits $bits gates $gates shared_units $inputs \
+        i1_balance_units [expr {$larger - $inputs}] units $units balanced_units $balanced \
+        load_ff $load unit_side $unit_side unit_ff [mim_ff $unit_side]]
+}
+
+# Shared input network
+
+# Returns cap_share's network as a dict: one unit from each input's bottom
+# plate A0 ... A(n-1) to the shared top plate SUM, which is the counter's I1.
+proc network::share {name inputs} {
+    check_name $name
+    set counter [counter $inputs]
+    if {[dict get $counter i1_balance_units] != 0} {
+        refuse inputs "an I2 of the counter holds more units than I1, so cap_share would need balance units"
+    }
+    set side [dict get $counter unit_side]
+    set data [lmap pair [dict get [lindex [dict get $counter gates] 0] weights] {lindex $pair 0}]
+    set capacitors [lmap input $data {dict create name C$input top SUM bottom $input side $side kind unit}]
+    return [dict create name $name inputs $data unit_side $side unit_ff [dict get $counter unit_ff] \
+        load_ff [dict get $counter load_ff] capacitors $capacitors pins [concat $data SUM VDD VSS] \
+        directions {SUM inout} counter $counter]
 }

@@ -25,6 +25,9 @@ namespace eval schematic {
     # Run a stub to the right past the size text that the kit's symbols print
     # there, so that a bulk label stays readable.
     variable stub_right 60
+
+    # Directions that the cell being written names for its ports
+    variable directions {}
 }
 
 proc schematic::fail {message} {
@@ -163,9 +166,6 @@ proc schematic::mos_instances {cell devices} {
                 spiceprefix X] \
             nets [dict create D $drain G $gate S $source B $bulk]]
     }
-    if {[llength $instances] == 0} {
-        fail "$cell: the network has no devices"
-    }
     return $instances
 }
 
@@ -221,8 +221,12 @@ proc schematic::subcell_instances {cell records} {
 
 # Name a port's direction as the pin table of the sumweigh architecture,
 # section Cells, does: supplies are inout, results are outputs and every
-# other pin is an input.
+# other pin is an input, unless the cell names the port's direction itself.
 proc schematic::direction {port} {
+    variable directions
+    if {[dict exists $directions $port]} {
+        return [dict get $directions $port]
+    }
     if {$port in {VDD VSS}} {
         return inout
     }
@@ -533,14 +537,26 @@ proc schematic::write_views {network folder} {
 }
 
 # Write <cell>.sch and <cell>.sym from device, capacitor and subcell records,
-# or nothing if any record is bad.
-proc schematic::write_cell {cell ports devices capacitors subcells source folder} {
+# or nothing if any record is bad. Directions, pairs of a port and in, out or
+# inout, name a port's direction where the rule by name does not fit.
+proc schematic::write_cell {cell ports devices capacitors subcells source folder {named {}}} {
     puts "schematic: $cell from $source, [llength $devices] transistors, [llength $capacitors] capacitors,\
         [llength $subcells] subcells, [llength $ports] pins"
 
     set instances [concat [mos_instances $cell $devices] [capacitor_instances $cell $capacitors] \
         [subcell_instances $cell $subcells]]
+    if {[llength $instances] == 0} {
+        fail "$cell: the network has no devices"
+    }
     check_ports $cell $ports $instances
+    if {[catch {dict size $named}]} {
+        fail "$cell: directions '$named' are not pairs of a port and a direction"
+    }
+    dict for {port way} $named {
+        if {$port ni $ports || $way ni {in out inout}} {
+            fail "$cell: direction '$way' of '$port' names no pin or no direction (in, out or inout)"
+        }
+    }
 
     # Read the pin positions of every symbol used
     set search [list [kit_library] $folder]
@@ -557,8 +573,15 @@ proc schematic::write_cell {cell ports devices capacitors subcells source folder
         }
     }
 
-    set schematic [schematic_text $cell $ports $instances $symbols $source]
-    set symbol [symbol_text $cell $ports $source]
+    variable directions $named
+    set failed [catch {
+        set schematic [schematic_text $cell $ports $instances $symbols $source]
+        set symbol [symbol_text $cell $ports $source]
+    } message options]
+    set directions {}
+    if {$failed} {
+        return -options $options $message
+    }
 
     # Write both views beside their final names first, so that a failure
     # leaves the old views in place.
