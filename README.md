@@ -25,6 +25,14 @@ The characteriser, `char/characterise.tcl`, runs ngspice on the netlists that `s
 
 It writes the network, the xschem schematic and netlist, the Magic layout, GDS, LEF and a Verilog model under build/. crtl_core must be built first, which `make` does. With `-liberty FILE`, the Verilog model takes its delays, setup, hold and pulse widths from that Liberty file, as `make` does for the library's gates with the typical corner's file. The library's own gates and their parameters are listed in the Makefile. doc/crtl_tg.rst is the gates' datasheet.
 
+## Generating a shared input network
+
+`gen/sumweigh share` draws cap_share, the unit capacitors of a counter's shared I1, from the counter's number of inputs:
+
+    gen/sumweigh share cap_share7 -inputs 7
+
+It writes the same views as a gate but the Verilog model, and it refuses any counter but 3, 7 and 15 inputs. `gen/sumweigh units FILE` writes the unit-capacitor report of the counters, which `make` builds as build/doc/unit_capacitors.rst. doc/cap_share.rst is the cells' datasheet.
+
 ## Tools you need
 
 | tool | used for |
