@@ -122,7 +122,10 @@ proc share::build {network} {
         dict lappend units [dict get $capacitor bottom] [slice::units [dict get $capacitor side]]
     }
     dict for {net sides} $units {
-        if {$net ni [dict get $network inputs] || [llength $sides] != 1} {
+        if {$net ni [dict get $network inputs]} {
+            error "a unit has its bottom plate on $net, which is no input"
+        }
+        if {[llength $sides] != 1} {
             error "$net carries [llength $sides] units; cap_share draws one unit on each input"
         }
     }
