@@ -25,6 +25,9 @@ namespace eval schematic {
     # Run a stub to the right past the size text that the kit's symbols print
     # there, so that a bulk label stays readable.
     variable stub_right 60
+
+    # Directions that the cell being written names for its ports
+    variable directions {}
 }
 
 proc schematic::fail {message} {
@@ -163,9 +166,6 @@ proc schematic::mos_instances {cell devices} {
                 spiceprefix X] \
             nets [dict create D $drain G $gate S $source B $bulk]]
     }
-    if {[llength $instances] == 0} {
-        fail "$cell: the network has no devices"
-    }
     return $instances
 }
 
@@ -221,33 +221,19 @@ proc schematic::subcell_instances {cell records} {
 
 # Name a port's direction as the pin table of the sumweigh architecture,
 # section Cells, does: supplies are inout, results are outputs and every
-# other pin is an input. A pin that reaches transistor drains and sources
-# only, as an enable driver's E and EB do, is an output too.
+# other pin is an input, unless the cell names the port's direction itself.
 proc schematic::direction {port} {
-    variable driven
+    variable directions
+    if {[dict exists $directions $port]} {
+        return [dict get $directions $port]
+    }
     if {$port in {VDD VSS}} {
         return inout
     }
-    if {$port in {D DB Y YB} || [regexp {^S[0-9]+$} $port] || $port in $driven} {
+    if {$port in {D DB Y YB} || [regexp {^S[0-9]+$} $port]} {
         return out
     }
     return in
-}
-
-proc schematic::driven_ports {ports devices} {
-    variable fields
-    set gates {}
-    set diffusions {}
-    foreach record $devices {
-        foreach field $fields value $record {
-            if {$field eq "gate"} {
-                lappend gates $value
-            } elseif {$field in {drain source}} {
-                lappend diffusions $value
-            }
-        }
-    }
-    return [lmap port $ports {expr {$port in $diffusions && $port ni $gates ? $port : [continue]}}]
 }
 
 proc schematic::check_ports {cell ports instances} {
@@ -534,7 +520,8 @@ proc schematic::load_network {path} {
             fail "network file $path defines no ${cell}::$variable"
         }
     }
-    return [list $cell [set ::${cell}::pins] [set ::${cell}::devices]]
+    set outputs [expr {[info exists ::${cell}::outputs] ? [set ::${cell}::outputs] : {}}]
+    return [list $cell [set ::${cell}::pins] [set ::${cell}::devices] $outputs]
 }
 
 proc schematic::write_file {path text} {
@@ -544,22 +531,35 @@ proc schematic::write_file {path text} {
 }
 
 # Write <cell>.sch and <cell>.sym into a folder from a network file, or
-# nothing if any record is bad.
+# nothing if any record is bad. The file may name the cell's outputs, which
+# the rule by name does not find.
 proc schematic::write_views {network folder} {
-    lassign [load_network $network] cell ports devices
-    return [write_cell $cell $ports $devices {} {} $network $folder]
+    lassign [load_network $network] cell ports devices outputs
+    set named [concat {*}[lmap port $outputs {list $port out}]]
+    return [write_cell $cell $ports $devices {} {} $network $folder $named]
 }
 
 # Write <cell>.sch and <cell>.sym from device, capacitor and subcell records,
-# or nothing if any record is bad.
-proc schematic::write_cell {cell ports devices capacitors subcells source folder} {
-    variable driven [driven_ports $ports $devices]
+# or nothing if any record is bad. Directions, pairs of a port and in, out or
+# inout, name a port's direction where the rule by name does not fit.
+proc schematic::write_cell {cell ports devices capacitors subcells source folder {named {}}} {
     puts "schematic: $cell from $source, [llength $devices] transistors, [llength $capacitors] capacitors,\
         [llength $subcells] subcells, [llength $ports] pins"
 
     set instances [concat [mos_instances $cell $devices] [capacitor_instances $cell $capacitors] \
         [subcell_instances $cell $subcells]]
+    if {[llength $instances] == 0} {
+        fail "$cell: the network has no devices"
+    }
     check_ports $cell $ports $instances
+    if {[catch {dict size $named}]} {
+        fail "$cell: directions '$named' are not pairs of a port and a direction"
+    }
+    dict for {port way} $named {
+        if {$port ni $ports || $way ni {in out inout}} {
+            fail "$cell: direction '$way' of '$port' names no pin or no direction (in, out or inout)"
+        }
+    }
 
     # Read the pin positions of every symbol used
     set search [list [kit_library] $folder]
@@ -576,8 +576,15 @@ proc schematic::write_cell {cell ports devices capacitors subcells source folder
         }
     }
 
-    set schematic [schematic_text $cell $ports $instances $symbols $source]
-    set symbol [symbol_text $cell $ports $source]
+    variable directions $named
+    set failed [catch {
+        set schematic [schematic_text $cell $ports $instances $symbols $source]
+        set symbol [symbol_text $cell $ports $source]
+    } message options]
+    set directions {}
+    if {$failed} {
+        return -options $options $message
+    }
 
     # Write both views beside their final names first, so that a failure
     # leaves the old views in place.
