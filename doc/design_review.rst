@@ -788,6 +788,67 @@ with no violation. With 215 fF on each output the 20% to 80% transitions were
        characteriser. The block's LVS is signoff's, which matches enbuf_x2.
      - signoff's liberty, arcs and routed checks.
 
+Shared input networks
+---------------------
+
+cap_share7 and cap_share15 were drawn by the architecture's rules, and their
+build showed four cases, rows U1 to U4. The runs named are signoff's checks
+on the two cells and the capshare benches (``bench/capshare.tcl``, run by
+``signoff run`` as benches ``capshare7`` and ``capshare15`` on the extracted
+cells at both corners: each input stepped in turn with SUM held at 0 V, and
+its coupling taken from the charge into SUM).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix or reason
+     - test or run
+   * - U1
+     - major
+     - The architecture's budgets take C_load on the shared I1 as about 110 fF
+       for (7,3) and 210 fF for (15,4). With crtl_core's 52 fF and a 4 fF
+       riser for each gate, the unit rule gives 280 fF and 560 fF, and units
+       of 34.5 fF and 32.2 fF, about 2.7 times the architecture's 12 to 13 fF.
+       The margin in millivolts stays, but the array of cnt154_s grows to
+       about 6,000 um2 and the plate drivers' energy by the same factor.
+     - None in cap_share, which follows the rule. The unit shrinks with the
+       comparator's third revision, whose input pair is smaller. The area
+       study reports the array as drawn.
+     - ``tests/test_counter.tcl`` (unit of each counter) and the unit
+       capacitor report, doc/unit_capacitors.rst.
+   * - U2
+     - minor
+     - SUM carries 8.7 fF (cap_share7) and 11.8 fF (cap_share15) of its own
+       wiring to the supplies, and each input couples 0.64 fF to SUM beyond
+       its MIM. The unit rule leaves both out, which lowers the swing by about
+       2%.
+     - None yet. The counters' margin benches measure the swing as drawn, and
+       their calibration places each threshold on it.
+     - capshare benches (coupling of each input), and the margin benches of
+       the counters when they are built.
+   * - U3
+     - minor
+     - The capshare rows run nominal devices on a regular extraction, so they
+       catch a missing or wrongly sized unit but not the MIM mismatch, about
+       0.21% sigma a unit by the kit's coefficient, worked by hand and not
+       simulated.
+     - None. The counters' offset and margin budgets carry the mismatch.
+     - capshare benches, and the [[fault]] entries cap_share_unit_dropped
+       (layout patch caught by lvs, network patch by capshare7).
+   * - U4
+     - minor
+     - A comment in gen/layout/gate.tcl said that Magic's abstract obstructs
+       TopVia1 over a gate's MIM array. It obstructs the metals only, so the
+       gates' LEF has no cut obstruction.
+     - The comment now says so. A via on TopVia1 needs Metal5 and TopMetal1,
+       which are both obstructed over the whole gate, so no router can place
+       one there. cap_share adds the TopVia1 obstruction itself.
+     - signoff's lef check on every cell, and the routed check.
+
 Cases of the second review of the plan
 --------------------------------------
 

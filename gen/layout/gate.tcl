@@ -504,8 +504,9 @@ proc gate::write_views {name mag gds lef} {
     gds write $gds
     puts "$name: wrote $gds"
 
-    # Magic's abstract obstructs every layer over the whole cell but for the
-    # pins, which covers the MIM array on Metal5, TopVia1 and TopMetal1.
+    # Magic's abstract obstructs every metal over the whole cell but for the
+    # pins, which covers the MIM array on Metal5 and TopMetal1. It leaves out
+    # the cut layers, so no TopVia1 obstruction is written.
     lef write $lef -hide
     set channel [open $lef]
     set text [read $channel]
