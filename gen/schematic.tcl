@@ -221,15 +221,33 @@ proc schematic::subcell_instances {cell records} {
 
 # Name a port's direction as the pin table of the sumweigh architecture,
 # section Cells, does: supplies are inout, results are outputs and every
-# other pin is an input.
+# other pin is an input. A pin that reaches transistor drains and sources
+# only, as an enable driver's E and EB do, is an output too.
 proc schematic::direction {port} {
+    variable driven
     if {$port in {VDD VSS}} {
         return inout
     }
-    if {$port in {D DB Y YB} || [regexp {^S[0-9]+$} $port]} {
+    if {$port in {D DB Y YB} || [regexp {^S[0-9]+$} $port] || $port in $driven} {
         return out
     }
     return in
+}
+
+proc schematic::driven_ports {ports devices} {
+    variable fields
+    set gates {}
+    set diffusions {}
+    foreach record $devices {
+        foreach field $fields value $record {
+            if {$field eq "gate"} {
+                lappend gates $value
+            } elseif {$field in {drain source}} {
+                lappend diffusions $value
+            }
+        }
+    }
+    return [lmap port $ports {expr {$port in $diffusions && $port ni $gates ? $port : [continue]}}]
 }
 
 proc schematic::check_ports {cell ports instances} {
@@ -535,6 +553,7 @@ proc schematic::write_views {network folder} {
 # Write <cell>.sch and <cell>.sym from device, capacitor and subcell records,
 # or nothing if any record is bad.
 proc schematic::write_cell {cell ports devices capacitors subcells source folder} {
+    variable driven [driven_ports $ports $devices]
     puts "schematic: $cell from $source, [llength $devices] transistors, [llength $capacitors] capacitors,\
         [llength $subcells] subcells, [llength $ports] pins"
 
