@@ -7,6 +7,10 @@ BUILT := crtl_core crtl_tg_maj3 crtl_tg_and4
 GATES := crtl_tg_maj3 crtl_tg_and4
 crtl_tg_maj3_PARAMETERS := -weights "1 1 1" -threshold 2
 crtl_tg_and4_PARAMETERS := -weights "1 1 1 1" -threshold 4
+
+# Enable drivers, characterised on signoff's own extraction beside the gates
+DRIVERS := enbuf_x2
+
 GATE_SOURCES := gen/sumweigh gen/network.tcl gen/schematic.tcl gen/verilog.tcl gen/netlist.sh char/liberty.tcl
 
 # Corners of the specification's limits, one Liberty file each
@@ -21,7 +25,7 @@ all: schematics layout liberty verilog
 # xschem views and netlists
 schematics: $(BUILT:%=build/xschem/%.spice)
 
-verilog: $(GATES:%=build/verilog/%.v)
+verilog: $(GATES:%=build/verilog/%.v) $(DRIVERS:%=build/verilog/%.v)
 
 build/xschem/crtl_core.sch build/xschem/crtl_core.sym &: gen/schematic.tcl gen/crtl_core.tcl
 	tclsh gen/schematic.tcl gen/crtl_core.tcl build/xschem
@@ -61,15 +65,23 @@ build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
 build/reduced/%.spice: build/extracted/%.spice char/reduce.tcl
 	tclsh char/reduce.tcl $< $@
 
-liberty: $(LIBERTY) build/doc/crtl_tg_tables.rst
+liberty: $(LIBERTY) build/doc/crtl_tg_tables.rst build/doc/enbuf_tables.rst
 
 $(LIBERTY) &: $(GATES:%=build/reduced/%.spice) $(GATES:%=build/lef/%.lef) $(wildcard char/*.tcl) \
-		signoff/sumweigh.limits.toml
-	tclsh char/characterise.tcl -jobs $(JOBS) -out build/lib $(GATES)
+		$(DRIVERS:%=build/extracted/%.spice) $(DRIVERS:%=build/lef/%.lef) signoff/sumweigh.limits.toml
+	tclsh char/characterise.tcl -jobs $(JOBS) -out build/lib $(GATES) $(DRIVERS)
 
 # Datasheet tables from the Liberty files
 build/doc/crtl_tg_tables.rst: $(LIBERTY) char/datasheet.tcl char/liberty.tcl gen/verilog.tcl
 	tclsh char/datasheet.tcl $@ $(LIBERTY)
+
+build/doc/enbuf_tables.rst: $(LIBERTY) char/datasheet.tcl char/liberty.tcl gen/verilog.tcl
+	tclsh char/datasheet.tcl -drivers $@ $(LIBERTY)
+
+# Driver models with the typical corner's delays at the design load
+$(DRIVERS:%=build/verilog/%.v): build/verilog/%.v: gen/driver.tcl gen/verilog.tcl char/liberty.tcl \
+		build/lib/sumweigh_typ_1p20V_25C.lib
+	tclsh gen/driver.tcl $* build/lib/sumweigh_typ_1p20V_25C.lib $@
 
 # Layout pictures of the datasheets, written into doc/images
 pictures: $(GATES:%=build/gds/%.gds) gen/layout/picture.py
@@ -79,7 +91,8 @@ pictures: $(GATES:%=build/gds/%.gds) gen/layout/picture.py
 # Copy the built LEF and xschem views over the committed ones. It is not part
 # of all, since the sign-off compares the committed views with the built ones.
 views: $(BUILT:%=build/lef/%.lef) $(BUILT:%=build/xschem/%.sch) $(BUILT:%=build/xschem/%.sym) \
-		$(GATES:%=build/verilog/%.v) $(LIBERTY) build/doc/crtl_tg_tables.rst
+		$(GATES:%=build/verilog/%.v) $(LIBERTY) build/doc/crtl_tg_tables.rst \
+		$(DRIVERS:%=build/verilog/%.v) build/doc/enbuf_tables.rst
 	cp $(BUILT:%=build/lef/%.lef) lef/
 	cp $(BUILT:%=build/xschem/%.sch) $(BUILT:%=build/xschem/%.sym) xschem/
 	mkdir -p verilog
@@ -87,6 +100,8 @@ views: $(BUILT:%=build/lef/%.lef) $(BUILT:%=build/xschem/%.sch) $(BUILT:%=build/
 	mkdir -p lib
 	cp $(LIBERTY) lib/
 	cp build/doc/crtl_tg_tables.rst doc/
+	cp $(DRIVERS:%=build/verilog/%.v) verilog/
+	cp build/doc/enbuf_tables.rst doc/
 
 # unit tests, then the sign-off
 test:

@@ -8,13 +8,16 @@
 # and writes one Liberty file a corner, FOLDER/sumweigh_CORNER.lib. Each run
 # has its own folder under build/char and one thread, and up to N runs go at
 # once. The function, weights and inputs come from the cell's network,
-# build/net/CELL.tcl, which gen/sumweigh wrote.
+# build/net/CELL.tcl, which gen/sumweigh wrote. Enable drivers have no
+# network and no merged netlist, and char/driver.tcl characterises them on
+# signoff's own extraction, build/extracted/CELL.spice.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here measure.tcl]
 source [file join $here deck.tcl]
 source [file join $here liberty.tcl]
+source [file join $here driver.tcl]
 fconfigure stdout -buffering line
 
 namespace eval char {
@@ -243,16 +246,7 @@ proc char::context {cell corner out} {
             error "subcircuit $cell of $netlist has no port $port"
         }
     }
-    set lef [file join $root build lef $cell.lef]
-    if {![file readable $lef]} {
-        error "$lef can't be read; run make first"
-    }
-    set channel [open $lef]
-    set lef_text [read $channel]
-    close $channel
-    if {![regexp {\mSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $lef_text -> width height]} {
-        error "$lef gives no SIZE"
-    }
+    set area [area [file join $root build lef $cell.lef]]
     set folder [file join $out [dict get $corner name] $cell]
     file mkdir $folder
     write_file [file join $folder header.spice] [header $corner]
@@ -268,8 +262,21 @@ proc char::context {cell corner out} {
     return [dict create cell $cell corner [dict get $corner name] ports $ports inputs $inputs \
         weights [dict get $network weights] threshold [dict get $network threshold] \
         header [file join $folder header.spice] netlist $netlist vdd [dict get $corner vdd] \
-        load $::char::nominal_load folder $folder heaviest $heaviest \
-        area [expr {$width * $height}]]
+        load $::char::nominal_load folder $folder heaviest $heaviest area $area]
+}
+
+# Area from the LEF's SIZE, in square um
+proc char::area {lef} {
+    if {![file readable $lef]} {
+        error "$lef can't be read; run make first"
+    }
+    set channel [open $lef]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\mSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
+        error "$lef gives no SIZE"
+    }
+    return [expr {$width * $height}]
 }
 
 # Outcome of each evaluation
@@ -1086,11 +1093,20 @@ proc char::main {arguments} {
     set contexts {}
     foreach corner $corners {
         foreach cell $cells {
+            if {[is_driver $cell]} {
+                if {[catch {driver_context $cell $corner $runs} context]} {
+                    fail "$cell: $context"
+                }
+                lappend contexts $context
+                puts "characteriser: $cell at [dict get $corner name], an enable driver"
+                if {[catch {driver $context} problem]} {
+                    fail "$cell at [dict get $corner name]: $problem"
+                }
+                continue
+            }
             if {[catch {context $cell $corner $runs} context]} {
                 fail "$cell: $context"
             }
-            dict set context corner_record [dict merge $corner [dict create slews [lmap slew $slews {expr {$slew * 1e9}}] \
-                loads [lmap load $loads {expr {$load * 1e12}}]]]
             lappend contexts $context
             puts "characteriser: $cell at [dict get $corner name], inputs measured for their group: [dict values [dict get $context heaviest]]"
             if {[catch {
@@ -1128,12 +1144,14 @@ proc char::main {arguments} {
             if {[dict get $context corner] ne [dict get $corner name]} {
                 continue
             }
-            if {[catch {record $context} record]} {
+            set writer [expr {[is_driver [dict get $context cell]] ? "driver_record" : "record"}]
+            if {[catch {$writer $context} record]} {
                 fail $record
             }
             lappend records $record
-            set corner_record [dict get $context corner_record]
         }
+        set corner_record [dict merge $corner [dict create slews [lmap slew $slews {expr {$slew * 1e9}}] \
+            loads [lmap load $loads {expr {$load * 1e12}}]]]
         set name sumweigh_[dict get $corner name]
         set path [file join $out $name.lib]
         write_file $path [liberty::text $name $corner_record $records char/characterise.tcl]

@@ -1,10 +1,11 @@
 # Datasheet tables from Liberty
 
-# Usage: tclsh char/datasheet.tcl OUT.rst LIBERTY ...
+# Usage: tclsh char/datasheet.tcl [-drivers] OUT.rst LIBERTY ...
 #
 # Writes reStructuredText tables of the threshold gates' timing, constraints,
 # capacitance, energy and leakage, one column a corner, read from the Liberty
 # files that char/characterise.tcl wrote. doc/crtl_tg.rst includes the file.
+# With -drivers, the tables are the enable drivers' instead, for doc/enbuf.rst.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
@@ -98,6 +99,93 @@ proc datasheet::figures {library name} {
         leakage_high [mean $high] leakage_low [mean $low]]
 }
 
+# Figures of one enable driver in one library, at the middle transition of
+# the grid and the design load
+proc datasheet::driver_figures {library name} {
+    set cell [liberty::child $library cell $name]
+    set timing [verilog::driver_timing [list $library] $name]
+    set template [liberty::child $library lu_table_template driver_template]
+    set loads [regexp -all -inline {[^\s,]+} [liberty::attribute $template index_2]]
+    set point [expr {$verilog::slew_index * [llength $loads] + [lsearch -exact $loads [dict get $timing load]]}]
+    set figures [dict create timing $timing area [liberty::attribute $cell area] energy 0.0]
+    foreach output {E EB} {
+        set pin [liberty::child $cell pin $output]
+        set arc [verilog::arc $pin A combinational]
+        foreach kind {rise_transition fall_transition} {
+            dict set figures slews $output $kind [lindex [liberty::values [liberty::child $arc $kind driver_template]] $point]
+        }
+        dict set figures max_capacitance_[string tolower $output] [liberty::attribute $pin max_capacitance]
+
+        # Both outputs share each edge's energy
+        set power [lindex [liberty::children $pin internal_power] 0]
+        if {$power eq ""} {
+            error "$output has no internal power"
+        }
+        foreach kind {rise_power fall_power} {
+            dict set figures energy [expr {[dict get $figures energy] + [liberty::values [liberty::child $power $kind scalar]]}]
+        }
+    }
+    dict set figures capacitance_a [liberty::attribute [liberty::child $cell pin A] capacitance]
+    foreach group [liberty::children $cell leakage_power] {
+        dict set figures leakage,[liberty::attribute $group when] [liberty::attribute $group value]
+    }
+    foreach when {!A A} {
+        if {![dict exists $figures leakage,$when]} {
+            error "no leakage state $when"
+        }
+    }
+    return $figures
+}
+
+proc datasheet::driver_tables {names corners figures} {
+    set header [list cell {*}$corners]
+    set rows {}
+    foreach name $names {
+        foreach output {E EB} {
+            foreach edge {rise fall} index {0 1} {
+                set row [list "$name, A to $output, $output $edge (ns)"]
+                foreach corner $corners {
+                    lappend row [format %.3f [lindex [dict get $figures $name $corner timing delays $output] $index]]
+                }
+                lappend rows $row
+            }
+        }
+        foreach output {E EB} {
+            foreach kind {rise_transition fall_transition} edge {rise fall} {
+                set row [list "$name, $output $edge transition (ns)"]
+                foreach corner $corners {
+                    lappend row [format %.3f [dict get $figures $name $corner slews $output $kind]]
+                }
+                lappend rows $row
+            }
+        }
+    }
+    set first [dict get $figures [lindex $names 0] [lindex $corners 0] timing]
+    set sections [list [table "Delay from 50% of A to 50% of the output and output transition, 20% to 80%,\
+        at [dict get $first slew] ns on A and [format %g [expr {[dict get $first load] * 1000}]] fF on E and EB" $header $rows]]
+
+    set rows {}
+    foreach name $names {
+        foreach {label key scale format} {
+            "largest load on E (fF)" max_capacitance_e 1000 %.0f
+            "largest load on EB (fF)" max_capacitance_eb 1000 %.0f
+            "A capacitance (fF)" capacitance_a 1000 %.2f
+            "energy of a rise and a fall of A (fJ)" energy 1000 %.1f
+            "leakage, A low (nW)" leakage,!A 1e-3 %.2f
+            "leakage, A high (nW)" leakage,A 1e-3 %.2f
+            "area (um2)" area 1 %.2f
+        } {
+            set row [list "$name, $label"]
+            foreach corner $corners {
+                lappend row [format $format [expr {[dict get $figures $name $corner $key] * $scale}]]
+            }
+            lappend rows $row
+        }
+    }
+    lappend sections [table "Load, capacitance, energy, leakage and area" $header $rows]
+    return $sections
+}
+
 proc datasheet::mean {values} {
     if {[llength $values] == 0} {
         error "no leakage states to average"
@@ -106,8 +194,12 @@ proc datasheet::mean {values} {
 }
 
 proc datasheet::main {arguments} {
+    set drivers [expr {[lindex $arguments 0] eq "-drivers"}]
+    if {$drivers} {
+        set arguments [lrange $arguments 1 end]
+    }
     if {[llength $arguments] < 2} {
-        fail "usage: tclsh char/datasheet.tcl OUT.rst LIBERTY ..."
+        fail "usage: tclsh char/datasheet.tcl \[-drivers\] OUT.rst LIBERTY ..."
     }
     set arguments [lassign $arguments out]
     set libraries {}
@@ -126,22 +218,31 @@ proc datasheet::main {arguments} {
         lappend libraries $library
         set corner [regsub {^sumweigh_} [lindex $library 1] ""]
         lappend corners $corner
+        # A gate is clocked, a driver is not
         foreach cell [liberty::children $library cell] {
-            if {[lindex $cell 1] ni $names} {
+            set clocked [expr {[llength [liberty::children $cell ff]] > 0}]
+            if {$clocked != $drivers && [lindex $cell 1] ni $names} {
                 lappend names [lindex $cell 1]
             }
         }
+    }
+    if {[llength $names] == 0} {
+        fail "[join $arguments {, }] hold no [expr {$drivers ? "enable drivers" : "threshold gates"}]"
     }
 
     # Figures by cell and corner
     set figures {}
     foreach name $names {
         foreach library $libraries corner $corners {
-            if {[catch {figures $library $name} result]} {
+            if {[catch {[expr {$drivers ? "driver_figures" : "figures"}] $library $name} result]} {
                 fail "$name at $corner: $result"
             }
             dict set figures $name $corner $result
         }
+    }
+    if {$drivers} {
+        write $out $arguments [driver_tables $names $corners $figures]
+        return
     }
 
     set header [list cell]
@@ -220,7 +321,11 @@ proc datasheet::main {arguments} {
     }
     lappend sections [table "Capacitance, energy and static power" $header $rows]
 
-    set sources [lmap path $arguments {file tail $path}]
+    write $out $arguments $sections
+}
+
+proc datasheet::write {out paths sections} {
+    set sources [lmap path $paths {file tail $path}]
     set text ".. Generated by char/datasheet.tcl from [join $sources {, }]. Edit the characteriser, not this file.\n\n[join $sections \n\n]\n"
     file mkdir [file dirname $out]
     set channel [open $out w]

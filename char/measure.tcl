@@ -360,3 +360,51 @@ proc char::capacitance {charge swing edge} {
     }
     return $farads
 }
+
+# Largest load
+
+# Returns the largest load at which no transition of the tables exceeds the
+# limit, by straight lines between the grid's loads, or the grid's last load
+# when none does. Each table is a list of rows, one an input transition, of
+# values at the loads. A limit passed already at the first load is an error.
+proc char::max_load {loads tables limit} {
+    if {![string is double -strict $limit] || $limit <= 0} {
+        error "limit '$limit' is not a positive number"
+    }
+    if {[llength $tables] == 0} {
+        error "no transition tables"
+    }
+    set worst {}
+    foreach load $loads {
+        if {![string is double -strict $load]} {
+            error "load '$load' is not a number"
+        }
+        lappend worst -Inf
+    }
+    foreach table $tables {
+        foreach row $table {
+            if {[llength $row] != [llength $loads]} {
+                error "a row of [llength $row] values for [llength $loads] loads"
+            }
+            set index 0
+            foreach value $row {
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "transition '$value' is not a positive number"
+                }
+                lset worst $index [expr {max([lindex $worst $index], $value)}]
+                incr index
+            }
+        }
+    }
+    if {[lindex $worst 0] > $limit} {
+        error "the transition is [lindex $worst 0] already at the first load, above the limit of $limit"
+    }
+    foreach load $loads value $worst index [range 0 [llength $loads] 1] {
+        if {$value > $limit} {
+            set lighter [lindex $loads $index-1]
+            set below [lindex $worst $index-1]
+            return [expr {$lighter + ($limit - $below) / ($value - $below) * ($load - $lighter)}]
+        }
+    }
+    return [lindex $loads end]
+}
