@@ -162,13 +162,14 @@ proc char::driver {context} {
     set deck [driver_deck $context "[dict get $context cell] energy" $nominal_slew $load $cards]
     pool::submit [file join [dict get $context folder] energy] $deck [list char::driver_energy_done $context $load]
 
-    # Leakage of both states at the operating point
+    # Leakage of both states at the operating point, from VDD and from A,
+    # whose gates leak when it is high
     set lines [list "* [dict get $context cell] leakage" ".include \"[dict get $context header]\"" \
         ".include \"[dict get $context netlist]\"" "xdut [join [nodes [dict get $context ports]]] [dict get $context cell]" \
         "vvdd vdd 0 $vdd" "vvss vss 0 0" "va a 0 dc 0" $options ".control" "set noaskquit"]
     foreach state {0 1} {
-        lappend lines "alter va dc = [expr {$state * $vdd}]" "op" "let leak$state = i(vvdd)" "let e$state = v(e)" \
-            "let eb$state = v(eb)" "print leak$state e$state eb$state"
+        lappend lines "alter va dc = [expr {$state * $vdd}]" "op" "let leak$state = i(vvdd)" "let input$state = i(va)" \
+            "let e$state = v(e)" "let eb$state = v(eb)" "print leak$state input$state e$state eb$state"
     }
     lappend lines "quit" ".endc" ".end"
     pool::submit [file join [dict get $context folder] leakage] "[join $lines \n]\n" [list char::driver_leakage_done $context]
@@ -221,7 +222,7 @@ proc char::driver_energy_done {context load log} {
 
 proc char::driver_leakage_done {context log} {
     set vdd [dict get $context vdd]
-    set measures [measures $log {leak0 e0 eb0 leak1 e1 eb1}]
+    set measures [measures $log {leak0 input0 e0 eb0 leak1 input1 e1 eb1}]
     set leakage {}
     foreach state {0 1} when {!A A} {
         set e [level [dict get $measures e$state] $vdd]
@@ -229,7 +230,7 @@ proc char::driver_leakage_done {context log} {
         if {$e ne $state || $eb ne [expr {!$state}]} {
             error "the operating point with A = $state holds E = $e and EB = $eb"
         }
-        set watts [expr {-[dict get $measures leak$state] * $vdd}]
+        set watts [expr {-([dict get $measures leak$state] + $state * [dict get $measures input$state]) * $vdd}]
         if {$watts <= 0} {
             error "state $when draws no current from VDD"
         }
