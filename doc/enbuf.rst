@@ -1,0 +1,185 @@
+Enable driver enbuf_x2
+======================
+
+enbuf_x2 drives the enable of one layer of threshold gates. Its output E
+follows its input A, and its output EB is the complement of A. It is an
+ordinary row cell on the kit's CoreSite, so you place it in a standard-cell
+row beside the gates it drives.
+
+In a counter slice the second layer is held back by an enable driver. E1 and
+EB1 drive the first layer, and E2 and EB2 come from the driver, whose delay
+from A to E covers the first layer's slowest decision and the settling of the
+second layer's I2 nodes. Where no fixed delay covers both corners with room,
+A takes the first layer's completion instead, and the driver's delay then
+covers only the settling of the I2 nodes (sumweigh architecture, section
+Counters). The second layer's R, INT, SE and equalize follow E2 and EB2.
+enbuf_x2 is sized for the second layer of a (7,3) counter, whose E2 reaches
+three gates: S1, S0 and the delay gate crtl_dly.
+
+.. figure:: images/enbuf_x2.png
+   :width: 60%
+
+   enbuf_x2 as drawn, made from its GDS with ``klayout -zz`` by
+   ``make pictures``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - meaning
+   * - A
+     - input
+     - the enable to be driven
+   * - E
+     - output
+     - A, driven for the E pins of a layer of gates
+   * - EB
+     - output
+     - the complement of A
+   * - VDD, VSS
+     - inout
+     - supplies, on the Metal1 rails
+
+Operation
+---------
+
+Two inverters in series drive E, and three drive EB: A drives the node AN,
+AN drives E and the node AD, and AD drives EB. EB therefore lags E by one
+stage on both edges. The network is ``gen/enbuf_x2.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - input, output
+     - PMOS width
+     - NMOS width
+   * - input
+     - A, AN
+     - 3 um
+     - 1.5 um
+   * - E driver
+     - AN, E
+     - 8 um in 4 fingers
+     - 4 um in 2 fingers
+   * - EB predriver
+     - AN, AD
+     - 2 um
+     - 1 um
+   * - EB driver
+     - AD, EB
+     - 8 um in 4 fingers
+     - 4 um in 2 fingers
+
+Every device is drawn at the kit's least length, 0.13 um.
+
+Design load
+-----------
+
+The design load is 0.2 pF on each output. The E pins of the library's gates
+take 63.7 fF (crtl_tg_maj3) and 67.6 fF (crtl_tg_and4) in the typical
+Liberty, so three of them and their wiring come to about 0.2 pF. The gates
+accept at most 0.3 ns of transition on E, their ``max_transition``, and the
+driver meets it at the design load at both corners.
+
+The Liberty tables hold 0.2 pF as a grid point, and the Verilog model and the
+tables below take their figures there, with a 0.1 ns transition on A.
+
+Timing and power
+----------------
+
+The Liberty files ``lib/sumweigh_typ_1p20V_25C.lib`` and
+``lib/sumweigh_slow_1p08V_125C.lib`` describe enbuf_x2 as a combinational
+cell. They hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - contents
+   * - A to E, A to EB
+     - delay and transition tables over A's transition (0.02, 0.1 and 0.3
+       ns, 20% to 80%) and the load on the output (5, 50, 100, 200, 300 and
+       400 fF), E positive unate and EB negative unate
+   * - A
+     - capacitance, rise and fall, and ``max_transition`` of 0.3 ns
+   * - E, EB
+     - ``max_capacitance``, and the internal energy of each edge of A
+   * - the cell
+     - leakage power with A low and with A high
+
+The tables below are written by ``char/datasheet.tcl`` from the committed
+Liberty files. Delays run from 50% of A to 50% of the output, and
+transitions from 20% to 80% of VDD. ``make`` rebuilds both the Liberty files
+and these tables, and signoff's rebuilt check compares them with the
+committed copies.
+
+.. include:: enbuf_tables.rst
+
+An output's largest load, its ``max_capacitance``, is the load at which the
+slower of its rise and fall transitions reaches the gates' 0.3 ns limit at
+the slowest edge on A, found by straight lines between the loads of the
+grid, or the grid's last load, 400 fF, if no transition reaches the limit
+within the grid. Keep each output's load at or below it. For more load, use
+one of the stronger drivers, enbuf_x4 and enbuf_x8, when they are built.
+
+Each edge of A switches both outputs, so Liberty gives half of the internal
+energy of each edge of A to E and half to EB. The energy in the table is the
+sum of the four, that of a whole rise and fall of A beyond the charge of the
+loads.
+
+The Verilog model ``verilog/enbuf_x2.v``, written by ``gen/driver.tcl``, is
+a buffer to E and an inverter to EB, with the typical corner's delays at the
+design load and 0.1 ns on A in its specify block.
+
+Characterisation
+----------------
+
+``char/characterise.tcl`` measures enbuf_x2 beside the gates, in the same
+runs of ``make``, on the netlist that ``signoff extract`` writes from its
+layout, ``build/extracted/enbuf_x2.spice``, which is the netlist that
+signoff's own checks simulate. It runs each figure at both corners of the
+specification's limits, each ngspice run in its own folder under
+``build/char`` with one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - delay and transition tables
+     - one run for each grid point, with the point's load on both E and EB;
+       A rises 1 ns after the operating point and falls 4 ns later, as a
+       straight ramp
+   * - capacitance
+     - the charge that A's source delivers over each of its edges, over the
+       swing, at 0.05 ns and 5 fF
+   * - energy
+     - the supply's energy from the start of each edge of A to 0.5 ns
+       before the next, less the leakage over that time and the charge of
+       the load of the output that rises, at 0.05 ns and 5 fF
+   * - leakage
+     - the power from VDD and from A at the operating point of each state
+
+Each run reads E and EB before each edge of A and at its end, and a run in
+which E is not A or EB is not its complement, or whose measure is missing or
+not a number, stops the characteriser without a Liberty file. So does an
+output whose transition at the design load exceeds 0.3 ns.
+
+Checks
+------
+
+signoff's logic, liberty and arcs checks judge enbuf_x2 with the gates.
+signoff's arcs check simulates a grid point of each table again, so the
+figures that it does not simulate, the points between the grid's and
+``max_capacitance``, have a second simulation of their own,
+``tests/test_driver_sim.tcl``. It writes its own deck for the extracted
+netlist and compares the committed Liberty at both corners with it: every
+delay and transition at the design point within 1%, at every point halfway
+between grid points up to ``max_capacitance`` within 5% or 2 ps, and the
+slower transition of each output at its ``max_capacitance`` and 0.3 ns on A
+within 3% of 0.3 ns.
