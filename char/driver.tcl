@@ -8,8 +8,8 @@
 namespace eval char {
     variable drivers {enbuf_x2 enbuf_x4 enbuf_x8}
 
-    # Loads on E and EB. The grid holds the design load and goes past it to
-    # where the slow corner's transition reaches the gates' E limit.
+    # Loads on E and EB. The grid holds the design load and goes past the
+    # load at which the slow corner's transition reaches the gates' E limit.
     variable driver_loads {5e-15 50e-15 100e-15 200e-15 300e-15 400e-15}
 
     # A rises this long after the operating point and falls this long after
