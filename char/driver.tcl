@@ -8,9 +8,14 @@
 namespace eval char {
     variable drivers {enbuf_x2 enbuf_x4 enbuf_x8}
 
-    # Loads on E and EB. The grid holds the design load and goes past the
-    # load at which the slow corner's transition reaches the gates' E limit.
-    variable driver_loads {5e-15 50e-15 100e-15 200e-15 300e-15 400e-15}
+    # Grid of A's transitions and loads on E and EB. The loads hold the
+    # design load and go past the load at which the slow corner's transition
+    # reaches the gates' E limit. Delays bend with A's transition and
+    # transitions with light loads, and the points at 0.2 ns and 20 fF keep
+    # the delays within 1% and the transitions within 2 ps halfway between
+    # the grid's points.
+    variable driver_slews {0.02e-9 0.1e-9 0.2e-9 0.3e-9}
+    variable driver_loads {5e-15 20e-15 50e-15 100e-15 200e-15 300e-15 400e-15}
 
     # A rises this long after the operating point and falls this long after
     # its rise, and the run stops as long after the fall. The slowest output
@@ -119,7 +124,7 @@ proc char::driver_read_names {} {
 
 proc char::driver {context} {
     variable options
-    variable slews
+    variable driver_slews
     variable driver_loads
     variable nominal_slew
     store $context table {}
@@ -137,7 +142,7 @@ proc char::driver {context} {
             "meas tran s${output}_rise trig v($output) val=$low rise=1 targ v($output) val=$high rise=1" \
             "meas tran s${output}_fall trig v($output) val=$high fall=1 targ v($output) val=$low fall=1"
     }
-    foreach slew $slews {
+    foreach slew $driver_slews {
         foreach load $driver_loads {
             set name grid_[format %g [expr {$slew * 1e12}]]ps_[format %g [expr {$load * 1e15}]]ff
             set deck [driver_deck $context "[dict get $context cell] $name" $slew $load $cards]
@@ -243,6 +248,7 @@ proc char::driver_leakage_done {context log} {
 
 proc char::driver_record {context} {
     variable slews
+    variable driver_slews
     variable driver_loads
     set cell [dict get $context cell]
     set arcs {}
@@ -250,7 +256,7 @@ proc char::driver_record {context} {
     foreach output {E EB} {
         foreach kind {cell_rise rise_transition cell_fall fall_transition} {
             set rows {}
-            foreach slew $slews {
+            foreach slew $driver_slews {
                 set row {}
                 foreach load $driver_loads {
                     if {[catch {stored $context table $output $kind $slew $load} value]} {
@@ -276,7 +282,7 @@ proc char::driver_record {context} {
         dict set limits $output $limit
     }
     return [dict create kind driver name $cell area [dict get $context area] \
-        slews [lmap slew $slews {expr {$slew * 1e9}}] loads [lmap load $driver_loads {expr {$load * 1e12}}] \
+        slews [lmap slew $driver_slews {expr {$slew * 1e9}}] loads [lmap load $driver_loads {expr {$load * 1e12}}] \
         leakage [stored $context leakage] capacitance [stored $context capacitance] \
         energy [stored $context energy] arcs $arcs max_capacitance $limits]
 }

@@ -109,7 +109,7 @@ puts "== driver record"
 proc filled {context values} {
     foreach output {E EB} {
         foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-            foreach slew $char::slews {
+            foreach slew $char::driver_slews {
                 foreach load $char::driver_loads value $values {
                     char::store $context table $output $kind $slew $load $value
                 }
@@ -121,23 +121,23 @@ proc filled {context values} {
     char::store $context energy {E {0.03 0.035} EB {0.035 0.03}}
 }
 set context [dict create cell enbuf_x2 corner typ_1p20V_25C vdd 1.2 area 63.504]
-filled $context {0.02 0.06 0.1 0.2999 0.35 0.4}
+filled $context {0.02 0.04 0.06 0.1 0.2999 0.35 0.4}
 set record [attempt {char::driver_record $context}]
 check "record: 0.2999 ns at the design load passes" [string match "kind driver *" $record] "($record)"
 check "record: the largest load just above the design load" \
     [expr {[dict get $record max_capacitance E] > 0.2 && [dict get $record max_capacitance E] < 0.2002}] "([dict get $record max_capacitance E])"
-filled $context {0.02 0.06 0.1 0.3001 0.35 0.4}
+filled $context {0.02 0.04 0.06 0.1 0.3001 0.35 0.4}
 expect_error "record: 0.3001 ns at the design load" {char::driver_record $context} "below the design load"
-filled $context {0.02 0.06 0.1 0.2 0.25 0.29}
+filled $context {0.02 0.04 0.06 0.1 0.2 0.25 0.29}
 set record [attempt {char::driver_record $context}]
 check "record: every transition below the limit gives the grid's last load" [expr {[dict get $record max_capacitance EB] == 0.4}]
-check "record: the grid in ns and pF" [expr {[dict get $record loads] eq {0.005 0.05 0.1 0.2 0.3 0.4}}] "([dict get $record loads])"
+check "record: the grid in ns and pF" [expr {[dict get $record loads] eq {0.005 0.02 0.05 0.1 0.2 0.3 0.4}}] "([dict get $record loads])"
 dict unset char::results typ_1p20V_25C enbuf_x2 table EB
 expect_error "record: a missing table" {char::driver_record $context} "no cell_rise of EB"
 
 # Liberty written and read back
 puts "== driver Liberty"
-filled $context {0.02 0.06 0.1 0.2 0.25 0.29}
+filled $context {0.02 0.04 0.06 0.1 0.2 0.25 0.29}
 set record [char::driver_record $context]
 set corner {name typ_1p20V_25C vdd 1.2 temp 25 slews {0.02 0.1 0.3} loads {0.001 0.01 0.04}}
 set text [attempt {liberty::text sumweigh_test $corner [list $record] tests/test_driver.tcl}]
@@ -145,7 +145,7 @@ set library [lindex [attempt {liberty::read $text}] 0]
 set cell [attempt {liberty::child $library cell enbuf_x2}]
 set template [attempt {liberty::child $library lu_table_template driver_template}]
 check "Liberty: the driver's loads in its own template" \
-    [expr {[regexp -all -inline {[^\s,]+} [attempt {liberty::attribute $template index_2}]] eq "0.005 0.05 0.1 0.2 0.3 0.4"}]
+    [expr {[regexp -all -inline {[^\s,]+} [attempt {liberty::attribute $template index_2}]] eq "0.005 0.02 0.05 0.1 0.2 0.3 0.4"}]
 set pin [attempt {liberty::child $cell pin E}]
 check "Liberty: E is A" [expr {[attempt {liberty::attribute $pin function}] eq "A"}]
 set timing [lindex [liberty::children $pin timing] 0]
@@ -164,7 +164,7 @@ check "Liberty: A's capacitance is the larger, the rise's" \
 check "Liberty: leakage by state" [string match {*value : 944.5;*when : "!A";*value : 980.8;*when : "A";*} $text]
 set gates_only [liberty::text sumweigh_test $corner {} test]
 check "Liberty: no driver template without a driver" [expr {![string match *driver_template* $gates_only]}]
-set wider [dict replace $record name enbuf_x4 loads {0.01 0.1 0.2 0.4 0.6 0.8}]
+set wider [dict replace $record name enbuf_x4 loads {0.01 0.04 0.1 0.2 0.4 0.6 0.8}]
 expect_error "Liberty: two drivers on two grids" {liberty::text sumweigh_test $corner [list $record $wider] test} "another grid"
 
 # Verilog model from the Liberty text
@@ -175,7 +175,7 @@ check "specify: delays at 0.1 ns and the design load" \
 set model [verilog::driver_text enbuf_x2 test $timing]
 check "model: E is a buffer and EB an inverter of A" [string match "*buf (E, A);*not (EB, A);*" $model]
 check "model: the specify line of EB" [string match "*(A => EB) = (0.200, 0.200);*" $model]
-set moved [string map {"0.005, 0.05, 0.1, 0.2, 0.3, 0.4" "0.005, 0.05, 0.1, 0.15, 0.3, 0.4"} $text]
+set moved [string map {"0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4" "0.005, 0.02, 0.05, 0.1, 0.15, 0.3, 0.4"} $text]
 expect_error "specify: a grid without the design load" {verilog::driver_timing [liberty::read $moved] enbuf_x2} "no point"
 set untemplated [regsub {lu_table_template \(driver_template\) \{[^\}]*\}} $text ""]
 expect_error "specify: no driver template" {verilog::driver_timing [liberty::read $untemplated] enbuf_x2} "no lu_table_template"

@@ -95,6 +95,29 @@ proc second::figures {measures count} {
     return $figures
 }
 
+# The worst share of its allowance of any figure at the point, and its text
+proc second::worst {kind slews loads tables simulated slew load} {
+    variable exact
+    variable between
+    variable floor
+    set share [expr {$kind eq "design" ? $exact : $between}]
+    set worst 0.0
+    set text ""
+    foreach output {E EB} {
+        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            set stated [interpolate $slews $loads [dict get $tables $output $table] $slew $load]
+            set measured [dict get $simulated $output $table]
+            set allowed [expr {$kind eq "design" ? $share * $measured : max($share * $measured, $floor)}]
+            set error [expr {abs($stated - $measured) / $allowed}]
+            if {$error >= $worst} {
+                set worst $error
+                set text [format "%s %s %.4g ps against %.4g ps in ngspice" $output $table [expr {$stated * 1e12}] [expr {$measured * 1e12}]]
+            }
+        }
+    }
+    return [list $worst $text]
+}
+
 proc second::names {count} {
     set names {}
     for {set index 0} {$index < $count} {incr index} {
@@ -178,26 +201,22 @@ proc second::run {corner} {
         set where [format "%.3g ns on A and %.4g fF" [expr {$slew * 1e9}] [expr {$load * 1e15}]]
         switch -- $kind {
             design - between {
-                set share [expr {$kind eq "design" ? $exact : $between}]
-                set worst 0.0
-                set worst_text ""
-                foreach output {E EB} {
-                    foreach table {cell_rise cell_fall rise_transition fall_transition} {
-                        set stated [interpolate $slews $loads [dict get $tables $output $table] $slew $load]
-                        set simulated [dict get $figures $index $output $table]
-                        set allowed [expr {$kind eq "design" ? $share * $simulated : max($share * $simulated, $floor)}]
-                        set error [expr {abs($stated - $simulated) / $allowed}]
-                        if {$error >= $worst} {
-                            set worst $error
-                            set worst_text [format "%s %s %.4g ps against %.4g ps in ngspice" $output $table \
-                                [expr {$stated * 1e12}] [expr {$simulated * 1e12}]]
-                        }
-                    }
-                }
+                set simulated [dict get $figures $index]
+                lassign [worst $kind $slews $loads $tables $simulated $slew $load] worst worst_text
                 set label [expr {$kind eq "design" ? "the design point within 1%" : "halfway between grid points within 5% or 2 ps"}]
                 check "$name: $label, at $where" [expr {$worst <= 1}] "(worst: $worst_text, [format %.2f $worst] of the allowance)"
+                puts [format "second: %s %s point at %s, worst %s, %.2f of the allowance" $name $kind $where $worst_text $worst]
+
+                # The design point catches E's edges swapped and a factor of 2
                 if {$kind eq "design"} {
-                    puts [format "second: %s design point, worst %s, %.2f of the allowance" $name $worst_text $worst]
+                    set swapped [dict replace $tables E [dict create cell_rise [dict get $tables E cell_fall] \
+                        cell_fall [dict get $tables E cell_rise] rise_transition [dict get $tables E fall_transition] \
+                        fall_transition [dict get $tables E rise_transition]]]
+                    check "$name: the design point catches E's rise and fall swapped" \
+                        [expr {[lindex [worst $kind $slews $loads $swapped $simulated $slew $load] 0] > 1}]
+                    set doubled [dict replace $tables EB [dict map {table values} [dict get $tables EB] {lmap value $values {expr {2 * $value}}}]]
+                    check "$name: the design point catches EB's tables doubled" \
+                        [expr {[lindex [worst $kind $slews $loads $doubled $simulated $slew $load] 0] > 1}]
                 }
             }
             default {
