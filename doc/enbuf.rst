@@ -102,9 +102,9 @@ cell. They hold:
    * - group
      - contents
    * - A to E, A to EB
-     - delay and transition tables over A's transition (0.02, 0.1 and 0.3
-       ns, 20% to 80%) and the load on the output (5, 50, 100, 200, 300 and
-       400 fF), E positive unate and EB negative unate
+     - delay and transition tables over A's transition (0.02, 0.1, 0.2 and
+       0.3 ns, 20% to 80%) and the load on the output (5, 20, 50, 100, 200,
+       300 and 400 fF), E positive unate and EB negative unate
    * - A
      - capacitance, rise and fall, and ``max_transition`` of 0.3 ns
    * - E, EB
@@ -119,6 +119,10 @@ and these tables, and signoff's rebuilt check compares them with the
 committed copies.
 
 .. include:: enbuf_tables.rst
+
+The figures come from ``make JOBS=4`` on commit 4ca7a5e of the char branch,
+whose characteriser made 512 ngspice runs for the gates and the driver in
+1828 s, on enbuf_x2's layout as the enbuf branch drew it at commit 1cdf4bb.
 
 An output's largest load, its ``max_capacitance``, is the load at which the
 slower of its rise and fall transitions reaches the gates' 0.3 ns limit at
@@ -182,4 +186,14 @@ netlist and compares the committed Liberty at both corners with it: every
 delay and transition at the design point within 1%, at every point halfway
 between grid points up to ``max_capacitance`` within 5% or 2 ps, and the
 slower transition of each output at its ``max_capacitance`` and 0.3 ns on A
-within 3% of 0.3 ns.
+within 3% of 0.3 ns. The same test checks that the design point would catch
+E's rise and fall tables swapped and EB's tables doubled.
+
+On commit 4ca7a5e the test passed all 43 of its cases. At the design point
+every delay and transition lay within 0.15% of ngspice. Halfway between grid
+points the farthest figure used 0.76 of its allowance, E's fall transition
+at 0.25 ns on A and 12.5 fF at the typical corner, 32.95 ps in the table
+against 34.48 ps in ngspice. At the slow corner the slower transition of E
+at its ``max_capacitance`` of 290.6 fF was 299.7 ps, and that of EB at
+284.6 fF was 299.6 ps. At the typical corner no transition reaches 0.3 ns
+within the grid, and at 400 fF the slower transition of EB was 244.8 ps.
