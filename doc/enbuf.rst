@@ -64,27 +64,29 @@ stage on both edges. The network is ``gen/enbuf_x2.tcl``.
      - 1.5 um
    * - E driver
      - AN, E
-     - 8 um in 4 fingers
-     - 4 um in 2 fingers
+     - 8 um
+     - 4 um
    * - EB predriver
      - AN, AD
      - 2 um
      - 1 um
    * - EB driver
      - AD, EB
-     - 8 um in 4 fingers
-     - 4 um in 2 fingers
+     - 8 um
+     - 4 um
 
-Every device is drawn at the kit's least length, 0.13 um.
+Every device has the kit's least length, 0.13 um.
 
 Design load
 -----------
 
 The design load is 0.2 pF on each output. The E pins of the library's gates
 take 63.7 fF (crtl_tg_maj3) and 67.6 fF (crtl_tg_and4) in the typical
-Liberty, so three of them and their wiring come to about 0.2 pF. The gates
-accept at most 0.3 ns of transition on E, their ``max_transition``, and the
-driver meets it at the design load at both corners.
+Liberty, so three of them come to 191 to 203 fF before their wiring, which
+the design load rounds to 0.2 pF. The gates accept at most 0.3 ns of
+transition on E, their ``max_transition``, and the driver meets it at the
+design load at both corners. Its largest load at the slow corner, in the
+tables below, leaves room for the wiring.
 
 The Liberty tables hold 0.2 pF as a grid point, and the Verilog model and the
 tables below take their figures there, with a 0.1 ns transition on A.
