@@ -47,9 +47,11 @@ Pins
 Operation
 ---------
 
-Two inverters in series drive E, and three drive EB: A drives the node AN,
-AN drives E and the node AD, and AD drives EB. EB therefore lags E by one
-stage on both edges. The network is ``gen/enbuf_x2.tcl``.
+Two inverters in series drive E, and a third, driven by E itself, drives
+EB: A drives the node AN, AN drives E, and E drives EB. EB therefore moves
+only after E has crossed, on both edges and whatever either output's load. A
+counter's reset opens when EB falls and its tails start with E, so the reset
+never opens first. The network is ``gen/enbuf_x2.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -66,16 +68,14 @@ stage on both edges. The network is ``gen/enbuf_x2.tcl``.
      - AN, E
      - 8 um
      - 4 um
-   * - EB predriver
-     - AN, AD
-     - 2 um
-     - 1 um
    * - EB driver
-     - AD, EB
+     - E, EB
      - 8 um
      - 4 um
 
-Every device has the kit's least length, 0.13 um.
+Every device has the kit's least length, 0.13 um. Since E drives EB's
+driver, the delay from A to EB grows with the load on E as well as with that
+on EB. The Liberty tables are measured with the same load on both outputs.
 
 Design load
 -----------
@@ -122,9 +122,11 @@ committed copies.
 
 .. include:: enbuf_tables.rst
 
-The figures come from ``make JOBS=4`` on commit 4ca7a5e of the char branch,
-whose characteriser made 512 ngspice runs for the gates and the driver in
-1828 s, on enbuf_x2's layout as the enbuf branch drew it at commit 1cdf4bb.
+The figures come from ``tclsh char/characterise.tcl -jobs 4 -out build/lib
+crtl_tg_maj3 crtl_tg_and4 enbuf_x2``, the characteriser run of ``make
+JOBS=4``, on commit be38bae of the char branch with enbuf_x2's layout,
+schematic and LEF as the enbuf branch built them at commit 562fdf0. It made
+512 ngspice runs for the gates and the driver in 1376 s.
 
 An output's largest load, its ``max_capacitance``, is the load at which the
 slower of its rise and fall transitions reaches the gates' 0.3 ns limit at
@@ -179,7 +181,13 @@ output whose transition at the design load exceeds 0.3 ns.
 Checks
 ------
 
-signoff's logic, liberty and arcs checks judge enbuf_x2 with the gates.
+signoff's logic, liberty and arcs checks judge enbuf_x2 with the gates. In
+``signoff run signoff/sumweigh.toml --only logic,liberty,arcs`` on commit
+1ad08bf, with the earlier network in which AN also drove EB's own chain, all
+47 items of enbuf_x2 passed at both corners. The Liberty of the tables above
+was judged by the same three checks in a configuration that names enbuf_x2
+alone, and its 47 items passed as well.
+
 signoff's arcs check simulates a grid point of each table again, so the
 figures that it does not simulate, the points between the grid's and
 ``max_capacitance``, have a second simulation of their own,
@@ -191,11 +199,12 @@ slower transition of each output at its ``max_capacitance`` and 0.3 ns on A
 within 3% of 0.3 ns. The same test checks that the design point would catch
 E's rise and fall tables swapped and EB's tables doubled.
 
-On commit 4ca7a5e the test passed all 43 of its cases. At the design point
-every delay and transition lay within 0.15% of ngspice. Halfway between grid
-points the farthest figure used 0.76 of its allowance, E's fall transition
-at 0.25 ns on A and 12.5 fF at the typical corner, 32.95 ps in the table
-against 34.48 ps in ngspice. At the slow corner the slower transition of E
-at its ``max_capacitance`` of 290.6 fF was 299.7 ps, and that of EB at
-284.6 fF was 299.6 ps. At the typical corner no transition reaches 0.3 ns
-within the grid, and at 400 fF the slower transition of EB was 244.8 ps.
+On the Liberty and netlist of the tables above the test passed all 43 of its
+cases. At the design point every delay and transition lay within 0.3% of
+ngspice. Halfway between grid points the farthest figure used 0.64 of its
+allowance, E's rise transition at 0.25 ns on A and 35 fF at the typical
+corner, 48.79 ps in the table against 50.39 ps in ngspice. At the slow corner
+the slower transition of E at its ``max_capacitance`` of 277 fF was 299.7 ps,
+and that of EB at 266.6 fF was 299.4 ps. At the typical corner no transition
+reaches 0.3 ns within the grid, and at 400 fF the slower transition of EB
+was 268.9 ps.

@@ -12,7 +12,7 @@ module enbuf_x2 (A, E, EB);
 
     // Timing of library sumweigh_typ_1p20V_25C, delays at 0.1 ns on A and 0.2 pF
     specify
-        (A => E) = (0.191, 0.199);
-        (A => EB) = (0.261, 0.271);
+        (A => E) = (0.185, 0.192);
+        (A => EB) = (0.351, 0.360);
     endspecify
 endmodule
