@@ -8,7 +8,7 @@ From a clone, two commands set everything up:
 
 | command | what it does |
 |---|---|
-| `make` | builds the library: schematics and their netlists, layouts, GDS, LEF, the extracted netlists, Liberty at both corners, the datasheet tables and the Verilog models |
+| `make` | builds the library: schematics and their netlists, layouts, GDS, LEF, the extracted netlists, Liberty at both corners, the datasheet tables, the unit-capacitor report, the Verilog models and the routed block |
 | `make check` | runs the unit tests, the kit's KLayout LVS deck on every cell (`make klayout_lvs`) and then `signoff run signoff/sumweigh.toml`, and prints the time of each stage |
 
 `make` writes every view under build/ and leaves the committed views in xschem/, lef/, lib/ and verilog/ as they are. The sign-off compares the committed views with the built ones, so after you change a cell on purpose, run `make views` to copy the built LEF, schematic, symbol, Liberty and Verilog over the committed copies.
@@ -35,7 +35,7 @@ It writes the same views as a gate but the Verilog model, and it refuses any cou
 
 ## Row cells
 
-A row cell, such as the enable driver enbuf_x2, is one 3.78 um row tall and is placed by the router among the kit's cells. It is drawn from its network in gen/NAME.tcl by the same placer and router as the blocks, through gen/layout/row.tcl. Unlike a block, it keeps every signal wire inside its outline, stands its Metal2 pins inside the row where the router reaches them from Metal3, draws the kit's pSD band over its PMOS half, and has a LEF of CLASS CORE on CoreSite. To add one, write gen/NAME.tcl, add NAME to ROWS in the Makefile, and give it a [[cell]] entry with `row = true` and its ports in signoff/sumweigh.toml.
+A row cell, such as the enable driver enbuf_x2, is one 3.78 um row tall and is placed by the router among the kit's cells. It is drawn from its network in gen/NAME.tcl by the same placer and router as the blocks, through gen/layout/row.tcl. Unlike a block, it keeps every signal wire inside its outline, stands its Metal2 pins inside the row where the router reaches them from Metal3, draws the kit's pSD band over its PMOS half, and has a LEF of CLASS CORE on CoreSite. To add one, write gen/NAME.tcl, add NAME to ROWS in the Makefile, and give it a [[cell]] entry with `row = true` and its ports in signoff/sumweigh.toml. A network file whose outputs also drive gates inside the cell names them in its `outputs` list, as gen/enbuf_x2.tcl does for E and EB. doc/enbuf.rst is the enable driver's datasheet.
 
 ## The routed block
 
