@@ -181,12 +181,14 @@ output whose transition at the design load exceeds 0.3 ns.
 Checks
 ------
 
-signoff's logic, liberty and arcs checks judge enbuf_x2 with the gates. In
-``signoff run signoff/sumweigh.toml --only logic,liberty,arcs`` on commit
-1ad08bf, with the earlier network in which AN also drove EB's own chain, all
-47 items of enbuf_x2 passed at both corners. The Liberty of the tables above
-was judged by the same three checks in a configuration that names enbuf_x2
-alone, and its 47 items passed as well.
+signoff's logic, liberty and arcs checks judge enbuf_x2 with the gates, and
+its enable order bench, ``bench/enbuf_order.tcl``, checks on the extracted
+netlist that EB crosses after E on both edges of A with E and EB loaded from
+5 fF to 300 fF (project row enbuf_x2_order, at least 0 ps). In the
+``signoff run signoff/sumweigh.toml`` of a full ``make JOBS=6`` build at
+commit 23aee25, all 47 items of enbuf_x2 in logic, liberty and arcs passed at
+both corners, and EB followed E by 25.4 ps (typical) and 42.6 ps (slow) at
+the least, with 20 fF on E and 5 fF on EB as A falls.
 
 signoff's arcs check simulates a grid point of each table again, so the
 figures that it does not simulate, the points between the grid's and
