@@ -68,6 +68,33 @@ proc slice::vertical {layer x low high middle} {
     slice::add $layer [expr {$x - $half}] $low [expr {$x + $half}] $high
 }
 
+# Wire on a layer between two points on one line, padded at both ends for the
+# vias there, and grown to the layer's minimum area
+proc slice::wire {layer x1 y1 x2 y2} {
+    set half [expr {[slice::get wire] / 2}]
+    set pad [slice::get pad]
+    set grow [expr {max(0, ([slice::get wire_length] - abs($x2 - $x1) - abs($y2 - $y1) - 2 * $pad + 1) / 2)}]
+    if {$x1 == $x2} {
+        slice::add $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $pad - $grow}] \
+            [expr {$x1 + $half}] [expr {max($y1, $y2) + $pad + $grow}]
+    } else {
+        slice::add $layer [expr {min($x1, $x2) - $pad - $grow}] [expr {$y1 - $half}] \
+            [expr {max($x1, $x2) + $pad + $grow}] [expr {$y1 + $half}]
+    }
+}
+
+# Climb from Metal2 at (x, y) to Metal5, one via a step of dy so that no two
+# vias of the stack overlap, and return the height of the Metal5 end.
+proc slice::climb {x y dy} {
+    set via [slice::get via]
+    slice::square via2 $x $y $via
+    slice::wire metal3 $x $y $x [expr {$y + $dy}]
+    slice::square via3 $x [expr {$y + $dy}] $via
+    slice::wire metal4 $x [expr {$y + $dy}] $x [expr {$y + 2 * $dy}]
+    slice::square via4 $x [expr {$y + 2 * $dy}] $via
+    return [expr {$y + 2 * $dy}]
+}
+
 # Row template
 
 # Rails, tap strips and NWell on every boundary. The NWell band of an inner

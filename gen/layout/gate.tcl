@@ -136,40 +136,15 @@ proc gate::draw_moved {dy script} {
 
 # Wiring pieces
 
-proc gate::wire {layer x1 y1 x2 y2} {
-    set half [expr {[slice::get wire] / 2}]
-    set pad [slice::get pad]
-    set grow [expr {max(0, ([slice::get wire_length] - abs($x2 - $x1) - abs($y2 - $y1) - 2 * $pad + 1) / 2)}]
-    if {$x1 == $x2} {
-        slice::add $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $pad - $grow}] \
-            [expr {$x1 + $half}] [expr {max($y1, $y2) + $pad + $grow}]
-    } else {
-        slice::add $layer [expr {min($x1, $x2) - $pad - $grow}] [expr {$y1 - $half}] \
-            [expr {max($x1, $x2) + $pad + $grow}] [expr {$y1 + $half}]
-    }
-}
-
 # Jog from a Metal2 pin end at (x1, y1) to another at (x2, y2) on a Metal3
 # track at y
 proc gate::jog {x1 y1 x2 y2 y} {
     set via [slice::get via]
-    wire metal2 $x1 $y1 $x1 $y
-    wire metal2 $x2 $y2 $x2 $y
+    slice::wire metal2 $x1 $y1 $x1 $y
+    slice::wire metal2 $x2 $y2 $x2 $y
     slice::square via2 $x1 $y $via
     slice::square via2 $x2 $y $via
-    wire metal3 $x1 $y $x2 $y
-}
-
-# Climb from Metal2 at (x, y) to Metal5, one via a step of dy so that no two
-# vias of the stack overlap, and return the height of the Metal5 end.
-proc gate::climb {x y dy} {
-    set via [slice::get via]
-    slice::square via2 $x $y $via
-    wire metal3 $x $y $x [expr {$y + $dy}]
-    slice::square via3 $x [expr {$y + $dy}] $via
-    wire metal4 $x [expr {$y + $dy}] $x [expr {$y + 2 * $dy}]
-    slice::square via4 $x [expr {$y + 2 * $dy}] $via
-    return [expr {$y + 2 * $dy}]
+    slice::wire metal3 $x1 $y $x2 $y
 }
 
 # Supply straps
@@ -372,10 +347,10 @@ proc gate::build {network core_lef} {
     foreach node {I1 I2} {
         set x [centre_x [lindex [dict get $core $node] 0]]
         set y [slice::track_y $track_a 0]
-        wire metal2 $x $y $x $core_y
-        set top [climb $x $y $step]
+        slice::wire metal2 $x $y $x $core_y
+        set top [slice::climb $x $y $step]
         set y5 [expr {$top + $step + [slice::units 0.2]}]
-        wire metal5 $x $top $x $y5
+        slice::wire metal5 $x $top $x $y5
         slice::square via5 $x $y5 [slice::units $gate::via5_square]
         dict set risers $node [list $x $y5]
     }
@@ -431,22 +406,22 @@ proc gate::build {network core_lef} {
                 # Balance plate: up from the VSS rail on the core's top
                 # edge, staggered sideways so that no two vias overlap
                 set y [slice::rail_via $x $core_top 1]
-                wire metal2 $x $y [expr {$x + $step}] $y
+                slice::wire metal2 $x $y [expr {$x + $step}] $y
                 slice::square via2 [expr {$x + $step}] $y $via
-                wire metal3 [expr {$x + $step}] $y [expr {$x + 2 * $step}] $y
+                slice::wire metal3 [expr {$x + $step}] $y [expr {$x + 2 * $step}] $y
                 slice::square via3 [expr {$x + 2 * $step}] $y $via
-                wire metal4 [expr {$x + 2 * $step}] $y $x $y
+                slice::wire metal4 [expr {$x + 2 * $step}] $y $x $y
                 slice::square via4 $x $y $via
                 set y_end $y
             } else {
                 set band_x [expr {[centre_x [pin_shape $drive_band $net]] + $drive_x}]
                 set y [slice::track_y [expr {$lower_b + 1}] $track]
                 incr track
-                wire metal2 $band_x $y $band_x $drive_y
+                slice::wire metal2 $band_x $y $band_x $drive_y
                 slice::square via2 $band_x $y $via
-                wire metal3 $band_x $y $x $y
+                slice::wire metal3 $band_x $y $x $y
                 slice::square via3 $x $y $via
-                wire metal4 $x $y $x [expr {$y - $step}]
+                slice::wire metal4 $x $y $x [expr {$y - $step}]
                 set y_end [expr {$y - $step}]
                 slice::square via4 $x $y_end $via
             }

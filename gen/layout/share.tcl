@@ -17,31 +17,6 @@ namespace eval share {
     variable step 0.5
 }
 
-# Wiring pieces
-
-proc share::wire {layer x1 y1 x2 y2} {
-    set half [expr {[slice::get wire] / 2}]
-    set pad [slice::get pad]
-    set grow [expr {max(0, ([slice::get wire_length] - abs($x2 - $x1) - abs($y2 - $y1) - 2 * $pad + 1) / 2)}]
-    if {$x1 == $x2} {
-        slice::add $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $pad - $grow}] \
-            [expr {$x1 + $half}] [expr {max($y1, $y2) + $pad + $grow}]
-    } else {
-        slice::add $layer [expr {min($x1, $x2) - $pad - $grow}] [expr {$y1 - $half}] \
-            [expr {max($x1, $x2) + $pad + $grow}] [expr {$y1 + $half}]
-    }
-}
-
-# Climb from Metal2 at (x, y) to Metal5 at y + 2 dy
-proc share::climb {x y dy} {
-    set via [slice::get via]
-    slice::square via2 $x $y $via
-    wire metal3 $x $y $x [expr {$y + $dy}]
-    slice::square via3 $x [expr {$y + $dy}] $via
-    wire metal4 $x [expr {$y + $dy}] $x [expr {$y + 2 * $dy}]
-    slice::square via4 $x [expr {$y + 2 * $dy}] $via
-}
-
 # Plan
 
 # Places one Metal5 plate for each input between two dummy plates on VSS,
@@ -147,7 +122,7 @@ proc share::build {network} {
             slice::add mimcc [expr {$left + $ring}] [expr {$bottom + $ring}] \
                 [expr {$left + $unit - $ring}] [expr {$bottom + $unit - $ring}]
         }
-        climb $x $y_stack $dy
+        slice::climb $x $y_stack $dy
         if {$net eq "VSS"} {
 
             # Dummy plate: its strap joins the VSS rails at both edges
@@ -168,11 +143,11 @@ proc share::build {network} {
         [expr {$sum_x + [slice::units $top_width] / 2}] [expr {$y_mid + $top_half}]
     set y5 [expr {$y_mid + 2 * $dy}]
     slice::square via5 $sum_x $y5 [slice::units $via5_square]
-    wire metal5 $sum_x $y5 $sum_x $y_mid
+    slice::wire metal5 $sum_x $y5 $sum_x $y_mid
     slice::square via4 $sum_x $y_mid $via
-    wire metal4 $sum_x $y_mid $sum_x $y_stack
+    slice::wire metal4 $sum_x $y_mid $sum_x $y_stack
     slice::square via3 $sum_x $y_stack $via
-    wire metal3 $sum_x $y_stack $sum_x [expr {$y_stack - $dy}]
+    slice::wire metal3 $sum_x $y_stack $sum_x [expr {$y_stack - $dy}]
     slice::square via2 $sum_x [expr {$y_stack - $dy}] $via
     set half [expr {[slice::get wire] / 2}]
     slice::add metal2 [expr {$sum_x - $half}] 0 [expr {$sum_x + $half}] [expr {$y_stack - $dy + $pad}]
