@@ -734,7 +734,7 @@ cases with KLayout runs of the kit's DRC and LVS decks on placed and routed
 blocks of enbuf_x2 among kit cells, OpenROAD placements under the platform's
 power grid, and ngspice runs of the schematic and extracted netlists at both
 corners. Its scripts were not kept in the repository. Rows W1 to W3 are its
-faults.
+faults, and row W4 came from the driver's characterisation.
 
 The cases that passed in that review: enbuf_x2 beside itself and beside the
 kit's inv_1, nand2_1, buf_2, dfrbp_1, fill and decap cells, in every flip
@@ -787,6 +787,18 @@ with no violation. With 215 fF on each output the 20% to 80% transitions were
      - enbuf_x2 has Liberty at both corners and a Verilog model from the
        characteriser. The block's LVS is signoff's, which matches enbuf_x2.
      - signoff's liberty, arcs and routed checks.
+   * - W4
+     - minor
+     - Since E drives EB's stage, the delay from A to EB grows with the load
+       on E as well as with that on EB. A Liberty table knows only its own
+       output's load, and the characteriser puts the same load on both, so
+       static timing reports EB too early wherever E carries more load than
+       EB.
+     - None in Liberty, which cannot hold it. The datasheet says how the
+       tables were taken, and the enable order bench holds EB after E for
+       every pair of loads from 5 to 300 fF.
+     - enable order bench (enbuf_x2_order) and ``tests/test_driver_sim.tcl``
+       (the design point with equal loads).
 
 Shared input networks
 ---------------------
