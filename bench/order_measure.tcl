@@ -1,13 +1,9 @@
 # Enable order arithmetic
 
-# Procedures of the enable order bench that read the lines its ngspice run
-# echoes and turn them into figures. tests/test_enbuf_order.tcl drives them
-# with written text. Each raises an error on a line it can't read.
-
 namespace eval order {
     # Loads on E and EB in fF, one driver for each pair. They span an idle
-    # output, a counter layer's enable (about 215 fF) and the most that the
-    # driver's Liberty allows.
+    # output, a counter layer's enable (about 215 fF) and 300 fF, past the
+    # largest load that the driver's Liberty gives at the slow corner.
     variable loads {{20 5} {215 5} {300 5} {215 215} {20 300}}
 
     # A rises at 1 ns and falls at 4 ns, each over 100 ps

@@ -1,10 +1,5 @@
 # Enable driver characterisation
 
-# An enable driver is a row cell with input A and outputs E, in phase with A,
-# and EB, its complement. It is characterised as a buffer and an inverter on
-# signoff's extracted netlist, build/extracted/CELL.spice, with the same load
-# on both outputs. Each grid point is one run in which A rises and falls once.
-
 namespace eval char {
     variable drivers {enbuf_x2 enbuf_x4 enbuf_x8}
 

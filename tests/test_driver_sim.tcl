@@ -1,11 +1,5 @@
 # Enable driver second simulation
 
-# Simulates enbuf_x2's extracted netlist again with a deck of its own, at
-# both corners, and compares the committed Liberty with it: at the design
-# load and the middle transition within 1%, halfway between grid points
-# within signoff's 5% or 2 ps, and at max_capacitance, where the slowest
-# transition of the output must be the gates' 0.3 ns limit within 3%.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source tests/check.tcl

@@ -1,10 +1,5 @@
 # Gate drawing beside another Magic
 
-# Draws a gate while another Magic holds crtl_core and its transistor cells
-# open, as a gate drawn at the same time by make -j does. Magic's file locks
-# would then give the gate read-only copies of the cells that it shares with
-# crtl_core, and the gate could not save them.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source tests/check.tcl
@@ -21,7 +16,8 @@ foreach needed {build/mag/crtl_core.mag build/lef/crtl_core.lef} {
 
 # Holder
 
-# The holder loads crtl_core and then each of its transistor cells as the
+# Magic's file locks gave a gate drawn beside another Magic, as make -j does,
+# read-only copies of the cells that it shares with crtl_core. The holder loads crtl_core and then each of its transistor cells as the
 # edit cell, which locks their files as a gate does that draws a transistor
 # of crtl_core's size. It says so, and waits for a line on its input before
 # it quits, which keeps its locks for as long as the gate takes.

@@ -1,11 +1,5 @@
 # Row cell layout test
 
-# Draws enbuf_x2 into a scratch folder and reads its LEF: a CORE macro on
-# the site, rails across the whole width and every signal pin and wire clear
-# of the sides. Refused networks must fail with their reason, the finger
-# count that an NMOS and a PMOS share is checked at the band limits, and
-# OpenROAD must route three enbuf_x2 among kit cells with no violation.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source tests/check.tcl

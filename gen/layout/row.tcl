@@ -1,9 +1,5 @@
 # Row cell layout
 
-# Run inside Magic by gen/layout/run_magic.sh NAME row gen/NAME.tcl, which
-# names the network file in SUMWEIGH_NETWORK. The file defines the namespace
-# NAME with its pins and devices. The views go to build, or to SUMWEIGH_OUT.
-
 proc main {root} {
     foreach part {gen/template.tcl gen/layout/rules.tcl gen/layout/devices.tcl
                   gen/layout/slice.tcl gen/layout/draw.tcl gen/layout/build.tcl} {
