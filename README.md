@@ -13,7 +13,7 @@ From a clone, two commands set everything up:
 
 `make` writes every view under build/ and leaves the committed views in xschem/, lef/, lib/ and verilog/ as they are. The sign-off compares the committed views with the built ones, so after you change a cell on purpose, run `make views` to copy the built LEF, schematic, symbol, Liberty and Verilog over the committed copies.
 
-The characteriser, `char/characterise.tcl`, runs ngspice on the netlists that `signoff extract` writes, up to `JOBS` runs at once (the number of cores unless you set it, as in `make JOBS=4`). In the run of `.ci/run` on commit 054a688 it made 452 runs in 705 s on eight cores, and the whole run took 1938 s.
+The characteriser, `char/characterise.tcl`, runs ngspice on the netlists that `signoff extract` writes, up to `JOBS` runs at once (the number of cores unless you set it, as in `make JOBS=4`). In the run of `.ci/run` on a clean clone of commit a32f69f it made 512 runs in 686 s on eight cores, and the whole run took 1926 s.
 
 `.ci/run` is what CI runs. It installs the Debian packages the project uses, calls `make` and `make check`, and prints `signoff/pending`.
 
@@ -62,7 +62,7 @@ The block's files are in flow/:
 
 `make block`, which `make` runs after the cell views, empties build/flow and runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish` with `NUM_CORES` set to `JOBS`. The flow reads the row cells' LEF and GDS from build/lef and build/gds and their Liberty from lib/, and writes 6_final.odb and 6_final.gds in build/flow/results/ihp-sg13g2/sumweigh_block/base, which the [routed] entry of signoff/sumweigh.toml names. The block is built again from the start whenever a row cell's LEF or GDS, the Liberty or a file of flow/ changes. Then flow/cells.tcl checks that each cell of the project stands in the routed netlist as often as the Verilog instantiates it, so that synthesis and the resizer have added or removed none.
 
-On this machine, `make block JOBS=2` took 145 s at commit 3301d5d, with the enbuf_x2 layout of commit af6c017 and its Liberty of commit 1ad08bf, and `signoff run signoff/sumweigh.toml --only routed` then took 37 s.
+In the same run of `.ci/run`, `make block` took about 90 s on eight cores, and signoff's routed check took 372 s of the sign-off.
 
 A few settings of flow/config.mk differ from the platform's defaults:
 
