@@ -154,8 +154,8 @@ and takes each input's coupling as the charge through SUM's source over the
 step divided by VDD. It prints every coupling, their mean and
 ``max_dev_pct``, the largest deviation from the mean in percent of it.
 
-The figures below are from ``signoff run signoff/sumweigh.toml -j 2 --only
-drc,lvs,pex,lef,original,rebuilt,spec`` at commit f0e6be1.
+The figures below are from the ``signoff run`` of ``.ci/run`` on a clean
+clone at commit a32f69f.
 
 .. list-table::
    :header-rows: 1
@@ -197,8 +197,6 @@ plants (fault entries cap_share_unit_dropped_layout and
 cap_share_unit_dropped_network). Without the unit in the layout alone, lvs
 finds one capacitor fewer. Without it in the generator's network, the
 schematic and the layout agree, and the capshare7 bench reads the plate of A3
-alone. In the run of ``signoff run signoff/sumweigh.toml --only faults`` on
-this branch, with the sources of commit f0e6be1 but for its TopVia1
-obstruction in the LEF, that plate coupled 1.60 fF to SUM against 35.17 fF for
-the others at the typical corner, a deviation of 94.7%, and both faults were
-caught.
+alone. In the same run both faults were caught: lvs found 6 capacitors in
+the layout against 7 in the schematic, and the capshare7 bench found the
+largest deviation from the mean at 94.7% (typical) and 95.2% (slow).
