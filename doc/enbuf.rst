@@ -124,9 +124,9 @@ committed copies.
 
 The figures come from ``tclsh char/characterise.tcl -jobs 4 -out build/lib
 crtl_tg_maj3 crtl_tg_and4 enbuf_x2``, the characteriser run of ``make
-JOBS=4``, on commit be38bae of the char branch with enbuf_x2's layout,
-schematic and LEF as the enbuf branch built them at commit 562fdf0. It made
-512 ngspice runs for the gates and the driver in 1376 s.
+JOBS=4``, which made 512 ngspice runs for the gates and the driver in
+1376 s. The characteriser run of ``.ci/run`` on a clean clone at commit
+a32f69f wrote the same Liberty files byte for byte.
 
 An output's largest load, its ``max_capacitance``, is the load at which the
 slower of its rise and fall transitions reaches the gates' 0.3 ns limit at
