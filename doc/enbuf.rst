@@ -122,11 +122,11 @@ committed copies.
 
 .. include:: enbuf_tables.rst
 
-The figures come from ``tclsh char/characterise.tcl -jobs 4 -out build/lib
-crtl_tg_maj3 crtl_tg_and4 enbuf_x2``, the characteriser run of ``make
-JOBS=4``, which made 512 ngspice runs for the gates and the driver in
-1376 s. The characteriser run of ``.ci/run`` on a clean clone at commit
-a32f69f wrote the same Liberty files byte for byte.
+The figures come from ``tclsh char/characterise.tcl -jobs 8 -out build/lib
+crtl_tg_maj3 crtl_tg_and4 enbuf_x2``, the characteriser run of ``.ci/run``
+on a clean clone at commit a32f69f, which made 512 ngspice runs for the
+gates and the driver in 686 s and wrote the committed Liberty files byte for
+byte.
 
 An output's largest load, its ``max_capacitance``, is the load at which the
 slower of its rise and fall transitions reaches the gates' 0.3 ns limit at
