@@ -22,7 +22,7 @@ proc main {root} {
 
     # The cell's own transistor cells go into a folder of their own, so that
     # cells drawn at the same time never rewrite each other's.
-    set out [expr {[info exists ::env(SUMWEIGH_OUT)] ? [file normalize $::env(SUMWEIGH_OUT)] : [file join $root build]}]
+    set out [slice::views_folder $root]
     set mag [file join $out mag]
     set devices::folder [file join $mag $name]
     file mkdir $devices::folder
