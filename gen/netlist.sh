@@ -23,14 +23,20 @@ command -v xschem >/dev/null || { echo "netlist: error: xschem is not installed"
 rcfile=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.tech/xschem/xschemrc
 [ -f "$rcfile" ] || { echo "netlist: error: no kit xschemrc at $rcfile" >&2; exit 1; }
 
-# xschem writes no netlist when it cannot find its user folder, so make one.
-mkdir -p "$HOME/.xschem" "$folder"
+# Give the runs a user folder and a scratch folder of their own. xschem
+# writes no netlist without a user folder, and rewrites its list of recent
+# files there on every run. It also names a scratch folder in /tmp from a
+# draw that two runs starting together can share. Either clash made parallel
+# builds fail.
+user=$(mktemp -d)
+trap 'rm -rf "$user"' EXIT
+mkdir -p "$user/.xschem" "$user/tmp" "$folder"
 
 # The kit's xschemrc takes its model and menu folders from $PDK, so set it
 # for this kit whatever the shell holds. Keep undo in memory, since runs that
 # start together would share the undo files in the user folder.
 export PDK=ihp-sg13g2
-settings="set top_is_subckt 1; set undo_type memory"
+settings="set top_is_subckt 1; set undo_type memory; set XSCHEM_TMP_DIR $user/tmp"
 
 # Lines of an xschem log that say nothing about the netlist
 banner='^(Using run time directory |Sourcing .* init file$|MODELS_(NGSPICE|XYCE): |-+/|$)'
@@ -56,7 +62,7 @@ for schematic in "$@"; do
     # Run xschem. It exits with 10 when its electrical rule check has
     # something to say, such as a gate that nothing drives.
     status=0
-    xschem -n -s -q -x -r --rcfile "$rcfile" --tcl "$settings; append XSCHEM_LIBRARY_PATH :$library" \
+    HOME=$user xschem -n -s -q -x -r --rcfile "$rcfile" --tcl "$settings; append XSCHEM_LIBRARY_PATH :$library" \
         -o "$folder" -N "$cell.spice" "$schematic" >"$log" 2>&1 || status=$?
     if [ $status -ne 0 ] && [ $status -ne 10 ]; then
         cat "$log" >&2
