@@ -23,6 +23,19 @@ cap_share15_INPUTS := 15
 SHARE_SOURCES := gen/sumweigh gen/network.tcl gen/schematic.tcl gen/netlist.sh
 BUILT += $(SHARES)
 
+# Counters, each drawn twice: first with nominal thresholds into
+# build/calibration, whose extracted netlist calibrates them at the typical
+# corner, then with the calibrated capacitors into build. A fault's build
+# redraws a counter with make -o build/net/NAME.calibration.tcl, so that the
+# calibration is not measured again on the faulty drawing.
+COUNTERS := cnt73_s
+cnt73_s_INPUTS := 7
+COUNTER_PARTS := crtl_core_slice cap_share7 enbuf_x2
+COUNTER_SOURCES := gen/sumweigh gen/network.tcl gen/schematic.tcl gen/netlist.sh gen/template.tcl \
+	$(wildcard gen/layout/*.tcl) gen/layout/run_magic.sh \
+	$(COUNTER_PARTS:%=build/xschem/%.sym) $(COUNTER_PARTS:%=build/gds/%.gds) $(COUNTER_PARTS:%=build/lef/%.lef)
+BUILT += $(COUNTERS)
+
 # Corners of the specification's limits, one Liberty file each
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBERTY := $(CORNERS:%=build/lib/sumweigh_%.lib)
@@ -79,6 +92,28 @@ views: doc/unit_capacitors.rst
 
 doc/unit_capacitors.rst: build/doc/unit_capacitors.rst
 	cp $< $@
+
+# Counters: the nominal drawing, its extraction and calibration, then the
+# calibrated drawing. signoff extract writes into build/extracted, so the
+# nominal netlist is moved aside at once.
+define counter_rules
+build/calibration/net/$(1).tcl build/calibration/xschem/$(1).spice build/calibration/gds/$(1).gds &: $(COUNTER_SOURCES)
+	gen/sumweigh counter $(1) -inputs $$($(1)_INPUTS) -out build/calibration
+
+build/calibration/extracted/$(1).spice: build/calibration/gds/$(1).gds build/calibration/xschem/$(1).spice
+	signoff extract $(GATES:%=-D %_netlist=) -D $(1)_layout=build/calibration/gds/$(1).gds \
+		-D $(1)_schematic=build/calibration/xschem/$(1).spice signoff/sumweigh.toml $(1)
+	mkdir -p $$(@D)
+	mv build/extracted/$(1).spice $$@
+
+build/net/$(1).calibration.tcl: build/calibration/extracted/$(1).spice bench/calibrate.tcl bench/counter_measure.tcl
+	tclsh bench/calibrate.tcl $$< $$@
+
+build/net/$(1).tcl build/xschem/$(1).sch build/xschem/$(1).sym build/xschem/$(1).spice build/gds/$(1).gds build/lef/$(1).lef &: \
+		build/net/$(1).calibration.tcl $(COUNTER_SOURCES)
+	gen/sumweigh counter $(1) -inputs $$($(1)_INPUTS) -calibration build/net/$(1).calibration.tcl
+endef
+$(foreach counter,$(COUNTERS),$(eval $(call counter_rules,$(counter))))
 
 # Magic layout, GDS and LEF
 layout: $(BUILT:%=build/gds/%.gds) $(BUILT:%=build/lef/%.lef)
