@@ -33,12 +33,17 @@ JOBS ?= $(shell nproc)
 all: schematics layout liberty verilog block
 
 # xschem views and netlists
-schematics: $(BUILT:%=build/xschem/%.spice)
+schematics: $(BUILT:%=build/xschem/%.spice) build/xschem/crtl_core_slice.spice
 
 verilog: $(GATES:%=build/verilog/%.v) $(DRIVERS:%=build/verilog/%.v)
 
 build/xschem/crtl_core.sch build/xschem/crtl_core.sym &: gen/schematic.tcl gen/crtl_core.tcl
 	tclsh gen/schematic.tcl gen/crtl_core.tcl build/xschem
+
+# crtl_core with R and P as pins, a subcell of the counters that the
+# sign-off checks inside them, so it is not in BUILT
+build/xschem/crtl_core_slice.sch build/xschem/crtl_core_slice.sym &: gen/schematic.tcl gen/crtl_core_slice.tcl gen/crtl_core.tcl
+	tclsh gen/schematic.tcl gen/crtl_core_slice.tcl build/xschem
 
 build/xschem/%.spice: build/xschem/%.sch build/xschem/%.sym gen/netlist.sh
 	sh gen/netlist.sh $<
@@ -81,10 +86,14 @@ doc/unit_capacitors.rst: build/doc/unit_capacitors.rst
 	cp $< $@
 
 # Magic layout, GDS and LEF
-layout: $(BUILT:%=build/gds/%.gds) $(BUILT:%=build/lef/%.lef)
+layout: $(BUILT:%=build/gds/%.gds) $(BUILT:%=build/lef/%.lef) build/gds/crtl_core_slice.gds build/lef/crtl_core_slice.lef
 
 build/gds/crtl_core.gds build/lef/crtl_core.lef &: gen/crtl_core.tcl gen/template.tcl $(wildcard gen/layout/*.tcl) gen/layout/run_magic.sh
 	gen/layout/run_magic.sh crtl_core
+
+build/gds/crtl_core_slice.gds build/lef/crtl_core_slice.lef &: gen/crtl_core_slice.tcl gen/crtl_core.tcl gen/template.tcl \
+		$(wildcard gen/layout/*.tcl) gen/layout/run_magic.sh
+	gen/layout/run_magic.sh crtl_core_slice crtl_core gen/crtl_core_slice.tcl
 
 # Row cell schematics, layouts, GDS and LEF
 define row_rules

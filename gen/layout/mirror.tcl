@@ -230,6 +230,8 @@ proc mirror::build {name pins records} {
     }
     set inside [lsort -unique $inside]
     set outside [lsort -unique $outside]
+    # A pin that only the half reads, such as crtl_core_slice's R, comes
+    # down from the top edge like the nets of the rows above.
     set upward {}
     set bridged {}
     set twisted {}
@@ -242,7 +244,7 @@ proc mirror::build {name pins records} {
             if {$other in $inside} {
                 lappend twisted $net
             }
-        } elseif {$net in $outside} {
+        } elseif {$net in $outside || $net in $pins} {
             lappend upward $net
         } else {
             lappend bridged $net
@@ -317,7 +319,7 @@ proc mirror::build {name pins records} {
         lappend columns [list $net $x] [list $net [expr {$width - $x}]]
     }
     set rest_slots [slice::pair_up [lmap device $rest_devices {slice::slot $device}]]
-    set rest_pins [lmap pin $pins {expr {$pin in $outside || $pin in {VDD VSS} ? $pin : [continue]}}]
+    set rest_pins [lmap pin $pins {expr {$pin in $outside || $pin in $upward || $pin in {VDD VSS} ? $pin : [continue]}}]
     set names [dict create]
     foreach pin $rest_pins {
         dict set names $pin $pin
