@@ -37,7 +37,12 @@ proc crtl_core_slice::derive {core} {
     variable replaced
     variable added
 
-    # Check the names
+    # Check the records
+    foreach record $core {
+        if {[llength $record] != 9} {
+            error "crtl_core record '$record' has [llength $record] fields, not 9"
+        }
+    }
     set names [lmap record $core {lindex $record 0}]
     foreach name [concat $dropped $replaced] {
         if {$name ni $names} {
@@ -58,7 +63,12 @@ proc crtl_core_slice::derive {core} {
             continue
         }
 
-        # Move a gate on P to PL
+        # Move a gate on P to PL. R and P are pins here, so nothing inside may drive them.
+        foreach pin {R P} {
+            if {$pin in [list [lindex $record 5] [lindex $record 7]]} {
+                error "crtl_core device $name drives $pin, which is a pin of crtl_core_slice"
+            }
+        }
         if {[lindex $record 6] eq "P"} {
             lset record 6 PL
         }
