@@ -5,7 +5,8 @@
 # already high. R falls three stages and P rises four stages after E, the
 # plates two stages after P, at 30 ps a stage. Each run gives xa and xb
 # opposite 12 mV inputs, and a second run swaps them.
-# Run from the project root after make schematics: tclsh bench/core_slice.tcl
+# Run it as tclsh bench/core_slice.tcl after make schematics. Its decks and
+# logs go to build/core_slice.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -26,10 +27,6 @@ proc fail {message} {
     puts stderr "core_slice bench: $message"
     exit 1
 }
-if {![file exists $netlist]} {
-    fail "$netlist is missing, run make schematics first"
-}
-
 # Ramps of an ideal source, each from its time with one edge
 proc ramp {from to at} {
     global edge
@@ -81,45 +78,81 @@ proc deck {corner sign} {
     return [join $lines \n]
 }
 
-# Runs
-set corners [char::corners signoff/sumweigh.limits.toml]
-set wrong 0
-foreach corner $corners {
-    set name [dict get $corner name]
-    set vdd [dict get $corner vdd]
+# Reading a run
+
+# Returns the figures of comparator gate from a run's log, polarity +1 when
+# its I1 was the higher: which output rose, the delay from its enable to that
+# output in ns, the times from its enable to PL, INT and SE in ps, V(I1) -
+# V(I2) at SE in mV, and whether the evaluation was correct. It is correct
+# when the expected output alone is high at the end, neither output rose
+# before the enable, and PL and INT rose after it. A missing or garbled line
+# is an error.
+proc judge {log gate polarity vdd} {
     set half [expr {$vdd / 2.0}]
-    foreach sign {1 -1} {
-        set folder [file join build core_slice $name [expr {$sign > 0 ? "plus" : "minus"}]]
-        file mkdir $folder
-        char::write_file [file join $folder .spiceinit] [char::spiceinit]
-        char::write_file [file join $folder deck.spice] [deck $corner $sign]
-        puts "core_slice bench: $name, xa's I1 [expr {$sign > 0 ? "above" : "below"}] its I2, in $folder"
-        catch {exec sh -c "cd $folder && ngspice -b deck.spice" 2>@1} log
-        char::write_file [file join $folder deck.log] $log
-        set results [regexp -all -line -inline {^result .*$} $log]
-        if {[llength $results] != 2} {
-            fail "$folder: ngspice gave [llength $results] result lines, not 2, see deck.log"
+    set found [regexp -all -line -inline "^result $gate .*\$" $log]
+    if {[llength $found] != 1} {
+        error "[llength $found] result lines of x$gate, not 1"
+    }
+    set fields [lrange [regexp -all -inline {\S+} [lindex $found 0]] 2 end]
+    if {[llength $fields] != 9} {
+        error "garbled result line of x$gate: [lindex $found 0]"
+    }
+    set names {enable pl int se vin early earlyb d db}
+    foreach name $names value $fields {
+        set $name [measure::number $value "$name of x$gate"]
+    }
+    set expected [expr {$polarity > 0 ? "D" : "DB"}]
+    set decided [expr {$d > $half && $db < $half ? "D" : ($db > $half && $d < $half ? "DB" : "none")}]
+    set delay none
+    if {$decided ne "none"} {
+        set tag m${gate}out[expr {$decided eq "D" ? "" : "b"}]
+        if {![regexp -line "^$tag\\s+=\\s+(\\S+)" $log -> out]} {
+            error "no rise of $decided of x$gate in the log"
         }
-        foreach line $results {
-            lassign [lrange [regexp -all -inline {\S+} $line] 1 end] gate enable pl int se vin early earlyb d db
-            foreach value [list $enable $pl $int $se $vin $early $earlyb $d $db] {
-                measure::number $value "a figure of $gate in $folder"
+        set delay [expr {([measure::number $out "rise of $decided of x$gate"] - $enable) * 1e9}]
+    }
+    set ok [expr {$decided eq $expected && $pl > $enable && $int > $enable && $early < $half && $earlyb < $half}]
+    return [dict create expected $expected decided $decided delay_ns $delay pl_ps [expr {($pl - $enable) * 1e12}] \
+        int_ps [expr {($int - $enable) * 1e12}] se_ps [expr {($se - $enable) * 1e12}] vin_mv [expr {$vin * 1e3}] ok $ok]
+}
+
+# Runs
+
+proc main {} {
+    set wrong 0
+    foreach corner [char::corners signoff/sumweigh.limits.toml] {
+        set name [dict get $corner name]
+        foreach sign {1 -1} {
+            set folder [file join build core_slice $name [expr {$sign > 0 ? "plus" : "minus"}]]
+            file mkdir $folder
+            char::write_file [file join $folder .spiceinit] [char::spiceinit]
+            char::write_file [file join $folder deck.spice] [deck $corner $sign]
+            puts "core_slice bench: $name, xa's I1 [expr {$sign > 0 ? "above" : "below"}] its I2, in $folder"
+            catch {exec sh -c "cd $folder && ngspice -b deck.spice" 2>@1} log
+            char::write_file [file join $folder deck.log] $log
+            foreach gate {a b} polarity [list $sign [expr {-$sign}]] {
+                if {[catch {judge $log $gate $polarity [dict get $corner vdd]} figures]} {
+                    fail "$folder: $figures, see deck.log"
+                }
+                dict with figures {}
+                incr wrong [expr {!$ok}]
+                puts [format "  x%s: %s expected, %s high, E to %s %s ns, E to PL %.0f ps, E to INT %.0f ps,\
+                    E to SE %.0f ps, V(I1)-V(I2) at SE %.1f mV, %s" $gate $expected $decided $decided \
+                    [expr {$delay_ns eq "none" ? "none" : [format %.3f $delay_ns]}] $pl_ps $int_ps $se_ps $vin_mv \
+                    [expr {$ok ? "correct" : "WRONG"}]]
             }
-            set polarity [expr {$gate eq "a" ? $sign : -$sign}]
-            set expected [expr {$polarity > 0 ? "D" : "DB"}]
-            set decided [expr {$d > $half && $db < $half ? "D" : ($db > $half && $d < $half ? "DB" : "none")}]
-            set out [lindex [regexp -inline -line "^m${gate}out[expr {$decided eq {D} ? {} : {b}}]\\s*=\\s*(\\S+)" $log] 1]
-            set delay [expr {[string is double -strict $out] ? ($out - $enable) * 1e9 : "none"}]
-            set ok [expr {$decided eq $expected && $pl > $enable && $int > $enable && $early < $half && $earlyb < $half}]
-            incr wrong [expr {!$ok}]
-            puts [format "  x%s: %s expected, %s high, E to %s %s ns, E to PL %.0f ps, E to INT %.0f ps, E to SE %.0f ps,\
-                V(I1)-V(I2) at SE %.1f mV, %s" $gate $expected $decided $decided $delay \
-                [expr {($pl - $enable) * 1e12}] [expr {($int - $enable) * 1e12}] [expr {($se - $enable) * 1e12}] \
-                [expr {$vin * 1e3}] [expr {$ok ? "correct" : "WRONG"}]]
         }
     }
+    if {$wrong > 0} {
+        fail "$wrong evaluations wrong"
+    }
+    puts "core_slice bench: every evaluation correct"
 }
-if {$wrong > 0} {
-    fail "$wrong evaluations wrong"
+
+# Run only as a script, so that the test can source the procedures
+if {[file normalize [info script]] eq [file normalize $argv0]} {
+    if {![file exists $netlist]} {
+        fail "$netlist is missing, run make schematics first"
+    }
+    main
 }
-puts "core_slice bench: every evaluation correct"
