@@ -31,6 +31,9 @@ namespace eval network {
 
     variable most_inputs 31
 
+    # Least predicted margin at the slow corner, in V (design review case R6)
+    variable least_margin 0.012
+
     # Drivers, in um of width for each fF of plate load
     variable pmos_per_ff 0.2
     variable nmos_per_ff 0.08
@@ -93,6 +96,33 @@ proc network::check_threshold {threshold weights} {
     }
 }
 
+# Predicted margin
+
+# The largest sum reaches the swing at the slow corner, so half a unit step
+# is the swing over twice the units of the larger node (sumweigh
+# architecture, section Signalling).
+proc network::margin {largest} {
+    variable swing
+    return [expr {$swing / (2.0 * $largest)}]
+}
+
+# Returns the predicted margin in V, or refuses the parameter below the
+# least that design review case R6 allows
+proc network::check_margin {largest parameter} {
+    variable least_margin
+    set margin [margin $largest]
+    if {$margin < $least_margin} {
+        refuse $parameter [format "%s units on the larger node give a predicted margin of %.2f mV at the slow corner,\
+            below the %.0f mV of design review case R6" [units_text $largest] [expr {1000 * $margin}] \
+            [expr {1000 * $least_margin}]]
+    }
+    return $margin
+}
+
+proc network::units_text {units} {
+    return [expr {$units == round($units) ? [format %d [expr {round($units)}]] : [format %.1f $units]}]
+}
+
 # Sizes
 
 proc network::on_grid {microns} {
@@ -145,6 +175,7 @@ proc network::gate {name weights threshold} {
     variable mim_ff_per_um2
     variable core_load_ff
     variable wiring_ff
+    variable least_margin
 
     check_name $name
     check_weights $weights
@@ -183,6 +214,18 @@ proc network::gate {name weights threshold} {
     # at the swing at the slow corner.
     set larger [expr {max([dict get $halves I1], [dict get $halves I2])}]
     set largest [expr {$larger / 2.0}]
+
+    # Refuse by design review case R6, naming the weights where they alone
+    # fill a node past the limit and the threshold otherwise
+    set weighted [dict create I1 0 I2 0]
+    foreach plate $plates {
+        if {[dict get $plate net] ne "ONE"} {
+            dict incr weighted [dict get $plate node] [dict get $plate halves]
+        }
+    }
+    set parameter [expr {[margin [expr {max([dict get $weighted I1], [dict get $weighted I2]) / 2.0}]] \
+        < $least_margin ? "weights" : "threshold"}]
+    set margin [check_margin $largest $parameter]
     set unit [unit_ff $largest]
     set smallest [expr {$mim_contact_min + 2 * $mim_ring}]
     set least [expr {2 * [mim_ff $smallest]}]
@@ -223,7 +266,7 @@ proc network::gate {name weights threshold} {
 
     set network [dict create name $name weights $weights threshold $threshold \
         unit_ff $unit unit_side $unit_side half_side $half_side half_ff [mim_ff $half_side] \
-        largest $largest ground_units [expr {$ground / 2.0}] \
+        largest $largest margin_mv [expr {1000 * $margin}] ground_units [expr {$ground / 2.0}] \
         load_ff [expr {$core_load_ff + $wiring_ff}] \
         units_total [expr {$count / 2.0}] plates $plates capacitors $capacitors]
     dict set network inputs [lmap plate $plates {expr {[dict get $plate input] ne "" ? [dict get $plate input] : [continue]}}]
@@ -241,6 +284,54 @@ proc network::width {microns} {
     return [format %.2f [expr {max(0.4, round($microns * 5) / 5.0)}]]
 }
 
+# Fingers of a PMOS, one for each 2 um
+proc network::fingers {microns} {
+    return [expr {max(1, int(ceil($microns / 2.0)))}]
+}
+
+# Plate driver NOR(DATA, ENABLE) of STEM for a load in fF: NMOS N1 and N2 in
+# parallel, PMOS P1 and P2 in series through DA<stem>
+proc network::driver {stem data net enable load} {
+    variable pmos_per_ff
+    variable nmos_per_ff
+    set wp [width [expr {$pmos_per_ff * $load}]]
+    set wn [width [expr {$nmos_per_ff * $load}]]
+    set fp [fingers $wp]
+    return [list \
+        [list MD${stem}N1 nmos $wn 0.13 1 $net $data VSS VSS] \
+        [list MD${stem}N2 nmos $wn 0.13 1 $net $enable VSS VSS] \
+        [list MD${stem}P1 pmos $wp 0.13 $fp DA$stem $data VDD VDD] \
+        [list MD${stem}P2 pmos $wp 0.13 $fp $net $enable DA$stem VDD]]
+}
+
+# Inverter STEM from INPUT to OUTPUT, NMOS of WN um and PMOS twice as wide
+# unless WP is given
+proc network::inverter {stem input output wn {wp ""}} {
+    if {$wp eq ""} {
+        set wp [width [expr {2 * $wn}]]
+    }
+    return [list \
+        [list ${stem}N nmos $wn 0.13 1 $output $input VSS VSS] \
+        [list ${stem}P pmos $wp 0.13 [fingers $wp] $output $input VDD VDD]]
+}
+
+# NMOS width of an inverter that drives a gate width in um with a fan-out of
+# about four, its PMOS being twice as wide
+proc network::fan_out {load} {
+    return [width [expr {max(0.5, $load / 12.0)}]]
+}
+
+# Width of gate in um that records put on a net
+proc network::gate_width {records net} {
+    set total 0.0
+    foreach record $records {
+        if {[lindex $record 6] eq $net} {
+            set total [expr {$total + [lindex $record 2]}]
+        }
+    }
+    return $total
+}
+
 # Each plate is driven by NOR(not A, not E), which is A AND E, and ONE by
 # NOR(VSS, not E), the same gate with its data held at one, so that ONE and
 # the inputs rise and fall together. The plates follow E through two stages
@@ -249,8 +340,6 @@ proc network::width {microns} {
 # and the switches pull I1 and I2 back from below VSS within about 1.4 ns at
 # the slow corner (design review rows G5 to G7).
 proc network::devices {network} {
-    variable pmos_per_ff
-    variable nmos_per_ff
     variable plate_wiring_ff
     set unit [dict get $network unit_ff]
     set records {}
@@ -261,9 +350,6 @@ proc network::devices {network} {
             continue
         }
         set load [expr {[dict get $plate halves] * $unit / 2.0 + $plate_wiring_ff}]
-        set wp [width [expr {$pmos_per_ff * $load}]]
-        set wn [width [expr {$nmos_per_ff * $load}]]
-        set fp [expr {max(1, int(ceil($wp / 2.0)))}]
         set stem [expr {$net eq "ONE" ? "O" : [string range [dict get $plate input] 1 end]}]
         if {$net eq "ONE"} {
             set data VSS
@@ -274,20 +360,13 @@ proc network::devices {network} {
                 [list MI${stem}N nmos 0.50 0.13 1 $data $input VSS VSS] \
                 [list MI${stem}P pmos 1.00 0.13 1 $data $input VDD VDD]
         }
-        lappend records \
-            [list MD${stem}N1 nmos $wn 0.13 1 $net $data VSS VSS] \
-            [list MD${stem}N2 nmos $wn 0.13 1 $net NE VSS VSS] \
-            [list MD${stem}P1 pmos $wp 0.13 $fp DA$stem $data VDD VDD] \
-            [list MD${stem}P2 pmos $wp 0.13 $fp $net NE DA$stem VDD]
-        set enable_load [expr {$enable_load + $wp + $wn}]
+        set driver [driver $stem $data $net NE $load]
+        lappend records {*}$driver
+        set enable_load [expr {$enable_load + [gate_width $driver NE]}]
     }
 
     # Local enable complement, sized for a fan-out of about four
-    set wn [width [expr {max(0.5, $enable_load / 12.0)}]]
-    set wp [width [expr {2 * $wn}]]
-    lappend records \
-        [list MEN nmos $wn 0.13 1 NE E VSS VSS] \
-        [list MEP pmos $wp 0.13 [expr {max(1, int(ceil($wp / 2.0)))}] NE E VDD VDD]
+    lappend records {*}[inverter ME E NE [fan_out $enable_load]]
 
     # Output latch, set by D and reset by DB, and its output inverters
     lappend records \
@@ -392,7 +471,7 @@ proc network::counter {inputs} {
     set load [expr {[llength $gates] * ($core_load_ff + $wiring_ff)}]
     set unit_side [side [unit_ff $larger $load]]
 
-    return [dict create inputs $inputs bits $bits gates $gates shared_units $inputs \
+    return [dict create inputs $inputs bits $bits gates $gates shared_units $inputs largest $larger \
         i1_balance_units [expr {$larger - $inputs}] units $units balanced_units $balanced \
         load_ff $load unit_side $unit_side unit_ff [mim_ff $unit_side]]
 }
@@ -413,4 +492,392 @@ proc network::share {name inputs} {
     return [dict create name $name inputs $data unit_side $side unit_ff [dict get $counter unit_ff] \
         load_ff [dict get $counter load_ff] capacitors $capacitors pins [concat $data SUM VDD VSS] \
         directions {SUM inout} counter $counter]
+}
+
+# Counter cell
+
+namespace eval network {
+    # Gate width in um that a comparator's P pin loads. crtl_core_slice reads
+    # P only at the NAND2 that starts its local window (design review row V1),
+    # taken here as 0.50 um of NMOS and 1.00 um of PMOS.
+    variable slice_p_gate 1.5
+
+    # Each I2 carries replicas of I1's non-MIM loads (sumweigh architecture,
+    # section Signalling): a reset switch and a pair replica for every other
+    # core on I1. A 32/0.25 PMOS with source, drain and bulk at VDD measured
+    # 97 fF at 0.25 V, while a core's pair loads I1 with about 47 fF because
+    # its source follows, so each other core takes 16 um in 8 fingers.
+    variable replica_switch {nmos 1.00 0.13 1}
+    variable replica_pair_width 16.0
+    variable replica_pair_fingers 8
+    variable replica_pair_length 0.25
+}
+
+# Names of the gates of a counter that a second-layer gate reads, in order
+proc network::weighted_gates {counter} {
+    set sources {}
+    foreach gate [dict get $counter gates] {
+        foreach pair [dict get $gate weights] {
+            if {[lindex $pair 1] < 0 && [lindex $pair 0] ni $sources} {
+                lappend sources [lindex $pair 0]
+            }
+        }
+    }
+    return [lsort -dictionary $sources]
+}
+
+# Reads a calibration file in a safe interpreter and returns a dict with the
+# calibration and, where the file gives them, the curve and the margins
+proc network::read_calibration {path} {
+    if {![file readable $path]} {
+        refuse calibration "$path can't be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set reader [interp create -safe]
+    set failed [catch {$reader eval $text} message]
+    set result [dict create]
+    if {!$failed} {
+        foreach key {calibration curve margins} {
+            if {[$reader eval [list info exists $key]]} {
+                dict set result $key [$reader eval [list set $key]]
+            }
+        }
+    }
+    interp delete $reader
+    if {$failed} {
+        refuse calibration "$path does not load: $message"
+    }
+    if {![dict exists $result calibration]} {
+        refuse calibration "$path sets no calibration"
+    }
+    return $result
+}
+
+# Checks a calibration against the counter's plates: every gate and every
+# plate once, each a positive capacitance in fF
+proc network::check_calibration {calibration plates} {
+    if {[catch {dict size $calibration}]} {
+        refuse calibration "'$calibration' is not pairs of a gate and its plates"
+    }
+    dict for {gate values} $calibration {
+        if {![dict exists $plates $gate]} {
+            refuse calibration "gate '$gate' is not a gate of this counter ([join [dict keys $plates] {, }])"
+        }
+        if {[catch {dict size $values}]} {
+            refuse calibration "gate $gate: '$values' is not pairs of a plate and its capacitance"
+        }
+        dict for {plate value} $values {
+            if {$plate ni [dict get $plates $gate]} {
+                refuse calibration "gate $gate: '$plate' is not one of its plates ([join [dict get $plates $gate] {, }])"
+            }
+            if {![string is double -strict $value] || $value <= 0} {
+                refuse calibration "gate $gate, plate $plate: '$value' is not a positive capacitance in fF"
+            }
+        }
+    }
+    dict for {gate names} $plates {
+        foreach plate $names {
+            if {![dict exists $calibration $gate $plate]} {
+                refuse calibration "gate $gate, plate $plate: no capacitance given"
+            }
+        }
+    }
+}
+
+# MIM records of a plate of HALVES half units and a capacitance in fF, split
+# in the nominal proportions, a half unit taking half of a whole one. Sides
+# are nominal when CAPACITANCE is empty.
+proc network::plate_mims {stem top bottom halves capacitance unit_side half_side} {
+    set whole [expr {$halves / 2}]
+    set half [expr {$halves % 2}]
+    set records {}
+    for {set part 1} {$part <= $whole + $half} {incr part} {
+        set kind [expr {$part > $whole ? "half" : "unit"}]
+        if {$capacitance eq "" && $kind eq "half"} {
+            set size $half_side
+        } elseif {$capacitance eq ""} {
+            set size $unit_side
+        } else {
+            set share [expr {$capacitance * ($kind eq "half" ? 1 : 2) / double($halves)}]
+            set size [side $share nearest]
+        }
+        lappend records [dict create name ${stem}_$part top $top bottom $bottom side $size kind $kind]
+    }
+    return $records
+}
+
+proc network::drawn_ff {records} {
+    set total 0.0
+    foreach record $records {
+        set total [expr {$total + [mim_ff [dict get $record side]]}]
+    }
+    return $total
+}
+
+# Gates of NAND and NOR of any number of inputs. NAND stacks its NMOS from
+# the output down through <stem>1, <stem>2 and so on, and NOR its PMOS from
+# VDD down.
+proc network::nand {stem inputs output wn wp} {
+    set records {}
+    set count [llength $inputs]
+    set above $output
+    set index 0
+    foreach input $inputs {
+        incr index
+        set below [expr {$index == $count ? "VSS" : "$output$index"}]
+        lappend records [list M${stem}N$index nmos $wn 0.13 1 $above $input $below VSS]
+        set above $below
+    }
+    set index 0
+    foreach input $inputs {
+        incr index
+        lappend records [list M${stem}P$index pmos $wp 0.13 [fingers $wp] $output $input VDD VDD]
+    }
+    return $records
+}
+
+proc network::nor {stem inputs output wn wp} {
+    set records {}
+    set count [llength $inputs]
+    set index 0
+    foreach input $inputs {
+        incr index
+        lappend records [list M${stem}N$index nmos $wn 0.13 1 $output $input VSS VSS]
+    }
+    set above VDD
+    set index 0
+    foreach input $inputs {
+        incr index
+        set below [expr {$index == $count ? $output : "$output$index"}]
+        lappend records [list M${stem}P$index pmos $wp 0.13 [fingers $wp] $below $input $above VDD]
+        set above $below
+    }
+    return $records
+}
+
+# Output latch of bit J, set by D and reset by DB like the gate's, and its
+# output inverter
+proc network::output_latch {bit d db} {
+    return [list \
+        [list MLS${bit}N1 nmos 0.50 0.13 1 L$bit $db VSS VSS] \
+        [list MLS${bit}N2 nmos 0.50 0.13 1 L$bit LB$bit VSS VSS] \
+        [list MLS${bit}P1 pmos 1.00 0.13 1 LA$bit $db VDD VDD] \
+        [list MLS${bit}P2 pmos 1.00 0.13 1 L$bit LB$bit LA$bit VDD] \
+        [list MLR${bit}N1 nmos 0.50 0.13 1 LB$bit $d VSS VSS] \
+        [list MLR${bit}N2 nmos 0.50 0.13 1 LB$bit L$bit VSS VSS] \
+        [list MLR${bit}P1 pmos 1.00 0.13 1 LBA$bit $d VDD VDD] \
+        [list MLR${bit}P2 pmos 1.00 0.13 1 LB$bit L$bit LBA$bit VDD] \
+        {*}[inverter MS$bit LB$bit S$bit 1.00 2.00]]
+}
+
+# Returns the counter cell's network as a dict: the counter of network::counter
+# drawn as one slice of cap_share, one crtl_core_slice for each gate, an
+# enbuf_x2 for the second layer, and the latches, drivers and control around
+# them. A calibration, pairs of a gate and pairs of its plates (without the
+# gate suffix) and their capacitance in fF, redraws every plate of each I2.
+# Nothing is written, so a refusal leaves every file as it was.
+proc network::counter_cell {name inputs {calibration {}}} {
+    variable plate_wiring_ff
+    variable slice_p_gate
+    variable replica_switch
+    variable replica_pair_width
+    variable replica_pair_fingers
+    variable replica_pair_length
+    variable mim_contact_min
+    variable mim_ring
+
+    check_name $name
+    set counter [counter $inputs]
+    set inputs [dict get $counter inputs]
+    set bits [dict get $counter bits]
+    set largest [dict get $counter largest]
+    set margin [check_margin $largest inputs]
+    set unit_side [dict get $counter unit_side]
+    set unit [mim_ff $unit_side]
+    set half_side [side [expr {$unit / 2.0}] nearest]
+    set sources [weighted_gates $counter]
+
+    # Plates of each gate's I2
+    set nominal {}
+    foreach gate [dict get $counter gates] {
+        set gate_name [dict get $gate name]
+        set list [list ONE [expr {2 * [dict get $gate threshold] - 1}]]
+        foreach pair [dict get $gate weights] {
+            if {[lindex $pair 1] < 0} {
+                lappend list W[string range [lindex $pair 0] 1 end] [expr {-2 * [lindex $pair 1]}]
+            }
+        }
+        dict set nominal $gate_name $list
+    }
+    if {[llength $calibration] > 0} {
+        check_calibration $calibration [dict map {gate list} $nominal {dict keys $list}]
+    }
+
+    # Capacitors of each I2, and the balance to VSS that brings its MIM
+    # total to I1's
+    set i1_ff [expr {$inputs * $unit}]
+    set smallest [mim_ff [expr {$mim_contact_min + 2 * $mim_ring}]]
+    set gates {}
+    set capacitors {}
+    set plate_load {}
+    foreach gate [dict get $counter gates] {
+        set gate_name [dict get $gate name]
+        set i2 I2_$gate_name
+        set records {}
+        set plates {}
+        set halves 0
+        dict for {plate count} [dict get $nominal $gate_name] {
+            set net [expr {$plate eq "ONE" ? "ONE_$gate_name" : $plate}]
+            set stem [expr {$plate eq "ONE" ? "CONE_$gate_name" : "C${plate}_$gate_name"}]
+            set target [expr {[llength $calibration] > 0 ? [dict get $calibration $gate_name $plate] : ""}]
+            set mims [plate_mims $stem $i2 $net $count $target $unit_side $half_side]
+            set drawn [drawn_ff $mims]
+            lappend records {*}$mims
+            lappend plates [dict create net $net halves $count capacitance_ff [format %.2f $drawn]]
+            dict set plate_load $net [expr {([dict exists $plate_load $net] ? [dict get $plate_load $net] : 0) \
+                + $drawn + $plate_wiring_ff}]
+            incr halves $count
+        }
+        set plate_ff [drawn_ff $records]
+        set balance_halves [expr {2 * $largest - $halves}]
+        set balance_ff [expr {$i1_ff - $plate_ff}]
+        set words [join [lmap plate $plates {format "%s %.1f fF" [dict get $plate net] [dict get $plate capacitance_ff]}] {, }]
+        if {$balance_halves == 0 && abs($balance_ff) > 0.5 * $smallest} {
+            refuse calibration [format "gate %s: plates %s hold %.1f fF, but its I2 has no balance to redraw towards I1's %.1f fF" \
+                $gate_name $words $plate_ff $i1_ff]
+        }
+        if {$balance_halves > 0} {
+            set balance [plate_mims CB_$gate_name $i2 VSS $balance_halves \
+                [expr {[llength $calibration] > 0 ? $balance_ff : ""}] $unit_side $half_side]
+            set narrowest [tcl::mathfunc::min {*}[lmap record $balance {dict get $record side}]]
+            if {$balance_ff <= 0 || $narrowest < $mim_contact_min + 2 * $mim_ring} {
+                refuse calibration [format "gate %s: plates %s hold %.1f fF, more than I1's %.1f fF less the smallest MIMs of its balance" \
+                    $gate_name $words $plate_ff $i1_ff]
+            }
+            lappend records {*}$balance
+        }
+        lappend capacitors {*}$records
+        lappend gates [dict create name $gate_name layer [dict get $gate layer] \
+            threshold [dict get $gate threshold] weights [dict get $gate weights] output [dict get $gate output] \
+            instance x[expr {[dict get $gate layer] == 1 ? "g" : "s"}][string range $gate_name 1 end] \
+            enable [expr {[dict get $gate layer] == 1 ? "E" : "E2"}] \
+            i2 $i2 d D_$gate_name db DB_$gate_name plates $plates \
+            balance_halves $balance_halves balance_ff [format %.2f [expr {[drawn_ff $records] - $plate_ff}]] \
+            mim_ff [format %.2f [drawn_ff $records]]]
+    }
+
+
+    # Input latches and plate drivers, one group for each input
+    set cores [llength $gates]
+    set share_load [expr {$unit + $plate_wiring_ff}]
+    set input_groups {}
+    set records {}
+    for {set index 0} {$index < $inputs} {incr index} {
+        set group [list \
+            [list MLA${index}N nmos 0.50 0.13 1 X$index EB A$index VSS] \
+            [list MLA${index}P pmos 1.00 0.13 1 X$index E A$index VDD] \
+            {*}[inverter MLB$index X$index XB$index 0.50 1.00] \
+            {*}[inverter MLC$index XB$index XF$index 0.50 1.00] \
+            [list MLD${index}N nmos 0.50 0.13 1 X$index E XF$index VSS] \
+            [list MLD${index}P pmos 1.00 0.13 1 X$index EB XF$index VDD] \
+            {*}[driver $index XB$index PA$index PB $share_load]]
+        lappend input_groups [lmap record $group {lindex $record 0}]
+        lappend records {*}$group
+    }
+    set input_records $records
+
+    # ONE drivers and replicas of each I2
+    set i2_bands {}
+    set i2_records {}
+    foreach gate $gates {
+        set gate_name [dict get $gate name]
+        set group [driver O_$gate_name VSS ONE_$gate_name PB [dict get $plate_load ONE_$gate_name]]
+        for {set part 1} {$part < $cores} {incr part} {
+            lappend group [list MRY_${gate_name}_$part {*}$replica_switch I2_$gate_name R VSS VSS]
+        }
+        lappend group [list MPY_$gate_name pmos [format %.2f [expr {($cores - 1) * $replica_pair_width}]] \
+            $replica_pair_length [expr {($cores - 1) * $replica_pair_fingers}] VDD I2_$gate_name VDD VDD]
+        dict set i2_bands i2_$gate_name [lmap record $group {lindex $record 0}]
+        lappend i2_records {*}$group
+    }
+
+    # Second-layer plate drivers and output latches
+    set output_records {}
+    foreach source $sources {
+        set k [string range $source 1 end]
+        lappend output_records {*}[inverter MWB$k D_$source WB$k 0.50 1.00]
+        set load [dict get $plate_load W$k]
+        lappend output_records {*}[inverter MW$k WB$k W$k [width [expr {$::network::nmos_per_ff * $load}]] \
+            [width [expr {$::network::pmos_per_ff * $load}]]]
+    }
+    foreach gate $gates {
+        if {[regexp {^S([0-9]+)$} [dict get $gate output] -> bit]} {
+            lappend output_records {*}[output_latch $bit [dict get $gate d] [dict get $gate db]]
+        }
+    }
+
+    # Enable complement and plate enable chain, each stage sized for a
+    # fan-out of about four of the next
+    set control [inverter MEB E EB 1.00 2.00]
+    set reset_a [nor RA {E P E2} RA 0.50 1.50]
+    set plate_enable [inverter MPB P PB [fan_out [gate_width [concat $input_records $i2_records] PB]]]
+    set load [expr {$cores * $slice_p_gate + [gate_width $plate_enable P] + [gate_width $reset_a P]}]
+    set plate [inverter MP PD2 P [fan_out $load]]
+    set second [inverter MPD2 PD1 PD2 [fan_out [gate_width $plate PD2]]]
+    set first [inverter MPD1 EB PD1 [fan_out [gate_width $second PD1]]]
+    lappend control {*}$first {*}$second {*}$plate {*}$plate_enable
+
+    # Reset of the slice, held low until E, P and E2 are low and every
+    # second-layer plate is back at VSS
+    set reset_load [expr {2 * $cores * [lindex $replica_switch 1]}]
+    set reset_load [expr {$reset_load + [gate_width $i2_records R]}]
+    lappend control {*}$reset_a \
+        {*}[nor RW [lmap source $sources {string cat W [string range $source 1 end]}] RW 0.50 1.50] \
+        {*}[nand RN {RA RW} RN 1.00 1.00] \
+        {*}[inverter MR RN R [fan_out $reset_load]]
+
+    # Completion: each first-layer gate with exactly one of D and DB high
+    set complete {}
+    foreach source $sources {
+        set k [string range $source 1 end]
+        lappend control \
+            {*}[nor NO$k [list D_$source DB_$source] NO$k 0.50 1.00] \
+            {*}[nand NA$k [list D_$source DB_$source] NA$k 0.50 1.00] \
+            {*}[inverter MAN$k NA$k AN$k 0.50 1.00] \
+            {*}[nor C$k [list NO$k AN$k] C$k 0.50 1.00]
+        lappend complete C$k
+    }
+    lappend control {*}[nand DN [list E {*}$complete] DN 1.00 1.00] {*}[inverter MDONE DN DONE 1.00 2.00]
+
+    # Subcells
+    set data {}
+    for {set index 0} {$index < $inputs} {incr index} {
+        lappend data A$index
+    }
+    set share_pins {}
+    foreach input $data index [lsearch -all $data *] {
+        lappend share_pins $input PA$index
+    }
+    set instances [list [list xshare cap_share$inputs [list {*}$share_pins SUM I1 VDD VDD VSS VSS]]]
+    foreach gate $gates {
+        lappend instances [list [dict get $gate instance] crtl_core_slice [list I1 I1 I2 [dict get $gate i2] \
+            E [dict get $gate enable] R R P P D [dict get $gate d] DB [dict get $gate db] VDD VDD VSS VSS]]
+    }
+    lappend instances [list xenable enbuf_x2 {A DONE E E2 EB EB2 VDD VDD VSS VSS}]
+
+    set devices [concat $input_records $control $i2_records $output_records]
+    set bands [dict create inputs $input_groups control [lmap record $control {lindex $record 0}] \
+        outputs [lmap record $output_records {lindex $record 0}] {*}$i2_bands]
+    set outputs {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend outputs S$bit
+    }
+    return [dict create name $name inputs $inputs bits $bits pins [concat $data E $outputs VDD VSS] \
+        unit_ff $unit unit_side $unit_side half_side $half_side half_ff [mim_ff $half_side] \
+        largest $largest margin_mv [expr {1000 * $margin}] i1_ff $i1_ff \
+        units [dict get $counter units] balanced_units [dict get $counter balanced_units] \
+        load_ff [dict get $counter load_ff] gates $gates instances $instances devices $devices \
+        capacitors $capacitors bands $bands calibration $calibration]
 }
