@@ -177,11 +177,24 @@ expect_refusal "weight 1.5" {1 1.5 1} 2 weights "1.5"
 expect_refusal "threshold 1.5" {1 1 1} 1.5 threshold "1.5"
 expect_refusal "cell name Maj3" {1 1 1} 2 name "Maj3" Maj3
 
-# The 31-input case stands for the architecture's limit, whatever else the
-# generator may refuse for so many units.
-expect_accepted "31 inputs of weight 1, threshold 16," [lrepeat 31 1] 16
+# Design review case R6 refuses a predicted margin, 0.5 V over twice the
+# larger node's units, below 12 mV. That allows 20.8 units, so 20 inputs of
+# weight 1 (12.50 mV) are the largest gate of ones, and 21 (11.90 mV) are
+# refused. A 31-input gate, accepted before R6, gives 8.06 mV. The weights
+# are named where they alone pass the limit, the threshold otherwise: 12
+# inputs and one of weight -10 hold 12 units on I1, and threshold 12 puts
+# 11.5 units of ONE beside the 10 on I2 (21.5 units, 11.63 mV), while
+# threshold 11 puts 10.5 (20.5 units, 12.20 mV).
+expect_accepted "20 inputs of weight 1, threshold 11 (12.50 mV)," [lrepeat 20 1] 11
+expect_refusal "21 inputs of weight 1, threshold 11 (11.90 mV)," [lrepeat 21 1] 11 weights "11.90 mV"
+expect_refusal "31 inputs of weight 1, threshold 16 (8.06 mV)," [lrepeat 31 1] 16 weights "below the 12 mV"
+expect_accepted "12 inputs of 1 and one of -10, threshold 11 (12.20 mV)," [concat [lrepeat 12 1] -10] 11
+expect_refusal "12 inputs of 1 and one of -10, threshold 12 (11.63 mV)," [concat [lrepeat 12 1] -10] 12 threshold "11.63 mV"
 expect_refusal "32 inputs of weight 1, threshold 16," [lrepeat 32 1] 16 weights "32 inputs"
 expect_accepted "7 inputs of weight 1, threshold 4 (maj7)," [lrepeat 7 1] 4
+set network [network::gate tg_case [lrepeat 20 1] 11]
+check "20 inputs of weight 1 predict a margin of 12.50 mV" [near [dict get $network margin_mv] 12.5 1e-9] \
+    "(margin_mv [dict get $network margin_mv])"
 
 # Garbled parameters
 expect_refusal "an empty weight list" {} 1 weights
@@ -385,6 +398,69 @@ if {[catch {network::gate crtl_tg_and4 {1 1 1 1} 4} network]} {
         }
     }
 }
+
+# Grid and width rounding
+puts "test_network: grid and width rounding"
+
+# A value already on the 5 nm grid stays as it is, and one just above moves
+# up a step.
+foreach {value expected} {1.54 1.540 4.745 4.745 3.0 3.000 1.541 1.545 4.7451 4.750 0.001 0.005} {
+    check "on_grid $value is $expected" [expr {[network::on_grid $value] eq $expected}] \
+        "(returned [network::on_grid $value])"
+}
+
+# network::width rounds to 0.2 um and never goes below 0.4 um. 0.29 would
+# round to 0.2 and 0.3 and 0.31 to 0.4. 1.09 rounds down to 1.00 and 1.11
+# up to 1.20, and 1.10, half way, up.
+foreach {value expected} {0.29 0.40 0.3 0.40 0.31 0.40 1.09 1.00 1.11 1.20 1.1 1.20 7.5 7.60 2.48 2.40} {
+    check "width $value is $expected" [expr {[network::width $value] eq $expected}] \
+        "(returned [network::width $value])"
+}
+
+# Predicted margin
+foreach {largest millivolts} {7 35.714 20 12.5 15 16.667} {
+    check "a larger node of $largest units predicts $millivolts mV" \
+        [near [expr {1000 * [network::margin $largest]}] $millivolts 0.001]
+}
+check "20.5 units pass R6 at 12.20 mV" [expr {[catch {network::check_margin 20.5 weights}] == 0}]
+expect_error "21 units fail R6 at 11.90 mV, naming the parameter" {network::check_margin 21 inputs} "inputs: 21 units*11.90 mV"
+
+# Plate drivers of crtl_tg_maj3 by hand
+puts "test_network: drivers of crtl_tg_maj3 by hand"
+
+# The unit of 16.092 fF takes the MIM of 3.225 um on the grid above it,
+# 1.5 * 3.225^2 + 0.16 * 3.225 = 16.117 fF. An input's plate carries one
+# unit and 3 fF of wiring, 19.117 fF, so its PMOS is 0.2 * 19.117 = 3.82,
+# rounded to 3.80 um in 2 fingers, and its NMOS 0.08 * 19.117 = 1.53,
+# rounded to 1.60 um. ONE carries 1.5 units and 3 fF, 27.18 fF: PMOS 5.44
+# to 5.40 um in 3 fingers and NMOS 2.17 to 2.20 um.
+# NE drives 3 * (3.8 + 1.6) + 5.4 + 2.2 = 23.8 um of gate, so its NMOS is
+# 23.8 / 12 = 1.98, rounded to 2.00 um, and its PMOS 4.00 um in 2 fingers.
+set network [network::gate crtl_tg_maj3 {1 1 1} 2]
+check "maj3 unit side is 3.225 um" [expr {[dict get $network unit_side] == 3.225}] "(unit_side [dict get $network unit_side])"
+set hand_devices {
+    MD0N1 {nmos 1.60 0.13 1 PA0 NA0 VSS VSS}
+    MD0N2 {nmos 1.60 0.13 1 PA0 NE VSS VSS}
+    MD0P1 {pmos 3.80 0.13 2 DA0 NA0 VDD VDD}
+    MD0P2 {pmos 3.80 0.13 2 PA0 NE DA0 VDD}
+    MDON1 {nmos 2.20 0.13 1 ONE VSS VSS VSS}
+    MDON2 {nmos 2.20 0.13 1 ONE NE VSS VSS}
+    MDOP1 {pmos 5.40 0.13 3 DAO VSS VDD VDD}
+    MDOP2 {pmos 5.40 0.13 3 ONE NE DAO VDD}
+    MEN   {nmos 2.00 0.13 1 NE E VSS VSS}
+    MEP   {pmos 4.00 0.13 2 NE E VDD VDD}
+}
+set records [dict create]
+foreach record [dict get $network devices] {
+    dict set records [lindex $record 0] [lrange $record 1 end]
+}
+dict for {name expected} $hand_devices {
+    set found [expr {[dict exists $records $name] ? [dict get $records $name] : "none"}]
+    check "maj3 $name is {$expected}" [expr {$found eq $expected}] "(found {$found})"
+}
+set drivers [lsort [lmap name [dict keys $records] {expr {[string match MDO* $name] ? $name : [continue]}}]]
+check "maj3 ONE is driven by MDON1, MDON2, MDOP1 and MDOP2 alone" [expr {$drivers eq {MDON1 MDON2 MDOP1 MDOP2}}] \
+    "(found $drivers)"
 
 file delete -force $run
 puts "$passed passed, $failed failed"
