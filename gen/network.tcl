@@ -748,15 +748,17 @@ proc network::counter_cell {name inputs {calibration {}}} {
             refuse calibration [format "gate %s: plates %s hold %.1f fF, but its I2 has no balance to redraw towards I1's %.1f fF" \
                 $gate_name $words $plate_ff $i1_ff]
         }
-        if {$balance_halves > 0} {
-            set balance [plate_mims CB_$gate_name $i2 VSS $balance_halves \
-                [expr {[llength $calibration] > 0 ? $balance_ff : ""}] $unit_side $half_side]
-            set narrowest [tcl::mathfunc::min {*}[lmap record $balance {dict get $record side}]]
-            if {$balance_ff <= 0 || $narrowest < $mim_contact_min + 2 * $mim_ring} {
-                refuse calibration [format "gate %s: plates %s hold %.1f fF, more than I1's %.1f fF less the smallest MIMs of its balance" \
-                    $gate_name $words $plate_ff $i1_ff]
+        if {$balance_halves > 0 && [llength $calibration] == 0} {
+            lappend records {*}[plate_mims CB_$gate_name $i2 VSS $balance_halves "" $unit_side $half_side]
+        } elseif {$balance_halves > 0} {
+
+            # Refuse a balance whose smallest MIM the kit can't draw
+            set least [expr {$smallest * $balance_halves / ($balance_halves % 2 ? 1.0 : 2.0)}]
+            if {$balance_ff < $least} {
+                refuse calibration [format "gate %s: plates %s hold %.1f fF, more than I1's %.1f fF less the\
+                    %.1f fF of the smallest balance that can be drawn" $gate_name $words $plate_ff $i1_ff $least]
             }
-            lappend records {*}$balance
+            lappend records {*}[plate_mims CB_$gate_name $i2 VSS $balance_halves $balance_ff $unit_side $half_side]
         }
         lappend capacitors {*}$records
         lappend gates [dict create name $gate_name layer [dict get $gate layer] \
