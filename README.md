@@ -33,6 +33,14 @@ It writes the network, the xschem schematic and netlist, the Magic layout, GDS, 
 
 It writes the same views as a gate but the Verilog model, and it refuses any counter but 3, 7 and 15 inputs. `gen/sumweigh units FILE` writes the unit-capacitor report of the counters, which `make` builds as build/doc/unit_capacitors.rst. doc/cap_share.rst is the cells' datasheet.
 
+## Generating a counter slice
+
+`gen/sumweigh counter` draws a counter slice from its number of inputs, by Minnick's scheme on one cap_share for the shared I1:
+
+    gen/sumweigh counter cnt73_s -inputs 7 [-calibration FILE]
+
+It writes the network, the xschem schematic and netlist and the Magic layout under build/, and prints the unit, the number of MIMs and the predicted margin at the slow corner. It needs the symbols and schematics of crtl_core_slice, cap_share7 and enbuf_x2 in build/xschem and says which `make` target builds one that is missing. It refuses any counter but 3, 7 and 15 inputs, and a network whose predicted margin is below 12 mV (design review case R6). Only the counter of 7 inputs is drawn in this release. The calibration file sets `calibration` to each gate's plates and their capacitance in fF, and `curve` to V(I1) in mV at the latch enable of layers 1 and 2 for every count. `gen/sumweigh units FILE -calibration CAL` adds both to the unit-capacitor report.
+
 ## Row cells
 
 A row cell, such as the enable driver enbuf_x2, is one 3.78 um row tall and is placed by the router among the kit's cells. It is drawn from its network in gen/NAME.tcl by the same placer and router as the blocks, through gen/layout/row.tcl. Unlike a block, it keeps every signal wire inside its outline, stands its Metal2 pins inside the row where the router reaches them from Metal3, draws the kit's pSD band over its PMOS half, and has a LEF of CLASS CORE on CoreSite. To add one, write gen/NAME.tcl, add NAME to ROWS in the Makefile, and give it a [[cell]] entry with `row = true` and its ports in signoff/sumweigh.toml. A network file whose outputs also drive gates inside the cell names them in its `outputs` list, as gen/enbuf_x2.tcl does for E and EB. doc/enbuf.rst is the enable driver's datasheet.
