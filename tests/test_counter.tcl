@@ -338,6 +338,10 @@ puts "test_counter: device sizes of cnt73_s by hand"
 # NMOS 199.4 / 12 = 16.62 to 16.60 um, PMOS 33.20 um in 17 fingers. R loads
 # MR1 and MR2 of five cores and four replica switches on each of five I2
 # nodes, 30 um: NMOS 2.5 to 2.60 um (round half up), PMOS 5.20 um in 3.
+# P loads the NAND2 of five cores' windows, 1.5 um each, PB's inverter of
+# 49.8 um and RA's NOR3 input of 2.0 um, 59.3 um: NMOS 4.94 to 5.00 um and
+# PMOS 10.00 um in 5. PD2 loads those 15.0 um: NMOS 1.25 to 1.20 um, PMOS
+# 2.40 um in 2. PD1 loads 3.6 um, below the 0.5 um floor: NMOS 0.60 um.
 set hand_devices {
     MD3N1 {nmos 3.00 0.13 1 PA3 XB3 VSS VSS}
     MD3N2 {nmos 3.00 0.13 1 PA3 PB VSS VSS}
@@ -351,6 +355,12 @@ set hand_devices {
     MW4P {pmos 42.60 0.13 22 W4 WB4 VDD VDD}
     MPBN {nmos 16.60 0.13 1 PB P VSS VSS}
     MPBP {pmos 33.20 0.13 17 PB P VDD VDD}
+    MPN {nmos 5.00 0.13 1 P PD2 VSS VSS}
+    MPP {pmos 10.00 0.13 5 P PD2 VDD VDD}
+    MPD2N {nmos 1.20 0.13 1 PD2 PD1 VSS VSS}
+    MPD2P {pmos 2.40 0.13 2 PD2 PD1 VDD VDD}
+    MPD1N {nmos 0.60 0.13 1 PD1 EB VSS VSS}
+    MPD1P {pmos 1.20 0.13 1 PD1 EB VDD VDD}
     MRN {nmos 2.60 0.13 1 R RN VSS VSS}
     MRP {pmos 5.20 0.13 3 R RN VDD VDD}
     MEBN {nmos 1.00 0.13 1 EB E VSS VSS}
@@ -451,6 +461,13 @@ proc expect_calibration_refusal {label calibration reason} {
 check "s0's W6 at 81.8 fF leaves a balance that can be drawn" \
     [expr {[catch {network::counter_cell cnt73_s 7 [calibration_with s0 W6 81.8]}] == 0}]
 expect_calibration_refusal "s0's W6 at 82.0 fF, leaving 3.72 fF of balance," [calibration_with s0 W6 82.0] "gate s0: plates*W6 82.0 fF"
+
+# g6's balance of a unit and a half splits into thirds, so it needs 3 *
+# 3.80 = 11.4 fF for its half to be drawn. ONE_g6 at 229 fF leaves 12.7 fF
+# (a half of 4.24 fF), at 231 fF 10.7 fF (a half of 3.57 fF).
+check "g6's ONE at 229 fF leaves a balance that can be drawn" \
+    [expr {[catch {network::counter_cell cnt73_s 7 [calibration_with g6 ONE 229]}] == 0}]
+expect_calibration_refusal "g6's ONE at 231 fF, leaving a half of 3.57 fF," [calibration_with g6 ONE 231] "less the 11.4 fF of the smallest balance"
 expect_calibration_refusal "s0's W6 at 90 fF, overfilling I2_s0," [calibration_with s0 W6 90] "gate s0: plates*more than I1's 241.7 fF"
 expect_calibration_refusal "g6's ONE at 250 fF" [calibration_with g6 ONE 250] "gate g6: plates ONE_g6 249.9 fF"
 expect_calibration_refusal "a plate of no gate" [calibration_with s1 W2 60] "gate s1: 'W2' is not one of its plates"

@@ -190,6 +190,8 @@ expect_refusal "21 inputs of weight 1, threshold 11 (11.90 mV)," [lrepeat 21 1] 
 expect_refusal "31 inputs of weight 1, threshold 16 (8.06 mV)," [lrepeat 31 1] 16 weights "below the 12 mV"
 expect_accepted "12 inputs of 1 and one of -10, threshold 11 (12.20 mV)," [concat [lrepeat 12 1] -10] 11
 expect_refusal "12 inputs of 1 and one of -10, threshold 12 (11.63 mV)," [concat [lrepeat 12 1] -10] 12 threshold "11.63 mV"
+expect_refusal "weights 1 -21, threshold 1, 21.5 units on I2 (11.63 mV)," {1 -21} 1 weights "21.5 units"
+expect_accepted "weights 1 -20, threshold 1, 20.5 units on I2 (12.20 mV)," {1 -20} 1
 expect_refusal "32 inputs of weight 1, threshold 16," [lrepeat 32 1] 16 weights "32 inputs"
 expect_accepted "7 inputs of weight 1, threshold 4 (maj7)," [lrepeat 7 1] 4
 set network [network::gate tg_case [lrepeat 20 1] 11]
