@@ -499,8 +499,8 @@ proc network::share {name inputs} {
 namespace eval network {
     # Gate width in um that a comparator's P pin loads. crtl_core_slice reads
     # P only at the NAND2 that starts its local window (design review row V1),
-    # taken here as 0.50 um of NMOS and 1.00 um of PMOS.
-    variable slice_p_gate 1.5
+    # MPBN2 and MPBP2 of 4.00 um each.
+    variable slice_p_gate 8.0
 
     # Each I2 carries replicas of I1's non-MIM loads (sumweigh architecture,
     # section Signalling): a reset switch and a pair replica for every other

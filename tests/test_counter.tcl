@@ -338,10 +338,12 @@ puts "test_counter: device sizes of cnt73_s by hand"
 # NMOS 199.4 / 12 = 16.62 to 16.60 um, PMOS 33.20 um in 17 fingers. R loads
 # MR1 and MR2 of five cores and four replica switches on each of five I2
 # nodes, 30 um: NMOS 2.5 to 2.60 um (round half up), PMOS 5.20 um in 3.
-# P loads the NAND2 of five cores' windows, 1.5 um each, PB's inverter of
-# 49.8 um and RA's NOR3 input of 2.0 um, 59.3 um: NMOS 4.94 to 5.00 um and
-# PMOS 10.00 um in 5. PD2 loads those 15.0 um: NMOS 1.25 to 1.20 um, PMOS
-# 2.40 um in 2. PD1 loads 3.6 um, below the 0.5 um floor: NMOS 0.60 um.
+# P loads the NAND2 of five cores' windows, 8.0 um each, PB's inverter of
+# 49.8 um and RA's NOR3 input of 2.0 um, 91.8 um: NMOS 7.65 to 7.60 um and
+# PMOS 15.20 um in 8. PD2 loads those 22.8 um, 1.90 um of NMOS, half way
+# between two steps. In floating point 22.8 / 12 * 5 falls just under 9.5,
+# so it rounds down to 1.80 um, PMOS 3.60 um in 2. PD1 loads 5.4 um, below
+# the 0.5 um floor, which rounds to 0.60 um.
 set hand_devices {
     MD3N1 {nmos 3.00 0.13 1 PA3 XB3 VSS VSS}
     MD3N2 {nmos 3.00 0.13 1 PA3 PB VSS VSS}
@@ -355,10 +357,10 @@ set hand_devices {
     MW4P {pmos 42.60 0.13 22 W4 WB4 VDD VDD}
     MPBN {nmos 16.60 0.13 1 PB P VSS VSS}
     MPBP {pmos 33.20 0.13 17 PB P VDD VDD}
-    MPN {nmos 5.00 0.13 1 P PD2 VSS VSS}
-    MPP {pmos 10.00 0.13 5 P PD2 VDD VDD}
-    MPD2N {nmos 1.20 0.13 1 PD2 PD1 VSS VSS}
-    MPD2P {pmos 2.40 0.13 2 PD2 PD1 VDD VDD}
+    MPN {nmos 7.60 0.13 1 P PD2 VSS VSS}
+    MPP {pmos 15.20 0.13 8 P PD2 VDD VDD}
+    MPD2N {nmos 1.80 0.13 1 PD2 PD1 VSS VSS}
+    MPD2P {pmos 3.60 0.13 2 PD2 PD1 VDD VDD}
     MPD1N {nmos 0.60 0.13 1 PD1 EB VSS VSS}
     MPD1P {pmos 1.20 0.13 1 PD1 EB VDD VDD}
     MRN {nmos 2.60 0.13 1 R RN VSS VSS}
