@@ -680,6 +680,8 @@ proc network::output_latch {bit d db} {
 # Nothing is written, so a refusal leaves every file as it was.
 proc network::counter_cell {name inputs {calibration {}}} {
     variable plate_wiring_ff
+    variable pmos_per_ff
+    variable nmos_per_ff
     variable slice_p_gate
     variable replica_switch
     variable replica_pair_width
@@ -741,7 +743,7 @@ proc network::counter_cell {name inputs {calibration {}}} {
             incr halves $count
         }
         set plate_ff [drawn_ff $records]
-        set balance_halves [expr {2 * $largest - $halves}]
+        set balance_halves [expr {int(round(2 * $largest)) - $halves}]
         set balance_ff [expr {$i1_ff - $plate_ff}]
         set words [join [lmap plate $plates {format "%s %.1f fF" [dict get $plate net] [dict get $plate capacitance_ff]}] {, }]
         if {$balance_halves == 0 && abs($balance_ff) > 0.5 * $smallest} {
@@ -769,7 +771,6 @@ proc network::counter_cell {name inputs {calibration {}}} {
             balance_halves $balance_halves balance_ff [format %.2f [expr {[drawn_ff $records] - $plate_ff}]] \
             mim_ff [format %.2f [drawn_ff $records]]]
     }
-
 
     # Input latches and plate drivers, one group for each input
     set cores [llength $gates]
@@ -811,8 +812,8 @@ proc network::counter_cell {name inputs {calibration {}}} {
         set k [string range $source 1 end]
         lappend output_records {*}[inverter MWB$k D_$source WB$k 0.50 1.00]
         set load [dict get $plate_load W$k]
-        lappend output_records {*}[inverter MW$k WB$k W$k [width [expr {$::network::nmos_per_ff * $load}]] \
-            [width [expr {$::network::pmos_per_ff * $load}]]]
+        lappend output_records {*}[inverter MW$k WB$k W$k [width [expr {$nmos_per_ff * $load}]] \
+            [width [expr {$pmos_per_ff * $load}]]]
     }
     foreach gate $gates {
         if {[regexp {^S([0-9]+)$} [dict get $gate output] -> bit]} {
@@ -832,7 +833,8 @@ proc network::counter_cell {name inputs {calibration {}}} {
     lappend control {*}$first {*}$second {*}$plate {*}$plate_enable
 
     # Reset of the slice, held low until E, P and E2 are low and every
-    # second-layer plate is back at VSS
+    # second-layer plate is back at VSS. R drives MR1 and MR2 of every core
+    # and the replica switches.
     set reset_load [expr {2 * $cores * [lindex $replica_switch 1]}]
     set reset_load [expr {$reset_load + [gate_width $i2_records R]}]
     lappend control {*}$reset_a \
