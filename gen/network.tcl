@@ -505,11 +505,12 @@ namespace eval network {
     # Each I2 carries replicas of I1's non-MIM loads (sumweigh architecture,
     # section Signalling): a reset switch and a pair replica for every other
     # core on I1. A 32/0.25 PMOS with source, drain and bulk at VDD measured
-    # 97 fF at 0.25 V, while a core's pair loads I1 with about 47 fF because
-    # its source follows, so each other core takes 16 um in 8 fingers.
+    # 97 fF at 0.25 V, while a core's pair loads I1 with about 42 fF because
+    # its source follows (a schematic run of the nominal cnt73_s at the
+    # typical corner), so each other core takes 14 um in 7 fingers.
     variable replica_switch {nmos 1.00 0.13 1}
-    variable replica_pair_width 16.0
-    variable replica_pair_fingers 8
+    variable replica_pair_width 14.0
+    variable replica_pair_fingers 7
     variable replica_pair_length 0.25
 }
 

@@ -372,7 +372,7 @@ set hand_devices {
     MLD5N {nmos 0.50 0.13 1 X5 E XF5 VSS}
     MLD5P {pmos 1.00 0.13 1 X5 EB XF5 VDD}
     MRY_s1_4 {nmos 1.00 0.13 1 I2_s1 R VSS VSS}
-    MPY_s1 {pmos 64.00 0.25 32 VDD I2_s1 VDD VDD}
+    MPY_s1 {pmos 56.00 0.25 28 VDD I2_s1 VDD VDD}
     MWB6N {nmos 0.50 0.13 1 WB6 D_g6 VSS VSS}
     MS1N {nmos 1.00 0.13 1 S1 LB1 VSS VSS}
     MLS1N1 {nmos 0.50 0.13 1 L1 DB_s1 VSS VSS}
