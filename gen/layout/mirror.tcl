@@ -230,6 +230,7 @@ proc mirror::build {name pins records} {
     }
     set inside [lsort -unique $inside]
     set outside [lsort -unique $outside]
+
     # A pin that only the half reads, such as crtl_core_slice's R, comes
     # down from the top edge like the nets of the rows above.
     set upward {}
