@@ -27,6 +27,7 @@ proc fail {message} {
     puts stderr "core_slice bench: $message"
     exit 1
 }
+
 # Ramps of an ideal source, each from its time with one edge
 proc ramp {from to at} {
     global edge
@@ -57,6 +58,7 @@ proc deck {corner sign} {
             "x$gate i1$gate i2$gate [expr {$gate eq {a} ? {e} : {e2}}] r p d$gate db$gate vdd vss crtl_core_slice"
     }
     lappend lines ".control" "set noaskquit" "tran 5p $stop"
+
     # Measure names start with m, since the outputs da and dba are nodes too.
     set read_at [expr {$stop - 0.1e-9}]
     foreach gate {a b} enable {e e2} {
