@@ -72,8 +72,10 @@ proc deck {corner sign} {
             "meas tran ${m}early max v(d$gate) from=0 to=${m}en" \
             "meas tran ${m}earlyb max v(db$gate) from=0 to=${m}en" \
             "meas tran ${m}d find v(d$gate) at=$read_at" "meas tran ${m}db find v(db$gate) at=$read_at" \
+            "meas tran ${m}peak max v(d$gate) from=${m}en to=$stop" \
+            "meas tran ${m}peakb max v(db$gate) from=${m}en to=$stop" \
             "echo result $gate \$&${m}en \$&${m}pl \$&${m}int \$&${m}se \$&${m}vin \$&${m}early \$&${m}earlyb\
-                \$&${m}d \$&${m}db" \
+                \$&${m}d \$&${m}db \$&${m}peak \$&${m}peakb" \
             "meas tran ${m}out when v(d$gate)=$half rise=1" "meas tran ${m}outb when v(db$gate)=$half rise=1"
     }
     lappend lines ".endc" ".end"
@@ -85,7 +87,8 @@ proc deck {corner sign} {
 # Returns the figures of comparator gate from a run's log, polarity +1 when
 # its I1 was the higher: which output rose, the delay from its enable to that
 # output in ns, the times from its enable to PL, INT and SE in ps, V(I1) -
-# V(I2) at SE in mV, and whether the evaluation was correct. It is correct
+# V(I2) at SE in mV, the peak of the output that should stay low after the
+# enable in percent of VDD, and whether the evaluation was correct. It is correct
 # when the expected output alone is high at the end, neither output rose
 # before the enable, and PL and INT rose after it. A missing or garbled line
 # is an error.
@@ -96,10 +99,10 @@ proc judge {log gate polarity vdd} {
         error "[llength $found] result lines of x$gate, not 1"
     }
     set fields [lrange [regexp -all -inline {\S+} [lindex $found 0]] 2 end]
-    if {[llength $fields] != 9} {
+    if {[llength $fields] != 11} {
         error "garbled result line of x$gate: [lindex $found 0]"
     }
-    set names {enable pl int se vin early earlyb d db}
+    set names {enable pl int se vin early earlyb d db peak peakb}
     foreach name $names value $fields {
         set $name [measure::number $value "$name of x$gate"]
     }
@@ -113,8 +116,9 @@ proc judge {log gate polarity vdd} {
         }
         set delay [expr {([measure::number $out "rise of $decided of x$gate"] - $enable) * 1e9}]
     }
+    set loser [expr {$expected eq "D" ? $peakb : $peak}]
     set ok [expr {$decided eq $expected && $pl > $enable && $int > $enable && $early < $half && $earlyb < $half}]
-    return [dict create expected $expected decided $decided delay_ns $delay pl_ps [expr {($pl - $enable) * 1e12}] \
+    return [dict create loser_percent [expr {100.0 * $loser / $vdd}] expected $expected decided $decided delay_ns $delay pl_ps [expr {($pl - $enable) * 1e12}] \
         int_ps [expr {($int - $enable) * 1e12}] se_ps [expr {($se - $enable) * 1e12}] vin_mv [expr {$vin * 1e3}] ok $ok]
 }
 
@@ -139,8 +143,9 @@ proc main {} {
                 dict with figures {}
                 incr wrong [expr {!$ok}]
                 puts [format "  x%s: %s expected, %s high, E to %s %s ns, E to PL %.0f ps, E to INT %.0f ps,\
-                    E to SE %.0f ps, V(I1)-V(I2) at SE %.1f mV, %s" $gate $expected $decided $decided \
-                    [expr {$delay_ns eq "none" ? "none" : [format %.3f $delay_ns]}] $pl_ps $int_ps $se_ps $vin_mv \
+                    E to SE %.0f ps, V(I1)-V(I2) at SE %.1f mV, losing output at most %.1f%% of VDD, %s" \
+                    $gate $expected $decided $decided [expr {$delay_ns eq "none" ? "none" : [format %.3f $delay_ns]}] \
+                    $pl_ps $int_ps $se_ps $vin_mv $loser_percent \
                     [expr {$ok ? "correct" : "WRONG"}]]
             }
         }

@@ -44,6 +44,12 @@ foreach {label index value ok} {
     check $label [expr {![string match "error:*" $figures] && [dict get $figures ok] == $ok}] "($figures)"
 }
 
+# Losing output, the one that was not expected
+set figures [attempt {judge [with_field [with_field $log a 9 1.2] a 10 0.06] a 1 1.2}]
+check "xa's losing output is DB" [expr {![string match "error:*" $figures] && [near [dict get $figures loser_percent] 5.0 1e-9]}] "($figures)"
+set figures [attempt {judge [with_field [with_field $log b 9 0.06] b 10 1.2] b -1 1.2}]
+check "xb's losing output is D" [expr {![string match "error:*" $figures] && [near [dict get $figures loser_percent] 5.0 1e-9]}] "($figures)"
+
 # Missing and garbled lines
 expect_error "a missing result line fails" {judge [regsub -line {^result a .*$} $log {}] a 1 1.2} "0 result lines"
 expect_error "a short result line fails" {judge [regsub -line {^(result a .*) \S+$} $log {\1}] a 1 1.2} "garbled"
