@@ -405,3 +405,194 @@ proc slice::check_drc {name} {
     drc off
     return $count
 }
+
+# Cells drawn in parts
+
+# The gate and the counter place crtl_core or its variant as drawn, route
+# their other devices as bands of their own, and put MIM rows over the
+# comparator's upper rows.
+
+namespace eval slice {
+    # MIM rules of the kit, in um: MIM.b spacing, MIM.c Metal5 enclosure,
+    # the Vmim ring inside the MIM, TM1.a width, M5.b spacing of wide plates
+    variable mim_space 0.60
+    variable mim_enclose 0.60
+    variable mim_ring 0.20
+    variable top_width 1.64
+    variable plate_space 0.30
+    variable via5_square 0.62
+
+    # Metal5 width of a plate's riser
+    variable riser 0.40
+}
+
+# Read the pin rectangles of a LEF abstract, in grid units
+proc slice::lef_pins {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set pins [dict create]
+    set pin ""
+    foreach line [split $text \n] {
+        if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} {
+            continue
+        }
+        if {[regexp {^\s*END\s+(\S+)} $line -> ended] && $ended eq $pin} {
+            set pin ""
+            continue
+        }
+        if {$pin ne "" && [regexp {RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> x1 y1 x2 y2]} {
+            dict lappend pins $pin [lmap value [list $x1 $y1 $x2 $y2] {slice::units $value}]
+        }
+    }
+    return $pins
+}
+
+proc slice::centre_x {rectangle} {
+    lassign $rectangle x1 - x2 -
+    return [expr {($x1 + $x2) / 2}]
+}
+
+# Bands
+
+# Place and route a band of devices as a cell of its own, in the fewest rows
+# that keep it within widest, with each pin on the edge that sides names, and
+# return its pin shapes and its size.
+proc slice::band {name records pins sides widest} {
+    set devices [lmap record $records {devices::check $record}]
+    set slots [slice::pair_up [lmap device $devices {slice::slot $device}]]
+    set names [dict create]
+    foreach pin $pins {
+        lassign $pin label net
+        dict set names $label $net
+    }
+    set slice::pin_sides $sides
+    set plan ""
+    for {set count 1} {$count <= 8 && $plan eq ""} {incr count} {
+        set placement [slice::place $slots [dict keys $names] $names $count]
+        if {$placement eq "" || [dict get $placement width] > $widest} {
+            continue
+        }
+        set routing [slice::route $placement]
+        if {[tcl::mathfunc::max {*}[dict get $routing needed]] <= [slice::get tracks]} {
+            set plan [dict create placement $placement routing $routing]
+        }
+    }
+    set slice::pin_sides [dict create]
+    if {$plan eq ""} {
+        error "$name fits no count of rows up to 8 within [slice::microns $widest] um"
+    }
+    set placement [dict get $plan placement]
+    cellname create $name
+    load $name
+    set slice::instances {}
+    set found [slice::draw $plan]
+    property FIXED_BBOX "0 0 [dict get $placement width] [expr {[dict get $placement count] * [slice::get row]}]"
+    puts [format "%s: %d devices in %d rows, %.2f um wide" $name [llength $devices] \
+        [dict get $placement count] [slice::microns [dict get $placement width]]]
+    return [dict create found $found width [dict get $placement width] count [dict get $placement count]]
+}
+
+proc slice::pin_shape {band pin} {
+    foreach shape [dict get $band found] {
+        lassign $shape text layer rectangle
+        if {$text eq $pin && $layer eq "metal2"} {
+            return $rectangle
+        }
+    }
+    error "band has no pin $pin"
+}
+
+# Moved shapes
+
+proc slice::moved {rectangle dx dy} {
+    lassign $rectangle x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# Draw shapes into a fresh dict and add them moved up by dy and right by dx
+proc slice::draw_moved {dy script {dx 0}} {
+    set kept $slice::shapes
+    set slice::shapes [dict create]
+    uplevel 1 $script
+    set drawn $slice::shapes
+    set slice::shapes $kept
+    dict for {layer list} $drawn {
+        foreach rectangle $list {
+            slice::add $layer {*}[slice::moved $rectangle $dx $dy]
+        }
+    }
+}
+
+# Jog from a Metal2 pin end at (x1, y1) to another at (x2, y2) on a Metal3
+# track at y
+proc slice::jog {x1 y1 x2 y2 y} {
+    set via [slice::get via]
+    slice::wire metal2 $x1 $y1 $x1 $y
+    slice::wire metal2 $x2 $y2 $x2 $y
+    slice::square via2 $x1 $y $via
+    slice::square via2 $x2 $y $via
+    slice::wire metal3 $x1 $y $x2 $y
+}
+
+# MIM row of one node
+
+# Lays out plates, each {net sides} with the sides of its MIMs in grid
+# units, in one row from x0 outward (way +1 to the right, -1 to the left),
+# centred on height y. Returns the plates with their Metal5 extents.
+proc slice::mim_row {plates x0 way y} {
+    variable mim_space
+    variable mim_enclose
+    variable plate_space
+    set enclose [slice::units $mim_enclose]
+    set space [slice::units $mim_space]
+    set gap [slice::units $plate_space]
+    set placed {}
+    set x $x0
+    foreach plate $plates {
+        lassign $plate net sides
+        set length [expr {[tcl::mathop::+ {*}$sides] + ([llength $sides] - 1) * $space + 2 * $enclose}]
+        set left [expr {$way > 0 ? $x : $x - $length}]
+        set right [expr {$left + $length}]
+        set mims {}
+        set at [expr {$left + $enclose}]
+        # Keep each MIM square when its side is an odd number of grid units
+        foreach side $sides {
+            set bottom [expr {$y - $side / 2}]
+            lappend mims [list $at $bottom [expr {$at + $side}] [expr {$bottom + $side}]]
+            incr at [expr {$side + $space}]
+        }
+        set largest [tcl::mathfunc::max {*}$sides]
+        set bottom [expr {$y - $largest / 2 - $enclose}]
+        set top [expr {$y - $largest / 2 + $largest + $enclose}]
+        lappend placed [dict create net $net plate [list $left $bottom $right $top] mims $mims]
+        set x [expr {$way > 0 ? $right + $gap : $left - $gap}]
+    }
+    return $placed
+}
+
+proc slice::draw_mims {plates} {
+    variable mim_ring
+    set ring [slice::units $mim_ring]
+    foreach plate $plates {
+        slice::add metal5 {*}[dict get $plate plate]
+        foreach mim [dict get $plate mims] {
+            lassign $mim x1 y1 x2 y2
+            slice::add mimcap {*}$mim
+            slice::add mimcc [expr {$x1 + $ring}] [expr {$y1 + $ring}] [expr {$x2 - $ring}] [expr {$y2 - $ring}]
+        }
+    }
+}
+
+# Paint the layers above Metal4, which slice::paint_all leaves out
+proc slice::paint_upper {} {
+    variable shapes
+    foreach layer {metal5 metal6 mimcap mimcc via4 via5} {
+        if {[dict exists $shapes $layer]} {
+            foreach rectangle [dict get $shapes $layer] {
+                box values {*}$rectangle
+                paint $layer
+            }
+        }
+    }
+}

@@ -20,132 +20,7 @@
 # gds/NAME.gds and lef/NAME.lef in the views folder. crtl_core is read from
 # build/mag and build/lef.
 
-namespace eval gate {
-    # MIM rules of the kit, in um: MIM.b spacing, MIM.c Metal5 enclosure,
-    # the Vmim ring inside the MIM, TM1.a width, M5.b spacing of wide plates
-    variable mim_space 0.60
-    variable mim_enclose 0.60
-    variable mim_ring 0.20
-    variable top_width 1.64
-    variable plate_space 0.30
-    variable via5_square 0.62
-
-    # Metal5 width of a plate's riser
-    variable riser 0.40
-}
-
-# Core pins
-
-# Read the pin rectangles of a LEF abstract, in grid units
-proc gate::lef_pins {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set pins [dict create]
-    set pin ""
-    foreach line [split $text \n] {
-        if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} {
-            continue
-        }
-        if {[regexp {^\s*END\s+(\S+)} $line -> ended] && $ended eq $pin} {
-            set pin ""
-            continue
-        }
-        if {$pin ne "" && [regexp {RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> x1 y1 x2 y2]} {
-            dict lappend pins $pin [lmap value [list $x1 $y1 $x2 $y2] {slice::units $value}]
-        }
-    }
-    return $pins
-}
-
-proc gate::centre_x {rectangle} {
-    lassign $rectangle x1 - x2 -
-    return [expr {($x1 + $x2) / 2}]
-}
-
-# Bands
-
-# Place and route a band of devices as a cell of its own, in the fewest rows
-# that keep it within widest, with each pin on the edge that sides names, and
-# return its pin shapes and its size.
-proc gate::band {name records pins sides widest} {
-    set devices [lmap record $records {devices::check $record}]
-    set slots [slice::pair_up [lmap device $devices {slice::slot $device}]]
-    set names [dict create]
-    foreach pin $pins {
-        lassign $pin label net
-        dict set names $label $net
-    }
-    set slice::pin_sides $sides
-    set plan ""
-    for {set count 1} {$count <= 8 && $plan eq ""} {incr count} {
-        set placement [slice::place $slots [dict keys $names] $names $count]
-        if {$placement eq "" || [dict get $placement width] > $widest} {
-            continue
-        }
-        set routing [slice::route $placement]
-        if {[tcl::mathfunc::max {*}[dict get $routing needed]] <= [slice::get tracks]} {
-            set plan [dict create placement $placement routing $routing]
-        }
-    }
-    set slice::pin_sides [dict create]
-    if {$plan eq ""} {
-        error "$name fits no count of rows up to 8 within [slice::microns $widest] um"
-    }
-    set placement [dict get $plan placement]
-    cellname create $name
-    load $name
-    set slice::instances {}
-    set found [slice::draw $plan]
-    property FIXED_BBOX "0 0 [dict get $placement width] [expr {[dict get $placement count] * [slice::get row]}]"
-    puts [format "%s: %d devices in %d rows, %.2f um wide" $name [llength $devices] \
-        [dict get $placement count] [slice::microns [dict get $placement width]]]
-    return [dict create found $found width [dict get $placement width] count [dict get $placement count]]
-}
-
-proc gate::pin_shape {band pin} {
-    foreach shape [dict get $band found] {
-        lassign $shape text layer rectangle
-        if {$text eq $pin && $layer eq "metal2"} {
-            return $rectangle
-        }
-    }
-    error "band has no pin $pin"
-}
-
-# Moved shapes
-
-proc gate::moved {rectangle dx dy} {
-    lassign $rectangle x1 y1 x2 y2
-    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-}
-
-# Draw shapes into a fresh dict and add them moved up by dy
-proc gate::draw_moved {dy script} {
-    set kept $slice::shapes
-    set slice::shapes [dict create]
-    uplevel 1 $script
-    set drawn $slice::shapes
-    set slice::shapes $kept
-    dict for {layer list} $drawn {
-        foreach rectangle $list {
-            slice::add $layer {*}[moved $rectangle 0 $dy]
-        }
-    }
-}
-
-# Wiring pieces
-
-# Jog from a Metal2 pin end at (x1, y1) to another at (x2, y2) on a Metal3
-# track at y
-proc gate::jog {x1 y1 x2 y2 y} {
-    set via [slice::get via]
-    slice::wire metal2 $x1 $y1 $x1 $y
-    slice::wire metal2 $x2 $y2 $x2 $y
-    slice::square via2 $x1 $y $via
-    slice::square via2 $x2 $y $via
-    slice::wire metal3 $x1 $y $x2 $y
-}
+namespace eval gate {}
 
 # Supply straps
 
@@ -193,69 +68,33 @@ proc gate::straps {lower core_rows upper} {
     }
 }
 
-# MIM array of one node
+# MIM row of one node
 
-# Lays out the node's plates in one row from x0 outward (way +1 to the right,
-# -1 to the left), centred on height y. Returns the plates with their Metal5
-# extents and the x range of the MIMs.
+# Lays out the node's plates in one row from x0 outward (way +1 to the
+# right, -1 to the left), centred on height y, each whole unit at the unit's
+# side and a half unit at the half unit's.
 proc gate::node_row {network node x0 way y} {
-    variable mim_space
-    variable mim_enclose
     set unit [slice::units [dict get $network unit_side]]
     set half [slice::units [dict get $network half_side]]
-    set enclose [slice::units $mim_enclose]
-    set space [slice::units $mim_space]
-    set gap [slice::units $gate::plate_space]
     set plates {}
-    set x $x0
     foreach plate [dict get $network plates] {
         if {[dict get $plate node] ne $node} {
             continue
         }
-        set whole [expr {[dict get $plate halves] / 2}]
-        set sides [lrepeat $whole $unit]
+        set sides [lrepeat [expr {[dict get $plate halves] / 2}] $unit]
         if {[dict get $plate halves] % 2} {
             lappend sides $half
         }
-        set length [expr {[tcl::mathop::+ {*}$sides] + ([llength $sides] - 1) * $space + 2 * $enclose}]
-        set left [expr {$way > 0 ? $x : $x - $length}]
-        set right [expr {$left + $length}]
-        set mims {}
-        set at [expr {$left + $enclose}]
-        # Keep each MIM square when its side is an odd number of grid units
-        foreach side $sides {
-            set bottom [expr {$y - $side / 2}]
-            lappend mims [list $at $bottom [expr {$at + $side}] [expr {$bottom + $side}]]
-            incr at [expr {$side + $space}]
-        }
-        set largest [tcl::mathfunc::max {*}$sides]
-        set bottom [expr {$y - $largest / 2 - $enclose}]
-        set top [expr {$y - $largest / 2 + $largest + $enclose}]
-        lappend plates [dict create net [dict get $plate net] plate [list $left $bottom $right $top] mims $mims]
-        set x [expr {$way > 0 ? $right + $gap : $left - $gap}]
+        lappend plates [list [dict get $plate net] $sides]
     }
-    return $plates
-}
-
-proc gate::draw_mims {plates} {
-    variable mim_ring
-    variable top_width
-    set ring [slice::units $mim_ring]
-    foreach plate $plates {
-        slice::add metal5 {*}[dict get $plate plate]
-        foreach mim [dict get $plate mims] {
-            lassign $mim x1 y1 x2 y2
-            slice::add mimcap {*}$mim
-            slice::add mimcc [expr {$x1 + $ring}] [expr {$y1 + $ring}] [expr {$x2 - $ring}] [expr {$y2 - $ring}]
-        }
-    }
+    return [slice::mim_row $plates $x0 $way $y]
 }
 
 # Build
 
 proc gate::build {network core_lef} {
-    variable top_width
-    variable riser
+    set top_width $slice::top_width
+    set riser $slice::riser
     set name [dict get $network name]
     set row [slice::get row]
     set via [slice::get via]
@@ -275,7 +114,7 @@ proc gate::build {network core_lef} {
     }
 
     # Core
-    set core [lef_pins $core_lef]
+    set core [slice::lef_pins $core_lef]
     load crtl_core
     lassign [property FIXED_BBOX] - - width core_height
     set core_rows [expr {$core_height / $row}]
@@ -283,7 +122,7 @@ proc gate::build {network core_lef} {
     set widest [expr {$width - 4 * $site}]
 
     # Latch band
-    set latch_band [band ${name}_latch $latch {{D D} {DB DB} {Y Y} {YB YB} {VDD VDD} {VSS VSS}} \
+    set latch_band [slice::band ${name}_latch $latch {{D D} {DB DB} {Y Y} {YB YB} {VDD VDD} {VSS VSS}} \
         {D top DB top Y bottom YB bottom} $widest]
 
     # Drive band
@@ -303,7 +142,7 @@ proc gate::build {network core_lef} {
         }
     }
     lappend pins {VDD VDD} {VSS VSS}
-    set drive_band [band ${name}_drive $drive $pins $sides $widest]
+    set drive_band [slice::band ${name}_drive $drive $pins $sides $widest]
 
     # Rows
     set latch_rows [dict get $latch_band count]
@@ -333,32 +172,32 @@ proc gate::build {network core_lef} {
 
     # Template of the rows around the core, and the straps of the whole cell
     slice::draw_template $width $lower {}
-    draw_moved $core_top {slice::draw_template $width $upper {}}
+    slice::draw_moved $core_top {slice::draw_template $width $upper {}}
     straps $lower $core_rows $upper
 
     # Channel A
     set track_a [expr {$lower - 1}]
     foreach {pin track} {D 1 DB 3} {
-        set core_x [centre_x [lindex [dict get $core $pin] 0]]
-        set band_x [expr {[centre_x [pin_shape $latch_band $pin]] + $latch_x}]
-        jog $core_x $core_y $band_x [expr {$latch_rows * $row}] [slice::track_y $track_a $track]
+        set core_x [slice::centre_x [lindex [dict get $core $pin] 0]]
+        set band_x [expr {[slice::centre_x [slice::pin_shape $latch_band $pin]] + $latch_x}]
+        slice::jog $core_x $core_y $band_x [expr {$latch_rows * $row}] [slice::track_y $track_a $track]
     }
     set step [slice::units 0.5]
     foreach node {I1 I2} {
-        set x [centre_x [lindex [dict get $core $node] 0]]
+        set x [slice::centre_x [lindex [dict get $core $node] 0]]
         set y [slice::track_y $track_a 0]
         slice::wire metal2 $x $y $x $core_y
         set top [slice::climb $x $y $step]
         set y5 [expr {$top + $step + [slice::units 0.2]}]
         slice::wire metal5 $x $top $x $y5
-        slice::square via5 $x $y5 [slice::units $gate::via5_square]
+        slice::square via5 $x $y5 [slice::units $slice::via5_square]
         dict set risers $node [list $x $y5]
     }
 
     # MIM rows over the core's upper half
     set centre [expr {$width / 2}]
     set unit [slice::units [dict get $network unit_side]]
-    set enclose [slice::units $gate::mim_enclose]
+    set enclose [slice::units $slice::mim_enclose]
     set y_mims [expr {$core_y + ($core_rows / 2) * $row + $unit / 2 + $enclose + [slice::units 0.5]}]
     set start [slice::units 0.5]
     set rows_of [dict create]
@@ -374,7 +213,7 @@ proc gate::build {network core_lef} {
                 [slice::microns [expr {max($centre - [tcl::mathfunc::min {*}$ends], [tcl::mathfunc::max {*}$ends] - $centre)}]] \
                 [slice::microns [expr {$centre - $site}]]]
         }
-        draw_mims $plates
+        slice::draw_mims $plates
         lassign [dict get $risers $node] x y5
         set mims [concat {*}[lmap plate $plates {dict get $plate mims}]]
         set left [tcl::mathfunc::min {*}[lmap mim $mims {lindex $mim 0}]]
@@ -389,9 +228,9 @@ proc gate::build {network core_lef} {
 
     # Channel B: E down to the core
     set lower_b [expr {$core_top / $row}]
-    set core_x [centre_x [lindex [dict get $core E] 0]]
-    set band_x [expr {[centre_x [pin_shape $drive_band EC]] + $drive_x}]
-    jog $core_x $core_top $band_x $drive_y [slice::track_y $lower_b 3]
+    set core_x [slice::centre_x [lindex [dict get $core E] 0]]
+    set band_x [expr {[slice::centre_x [slice::pin_shape $drive_band EC]] + $drive_x}]
+    slice::jog $core_x $core_top $band_x $drive_y [slice::track_y $lower_b 3]
 
     # Channel B: each plate up to Metal5 and down to its plate
     set track 0
@@ -414,7 +253,7 @@ proc gate::build {network core_lef} {
                 slice::square via4 $x $y $via
                 set y_end $y
             } else {
-                set band_x [expr {[centre_x [pin_shape $drive_band $net]] + $drive_x}]
+                set band_x [expr {[slice::centre_x [slice::pin_shape $drive_band $net]] + $drive_x}]
                 set y [slice::track_y [expr {$lower_b + 1}] $track]
                 incr track
                 slice::wire metal2 $band_x $y $band_x $drive_y
@@ -433,22 +272,15 @@ proc gate::build {network core_lef} {
     }
 
     slice::paint_all
-    foreach layer {metal5 metal6 mimcap mimcc via4 via5} {
-        if {[dict exists $slice::shapes $layer]} {
-            foreach rectangle [dict get $slice::shapes $layer] {
-                box values {*}$rectangle
-                paint $layer
-            }
-        }
-    }
+    slice::paint_upper
 
     # Ports
     set found {}
     foreach pin {Y YB} {
-        lappend found [list $pin metal2 [moved [pin_shape $latch_band $pin] $latch_x 0]]
+        lappend found [list $pin metal2 [slice::moved [slice::pin_shape $latch_band $pin] $latch_x 0]]
     }
     foreach pin [concat [dict get $network inputs] E] {
-        lappend found [list $pin metal2 [moved [pin_shape $drive_band $pin] $drive_x $drive_y]]
+        lappend found [list $pin metal2 [slice::moved [slice::pin_shape $drive_band $pin] $drive_x $drive_y]]
     }
     set rail [slice::get rail_half]
     for {set boundary 0} {$boundary <= $count} {incr boundary} {
