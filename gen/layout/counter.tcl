@@ -96,7 +96,8 @@ proc counter::outside_nets {network records} {
     set inside [lmap record $records {lindex $record 0}]
     set used [dict create]
     foreach record [dict get $network devices] {
-        if {[lindex $record 0] in $inside} {
+        set name [lindex $record 0]
+        if {$name in $inside || "${name}_1" in $inside} {
             continue
         }
         foreach net [lrange $record 5 8] {
@@ -386,6 +387,35 @@ proc counter::fill_around {x1 x2 first last occupied} {
         }
         counter::fill $x $x2 $row [expr {$row + 1}]
     }
+}
+
+# Place of a balance plate's way down to VSS, {x way}: the site nearest the
+# plate's centre whose Metal2, stepping the way given, keeps its spacing
+# from the Metal2 of every pin that comes down from the comparator there
+proc counter::staircase {centre pin_xs} {
+    set site [slice::get site]
+    set pad [slice::get pad]
+    set reach [expr {[slice::get wire] / 2 + [slice::get wire_space]}]
+    set step [slice::units $counter::step]
+    set x0 [expr {($centre / $site) * $site + $site / 2}]
+    for {set shift 0} {$shift < 8} {incr shift} {
+        foreach x [list [expr {$x0 + $shift * $site}] [expr {$x0 - $shift * $site}]] {
+            foreach way {1 -1} {
+                set lo [expr {min($x, $x + $way * $step) - $pad}]
+                set hi [expr {max($x, $x + $way * $step) + $pad}]
+                set clear 1
+                foreach pin_x $pin_xs {
+                    if {$pin_x + $reach > $lo && $pin_x - $reach < $hi} {
+                        set clear 0
+                    }
+                }
+                if {$clear} {
+                    return [list $x $way]
+                }
+            }
+        }
+    }
+    return ""
 }
 
 # Build
@@ -706,14 +736,12 @@ proc counter::build {network} {
         if {![dict exists $ends plate_$gate VSS]} {
             continue
         }
-        lassign [dict get $ends plate_$gate VSS] x bottom
-        set x [expr {($x / $site) * $site + $site / 2}]
-        set way 1
-        foreach pin_x $pin_xs {
-            if {$pin_x > $x - 3 * $site && $pin_x < $x + 3 * $site} {
-                set way -1
-            }
+        lassign [dict get $ends plate_$gate VSS] centre bottom
+        set place [staircase $centre $pin_xs]
+        if {$place eq ""} {
+            error "the balance plate of x$gate finds no place beside the comparator's pins for its way down to VSS"
         }
+        lassign $place x way
         set y [slice::rail_via $x $core_y -1]
         set x2 [expr {$x + $way * $dy}]
         set x3 [expr {$x + 2 * $way * $dy}]
