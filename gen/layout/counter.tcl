@@ -6,28 +6,28 @@
 # from the bottom edge up:
 #
 #   rows           contents
-#   lower band     the slice control, the second layer's plate drivers, the
-#                  output latches and each gate's ONE driver and replicas,
-#                  with S0, S1 and S2 on the bottom edge, and enbuf_x2 at its
-#                  right end
+#   replica bands  each gate's ONE driver and I2 replicas, under its own
+#                  comparator, with S0, S1 and S2 on the bottom edge between
+#                  them
 #   channel B      E, E2, R and P up to the comparators, each plate up to its
-#                  MIMs, each I2 down to its replicas, D and DB down to the band
+#                  MIMs, each I2 down to its replicas, PB to the ONE drivers
 #   comparators    xg2, xg4, xg6, xs1 and xs0 side by side and upside down,
 #                  so that I1, I2, D and DB face channel A
-#   channel A      I1 on one TopMetal1 bus, each I2 up to TopMetal1, each D
-#                  and DB to its column at the comparator's edge
-#   cap_share7     the shared input network, centred under the input band
+#   channel A      I1 and I2 up to TopMetal1, the I1 bus, D and DB to the
+#                  bands above
+#   band tier      the control band, cap_share7, the output band and enbuf_x2
 #   channel P      each plate down to cap_share7, E, EB and PB to the spine
 #   input band     the input latches and plate drivers, with A0 to A6 and E
 #                  on the top edge
 #
 # A spine of five sites at the left edge holds the supply straps and the
-# Metal4 columns of E, EB and PB between channels P and B. D and DB pass
-# the comparators on Metal4 columns over their edges, which the comparator
-# keeps free of Metal4. Each I2 has its MIMs in one row over its own
-# comparator's upper rows, which lie next to channel B, away from the
-# differential half. Its TopMetal1 strip comes down from channel A over the
-# comparator to the MIM row, and a Metal5 drop takes it on to channel B.
+# Metal4 columns of E, EB and PB. The other nets between channels A and B,
+# and the sum bits on to the bottom edge, run on Metal4 columns over the
+# comparators' edges, which the comparator keeps free of Metal4. I1 stays
+# on TopMetal1 above channel A's tracks. Every I2 takes the same path: up to
+# TopMetal1 at its pin, down over its comparator on a TopMetal1 strip to its
+# MIM row over the comparator's upper rows, which lie next to channel B,
+# away from the differential half, and on down a Metal5 drop to channel B.
 # The script writes mag/NAME.mag, gds/NAME.gds and lef/NAME.lef in the views
 # folder. crtl_core_slice, cap_share7 and enbuf_x2 are read from build/mag
 # and build/lef.
