@@ -238,10 +238,8 @@ proc margin::has_net {body net} {
 # Probe of the core's latch enable
 
 # Returns the path of the core's SE inside the cell, for a probe below the
-# cell's own instance: xcore.se where xcore is an instance of a subcircuit
-# that has a net SE (the schematic netlist), or xcore_se where the cell holds
-# that net itself (the flattened extracted netlist). A netlist with both or
-# neither is an error, and so is a cell without I1 and I2.
+# cell's own instance, as margin::inner_probe finds it for the instance
+# xcore. A cell without I1 and I2 is an error.
 proc margin::latch_enable_probe {subcircuits cell} {
     set cell [string tolower $cell]
     if {![dict exists $subcircuits $cell]} {
@@ -253,29 +251,48 @@ proc margin::latch_enable_probe {subcircuits cell} {
             error "subcircuit $cell has no net [string toupper $net]"
         }
     }
-    set flat [has_net $body xcore_se]
+    return [inner_probe $subcircuits $cell xcore se]
+}
+
+# Probe of a net inside a subcell
+
+# Returns instance.net where the cell holds an instance of a subcircuit that
+# has the net (the schematic netlist), or instance_net where the cell holds
+# that net itself (the flattened extracted netlist). A netlist with both or
+# neither is an error.
+proc margin::inner_probe {subcircuits cell instance net} {
+    set cell [string tolower $cell]
+    set instance [string tolower $instance]
+    set net [string tolower $net]
+    if {![dict exists $subcircuits $cell]} {
+        error "the netlist has no subcircuit $cell"
+    }
+    set body [lindex [dict get $subcircuits $cell] 1]
+    set flat [has_net $body ${instance}_$net]
     set hierarchical 0
     foreach card $body {
-        if {[lindex $card 0] ne "xcore"} {
+        if {[lindex $card 0] ne $instance} {
             continue
         }
         set words [lmap word [lrange $card 1 end] {expr {[string first = $word] >= 0 ? [continue] : $word}}]
         set model [lindex $words end]
-        if {[dict exists $subcircuits $model] && [has_net [lindex [dict get $subcircuits $model] 1] se]} {
+        if {[dict exists $subcircuits $model] && [has_net [lindex [dict get $subcircuits $model] 1] $net]} {
             set hierarchical 1
         }
     }
+    set upper [string toupper $net]
     if {$flat && $hierarchical} {
-        error "subcircuit $cell has both a net xcore_SE and an instance xcore with a net SE, so the probe is ambiguous"
+        error "subcircuit $cell has both a net ${instance}_$upper and an instance $instance with a net $upper,\
+            so the probe is ambiguous"
     }
     if {$flat} {
-        return xcore_se
+        return ${instance}_$net
     }
     if {$hierarchical} {
-        return xcore.se
+        return $instance.$net
     }
-    error "subcircuit $cell has neither an instance xcore of a subcircuit with a net SE (schematic\
-        netlist) nor a net xcore_SE (flattened extracted netlist)"
+    error "subcircuit $cell has neither an instance $instance of a subcircuit with a net $upper (schematic\
+        netlist) nor a net ${instance}_$upper (flattened extracted netlist)"
 }
 
 # Connections of the cell

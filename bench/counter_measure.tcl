@@ -1,0 +1,689 @@
+# Counter bench arithmetic
+
+# Procedures of the counter benches and the calibration that write the
+# measures of a deck, read the lines its ngspice run echoes and turn them into
+# figures. They hold no simulator state, so tests/test_counter_bench.tcl drives
+# them with written text. Every procedure raises an error on an input it can't
+# read, and the bench then exits non-zero. They read netlists with the
+# procedures of bench/margin_measure.tcl and numbers with bench/measure.tcl.
+
+namespace eval counter {
+    # Both layers and the enable driver decide within about 3 ns of E at the
+    # slow corner with a gate 10 mV from its threshold, so E stays high for
+    # 8 ns. After E falls, D and DB return to VSS through equalize, the W
+    # plates follow, and R closes only then, so E stays low for 6 ns.
+    variable first_rise 2e-9
+    variable high 8e-9
+    variable low 6e-9
+    variable edge 50e-12
+
+    # The outputs and the late levels are read this long before E falls
+    variable read_before_fall 0.1e-9
+
+    # Gates in the order of the deck, and those of the first layer
+    variable gates {g2 g4 g6 s1 s0}
+    variable first_layer {g2 g4 g6}
+
+    # Output bits, most significant first, and the gate whose D drives each
+    variable outputs {s2 g4 s1 s1 s0 s0}
+
+    # Offset sigma of crtl_core from the offset bench, in volts
+    variable offset_sigma 2.79e-3
+
+    # Fields of a gate line and of a count line, after the tag
+    variable gate_fields {index gate tint tle dmin dmax i1int i1le i2le i2late dpeak dbpeak tdecide}
+    variable count_fields {index s0 s1 s2 te te2}
+}
+
+# Bench set-up
+
+# Reads the bench's command line, the network that gen/sumweigh wrote for the
+# counter and signoff's environment. Returns a dict of cell, network, inputs,
+# vdd, folder and corner, or raises an error that the bench prints.
+proc counter::setup {bench arguments modes} {
+    global env
+    if {[llength $arguments] != 2 || ![regexp {^[a-z][a-z0-9_]*$} [lindex $arguments 0]] \
+            || [lindex $arguments 1] ni $modes} {
+        error "usage: tclsh bench/$bench.tcl CELL [join $modes |]"
+    }
+    lassign $arguments cell mode
+    set network [load_network [file join build net $cell.tcl]]
+    set fault [measure::environment_fault]
+    if {$fault ne ""} {
+        error $fault
+    }
+    if {[catch {measure::number $env(SIGNOFF_VDD) "SIGNOFF_VDD"} vdd] || $vdd <= 0} {
+        error "SIGNOFF_VDD of '$env(SIGNOFF_VDD)' is not a positive supply"
+    }
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}]
+    return [dict create cell $cell mode $mode network $network inputs [dict get $network inputs] \
+        vdd $vdd folder $env(SIGNOFF_DIR) corner $corner]
+}
+
+# Network of a counter
+
+# Loads the network file and checks that it has the gates that the benches
+# read, each with its instance, I2 and plates.
+proc counter::load_network {path} {
+    variable gates
+    if {![file readable $path]} {
+        error "$path can't be read; run make to generate the counter"
+    }
+    if {[catch {apply {{path} {source $path; return $network}} $path} network]} {
+        error "$path does not load: $network"
+    }
+    foreach key {name inputs unit_ff gates} {
+        if {![dict exists $network $key]} {
+            error "$path holds no $key"
+        }
+    }
+    set found {}
+    foreach gate [dict get $network gates] {
+        foreach key {name instance i2 plates} {
+            if {![dict exists $gate $key]} {
+                error "$path: a gate has no $key"
+            }
+        }
+        lappend found [dict get $gate name]
+    }
+    if {[lsort $found] ne [lsort $gates]} {
+        error "$path has gates '$found' where '$gates' were expected"
+    }
+    return $network
+}
+
+# Returns the record of one gate of the network
+proc counter::gate_record {network name} {
+    foreach gate [dict get $network gates] {
+        if {[dict get $gate name] eq $name} {
+            return $gate
+        }
+    }
+    error "the network has no gate $name"
+}
+
+# Capacitance of each plate of a gate in fF, by the plate's name without the
+# gate's suffix (ONE_g2 is ONE)
+proc counter::plates {network name} {
+    set result [dict create]
+    foreach plate [dict get [gate_record $network $name] plates] {
+        set net [dict get $plate net]
+        set short [regsub {_[a-z0-9]+$} $net ""]
+        dict set result $short [measure::number [dict get $plate capacitance_ff] "capacitance of $net"]
+    }
+    return $result
+}
+
+# Counts and vectors
+
+# Returns the input vector of count s, a list of bits with A0 first. Count s
+# sets s inputs high, starting at A(3s mod n) and wrapping past the last
+# input, so that the inputs that are high differ from one count to the next
+# and every input is used: s = 1 sets A3, s = 2 sets A6 and A0, s = 3 sets A2
+# to A4 for seven inputs.
+proc counter::vector {count inputs} {
+    if {![string is integer -strict $inputs] || $inputs < 1} {
+        error "'$inputs' is not a number of inputs"
+    }
+    if {![string is integer -strict $count] || $count < 0 || $count > $inputs} {
+        error "count '$count' is not from 0 to $inputs"
+    }
+    set bits [lrepeat $inputs 0]
+    set start [expr {(3 * $count) % $inputs}]
+    for {set index 0} {$index < $count} {incr index} {
+        lset bits [expr {($start + $index) % $inputs}] 1
+    }
+    return $bits
+}
+
+# Function of each gate
+
+# Whether a gate of the (7,3) counter fires at count s, by the architecture's
+# table of counters: g2, g4 and g6 are s >= k, S1 is s - 4 g4 >= 2 and S0 is
+# s - 2 g2 - 2 g4 - 2 g6 >= 1.
+proc counter::fires {gate count} {
+    if {![string is integer -strict $count] || $count < 0 || $count > 7} {
+        error "count '$count' is not from 0 to 7"
+    }
+    set g [dict create]
+    foreach k {2 4 6} {
+        dict set g $k [expr {$count >= $k}]
+    }
+    switch -- $gate {
+        g2 - g4 - g6 {
+            return [dict get $g [string range $gate 1 end]]
+        }
+        s1 {
+            return [expr {$count - 4 * [dict get $g 4] >= 2}]
+        }
+        s0 {
+            return [expr {$count - 2 * ([dict get $g 2] + [dict get $g 4] + [dict get $g 6]) >= 1}]
+        }
+    }
+    error "'$gate' is not a gate of the (7,3) counter"
+}
+
+# Deciding gate
+
+# Returns {gate sign} of the first-layer gate nearest its threshold at count
+# s, the one whose threshold midpoint k - 1/2 lies closest to s (g_k with
+# k = s or s + 1, and g2 at s = 0 and g6 at s = 7, which lie 1.5 units
+# away). Sign is +1 where the gate fires, so that raising its I2 slows its
+# decision, and -1 where it does not.
+proc counter::deciding {count} {
+    if {![string is integer -strict $count] || $count < 0 || $count > 7} {
+        error "count '$count' is not from 0 to 7"
+    }
+    set best ""
+    foreach k {2 4 6} {
+        set distance [expr {abs($count - ($k - 0.5))}]
+        if {$best eq "" || $distance < $best} {
+            set best $distance
+            set gate g$k
+        }
+    }
+    return [list $gate [expr {[fires $gate $count] ? 1 : -1}]]
+}
+
+# Windows of E
+
+# Returns {rise fall} of E for each of count evaluations, in seconds
+proc counter::windows {count} {
+    variable first_rise
+    variable high
+    variable low
+    if {![string is integer -strict $count] || $count < 1} {
+        error "'$count' is not a number of evaluations"
+    }
+    set windows {}
+    for {set index 0} {$index < $count} {incr index} {
+        set rise [expr {$first_rise + $index * ($high + $low)}]
+        lappend windows [list $rise [expr {$rise + $high}]]
+    }
+    return $windows
+}
+
+# Writes a time for the deck without the binary fraction's tail
+proc counter::seconds {time} {
+    return [format %.6g $time]
+}
+
+# Netlist of the counter
+
+# Returns the ports of the cell in the order of its .subckt line, in lower
+# case. They must be A0 to A(n-1), E, S0 to S2, VDD and VSS, in any order.
+proc counter::connections {subcircuits cell inputs} {
+    set cell [string tolower $cell]
+    if {![dict exists $subcircuits $cell]} {
+        error "the netlist has no subcircuit $cell"
+    }
+    set ports [lindex [dict get $subcircuits $cell] 0]
+    set expected {}
+    for {set index 0} {$index < $inputs} {incr index} {
+        lappend expected a$index
+    }
+    lappend expected e s0 s1 s2 vdd vss
+    if {[lsort $ports] ne [lsort $expected]} {
+        error "subcircuit $cell has ports '[string toupper $ports]' where\
+            '[string toupper $expected]' were expected in some order"
+    }
+    return $ports
+}
+
+# Returns a dict of each gate and its probes below the cell's instance: the
+# top nets i2, d and db, and int, se and seb inside its comparator, in the
+# schematic's or the extracted netlist's form. The cell must also hold I1,
+# P and E2.
+proc counter::probes {subcircuits network} {
+    set cell [string tolower [dict get $network name]]
+    if {![dict exists $subcircuits $cell]} {
+        error "the netlist has no subcircuit $cell"
+    }
+    set body [lindex [dict get $subcircuits $cell] 1]
+    foreach net {i1 p e2} {
+        if {![margin::has_net $body $net]} {
+            error "subcircuit $cell has no net [string toupper $net]"
+        }
+    }
+    set result [dict create]
+    foreach gate [dict get $network gates] {
+        set name [dict get $gate name]
+        set instance [dict get $gate instance]
+        foreach net [list i2 d db] default [list i2_$name d_$name db_$name] {
+            set top [string tolower [expr {[dict exists $gate $net] ? [dict get $gate $net] : $default}]]
+            if {![margin::has_net $body $top]} {
+                error "subcircuit $cell has no net [string toupper $top] of gate $name"
+            }
+            dict set result $name $net $top
+        }
+        foreach net {int se seb} {
+            dict set result $name $net [margin::inner_probe $subcircuits $cell $instance $net]
+        }
+    }
+    return $result
+}
+
+# Measures of one evaluation
+
+# Returns the deck's lines that let the difference and the output sum of each
+# gate, once after the transient
+proc counter::vectors_text {probes} {
+    set text ""
+    dict for {gate nets} $probes {
+        dict with nets {}
+        append text "let dif_$gate = v(xdut.i1) - v(xdut.$i2)\n"
+        append text "let sum_$gate = v(xdut.$d) + v(xdut.$db)\n"
+    }
+    return $text
+}
+
+# Returns the measures and the echo lines of evaluation index in the window
+# {rise fall}. Each gate's line holds the rise of its INT, its latch enable
+# (the earlier of SE rising and SEB falling), the least and greatest of
+# V(I1) - V(I2) between them, V(I1) at INT and at the latch enable, V(I2) at
+# the latch enable and late in the evaluation, the peaks of D and DB while E
+# is high, and the time that D or DB rose. The count line holds S0, S1 and S2
+# before E falls, and the rises of E and E2.
+proc counter::measures_text {index window probes vdd} {
+    variable read_before_fall
+    lassign $window rise fall
+    set half [expr {$vdd / 2.0}]
+    set from [seconds $rise]
+    set late [seconds [expr {$fall - $read_before_fall}]]
+    set text ""
+    dict for {gate nets} $probes {
+        dict with nets {}
+        set tag ${gate}_$index
+        append text "meas tran tint$tag when v(xdut.$int)=$half rise=1 td=$from
+meas tran tse$tag when v(xdut.$se)=$half rise=1 td=$from
+meas tran tseb$tag when v(xdut.$seb)=$half fall=1 td=$from
+let tle$tag = (tse$tag + tseb$tag - abs(tse$tag - tseb$tag)) / 2
+meas tran dmin$tag min dif_$gate from=\$&tint$tag to=\$&tle$tag
+meas tran dmax$tag max dif_$gate from=\$&tint$tag to=\$&tle$tag
+meas tran ionint$tag find v(xdut.i1) at=\$&tint$tag
+meas tran ionle$tag find v(xdut.i1) at=\$&tle$tag
+meas tran itwole$tag find v(xdut.$i2) at=\$&tle$tag
+meas tran itwolate$tag find v(xdut.$i2) at=$late
+meas tran dpeak$tag max v(xdut.$d) from=$from to=[seconds $fall]
+meas tran dbpeak$tag max v(xdut.$db) from=$from to=[seconds $fall]
+meas tran tdec$tag when sum_$gate=$half rise=1 td=$from
+echo gate $index $gate \$&tint$tag \$&tle$tag \$&dmin$tag \$&dmax$tag \$&ionint$tag \$&ionle$tag\
+ \$&itwole$tag \$&itwolate$tag \$&dpeak$tag \$&dbpeak$tag \$&tdec$tag\n"
+    }
+    append text "meas tran sz$index find v(s0) at=$late
+meas tran so$index find v(s1) at=$late
+meas tran st$index find v(s2) at=$late
+meas tran te$index when v(e)=$half rise=1 td=[seconds [expr {$rise - 0.5e-9}]]
+meas tran tetwo$index when v(xdut.e2)=$half rise=1 td=$from
+echo count $index \$&sz$index \$&so$index \$&st$index \$&te$index \$&tetwo$index\n"
+    return $text
+}
+
+# Log lines
+
+# Raises an error on the first line where ngspice reported an error or a
+# failed measure
+proc counter::check_log {log} {
+    margin::check_log $log
+}
+
+# Reads the gate and count lines of a log for the given windows, with the
+# gates in the given order in each. Returns a list, one element a window, of
+# dicts {gates {NAME {field value ...} ...} count {field value ...}}. Every
+# time must lie inside its own window, INT must rise before the latch
+# enable, and the lines must come in order, one of each kind for each window.
+proc counter::evaluations {log windows gates} {
+    variable gate_fields
+    variable count_fields
+    set gate_lines [measure::lines $log gate [llength $gate_fields]]
+    set count_lines [measure::lines $log count [llength $count_fields]]
+    set expected [expr {[llength $windows] * [llength $gates]}]
+    if {[llength $gate_lines] != $expected} {
+        error "[llength $gate_lines] gate lines, not $expected"
+    }
+    if {[llength $count_lines] != [llength $windows]} {
+        error "[llength $count_lines] count lines, not [llength $windows]"
+    }
+    set result {}
+    set position 0
+    set index 1
+    foreach window $windows count_line $count_lines {
+        lassign $window rise fall
+        set records [dict create]
+        foreach gate $gates {
+            set line [lindex $gate_lines $position]
+            incr position
+            if {[lindex $line 0] ne $index || [lindex $line 1] ne $gate} {
+                error "gate line '[lrange $line 0 1]' where '$index $gate' was expected"
+            }
+            set record [dict create]
+            foreach field [lrange $gate_fields 2 end] value [lrange $line 2 end] {
+                dict set record $field [measure::number $value "$field of gate $gate in evaluation $index"]
+            }
+            foreach field {tint tle tdecide} {
+                set time [dict get $record $field]
+                if {$time <= $rise || $time >= $fall} {
+                    error "$field of gate $gate in evaluation $index at $time s lies outside E's high time\
+                        from $rise to $fall s"
+                }
+            }
+            if {[dict get $record tint] >= [dict get $record tle]} {
+                error "gate $gate in evaluation $index: INT rose at [dict get $record tint] s, not before its\
+                    latch enable at [dict get $record tle] s"
+            }
+            dict set records $gate $record
+        }
+        if {[lindex $count_line 0] ne $index} {
+            error "count line [lindex $count_line 0] where $index was expected"
+        }
+        set values [dict create]
+        foreach field [lrange $count_fields 1 end] value [lrange $count_line 1 end] {
+            dict set values $field [measure::number $value "$field of evaluation $index"]
+        }
+        foreach field {te te2} {
+            set time [dict get $values $field]
+            if {$time < $rise || $time >= $fall} {
+                error "$field of evaluation $index at $time s lies outside E's high time from $rise to $fall s"
+            }
+        }
+        lappend result [dict create gates $records count $values]
+        incr index
+    }
+    return $result
+}
+
+# Signed margin over the window
+
+# The worst of V(I1) - V(I2) from INT to the latch enable, signed so that
+# positive is correct: the least difference where the gate fires and the
+# least of V(I2) - V(I1) where it does not
+proc counter::signed_worst {dmin dmax fires} {
+    set dmin [measure::number $dmin "least V(I1) - V(I2)"]
+    set dmax [measure::number $dmax "greatest V(I1) - V(I2)"]
+    if {$fires ni {0 1}} {
+        error "the expected output '$fires' is not 0 or 1"
+    }
+    if {$dmin > $dmax} {
+        error "the least difference $dmin V is above the greatest $dmax V"
+    }
+    return [expr {$fires ? $dmin : -$dmax}]
+}
+
+# Margins
+
+# Takes the evaluations of counts 0 to n in order and returns a dict of min
+# (least signed margin in volts), where ({gate count} of it), and margins
+# (gate, then count, then its signed margin)
+proc counter::margins {evaluations} {
+    set least ""
+    set table [dict create]
+    set count 0
+    foreach evaluation $evaluations {
+        dict for {gate record} [dict get $evaluation gates] {
+            set value [signed_worst [dict get $record dmin] [dict get $record dmax] [fires $gate $count]]
+            dict set table $gate $count $value
+            if {$least eq "" || $value < $least} {
+                set least $value
+                set where [list $gate $count]
+            }
+        }
+        incr count
+    }
+    if {$least eq ""} {
+        error "no evaluations to take the margin of"
+    }
+    return [dict create min $least where $where margins $table]
+}
+
+# Output errors
+
+# Returns the number of evaluations whose S2 S1 S0, read before E falls, are
+# not the binary count, or sit between a tenth and nine tenths of the supply
+proc counter::errors {evaluations vdd} {
+    set errors 0
+    set count 0
+    foreach evaluation $evaluations {
+        set values [dict get $evaluation count]
+        set wrong 0
+        foreach bit {2 1 0} {
+            set level [dict get $values s$bit]
+            if {$level > 0.1 * $vdd && $level < 0.9 * $vdd} {
+                set wrong 1
+            } elseif {($level > 0.5 * $vdd) != (($count >> $bit) & 1)} {
+                set wrong 1
+            }
+        }
+        incr errors $wrong
+        incr count
+    }
+    return $errors
+}
+
+# Losing output
+
+# Returns {percent gate count}: the highest peak of the output that should
+# stay low (DB where the gate fires, D where it does not) over every gate and
+# count, in percent of the supply
+proc counter::losing {evaluations vdd} {
+    set worst ""
+    set count 0
+    foreach evaluation $evaluations {
+        dict for {gate record} [dict get $evaluation gates] {
+            set peak [dict get $record [expr {[fires $gate $count] ? "dbpeak" : "dpeak"}]]
+            set percent [expr {100.0 * $peak / $vdd}]
+            if {$worst eq "" || $percent > [lindex $worst 0]} {
+                set worst [list $percent $gate $count]
+            }
+        }
+        incr count
+    }
+    if {$worst eq ""} {
+        error "no evaluations to take the losing output of"
+    }
+    return $worst
+}
+
+# Latency
+
+# Returns {seconds count}: the longest time from E's rise to the last rise of
+# D or DB among the given gates, over every count
+proc counter::latency {evaluations gates} {
+    set worst ""
+    set count 0
+    foreach evaluation $evaluations {
+        set start [dict get $evaluation count te]
+        foreach gate $gates {
+            set delay [expr {[dict get $evaluation gates $gate tdecide] - $start}]
+            if {$delay <= 0} {
+                error "gate $gate at count $count decided before E rose"
+            }
+            if {$worst eq "" || $delay > [lindex $worst 0]} {
+                set worst [list $delay $count]
+            }
+        }
+        incr count
+    }
+    if {$worst eq ""} {
+        error "no evaluations to take the latency of"
+    }
+    return $worst
+}
+
+# Shift on I1
+
+# For each count, returns {at_int shift deviation}: V(I1) at the first
+# layer's INT (the earliest of its gates), the shift that the gates put on I1
+# from there to the first layer's latch enable (the latest of its gates), and
+# V(I1) at INT less V(I1) at INT of count 0 and s unit steps, in units. The
+# unit step is the rise of V(I1) at INT from count 0 to the last count over
+# that count.
+proc counter::shifts {evaluations first_layer} {
+    set rows {}
+    foreach evaluation $evaluations {
+        set early ""
+        set late ""
+        foreach gate $first_layer {
+            set record [dict get $evaluation gates $gate]
+            if {$early eq "" || [dict get $record tint] < [lindex $early 0]} {
+                set early [list [dict get $record tint] [dict get $record i1int]]
+            }
+            if {$late eq "" || [dict get $record tle] > [lindex $late 0]} {
+                set late [list [dict get $record tle] [dict get $record i1le]]
+            }
+        }
+        lappend rows [list [lindex $early 1] [expr {[lindex $late 1] - [lindex $early 1]}]]
+    }
+    set last [expr {[llength $rows] - 1}]
+    if {$last < 1} {
+        error "[llength $rows] counts are too few for a unit step"
+    }
+    set step [expr {([lindex $rows end 0] - [lindex $rows 0 0]) / $last}]
+    if {$step <= 0} {
+        error "V(I1) at INT did not rise from count 0 to count $last"
+    }
+    set result {}
+    set count 0
+    foreach row $rows {
+        lassign $row at_int shift
+        lappend result [list $at_int $shift [expr {($at_int - [lindex $rows 0 0]) / $step - $count}]]
+        incr count
+    }
+    return [list $step $result]
+}
+
+# Charge still to arrive
+
+# Returns the charge still to arrive on a second-layer I2 at its gate's latch
+# enable, in units: V(I2) late in the evaluation less V(I2) at the latch
+# enable, over the unit step. Negative where I2 overshot.
+proc counter::settle_units {i2late i2le step} {
+    set i2late [measure::number $i2late "V(I2) late"]
+    set i2le [measure::number $i2le "V(I2) at the latch enable"]
+    set step [measure::number $step "unit step"]
+    if {$step <= 0} {
+        error "the unit step of $step V is not positive"
+    }
+    return [expr {($i2late - $i2le) / $step}]
+}
+
+# Returns {units gate count}: the largest charge still to arrive over the
+# given gates and every count, by magnitude with its sign
+proc counter::settle {evaluations gates step} {
+    set worst ""
+    set count 0
+    foreach evaluation $evaluations {
+        foreach gate $gates {
+            set record [dict get $evaluation gates $gate]
+            set units [settle_units [dict get $record i2late] [dict get $record i2le] $step]
+            if {$worst eq "" || abs($units) > abs([lindex $worst 0])} {
+                set worst [list $units $gate $count]
+            }
+        }
+        incr count
+    }
+    if {$worst eq ""} {
+        error "no evaluations to take the settling of"
+    }
+    return $worst
+}
+
+# Margin of E2
+
+# Returns {seconds count}: the least time from the last decision of the first
+# layer (D or DB of its last gate rising) to the rise of E2, over every count.
+# Negative where E2 rose first.
+proc counter::e2_margin {evaluations first_layer} {
+    set least ""
+    set count 0
+    foreach evaluation $evaluations {
+        set last ""
+        foreach gate $first_layer {
+            set time [dict get $evaluation gates $gate tdecide]
+            if {$last eq "" || $time > $last} {
+                set last $time
+            }
+        }
+        set value [expr {[dict get $evaluation count te2] - $last}]
+        if {$least eq "" || $value < [lindex $least 0]} {
+            set least [list $value $count]
+        }
+        incr count
+    }
+    if {$least eq ""} {
+        error "no evaluations to take the margin of E2 from"
+    }
+    return $least
+}
+
+# Offset capacitor
+
+# Returns the capacitance in F that a step of amplitude V puts as shift V on
+# a node of total capacitance total F, with the capacitor's other plate
+# following the node so that it adds no load of its own
+proc counter::offset_capacitance {shift total amplitude} {
+    foreach name {shift total amplitude} {
+        set $name [measure::number [set $name] $name]
+    }
+    if {$shift <= 0 || $total <= 0 || $amplitude <= 0} {
+        error "the shift, the node's capacitance and the step must be positive"
+    }
+    return [expr {$shift * $total / $amplitude}]
+}
+
+# Calibration
+
+# Takes V(I1) at each gate's latch enable for counts 0 to 7 (a dict of gate
+# and list), V(I2) at the same time (likewise), and each gate's nominal plate
+# capacitances (gate, then plate, in fF). Each level of I2 is read as the mean
+# of V(I2) at the two counts that it separates, and lands after calibration at
+# the midpoint of V(I1) at those counts: ONE of g_k between k - 1 and k, ONE of
+# S1 between 1 and 2 and ONE with W4 between 5 and 6, ONE of S0 between 0 and
+# 1 and each further W between the next pair. A plate's contribution is its
+# level less the level below it, and it is scaled by the wanted step over
+# that contribution, since the node's total capacitance stays fixed. Returns
+# a dict of gate, then plate, then calibrated capacitance in fF.
+proc counter::calibrate {i1 i2 plates} {
+    foreach gate {g2 g4 g6 s1 s0} {
+        foreach what {i1 i2} {
+            if {![dict exists [set $what] $gate] || [llength [dict get [set $what] $gate]] != 8} {
+                error "V([string toupper $what]) of gate $gate is not 8 counts"
+            }
+        }
+    }
+
+    # Plates in the order of the levels they add, each with the two counts
+    # whose midpoint its level must reach, where I2 is read at that level
+    set plan {
+        g2 {{ONE {1 2}}}
+        g4 {{ONE {3 4}}}
+        g6 {{ONE {5 6}}}
+        s1 {{ONE {1 2}} {W4 {5 6}}}
+        s0 {{ONE {0 1}} {W2 {2 3}} {W4 {4 5}} {W6 {6 7}}}
+    }
+    set result [dict create]
+    foreach {gate levels} $plan {
+        set below_level 0.0
+        set below_target 0.0
+        foreach level $levels {
+            lassign $level plate counts
+            if {![dict exists $plates $gate $plate]} {
+                error "gate $gate has no nominal capacitance of plate $plate"
+            }
+            set nominal [measure::number [dict get $plates $gate $plate] "capacitance of $plate of $gate"]
+            set values [lmap count $counts {measure::number [lindex [dict get $i2 $gate] $count] "V(I2) of $gate"}]
+            set measured [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+            set target [expr {([lindex [dict get $i1 $gate] [lindex $counts 0]] \
+                + [lindex [dict get $i1 $gate] [lindex $counts 1]]) / 2.0}]
+            set contribution [expr {$measured - $below_level}]
+            set wanted [expr {$target - $below_target}]
+            if {$contribution <= 0 || $wanted <= 0} {
+                error "gate $gate, plate $plate: a step of [format %.4g $contribution] V on I2 cannot be scaled to\
+                    [format %.4g $wanted] V"
+            }
+            dict set result $gate $plate [expr {$nominal * $wanted / $contribution}]
+            set below_level $measured
+            set below_target $target
+        }
+    }
+    return $result
+}
