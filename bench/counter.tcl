@@ -60,38 +60,11 @@ foreach shift $shifts {
     }
 }
 set windows [counter::windows [llength $plan]]
-set stop [lindex $windows end 1]
-set edge $counter::edge
-set low $counter::low
 puts "counter bench: count s sets s inputs high from A(3s mod $inputs) upwards, wrapping past A[expr {$inputs - 1}]"
 
 # Stimulus
 
-# Rises and falls E once for each evaluation
-set points [list 0 0]
-foreach window $windows {
-    lassign $window rise fall
-    lappend points [counter::seconds $rise] 0 [counter::seconds [expr {$rise + $edge}]] $vdd \
-        [counter::seconds $fall] $vdd [counter::seconds [expr {$fall + $edge}]] 0
-}
-set sources "ve e 0 pwl([join $points { }])\n"
-
-# Moves each input, and each offset amplitude, halfway through E's low time
-proc steps {levels windows} {
-    set edge $counter::edge
-    set level [lindex $levels 0]
-    set points [list 0 $level]
-    foreach next [lrange $levels 1 end] window [lrange $windows 1 end] {
-        set change [expr {[lindex $window 0] - $counter::low / 2.0}]
-        lappend points [counter::seconds $change] $level [counter::seconds [expr {$change + $edge}]] $next
-        set level $next
-    }
-    return "pwl([join $points { }])"
-}
-for {set bit 0} {$bit < $inputs} {incr bit} {
-    set levels [lmap step $plan {expr {[lindex [counter::vector [lindex $step 0] $inputs] $bit] * $vdd}}]
-    append sources "va$bit a$bit 0 [steps $levels $windows]\n"
-}
+set sources [counter::stimulus [lmap step $plan {lindex $step 0}] $windows $inputs $vdd]
 
 # Offsets of the deciding gate
 
@@ -103,9 +76,9 @@ for {set bit 0} {$bit < $inputs} {incr bit} {
 # load, which each I2 replicates.
 if {$mode eq "settle"} {
     if {[catch {
-        set total [expr {([dict get $network shared_units] * $unit + [dict get $network load_ff]) * 1e-15}]
+        set total [expr {([dict get $network i1_ff] + [dict get $network load_ff]) * 1e-15}]
     } problem]} {
-        fail "build/net/$cell.tcl gives no shared_units and load_ff for the offset: $problem"
+        fail "build/net/$cell.tcl gives no i1_ff and load_ff for the offset: $problem"
     }
     set offset_c [counter::offset_capacitance [lindex $shifts 0] $total $vdd]
     puts [format "counter bench: offset capacitor %.3f fF on I2 of %.1f fF, stepped by up to %.3f V with P" \
@@ -118,55 +91,24 @@ if {$mode eq "settle"} {
             lappend levels [expr {$deciding eq $gate ? $sign * $shift / [lindex $shifts 0] * $vdd : 0}]
         }
         set i2 [dict get $probes $gate i2]
-        append sources "vamp_$gate amp_$gate 0 [steps $levels $windows]
+        append sources "vamp_$gate amp_$gate 0 [counter::steps $levels $windows]
 boffset_$gate offset_$gate 0 v = v(xdut.$i2) + v(xdut.p) / $vdd * v(amp_$gate)
 coffset_$gate offset_$gate xdut.$i2 [format %.6g $offset_c]\n"
     }
 }
 
-# Measures
+# Deck and run
 
-set body "tran 10p [counter::seconds $stop]\n[counter::vectors_text $probes]"
-set index 0
-foreach window $windows {
-    incr index
-    append body [counter::measures_text $index $window $probes $vdd]
-}
-
-# Deck
-
-set deck "* $cell $mode, every count in turn
-.include \"$env(SIGNOFF_HEADER)\"
-.include \"$env(SIGNOFF_NETLIST)\"
-vdd vdd 0 $vdd
-vss vss 0 0
-$sources
-xdut $ports $cell
-.control
-set noaskquit
-$body.endc
-.end
-"
 set path [file join $folder $mode.spice]
 set channel [open $path w]
-puts -nonewline $channel $deck
+puts -nonewline $channel [counter::deck "$cell $mode, every count in turn" $env(SIGNOFF_HEADER) \
+    $env(SIGNOFF_NETLIST) $vdd $sources $ports $cell $windows $probes]
 close $channel
-
-# Run
-
-# ngspice may exit non-zero or write to stderr after a deck that ran. Keep
-# such a run only if it echoed evaluation lines, which are then counted and
-# checked.
 puts "counter bench: running [llength $plan] evaluations in $path"
 set started [clock seconds]
-if {[catch {exec ngspice -b $path 2>@1} log]} {
-    if {![regexp -line {^count } $log]} {
-        fail "ngspice failed on $path: [string range $log end-400 end]"
-    }
+if {[catch {counter::run $path} log]} {
+    fail $log
 }
-set channel [open [file join $folder $mode.log] w]
-puts $channel $log
-close $channel
 puts "counter bench: ngspice took [expr {[clock seconds] - $started}] s"
 
 # Evaluations read
@@ -181,24 +123,26 @@ set first [lrange $evaluations 0 [expr {$counts - 1}]]
 
 # Figures common to both benches
 
-proc mv {volts} {
-    return [format %.3f [expr {$volts * 1e3}]]
-}
+# The unit step is read at the second layer's latch enable, where the plates
+# have settled. The charge equation's step, VDD Cu / C_tot with the network's
+# unit and load, is printed beside it.
 if {[catch {
-    lassign [counter::shifts $first $counter::first_layer] step shift_rows
+    set curve [counter::curve $first $counter::first_layer $counter::second_layer]
+    set step [counter::unit_step $curve 2]
     set margins [counter::margins $first]
     set errors [counter::errors $first $vdd]
 } problem]} {
     fail $problem
 }
-puts [format "counter bench: unit step %.3f mV, from V(I1) at the first layer's INT of counts 0 and %d" \
-    [expr {$step * 1e3}] [expr {$counts - 1}]]
+set hand [expr {$vdd * $unit / ([dict get $network i1_ff] + [dict get $network load_ff])}]
+puts [format "counter bench: unit step %.3f mV from V(I1) at the second layer's latch enable of counts 0 and %d,\
+    %.3f mV by the charge equation" [expr {$step * 1e3}] [expr {$counts - 1}] [expr {$hand * 1e3}]]
 
 # Margin figures
 
-proc print_margin {evaluations margins shift_rows step vdd counts network} {
+proc print_margin {evaluations margins curve step vdd network} {
     set count 0
-    foreach evaluation $evaluations row $shift_rows {
+    foreach evaluation $evaluations {
         set line {}
         foreach gate $counter::gates {
             set record [dict get $evaluation gates $gate]
@@ -210,34 +154,46 @@ proc print_margin {evaluations margins shift_rows step vdd counts network} {
             [format %.2f [dict get $values s0]] V, gate, expected output and margin in mV: [join $line {, }]"
         incr count
     }
+    # Shift from INT to the latch enable, and each level's distance from s
+    # unit steps above count 0, in units
     set count 0
-    foreach row $shift_rows {
-        lassign $row at_int shift deviation
-        puts [format "counter bench: s %d, V(I1) %.2f mV at INT, %.2f unit from s unit steps, shifted %.2f mV by the\
-            first layer's latch enable" $count [expr {$at_int * 1e3}] $deviation [expr {$shift * 1e3}]]
-        puts [format "shift%d_mv = %.3f" $count [expr {$shift * 1e3}]]
+    foreach row $curve {
+        lassign $row at_int at_first at_second
+        set off {}
+        foreach column {0 1 2} {
+            lappend off [expr {([lindex $row $column] - [lindex $curve 0 $column]) / $step - $count}]
+        }
+        puts [format "counter bench: s %d, V(I1) %.2f mV at INT, %.2f mV at the first layer's latch enable, %.2f mV\
+            at the second's, %.2f, %.2f and %.2f units from s unit steps" $count [expr {$at_int * 1e3}] \
+            [expr {$at_first * 1e3}] [expr {$at_second * 1e3}] {*}$off]
+        puts [format "shift%d_mv = %.3f" $count [expr {($at_first - $at_int) * 1e3}]]
         incr count
     }
     lassign [counter::losing $evaluations $vdd] percent gate at
     lassign [counter::latency $evaluations {g4 s1 s0}] delay slowest
     puts "counter bench: least margin at gate [lindex [dict get $margins where] 0], s [lindex [dict get $margins where] 1]"
     puts "counter bench: losing output peaks highest at gate $gate, s $at; latency longest at s $slowest"
+    lassign [counter::least_at_latch $evaluations] at_latch latch_gate latch_count
+    puts "counter bench: least margin at the latch enable alone at gate $latch_gate, s $latch_count"
     puts [format "min_mv = %.3f" [expr {[dict get $margins min] * 1e3}]]
+    puts [format "latch_min_mv = %.3f" [expr {$at_latch * 1e3}]]
     puts [format "latency_ns = %.4f" [expr {$delay * 1e9}]]
     puts [format "losing_pct = %.2f" $percent]
 
     # Margin before calibration
+
+    # The network holds the calibration's plates, and its nominal margins
+    # where gen/sumweigh carried them over from the calibration file
     set calibration [expr {[dict exists $network calibration] ? [dict get $network calibration] : ""}]
-    if {$calibration eq "" || ![dict exists $calibration margins]} {
+    if {[llength $calibration] == 0} {
         puts "counter bench: build/net/[dict get $network name].tcl carries no calibration, so this netlist is nominal"
+    } elseif {![dict exists $network nominal_margins]} {
+        puts "counter bench: build/net/[dict get $network name].tcl carries a calibration but not its nominal margins"
     } else {
-        set nominal [dict get $calibration margins]
-        if {![dict exists $nominal min_mv]} {
-            error "the calibration's margins hold no min_mv"
-        }
-        puts [format "counter bench: margin before calibration %.3f mV, after %.3f mV" \
-            [dict get $nominal min_mv] [expr {[dict get $margins min] * 1e3}]]
-        puts [format "nominal_min_mv = %.3f" [dict get $nominal min_mv]]
+        set before [measure::least [dict values [dict get $network nominal_margins]]]
+        puts [format "counter bench: margin before calibration %.3f mV, after %.3f mV" $before \
+            [expr {[dict get $margins min] * 1e3}]]
+        puts [format "nominal_min_mv = %.3f" $before]
     }
 }
 
@@ -271,7 +227,7 @@ proc print_settle {evaluations counts step first_layer} {
 puts "errors = $errors"
 if {[catch {
     if {$mode eq "margin"} {
-        print_margin $first $margins $shift_rows $step $vdd $counts $network
+        print_margin $first $margins $curve $step $vdd $network
     } else {
         print_settle $evaluations $counts $step $counter::first_layer
     }

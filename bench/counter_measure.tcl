@@ -23,6 +23,7 @@ namespace eval counter {
     # Gates in the order of the deck, and those of the first layer
     variable gates {g2 g4 g6 s1 s0}
     variable first_layer {g2 g4 g6}
+    variable second_layer {s1 s0}
 
     # Output bits, most significant first, and the gate whose D drives each
     variable outputs {s2 g4 s1 s1 s0 s0}
@@ -268,9 +269,10 @@ proc counter::probes {subcircuits network} {
 # Returns the deck's lines that let the difference and the output sum of each
 # gate, once after the transient
 proc counter::vectors_text {probes} {
+    variable gates
     set text ""
-    dict for {gate nets} $probes {
-        dict with nets {}
+    foreach gate $gates {
+        dict with probes $gate {}
         append text "let dif_$gate = v(xdut.i1) - v(xdut.$i2)\n"
         append text "let sum_$gate = v(xdut.$d) + v(xdut.$db)\n"
     }
@@ -286,13 +288,14 @@ proc counter::vectors_text {probes} {
 # before E falls, and the rises of E and E2.
 proc counter::measures_text {index window probes vdd} {
     variable read_before_fall
+    variable gates
     lassign $window rise fall
     set half [expr {$vdd / 2.0}]
     set from [seconds $rise]
     set late [seconds [expr {$fall - $read_before_fall}]]
     set text ""
-    dict for {gate nets} $probes {
-        dict with nets {}
+    foreach gate $gates {
+        dict with probes $gate {}
         set tag ${gate}_$index
         append text "meas tran tint$tag when v(xdut.$int)=$half rise=1 td=$from
 meas tran tse$tag when v(xdut.$se)=$half rise=1 td=$from
@@ -435,6 +438,29 @@ proc counter::margins {evaluations} {
     return [dict create min $least where $where margins $table]
 }
 
+# Margin at the latch enable alone
+
+# Returns {volts gate count}: the least signed V(I1) - V(I2) at each gate's
+# latch enable, without the window before it
+proc counter::least_at_latch {evaluations} {
+    set least ""
+    set count 0
+    foreach evaluation $evaluations {
+        dict for {gate record} [dict get $evaluation gates] {
+            set difference [expr {[dict get $record i1le] - [dict get $record i2le]}]
+            set value [signed_worst $difference $difference [fires $gate $count]]
+            if {$least eq "" || $value < [lindex $least 0]} {
+                set least [list $value $gate $count]
+            }
+        }
+        incr count
+    }
+    if {$least eq ""} {
+        error "no evaluations to take the margin of"
+    }
+    return $least
+}
+
 # Output errors
 
 # Returns the number of evaluations whose S2 S1 S0, read before E falls, are
@@ -509,46 +535,47 @@ proc counter::latency {evaluations gates} {
     return $worst
 }
 
-# Shift on I1
+# Curve of V(I1)
 
-# For each count, returns {at_int shift deviation}: V(I1) at the first
-# layer's INT (the earliest of its gates), the shift that the gates put on I1
-# from there to the first layer's latch enable (the latest of its gates), and
-# V(I1) at INT less V(I1) at INT of count 0 and s unit steps, in units. The
-# unit step is the rise of V(I1) at INT from count 0 to the last count over
-# that count.
-proc counter::shifts {evaluations first_layer} {
+# For each count, returns {at_int at_first at_second}: V(I1) at the rise of
+# the first layer's INT (the earliest of its gates), at the first layer's
+# latch enable and at the second layer's (the latest of each layer's gates)
+proc counter::curve {evaluations first_layer second_layer} {
     set rows {}
     foreach evaluation $evaluations {
-        set early ""
-        set late ""
-        foreach gate $first_layer {
-            set record [dict get $evaluation gates $gate]
-            if {$early eq "" || [dict get $record tint] < [lindex $early 0]} {
-                set early [list [dict get $record tint] [dict get $record i1int]]
+        set row {}
+        foreach gates [list $first_layer $first_layer $second_layer] field {tint tle tle} value {i1int i1le i1le} \
+                prefer {{a b} {expr {$a < $b}}} {
+            set best ""
+            foreach gate $gates {
+                set record [dict get $evaluation gates $gate]
+                set time [dict get $record $field]
+                if {$best eq "" || ($field eq "tint" ? $time < $best : $time > $best)} {
+                    set best $time
+                    set level [dict get $record $value]
+                }
             }
-            if {$late eq "" || [dict get $record tle] > [lindex $late 0]} {
-                set late [list [dict get $record tle] [dict get $record i1le]]
-            }
+            lappend row $level
         }
-        lappend rows [list [lindex $early 1] [expr {[lindex $late 1] - [lindex $early 1]}]]
+        lappend rows $row
     }
+    return $rows
+}
+
+# Unit step
+
+# The rise of one column of the curve from count 0 to the last count, over
+# that count
+proc counter::unit_step {rows column} {
     set last [expr {[llength $rows] - 1}]
     if {$last < 1} {
         error "[llength $rows] counts are too few for a unit step"
     }
-    set step [expr {([lindex $rows end 0] - [lindex $rows 0 0]) / $last}]
+    set step [expr {([lindex $rows end $column] - [lindex $rows 0 $column]) / $last}]
     if {$step <= 0} {
-        error "V(I1) at INT did not rise from count 0 to count $last"
+        error "V(I1) did not rise from count 0 to count $last"
     }
-    set result {}
-    set count 0
-    foreach row $rows {
-        lassign $row at_int shift
-        lappend result [list $at_int $shift [expr {($at_int - [lindex $rows 0 0]) / $step - $count}]]
-        incr count
-    }
-    return [list $step $result]
+    return $step
 }
 
 # Charge still to arrive
@@ -686,4 +713,79 @@ proc counter::calibrate {i1 i2 plates} {
         }
     }
     return $result
+}
+
+# Stimulus
+
+# Returns a PWL that starts at the first level and moves to each next level
+# halfway through E's low time before the next window
+proc counter::steps {levels windows} {
+    variable edge
+    variable low
+    if {[llength $levels] != [llength $windows]} {
+        error "[llength $levels] levels for [llength $windows] windows"
+    }
+    set level [lindex $levels 0]
+    set points [list 0 $level]
+    foreach next [lrange $levels 1 end] window [lrange $windows 1 end] {
+        set change [expr {[lindex $window 0] - $low / 2.0}]
+        lappend points [seconds $change] $level [seconds [expr {$change + $edge}]] $next
+        set level $next
+    }
+    return "pwl([join $points { }])"
+}
+
+# Returns the sources of E, which rises and falls once in each window, and of
+# each input, which takes the vector of each evaluation's count
+proc counter::stimulus {counts windows inputs vdd} {
+    variable edge
+    set points [list 0 0]
+    foreach window $windows {
+        lassign $window rise fall
+        lappend points [seconds $rise] 0 [seconds [expr {$rise + $edge}]] $vdd \
+            [seconds $fall] $vdd [seconds [expr {$fall + $edge}]] 0
+    }
+    set text "ve e 0 pwl([join $points { }])\n"
+    for {set bit 0} {$bit < $inputs} {incr bit} {
+        set levels [lmap count $counts {expr {[lindex [vector $count $inputs] $bit] * $vdd}}]
+        append text "va$bit a$bit 0 [steps $levels $windows]\n"
+    }
+    return $text
+}
+
+# Returns the whole deck of a run over the windows
+proc counter::deck {title header netlist vdd sources ports cell windows probes} {
+    set body "tran 10p [seconds [lindex $windows end 1]]\n[vectors_text $probes]"
+    set index 0
+    foreach window $windows {
+        incr index
+        append body [measures_text $index $window $probes $vdd]
+    }
+    return "* $title
+.include \"$header\"
+.include \"$netlist\"
+vdd vdd 0 $vdd
+vss vss 0 0
+$sources
+xdut $ports $cell
+.control
+set noaskquit
+$body.endc
+.end
+"
+}
+
+# Runs ngspice on a deck in its folder and returns the log. ngspice may exit
+# non-zero or write to stderr after a deck that ran, so such a run is kept
+# only if it echoed count lines, which are then counted and checked.
+proc counter::run {path} {
+    if {[catch {exec ngspice -b $path 2>@1} log]} {
+        if {![regexp -line {^count } $log]} {
+            error "ngspice failed on $path: [string range $log end-400 end]"
+        }
+    }
+    set channel [open [file rootname $path].log w]
+    puts $channel $log
+    close $channel
+    return $log
 }

@@ -1,0 +1,429 @@
+# Counter bench arithmetic test
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source bench/measure.tcl
+source bench/margin_measure.tcl
+source bench/counter_measure.tcl
+source gen/network.tcl
+source tests/check.tcl
+fconfigure stdout -buffering line
+
+set cases tests/cases/counter_bench
+set vdd 1.2
+
+# Run folder
+set run [file join /tmp test_counter_bench.[pid]]
+file delete -force $run
+file mkdir $run
+puts "test_counter_bench: run folder $run"
+
+# Vectors
+puts "test_counter_bench: vectors"
+set vectors {}
+for {set count 0} {$count <= 7} {incr count} {
+    lappend vectors [attempt [list counter::vector $count 7]]
+}
+set sums [lmap bits $vectors {tcl::mathop::+ {*}$bits}]
+check "count s sets s of seven inputs high" [expr {$sums eq {0 1 2 3 4 5 6 7}}] "(returned '$vectors')"
+check "count 1 sets A3" [expr {[lindex $vectors 1] eq {0 0 0 1 0 0 0}}] "(returned '[lindex $vectors 1]')"
+check "count 2 sets A6 and A0" [expr {[lindex $vectors 2] eq {1 0 0 0 0 0 1}}] "(returned '[lindex $vectors 2]')"
+set nested 0
+for {set count 1} {$count < 6} {incr count} {
+    set previous [lindex $vectors $count]
+    set next [lindex $vectors [expr {$count + 1}]]
+    set kept 1
+    foreach a $previous b $next {
+        if {$a && !$b} {
+            set kept 0
+        }
+    }
+    incr nested $kept
+}
+check "from count 2 to 6, no count keeps every input high that the count below set" [expr {$nested == 0}] \
+    "($nested counts do)"
+set used [lrepeat 7 0]
+foreach bits [lrange $vectors 1 6] {
+    foreach bit $bits index {0 1 2 3 4 5 6} {
+        if {$bit} {
+            lset used $index 1
+        }
+    }
+}
+check "counts 1 to 6 use every input" [expr {$used eq {1 1 1 1 1 1 1}}] "(used '$used')"
+expect_error "count 8 of seven inputs fails" {counter::vector 8 7} "not from 0 to 7"
+expect_error "count -1 fails" {counter::vector -1 7} "not from 0 to 7"
+expect_error "count 1.5 fails" {counter::vector 1.5 7} "not from 0 to 7"
+
+# Function of each gate
+puts "test_counter_bench: function"
+set wrong {}
+for {set count 0} {$count <= 7} {incr count} {
+    foreach gate {g4 s1 s0} bit {2 1 0} {
+        if {[counter::fires $gate $count] != (($count >> $bit) & 1)} {
+            lappend wrong "$gate at $count"
+        }
+    }
+    foreach k {2 4 6} {
+        if {[counter::fires g$k $count] != ($count >= $k)} {
+            lappend wrong "g$k at $count"
+        }
+    }
+}
+check "g4, S1 and S0 give the bits of the count, and g_k fires from k on" [expr {$wrong eq ""}] "(wrong: $wrong)"
+expect_error "a gate s2 fails" {counter::fires s2 3} "not a gate"
+expect_error "count 8 fails" {counter::fires g2 8} "not from 0 to 7"
+
+# Deciding gate
+puts "test_counter_bench: deciding gate"
+foreach {count expected} {0 {g2 -1} 1 {g2 -1} 2 {g2 1} 3 {g4 -1} 4 {g4 1} 5 {g6 -1} 6 {g6 1} 7 {g6 1}} {
+    set found [attempt [list counter::deciding $count]]
+    check "count $count is decided by [lindex $expected 0], sign [lindex $expected 1]" [expr {$found eq $expected}] \
+        "(returned '$found')"
+}
+expect_error "count 8 has no deciding gate" {counter::deciding 8} "not from 0 to 7"
+
+# Signed margin over the window
+puts "test_counter_bench: signed margin"
+check "firing with I1 - I2 from 15 to 40 mV is +15 mV" [near [attempt {counter::signed_worst 0.015 0.040 1}] 0.015 1e-12]
+check "not firing with I1 - I2 from -40 to -15 mV is +15 mV" [near [attempt {counter::signed_worst -0.040 -0.015 0}] 0.015 1e-12]
+check "firing with I1 - I2 from -1 to 40 mV is -1 mV" [near [attempt {counter::signed_worst -0.001 0.040 1}] -0.001 1e-12]
+check "not firing with I1 - I2 from -40 to +1 mV is -1 mV" [near [attempt {counter::signed_worst -0.040 0.001 0}] -0.001 1e-12]
+expect_error "a least difference above the greatest fails" {counter::signed_worst 0.04 0.015 1} "above the greatest"
+expect_error "a least difference 'nan' fails" {counter::signed_worst nan 0.015 1} "not a number"
+expect_error "an expected output of 2 fails" {counter::signed_worst 0.01 0.02 2} "not 0 or 1"
+
+# Made-up evaluations
+# Each gate's record holds every field of a gate line; a count line holds S2
+# S1 S0 and the rises of E and E2.
+proc record {args} {
+    set record [dict create tint 2.3e-9 tle 2.6e-9 dmin 0.05 dmax 0.06 i1int 0.01 i1le 0.04 i2le 0.03 \
+        i2late 0.03 dpeak 1.2 dbpeak 0.01 tdecide 2.8e-9]
+    return [dict merge $record $args]
+}
+proc evaluation {count args} {
+    set gates [dict create]
+    foreach gate $counter::gates {
+        set fires [counter::fires $gate $count]
+        dict set gates $gate [record dmin [expr {$fires ? 0.05 : -0.06}] dmax [expr {$fires ? 0.06 : -0.05}] \
+            i1le [expr {$fires ? 0.3 : 0.25}] i2le [expr {$fires ? 0.25 : 0.3}] i2late [expr {$fires ? 0.25 : 0.3}] \
+            dpeak [expr {$fires ? 1.2 : 0.01}] dbpeak [expr {$fires ? 0.01 : 1.2}]]
+    }
+    set values [dict create s2 [expr {($count >> 2) & 1 ? 1.2 : 0}] s1 [expr {($count >> 1) & 1 ? 1.2 : 0}] \
+        s0 [expr {$count & 1 ? 1.2 : 0}] te 2.025e-9 te2 3.1e-9]
+    foreach {path value} $args {
+        if {[lindex $path 0] eq "count"} {
+            dict set values [lindex $path 1] $value
+        } else {
+            dict set gates {*}$path $value
+        }
+    }
+    return [dict create gates $gates count $values]
+}
+proc evaluations {args} {
+    set result {}
+    for {set count 0} {$count <= 7} {incr count} {
+        set changes {}
+        foreach {at path value} $args {
+            if {$at == $count} {
+                lappend changes $path $value
+            }
+        }
+        lappend result [evaluation $count {*}$changes]
+    }
+    return $result
+}
+
+# Margins
+puts "test_counter_bench: margins"
+set plain [evaluations]
+check "made-up evaluations with 50 mV everywhere give 50 mV" [near [dict get [counter::margins $plain] min] 0.05 1e-12]
+foreach {order changes} {
+    "s0 at count 3 lower" {3 {s0 dmin} 0.013 5 {g6 dmax} -0.014}
+    "g6 at count 5 lower" {3 {s0 dmin} 0.014 5 {g6 dmax} -0.013}
+} {
+    set found [attempt [list counter::margins [evaluations {*}$changes]]]
+    set where [expr {[string match "s0*" $order] ? {s0 3} : {g6 5}}]
+    check "least margin of 13 and 14 mV, $order, is 13 mV at $where" \
+        [expr {![catch {dict get $found min} least] && [near $least 0.013 1e-12] && [dict get $found where] eq $where}] \
+        "(returned '$found')"
+}
+check "a margin just below zero is negative" \
+    [near [dict get [counter::margins [evaluations 4 {g4 dmin} -0.0001]] min] -0.0001 1e-12]
+set found [attempt [list counter::least_at_latch [evaluations 2 {s1 i1le} 0.2 2 {s1 i2le} 0.19 6 {g6 i1le} 0.5 6 {g6 i2le} 0.489]]]
+check "least margin at the latch enable of 10 and 11 mV is 10 mV at s1, count 2" \
+    [expr {[near [lindex $found 0] 0.01 1e-12] && [lrange $found 1 2] eq {s1 2}}] "(returned '$found')"
+set found [attempt [list counter::least_at_latch [evaluations 2 {s1 i1le} 0.2 2 {s1 i2le} 0.189 6 {g6 i1le} 0.5 6 {g6 i2le} 0.49]]]
+check "least margin at the latch enable of 11 and 10 mV is 10 mV at g6, count 6" \
+    [expr {[near [lindex $found 0] 0.01 1e-12] && [lrange $found 1 2] eq {g6 6}}] "(returned '$found')"
+
+# Output errors
+puts "test_counter_bench: output errors"
+check "right outputs give no error" [expr {[counter::errors $plain $vdd] == 0}]
+check "S0 high at count 4 is one error" [expr {[counter::errors [evaluations 4 {count s0} 1.2] $vdd] == 1}]
+check "S2 low at count 7 is one error" [expr {[counter::errors [evaluations 7 {count s2} 0] $vdd] == 1}]
+check "S1 just above a tenth of the supply at count 0 is an error" \
+    [expr {[counter::errors [evaluations 0 {count s1} 0.1201] $vdd] == 1}]
+check "S1 just below a tenth of the supply at count 0 is no error" \
+    [expr {[counter::errors [evaluations 0 {count s1} 0.1199] $vdd] == 0}]
+check "S2 just below nine tenths of the supply at count 4 is an error" \
+    [expr {[counter::errors [evaluations 4 {count s2} 1.0799] $vdd] == 1}]
+check "two wrong bits of one count are one error" \
+    [expr {[counter::errors [evaluations 5 {count s0} 0 5 {count s1} 1.2] $vdd] == 1}]
+
+# Losing output
+puts "test_counter_bench: losing output"
+check "losing outputs at 0.01 V are 0.83% of the supply" [near [lindex [counter::losing $plain $vdd] 0] [expr {100 * 0.01 / 1.2}] 1e-9]
+foreach {order changes where} {
+    "DB of g4 at count 5 higher" {5 {g4 dbpeak} 0.121 2 {s0 dpeak} 0.119} {g4 5}
+    "D of s0 at count 2 higher" {5 {g4 dbpeak} 0.119 2 {s0 dpeak} 0.121} {s0 2}
+} {
+    set found [attempt [list counter::losing [evaluations {*}$changes] $vdd]]
+    check "losing peaks of 0.121 and 0.119 V, $order, give 10.08% at $where" \
+        [expr {[near [lindex $found 0] [expr {100 * 0.121 / 1.2}] 1e-9] && [lrange $found 1 2] eq $where}] \
+        "(returned '$found')"
+}
+set found [attempt [list counter::losing [evaluations 5 {g4 dpeak} 0.5] $vdd]]
+check "the winning output's peak of g4 is not read as losing" [expr {[near [lindex $found 0] [expr {100 * 0.01 / 1.2}] 1e-9]}] \
+    "(returned '$found')"
+
+# Latency
+puts "test_counter_bench: latency"
+foreach {order changes where} {
+    "S1 at count 3 later" {3 {s1 tdecide} 4.1e-9 6 {s0 tdecide} 4.0e-9} 3
+    "S0 at count 6 later" {3 {s1 tdecide} 4.0e-9 6 {s0 tdecide} 4.1e-9} 6
+} {
+    set found [attempt [list counter::latency [evaluations {*}$changes] {g4 s1 s0}]]
+    check "latency with decisions at 4.1 and 4.0 ns, $order, is 2.075 ns at count $where" \
+        [expr {[near [lindex $found 0] 2.075e-9 1e-15] && [lindex $found 1] == $where}] "(returned '$found')"
+}
+check "a late decision of g2 is not an output's latency" \
+    [near [lindex [counter::latency [evaluations 3 {g2 tdecide} 5e-9] {g4 s1 s0}] 0] 0.775e-9 1e-15]
+expect_error "a decision before E rose fails" [list counter::latency [evaluations 3 {s0 tdecide} 2.0e-9] {g4 s1 s0}] \
+    "before E rose"
+
+# Curve and unit step
+puts "test_counter_bench: curve and unit step"
+set rising {}
+for {set count 0} {$count <= 7} {incr count} {
+    lappend rising [evaluation $count {g2 i1int} [expr {0.01 + 0.04 * $count}] {g4 tint} 2.29e-9 \
+        {g4 i1int} [expr {0.011 + 0.04 * $count}] {s1 tle} 3.5e-9 {s1 i1le} [expr {0.02 + 0.09 * $count}] \
+        {s0 tle} 3.4e-9 {s0 i1le} [expr {0.021 + 0.09 * $count}] {g6 tle} 2.7e-9 {g6 i1le} [expr {0.05 + 0.09 * $count}]]
+}
+set curve [attempt [list counter::curve $rising {g2 g4 g6} {s1 s0}]]
+check "the curve reads V(I1) at the earliest INT, of g4" [near [lindex $curve 3 0] 0.131 1e-12] "(returned '$curve')"
+check "the curve reads V(I1) at the first layer's latest latch enable, of g6" [near [lindex $curve 3 1] 0.32 1e-12] \
+    "(returned '$curve')"
+check "the curve reads V(I1) at the second layer's latest latch enable, of S1" [near [lindex $curve 3 2] 0.29 1e-12] \
+    "(returned '$curve')"
+check "the unit step of 90 mV a count is 90 mV" [near [attempt [list counter::unit_step $curve 2]] 0.09 1e-12]
+expect_error "a curve that falls has no unit step" [list counter::unit_step [lreverse $curve] 2] "did not rise"
+expect_error "one count has no unit step" [list counter::unit_step [lrange $curve 0 0] 2] "too few"
+
+# Charge still to arrive
+puts "test_counter_bench: settling"
+check "5 mV still to arrive on a 90 mV step is 0.0556 unit" [near [attempt {counter::settle_units 0.405 0.4 0.09}] [expr {0.005 / 0.09}] 1e-12]
+check "an overshoot of 1 mV is -0.0111 unit" [near [attempt {counter::settle_units 0.399 0.4 0.09}] [expr {-0.001 / 0.09}] 1e-12]
+expect_error "a unit step of zero fails" {counter::settle_units 0.405 0.4 0} "not positive"
+expect_error "a late V(I2) 'nan' fails" {counter::settle_units nan 0.4 0.09} "not a number"
+foreach {order changes expected where} {
+    "S0 at count 4 larger" {4 {s0 i2late} 0.3046 6 {s1 i2late} 0.2455} 0.0046 {s0 4}
+    "S1 at count 6 larger" {4 {s0 i2late} 0.3045 6 {s1 i2late} 0.2454} -0.0046 {s1 6}
+} {
+    set found [attempt [list counter::settle [evaluations {*}$changes] {s1 s0} 0.09]]
+    check "charge of +4.6 and -4.5 mV or +4.5 and -4.6 mV to arrive, $order, is found at $where" \
+        [expr {[near [lindex $found 0] [expr {$expected / 0.09}] 1e-9] && [lrange $found 1 2] eq $where}] \
+        "(returned '$found')"
+}
+check "a first-layer I2 still moving is not a second-layer figure" \
+    [near [lindex [counter::settle [evaluations 4 {g4 i2late} 0.5] {s1 s0} 0.09] 0] 0 1e-12]
+
+# Margin of E2
+puts "test_counter_bench: margin of E2"
+foreach {order changes expected where} {
+    "g6 at count 5 later" {5 {g6 tdecide} 3.05e-9 2 {g2 tdecide} 3.04e-9} 0.05e-9 5
+    "g2 at count 2 later" {5 {g6 tdecide} 3.04e-9 2 {g2 tdecide} 3.05e-9} 0.05e-9 2
+} {
+    set found [attempt [list counter::e2_margin [evaluations {*}$changes] {g2 g4 g6}]]
+    check "E2 at 3.1 ns after decisions at 3.05 and 3.04 ns, $order, leaves 50 ps at count $where" \
+        [expr {[near [lindex $found 0] $expected 1e-15] && [lindex $found 1] == $where}] "(returned '$found')"
+}
+check "E2 1 ps before the last decision gives -1 ps" \
+    [near [lindex [counter::e2_margin [evaluations 3 {g4 tdecide} 3.101e-9] {g2 g4 g6}] 0] -1e-12 1e-18]
+
+# Offset capacitor
+# 10 mV on a node of 500 fF from a 1.2 V step needs 10e-3 * 500 / 1.2 fF
+puts "test_counter_bench: offset capacitor"
+check "10 mV on 500 fF from a 1.2 V step needs 4.167 fF" \
+    [near [attempt {counter::offset_capacitance 10e-3 500e-15 1.2}] 4.16667e-15 1e-19]
+expect_error "a node of no capacitance fails" {counter::offset_capacitance 10e-3 0 1.2} "must be positive"
+expect_error "a step 'x' fails" {counter::offset_capacitance 10e-3 500e-15 x} "not a number"
+
+# Calibration arithmetic
+puts "test_counter_bench: calibration arithmetic"
+proc flat_curve {first step} {
+    set values {}
+    for {set count 0} {$count <= 7} {incr count} {
+        lappend values [expr {$first + $step * $count}]
+    }
+    return $values
+}
+set i1 [dict create]
+set i2 [dict create]
+foreach gate {g2 g4 g6 s1 s0} {
+    dict set i1 $gate [flat_curve 0.02 0.09]
+}
+dict set i2 g2 [lrepeat 8 0.13]
+dict set i2 g4 [lrepeat 8 0.35]
+dict set i2 g6 [lrepeat 8 0.53]
+dict set i2 s1 {0.15 0.15 0.15 0.15 0.52 0.52 0.52 0.52}
+dict set i2 s0 {0.05 0.05 0.22 0.22 0.40 0.40 0.58 0.58}
+set plates {g2 {ONE 51.8} g4 {ONE 120.9} g6 {ONE 190.0} s1 {ONE 51.8 W4 138.1} s0 {ONE 17.3 W2 69.1 W4 69.1 W6 69.1}}
+
+# By hand for g2: V(I1) of 0.11 and 0.20 V at counts 1 and 2 put the
+# midpoint at 0.155 V, and ONE's 51.8 fF gave 0.13 V, so ONE becomes
+# 51.8 * 0.155 / 0.13 = 61.763 fF. For S0's W2: the level of ONE and W2 at
+# counts 2 and 3 must reach (0.2 + 0.29) / 2 = 0.245 V above ONE's midpoint of
+# 0.065 V, 0.18 V, where it gave 0.22 - 0.05 = 0.17 V, so W2 becomes
+# 69.1 * 0.18 / 0.17 = 73.165 fF.
+set found [attempt [list counter::calibrate $i1 $i2 $plates]]
+check "calibration by hand: ONE of g2 becomes 61.763 fF" \
+    [expr {![catch {dict get $found g2 ONE} value] && [near $value [expr {51.8 * 0.155 / 0.13}] 1e-9]}] "(returned '$found')"
+check "calibration by hand: W2 of S0 becomes 73.165 fF" \
+    [expr {![catch {dict get $found s0 W2} value] && [near $value [expr {69.1 * 0.18 / 0.17}] 1e-9]}] "(returned '$found')"
+check "calibration by hand: W4 of S1 scales the step from ONE's level to 5 and 6" \
+    [expr {![catch {dict get $found s1 W4} value] && [near $value [expr {138.1 * (0.515 - 0.155) / (0.52 - 0.15)}] 1e-9]}] \
+    "(returned '$found')"
+check "a plate already at its midpoint keeps its capacitance" \
+    [near [dict get [counter::calibrate $i1 [dict replace $i2 g4 [lrepeat 8 0.335]] $plates] g4 ONE] 120.9 1e-9]
+expect_error "a level of S0 that does not rise fails" \
+    [list counter::calibrate $i1 [dict replace $i2 s0 {0.05 0.05 0.04 0.04 0.40 0.40 0.58 0.58}] $plates] \
+    "gate s0, plate W2"
+expect_error "a curve of 7 counts fails" [list counter::calibrate [dict replace $i1 g4 [lrange [dict get $i1 g4] 0 6]] $i2 $plates] \
+    "V(I1) of gate g4 is not 8 counts"
+expect_error "a gate without W6 fails" \
+    [list counter::calibrate $i1 $i2 [dict replace $plates s0 {ONE 17.3 W2 69.1 W4 69.1}]] "no nominal capacitance of plate W6"
+
+# Netlists
+puts "test_counter_bench: netlist forms"
+set network [network::counter_cell cnt73_s 7]
+proc probes_of {name} {
+    return [counter::probes [margin::subcircuits [margin::cards [read_case $name]]] $::network]
+}
+set hierarchical [attempt [list probes_of hierarchical.spice]]
+check "the schematic netlist probes S0's latch enable at xs0.se" \
+    [expr {![catch {dict get $hierarchical s0 se} found] && $found eq "xs0.se"}] "(returned '$hierarchical')"
+check "the schematic netlist probes g2's INT at xg2.int and its I2 at i2_g2" \
+    [expr {![catch {list [dict get $hierarchical g2 int] [dict get $hierarchical g2 i2]} found] && $found eq {xg2.int i2_g2}}] \
+    "(returned '$hierarchical')"
+set flat [attempt [list probes_of flat.spice]]
+check "the flat netlist probes S1's SEB at xs1_seb" \
+    [expr {![catch {dict get $flat s1 seb} found] && $found eq "xs1_seb"}] "(returned '$flat')"
+set subcircuits [margin::subcircuits [margin::cards [read_case flat.spice]]]
+check "the flat netlist's reordered ports keep their order" \
+    [expr {[attempt [list counter::connections $subcircuits cnt73_s 7]] eq {vdd vss s2 s1 s0 e a6 a5 a4 a3 a2 a1 a0}}]
+expect_error "a counter without S2 fails" \
+    [list counter::connections [margin::subcircuits [margin::cards [string map {" S2 " " "} [read_case flat.spice]]]] cnt73_s 7] \
+    "were expected"
+expect_error "a flat netlist without g6's SE fails" \
+    [list counter::probes [margin::subcircuits [margin::cards [string map {"X8 xg6_SE" "X8 xg6_LE"} [read_case flat.spice]]]] $network] \
+    "neither an instance xg6"
+expect_error "a flat netlist without I2_s0 fails" \
+    [list counter::probes [margin::subcircuits [margin::cards [string map {I2_s0 I2_sx} [read_case flat.spice]]]] $network] \
+    "no net I2_S0 of gate s0"
+expect_error "a flat netlist without E2 fails" \
+    [list counter::probes [margin::subcircuits [margin::cards [string map {" E2 " " EX "} [read_case flat.spice]]]] $network] \
+    "no net E2"
+expect_error "a netlist with both forms for xg4 fails" \
+    [list counter::probes [margin::subcircuits [margin::cards [string map {"xg4 I1" "XB xg4_SE 0 0\nxg4 I1"} [read_case hierarchical.spice]]]] $network] \
+    "ambiguous"
+
+# Gaps of the mutation draw over bench/margin_measure.tcl (seed 1222)
+puts "test_counter_bench: gaps of the margin mutation draw"
+expect_error "least_by_count with a count of -1 fails" {margin::least_by_count {{-1 0.1} {0 0.2} {1 0.05} {2 0.08}} 2} "not from 0 to 2"
+expect_error "least_by_count with a count of 1.5 fails" {margin::least_by_count {{0 0.2} {1.5 0.1} {1 0.05} {2 0.08}} 2} "not from 0 to 2"
+expect_error "least_by_count with a count of 1.0 fails" {margin::least_by_count {{0 0.2} {1.0 0.1} {1 0.05} {2 0.08}} 2} "not from 0 to 2"
+foreach {label line} {
+    "params: and name=value" ".subckt cell A B params: w=1 l=2"
+    "name=value" ".subckt cell A B w=1"
+    "name = value with spaces" ".subckt cell A B PARAMS: w = 1"
+} {
+    set found [attempt [list margin::subcircuits [margin::cards "$line\nR1 A B 1k\n.ends"]]]
+    check "a subcircuit line with $label after its ports has ports A and B only" \
+        [expr {![catch {lindex [dict get $found cell] 0} ports] && $ports eq {a b}}] "(returned '$found')"
+}
+
+# Log lines
+puts "test_counter_bench: log lines"
+set log [read_case margin_typ_nominal.log]
+set windows [counter::windows 8]
+set evaluations [attempt [list counter::evaluations $log $windows $counter::gates]]
+check "the committed log gives eight evaluations" [expr {[llength $evaluations] == 8}] "(returned '[string range $evaluations 0 200]')"
+set lines [split $log \n]
+proc replaced {pattern replacement} {
+    set index [lsearch -regexp $::lines $pattern]
+    return [join [lreplace $::lines $index $index {*}$replacement] \n]
+}
+expect_error "a gate line missing fails" [list counter::evaluations [replaced {^gate 3 s1 } {}] $windows $counter::gates] \
+    "39 gate lines, not 40"
+expect_error "a count line missing fails" [list counter::evaluations [replaced {^count 5 } {}] $windows $counter::gates] \
+    "7 count lines, not 8"
+set first [lsearch -regexp $lines {^gate 3 s1 }]
+set second [lsearch -regexp $lines {^gate 3 s0 }]
+set swapped [lreplace $lines $first $first [lindex $lines $second]]
+set swapped [join [lreplace $swapped $second $second [lindex $lines $first]] \n]
+expect_error "gate lines of S1 and S0 swapped fail" [list counter::evaluations $swapped $windows $counter::gates] \
+    "where '3 s1' was expected"
+expect_error "a gate line short of a field, as a failed measure leaves it, fails" \
+    [list counter::evaluations [replaced {^gate 4 g6 } [list [lrange [lindex $lines [lsearch -regexp $lines {^gate 4 g6 }]] 0 end-1]]] \
+    $windows $counter::gates] "garbled 'gate' line"
+expect_error "a count line with S1 'nan' fails" \
+    [list counter::evaluations [replaced {^count 2 } [list [lreplace [lindex $lines [lsearch -regexp $lines {^count 2 }]] 3 3 nan]]] \
+    $windows $counter::gates] "s1 of evaluation 2 is not a number"
+set line [lindex $lines [lsearch -regexp $lines {^gate 2 g4 }]]
+lassign [lindex $windows 1] rise fall
+expect_error "INT of g4 at E's rise fails" \
+    [list counter::evaluations [replaced {^gate 2 g4 } [list [lreplace $line 3 3 [format %.17g $rise]]]] $windows $counter::gates] \
+    "outside E's high time"
+check "INT of g4 1 ps after E's rise passes" \
+    [expr {[llength [attempt [list counter::evaluations [replaced {^gate 2 g4 } [list [lreplace $line 3 3 [format %.17g [expr {$rise + 1e-12}]]]]] $windows $counter::gates]]] == 8}]
+expect_error "a decision of g4 at E's fall fails" \
+    [list counter::evaluations [replaced {^gate 2 g4 } [list [lreplace $line end end [format %.17g $fall]]]] $windows $counter::gates] \
+    "outside E's high time"
+expect_error "INT of g4 after its latch enable fails" \
+    [list counter::evaluations [replaced {^gate 2 g4 } [list [lreplace $line 3 3 [lindex $line 4]]]] $windows $counter::gates] \
+    "not before its"
+expect_error "a log with an Error line fails" [list counter::check_log "$log\nError: no such vector xdut.xg2.se"] "no such vector"
+expect_error "a log with a failed measure fails" \
+    [list counter::check_log " meas tran tseg2_3 when v(xdut.xg2.se)=0.6 rise=1 td=3e-08 failed!\n$log"] "a measure failed"
+
+# Figures of the committed log, as the bench printed them
+puts "test_counter_bench: figures of the committed log"
+if {[llength $evaluations] == 8} {
+    set margins [counter::margins $evaluations]
+    check "the committed log reads -73.445 mV of least margin at s0, count 5, as the bench printed" \
+        [expr {[near [expr {[dict get $margins min] * 1e3}] -73.445 0.0006] && [dict get $margins where] eq {s0 5}}] \
+        "(returned '$margins')"
+    check "the committed log has 3 output errors" [expr {[counter::errors $evaluations $vdd] == 3}]
+    check "the committed log reads 1.8008 ns of latency" \
+        [near [expr {[lindex [counter::latency $evaluations {g4 s1 s0}] 0] * 1e9}] 1.8008 0.00006]
+}
+
+# Hand check of the unit step
+# The charge equation gives VDD Cu / C_tot from the network's unit and load.
+# The committed log reads the step at the second layer's latch enable, from
+# count 0 to 7, on the schematic netlist, whose non-MIM load is below the
+# network's 280 fF since it has no wiring.
+puts "test_counter_bench: hand check of the unit step"
+set hand [expr {$vdd * [dict get $network unit_ff] / ([dict get $network i1_ff] + [dict get $network load_ff])}]
+if {[llength $evaluations] == 8} {
+    set step [counter::unit_step [counter::curve $evaluations {g2 g4 g6} {s1 s0}] 2]
+    puts [format "test_counter_bench: %.2f mV a unit by the charge equation, %.2f mV in the log" [expr {$hand * 1e3}] \
+        [expr {$step * 1e3}]]
+    check "hand check: the unit step of the schematic lies within 20% of the charge equation's" \
+        [expr {abs($step - $hand) <= 0.2 * $hand}] [format "(%.2f mV against %.2f mV)" [expr {$step * 1e3}] [expr {$hand * 1e3}]]
+}
+
+file delete -force $run
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
