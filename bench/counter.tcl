@@ -1,0 +1,236 @@
+# Counter margin and settle benches
+
+# Run by signoff as the commands of benches margin_73s and settle_73s, once
+# for each corner, from the project root: tclsh bench/counter.tcl cnt73_s
+# margin (or settle). It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its
+# deck, works in $SIGNOFF_DIR and prints figures as "name = number". One
+# ngspice run applies every count s = 0..7 in turn, one evaluation each, with
+# the input vector of counter::vector.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here measure.tcl]
+source [file join $here margin_measure.tcl]
+source [file join $here counter_measure.tcl]
+fconfigure stdout -buffering line
+
+proc fail {message} {
+    puts stderr "counter bench: $message"
+    exit 1
+}
+
+# Counter
+
+if {[catch {counter::setup counter $argv {margin settle}} setup]} {
+    fail $setup
+}
+dict with setup {}
+set counts [expr {$inputs + 1}]
+set unit [dict get $network unit_ff]
+puts "counter bench: $cell $mode, $inputs inputs, unit $unit fF, corner $corner, vdd $vdd V"
+
+# Netlist form
+
+# The schematic netlist keeps each comparator as an instance (xg2), and the
+# extracted netlist is flat with the comparator's nets renamed xg2_NET.
+set channel [open $env(SIGNOFF_NETLIST)]
+set text [read $channel]
+close $channel
+if {[catch {
+    set subcircuits [margin::subcircuits [margin::cards $text]]
+    set ports [counter::connections $subcircuits $cell $inputs]
+    set probes [counter::probes $subcircuits $network]
+} problem]} {
+    fail "$env(SIGNOFF_NETLIST): $problem"
+}
+puts "counter bench: latch enables probed as [join [lmap gate $counter::gates {dict get $probes $gate se}] {, }]"
+
+# Evaluations
+
+# The margin bench runs every count once. The settle bench runs every count
+# with the deciding first-layer gate 10 mV towards its slower decision, then
+# again with it four offset sigmas away, for the timing of E2.
+set shifts [list 10e-3]
+if {$mode eq "settle"} {
+    lappend shifts [expr {4 * $counter::offset_sigma}]
+}
+set plan {}
+foreach shift $shifts {
+    for {set count 0} {$count < $counts} {incr count} {
+        lappend plan [list $count $shift]
+    }
+}
+set windows [counter::windows [llength $plan]]
+puts "counter bench: count s sets s inputs high from A(3s mod $inputs) upwards, wrapping past A[expr {$inputs - 1}]"
+
+# Stimulus
+
+set sources [counter::stimulus [lmap step $plan {lindex $step 0}] $windows $inputs $vdd]
+
+# Offsets of the deciding gate
+
+# A capacitor from a step source puts the offset on the deciding gate's I2
+# as its plates rise. The step follows P, and the source's other side follows
+# I2 itself, so that the capacitor moves charge only with the step and adds
+# no load to the node. It is sized from the node's total capacitance, which
+# the network gives as I1's: the MIM of the shared units plus the non-MIM
+# load, which each I2 replicates.
+if {$mode eq "settle"} {
+    if {[catch {
+        set total [expr {([dict get $network i1_ff] + [dict get $network load_ff]) * 1e-15}]
+    } problem]} {
+        fail "build/net/$cell.tcl gives no i1_ff and load_ff for the offset: $problem"
+    }
+    set offset_c [counter::offset_capacitance [lindex $shifts 0] $total $vdd]
+    puts [format "counter bench: offset capacitor %.3f fF on I2 of %.1f fF, stepped by up to %.3f V with P" \
+        [expr {$offset_c * 1e15}] [expr {$total * 1e15}] [expr {[lindex $shifts end] / [lindex $shifts 0] * $vdd}]]
+    foreach gate $counter::first_layer {
+        set levels {}
+        foreach step $plan {
+            lassign $step count shift
+            lassign [counter::deciding $count] deciding sign
+            lappend levels [expr {$deciding eq $gate ? $sign * $shift / [lindex $shifts 0] * $vdd : 0}]
+        }
+        set i2 [dict get $probes $gate i2]
+        append sources "vamp_$gate amp_$gate 0 [counter::steps $levels $windows]
+boffset_$gate offset_$gate 0 v = v(xdut.$i2) + v(xdut.p) / $vdd * v(amp_$gate)
+coffset_$gate offset_$gate xdut.$i2 [format %.6g $offset_c]\n"
+    }
+}
+
+# Deck and run
+
+set path [file join $folder $mode.spice]
+set channel [open $path w]
+puts -nonewline $channel [counter::deck "$cell $mode, every count in turn" $env(SIGNOFF_HEADER) \
+    $env(SIGNOFF_NETLIST) $vdd $sources $ports $cell $windows $probes]
+close $channel
+puts "counter bench: running [llength $plan] evaluations in $path"
+set started [clock seconds]
+if {[catch {counter::run $path} log]} {
+    fail $log
+}
+puts "counter bench: ngspice took [expr {[clock seconds] - $started}] s"
+
+# Evaluations read
+
+if {[catch {
+    counter::check_log $log
+    set evaluations [counter::evaluations $log $windows $counter::gates]
+} problem]} {
+    fail "[file join $folder $mode.log]: $problem"
+}
+set first [lrange $evaluations 0 [expr {$counts - 1}]]
+
+# Figures common to both benches
+
+# The unit step is read at the second layer's latch enable, where the plates
+# have settled. The charge equation's step, VDD Cu / C_tot with the network's
+# unit and load, is printed beside it.
+if {[catch {
+    set curve [counter::curve $first $counter::first_layer $counter::second_layer]
+    set step [counter::unit_step $curve 2]
+    set margins [counter::margins $first]
+    set errors [counter::errors $first $vdd]
+} problem]} {
+    fail $problem
+}
+set hand [expr {$vdd * $unit / ([dict get $network i1_ff] + [dict get $network load_ff])}]
+puts [format "counter bench: unit step %.3f mV from V(I1) at the second layer's latch enable of counts 0 and %d,\
+    %.3f mV by the charge equation" [expr {$step * 1e3}] [expr {$counts - 1}] [expr {$hand * 1e3}]]
+
+# Margin figures
+
+proc print_margin {evaluations margins curve step vdd network} {
+    set count 0
+    foreach evaluation $evaluations {
+        set line {}
+        foreach gate $counter::gates {
+            set record [dict get $evaluation gates $gate]
+            lappend line [format "%s %s %.2f" $gate [counter::fires $gate $count] \
+                [expr {[dict get $margins margins $gate $count] * 1e3}]]
+        }
+        set values [dict get $evaluation count]
+        puts "counter bench: s $count, S2 S1 S0 [format %.2f [dict get $values s2]] [format %.2f [dict get $values s1]]\
+            [format %.2f [dict get $values s0]] V, gate, expected output and margin in mV: [join $line {, }]"
+        incr count
+    }
+    # Shift from INT to the latch enable, and each level's distance from s
+    # unit steps above count 0, in units
+    set count 0
+    foreach row $curve {
+        lassign $row at_int at_first at_second
+        set off {}
+        foreach column {0 1 2} {
+            lappend off [expr {([lindex $row $column] - [lindex $curve 0 $column]) / $step - $count}]
+        }
+        puts [format "counter bench: s %d, V(I1) %.2f mV at INT, %.2f mV at the first layer's latch enable, %.2f mV\
+            at the second's, %.2f, %.2f and %.2f units from s unit steps" $count [expr {$at_int * 1e3}] \
+            [expr {$at_first * 1e3}] [expr {$at_second * 1e3}] {*}$off]
+        puts [format "shift%d_mv = %.3f" $count [expr {($at_first - $at_int) * 1e3}]]
+        incr count
+    }
+    lassign [counter::losing $evaluations $vdd] percent gate at
+    lassign [counter::latency $evaluations {g4 s1 s0}] delay slowest
+    puts "counter bench: least margin at gate [lindex [dict get $margins where] 0], s [lindex [dict get $margins where] 1]"
+    puts "counter bench: losing output peaks highest at gate $gate, s $at; latency longest at s $slowest"
+    lassign [counter::least_at_latch $evaluations] at_latch latch_gate latch_count
+    puts "counter bench: least margin at the latch enable alone at gate $latch_gate, s $latch_count"
+    puts [format "min_mv = %.3f" [expr {[dict get $margins min] * 1e3}]]
+    puts [format "latch_min_mv = %.3f" [expr {$at_latch * 1e3}]]
+    puts [format "latency_ns = %.4f" [expr {$delay * 1e9}]]
+    puts [format "losing_pct = %.2f" $percent]
+
+    # Margin before calibration
+
+    # The network holds the calibration's plates, and its nominal margins
+    # where gen/sumweigh carried them over from the calibration file
+    set calibration [expr {[dict exists $network calibration] ? [dict get $network calibration] : ""}]
+    if {[llength $calibration] == 0} {
+        puts "counter bench: build/net/[dict get $network name].tcl carries no calibration, so this netlist is nominal"
+    } elseif {![dict exists $network nominal_margins]} {
+        puts "counter bench: build/net/[dict get $network name].tcl carries a calibration but not its nominal margins"
+    } else {
+        set before [measure::least [dict values [dict get $network nominal_margins]]]
+        puts [format "counter bench: margin before calibration %.3f mV, after %.3f mV" $before \
+            [expr {[dict get $margins min] * 1e3}]]
+        puts [format "nominal_min_mv = %.3f" $before]
+    }
+}
+
+# Settle figures
+
+proc print_settle {evaluations counts step first_layer} {
+    set tenmv [lrange $evaluations 0 [expr {$counts - 1}]]
+    set sigmas [lrange $evaluations $counts end]
+    set count 0
+    foreach evaluation $tenmv {
+        set line {}
+        foreach gate {s1 s0} {
+            set record [dict get $evaluation gates $gate]
+            lappend line [format "%s %.4f" $gate [counter::settle_units [dict get $record i2late] [dict get $record i2le] $step]]
+        }
+        lassign [counter::deciding $count] deciding sign
+        puts "counter bench: s $count, $deciding offset [expr {$sign > 0 ? "up" : "down"}] 10 mV, units still to\
+            arrive at the latch enable: [join $line {, }]"
+        incr count
+    }
+    lassign [counter::settle $tenmv {s1 s0} $step] units gate at
+    lassign [counter::settle $sigmas {s1 s0} $step] sigma_units sigma_gate sigma_at
+    lassign [counter::e2_margin $sigmas $first_layer] e2 e2_at
+    puts "counter bench: most charge still to arrive at $gate, s $at (10 mV), and at $sigma_gate, s $sigma_at (4 sigma)"
+    puts "counter bench: least time from the first layer's last decision to E2 at s $e2_at"
+    puts [format "max_units = %.4f" [expr {abs($units)}]]
+    puts [format "sigma_max_units = %.4f" [expr {abs($sigma_units)}]]
+    puts [format "e2_margin_ns = %.4f" [expr {$e2 * 1e9}]]
+}
+
+puts "errors = $errors"
+if {[catch {
+    if {$mode eq "margin"} {
+        print_margin $first $margins $curve $step $vdd $network
+    } else {
+        print_settle $evaluations $counts $step $counter::first_layer
+    }
+} problem]} {
+    fail $problem
+}
