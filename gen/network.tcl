@@ -807,19 +807,38 @@ proc network::counter_cell {name inputs {calibration {}}} {
         lappend i2_records {*}$group
     }
 
-    # Second-layer plate drivers and output latches
+    # Second-layer plate drivers, each a taper of two inverters. A minimum
+    # first stage left W4 at 90% only after E2 had started the second layer
+    # (design review table, section Counters).
     set output_records {}
     foreach source $sources {
         set k [string range $source 1 end]
-        lappend output_records {*}[inverter MWB$k D_$source WB$k 0.50 1.00]
         set load [dict get $plate_load W$k]
-        lappend output_records {*}[inverter MW$k WB$k W$k [width [expr {$nmos_per_ff * $load}]] \
+        set last [inverter MW$k WB$k W$k [width [expr {$nmos_per_ff * $load}]] \
             [width [expr {$pmos_per_ff * $load}]]]
+        lappend output_records {*}[inverter MWB$k D_$source WB$k [fan_out [gate_width $last WB$k]]] {*}$last
     }
+
+    # Output latches. The top bit comes from the first layer, so its latch
+    # takes D and DB only once the second layer's top gate has decided, and a
+    # pulse of E too short for the second layer leaves the whole word as it
+    # was.
+    set aligned [lindex [lmap gate $gates {expr {[dict get $gate output] eq "S[expr {$bits - 2}]" ? $gate : [continue]}}] 0]
     foreach gate $gates {
-        if {[regexp {^S([0-9]+)$} [dict get $gate output] -> bit]} {
-            lappend output_records {*}[output_latch $bit [dict get $gate d] [dict get $gate db]]
+        if {![regexp {^S([0-9]+)$} [dict get $gate output] -> bit]} {
+            continue
         }
+        if {[dict get $gate layer] == 2} {
+            lappend output_records {*}[output_latch $bit [dict get $gate d] [dict get $gate db]]
+            continue
+        }
+        set k [string range [dict get $gate name] 1 end]
+        lappend output_records \
+            {*}[nor DECIDED$bit [list [dict get $aligned d] [dict get $aligned db]] WAIT$bit 0.50 1.00] \
+            {*}[inverter MDBN$k [dict get $gate db] DBN$k 0.50 1.00] \
+            {*}[nor SET$bit [list WB$k WAIT$bit] SET$bit 0.50 1.00] \
+            {*}[nor CLEAR$bit [list DBN$k WAIT$bit] CLEAR$bit 0.50 1.00] \
+            {*}[output_latch $bit SET$bit CLEAR$bit]
     }
 
     # Enable complement and plate enable chain, each stage sized for a
@@ -827,11 +846,20 @@ proc network::counter_cell {name inputs {calibration {}}} {
     set control [inverter MEB E EB 1.00 2.00]
     set reset_a [nor RA {E P E2} RA 0.50 1.50]
     set plate_enable [inverter MPB P PB [fan_out [gate_width [concat $input_records $i2_records] PB]]]
-    set load [expr {$cores * $slice_p_gate + [gate_width $plate_enable P] + [gate_width $reset_a P]}]
+    set load [expr {[gate_width $plate_enable P] + [gate_width $reset_a P]}]
     set plate [inverter MP PD2 P [fan_out $load]]
     set second [inverter MPD2 PD1 PD2 [fan_out [gate_width $plate PD2]]]
     set first [inverter MPD1 EB PD1 [fan_out [gate_width $second PD1]]]
     lappend control {*}$first {*}$second {*}$plate {*}$plate_enable
+
+    # Window start of the comparators, from a replica of the plates: ONE of
+    # the middle first-layer gate, whose driver is sized per fF like every
+    # plate's, through two inverters. With P itself the first layer began to
+    # integrate while its plates stood at 37 to 57% (design review table,
+    # section Counters).
+    set replica ONE_[dict get [lindex $gates [expr {([llength $sources] - 1) / 2}]] name]
+    set plated [inverter MPLATED PLATEDB PLATED [fan_out [expr {$cores * $slice_p_gate}]]]
+    lappend control {*}[inverter MPLATEDB $replica PLATEDB [fan_out [gate_width $plated PLATEDB]]] {*}$plated
 
     # Reset of the slice, held low until E, P and E2 are low and every
     # second-layer plate is back at VSS. R drives MR1 and MR2 of every core
@@ -843,13 +871,15 @@ proc network::counter_cell {name inputs {calibration {}}} {
         {*}[nand RN {RA RW} RN 1.00 1.00] \
         {*}[inverter MR RN R [fan_out $reset_load]]
 
-    # Completion: each first-layer gate with exactly one of D and DB high
+    # Completion: each first-layer gate with exactly one of D and DB high,
+    # read from D's plate driver W, so that E2 waits for the second layer's
+    # plates
     set complete {}
     foreach source $sources {
         set k [string range $source 1 end]
         lappend control \
-            {*}[nor NO$k [list D_$source DB_$source] NO$k 0.50 1.00] \
-            {*}[nand NA$k [list D_$source DB_$source] NA$k 0.50 1.00] \
+            {*}[nor NO$k [list W$k DB_$source] NO$k 0.50 1.00] \
+            {*}[nand NA$k [list W$k DB_$source] NA$k 0.50 1.00] \
             {*}[inverter MAN$k NA$k AN$k 0.50 1.00] \
             {*}[nor C$k [list NO$k AN$k] C$k 0.50 1.00]
         lappend complete C$k
@@ -868,7 +898,7 @@ proc network::counter_cell {name inputs {calibration {}}} {
     set instances [list [list xshare cap_share$inputs [list {*}$share_pins SUM I1 VDD VDD VSS VSS]]]
     foreach gate $gates {
         lappend instances [list [dict get $gate instance] crtl_core_slice [list I1 I1 I2 [dict get $gate i2] \
-            E [dict get $gate enable] R R P P D [dict get $gate d] DB [dict get $gate db] VDD VDD VSS VSS]]
+            E [dict get $gate enable] R R P PLATED D [dict get $gate d] DB [dict get $gate db] VDD VDD VSS VSS]]
     }
     lappend instances [list xenable enbuf_x2 {A DONE E E2 EB EB2 VDD VDD VSS VSS}]
 

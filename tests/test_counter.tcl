@@ -293,11 +293,11 @@ foreach instance [dict get $cell instances] {
 }
 set hand_subcells {
     xshare {cap_share7 {A0 PA0 A1 PA1 A2 PA2 A3 PA3 A4 PA4 A5 PA5 A6 PA6 SUM I1 VDD VDD VSS VSS}}
-    xg2 {crtl_core_slice {I1 I1 I2 I2_g2 E E R R P P D D_g2 DB DB_g2 VDD VDD VSS VSS}}
-    xg4 {crtl_core_slice {I1 I1 I2 I2_g4 E E R R P P D D_g4 DB DB_g4 VDD VDD VSS VSS}}
-    xg6 {crtl_core_slice {I1 I1 I2 I2_g6 E E R R P P D D_g6 DB DB_g6 VDD VDD VSS VSS}}
-    xs1 {crtl_core_slice {I1 I1 I2 I2_s1 E E2 R R P P D D_s1 DB DB_s1 VDD VDD VSS VSS}}
-    xs0 {crtl_core_slice {I1 I1 I2 I2_s0 E E2 R R P P D D_s0 DB DB_s0 VDD VDD VSS VSS}}
+    xg2 {crtl_core_slice {I1 I1 I2 I2_g2 E E R R P PLATED D D_g2 DB DB_g2 VDD VDD VSS VSS}}
+    xg4 {crtl_core_slice {I1 I1 I2 I2_g4 E E R R P PLATED D D_g4 DB DB_g4 VDD VDD VSS VSS}}
+    xg6 {crtl_core_slice {I1 I1 I2 I2_g6 E E R R P PLATED D D_g6 DB DB_g6 VDD VDD VSS VSS}}
+    xs1 {crtl_core_slice {I1 I1 I2 I2_s1 E E2 R R P PLATED D D_s1 DB DB_s1 VDD VDD VSS VSS}}
+    xs0 {crtl_core_slice {I1 I1 I2 I2_s0 E E2 R R P PLATED D D_s0 DB DB_s0 VDD VDD VSS VSS}}
     xenable {enbuf_x2 {A DONE E E2 EB EB2 VDD VDD VSS VSS}}
 }
 check "cnt73_s has the design's seven subcells" [expr {[lsort [dict keys $subcells]] eq [lsort [dict keys $hand_subcells]]}] \
@@ -338,12 +338,13 @@ puts "test_counter: device sizes of cnt73_s by hand"
 # NMOS 199.4 / 12 = 16.62 to 16.60 um, PMOS 33.20 um in 17 fingers. R loads
 # MR1 and MR2 of five cores and four replica switches on each of five I2
 # nodes, 30 um: NMOS 2.5 to 2.60 um (round half up), PMOS 5.20 um in 3.
-# P loads the NAND2 of five cores' windows, 8.0 um each, PB's inverter of
-# 49.8 um and RA's NOR3 input of 2.0 um, 91.8 um: NMOS 7.65 to 7.60 um and
-# PMOS 15.20 um in 8. PD2 loads those 22.8 um, 1.90 um of NMOS, half way
-# between two steps. In floating point 22.8 / 12 * 5 falls just under 9.5,
-# so it rounds down to 1.80 um, PMOS 3.60 um in 2. PD1 loads 5.4 um, below
-# the 0.5 um floor, which rounds to 0.60 um.
+# P loads PB's inverter of 49.8 um and RA's NOR3 input of 2.0 um, 51.8 um:
+# NMOS 4.32 to 4.40 um and PMOS 8.80 um in 5. PD2 loads those 13.2 um, NMOS
+# 1.10 um, half way between two steps, which rounds up to 1.20 um, PMOS
+# 2.40 um in 2. PD1 loads 3.6 um, below the 0.5 um floor, which rounds to
+# 0.60 um. W6 drives 2 units on I2_s0, 69.06 fF, and 3 fF: NMOS 5.76 to
+# 5.80 um and PMOS 14.41 to 14.40 um, so WB6 loads 20.2 um and takes NMOS
+# 1.68 to 1.60 um.
 set hand_devices {
     MD3N1 {nmos 3.00 0.13 1 PA3 XB3 VSS VSS}
     MD3N2 {nmos 3.00 0.13 1 PA3 PB VSS VSS}
@@ -357,10 +358,10 @@ set hand_devices {
     MW4P {pmos 42.60 0.13 22 W4 WB4 VDD VDD}
     MPBN {nmos 16.60 0.13 1 PB P VSS VSS}
     MPBP {pmos 33.20 0.13 17 PB P VDD VDD}
-    MPN {nmos 7.60 0.13 1 P PD2 VSS VSS}
-    MPP {pmos 15.20 0.13 8 P PD2 VDD VDD}
-    MPD2N {nmos 1.80 0.13 1 PD2 PD1 VSS VSS}
-    MPD2P {pmos 3.60 0.13 2 PD2 PD1 VDD VDD}
+    MPN {nmos 4.40 0.13 1 P PD2 VSS VSS}
+    MPP {pmos 8.80 0.13 5 P PD2 VDD VDD}
+    MPD2N {nmos 1.20 0.13 1 PD2 PD1 VSS VSS}
+    MPD2P {pmos 2.40 0.13 2 PD2 PD1 VDD VDD}
     MPD1N {nmos 0.60 0.13 1 PD1 EB VSS VSS}
     MPD1P {pmos 1.20 0.13 1 PD1 EB VDD VDD}
     MRN {nmos 2.60 0.13 1 R RN VSS VSS}
@@ -373,7 +374,9 @@ set hand_devices {
     MLD5P {pmos 1.00 0.13 1 X5 EB XF5 VDD}
     MRY_s1_4 {nmos 1.00 0.13 1 I2_s1 R VSS VSS}
     MPY_s1 {pmos 56.00 0.25 28 VDD I2_s1 VDD VDD}
-    MWB6N {nmos 0.50 0.13 1 WB6 D_g6 VSS VSS}
+    MWB6N {nmos 1.60 0.13 1 WB6 D_g6 VSS VSS}
+    MW6N {nmos 5.80 0.13 1 W6 WB6 VSS VSS}
+    MW6P {pmos 14.40 0.13 8 W6 WB6 VDD VDD}
     MS1N {nmos 1.00 0.13 1 S1 LB1 VSS VSS}
     MLS1N1 {nmos 0.50 0.13 1 L1 DB_s1 VSS VSS}
     MLR1N1 {nmos 0.50 0.13 1 LB1 D_s1 VSS VSS}
@@ -392,10 +395,12 @@ foreach gate {g2 g4 g6 s0 s1} {
         [expr {$drivers eq [list MDO_${gate}N1 MDO_${gate}N2 MDO_${gate}P1 MDO_${gate}P2]}] "(found $drivers)"
     check "MDO_${gate}P1 drains into DAO_$gate" [expr {[lindex [dict get $records MDO_${gate}P1] 4] eq "DAO_$gate"}]
 }
-check "cnt73_s has 251 transistors" [expr {[dict size $records] == 251}] "([dict size $records])"
+check "cnt73_s has 269 transistors" [expr {[dict size $records] == 269}] "([dict size $records])"
 
 # Control nets of the design
-foreach {name gate output} {MRAN2 P RA MRWN3 W6 RW MDNN1 E DN MDONEN DN DONE MPD1N EB PD1 MPN PD2 P MC4N2 AN4 C4} {
+foreach {name gate output} {MRAN2 P RA MRWN3 W6 RW MDNN1 E DN MDONEN DN DONE MPD1N EB PD1 MPN PD2 P MC4N2 AN4 C4
+        MNO4N1 W4 NO4 MNA4N1 W4 NA4 MNO4N2 DB_g4 NO4 MPLATEDBN ONE_g4 PLATEDB MPLATEDN PLATEDB PLATED
+        MDECIDED2N1 D_s1 WAIT2 MSET2N1 WB4 SET2 MCLEAR2N1 DBN4 CLEAR2 MLS2N1 CLEAR2 L2 MLR2N1 SET2 LB2} {
     check "$name reads $gate and drives $output" \
         [expr {[dict exists $records $name] && [lindex [dict get $records $name] 5] eq $gate \
             && [lindex [dict get $records $name] 4] eq $output}]
@@ -568,7 +573,7 @@ schematic::write_cell crtl_core_slice {I1 I2 E R P D DB VDD VSS} {
 lassign [counter_run $folder {cnt73_s -inputs 7 -views schematic}] status output
 check "cnt73_s schematic is written" [expr {$status == 0}] "(status $status, output '$output')"
 check "the generator prints unit, MIMs and margin" \
-    [regexp {unit 34\.53 fF \(4\.745 um\), 40 MIM, 251 transistors, predicted margin 35\.7 mV} $output] "(output '$output')"
+    [regexp {unit 34\.53 fF \(4\.745 um\), 40 MIM, 269 transistors, predicted margin 35\.7 mV} $output] "(output '$output')"
 set netlist [file join $views cnt73_s.spice]
 if {![file exists $netlist]} {
     check "cnt73_s netlist is written" 0 "(no $netlist)"
@@ -581,11 +586,11 @@ if {![file exists $netlist]} {
     regexp {\n\.subckt cnt73_s .*?\n\.ends} $text text
     check "cnt73_s netlist has the design's pins in order" \
         [regexp -line {^\.subckt cnt73_s A0 A1 A2 A3 A4 A5 A6 E S0 S1 S2 VDD VSS$} $text]
-    check "cnt73_s netlist has 251 transistors" \
-        [expr {[llength [regexp -all -inline -line {^XM\S+ .* sg13_lv_[np]mos } $text]] == 251}]
+    check "cnt73_s netlist has 269 transistors" \
+        [expr {[llength [regexp -all -inline -line {^XM\S+ .* sg13_lv_[np]mos } $text]] == 269}]
     check "cnt73_s netlist has 40 MIMs" [expr {[llength [regexp -all -inline -line {^XC\S+ .* cap_cmim } $text]] == 40}]
     check "cnt73_s netlist places xs1 on I2_s1 with E2" \
-        [regexp -line {^xs1 I1 I2_s1 E2 R P D_s1 DB_s1 VDD VSS crtl_core_slice$} $text]
+        [regexp -line {^xs1 I1 I2_s1 E2 R PLATED D_s1 DB_s1 VDD VSS crtl_core_slice$} $text]
     check "cnt73_s netlist draws CONE_g2_2 of 3.34 um from I2_g2 to ONE_g2" \
         [regexp -line {^XCONE_g2_2 I2_g2 ONE_g2 cap_cmim w=3.34u l=3.34u} $text]
 }
