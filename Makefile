@@ -43,7 +43,7 @@ JOBS ?= $(shell nproc)
 
 .PHONY: all schematics layout extracted liberty verilog block views pictures test signoff klayout_lvs check study clean
 
-all: schematics layout liberty verilog block
+all: schematics layout liberty verilog block extracted
 
 # xschem views and netlists
 schematics: $(BUILT:%=build/xschem/%.spice) build/xschem/crtl_core_slice.spice
@@ -106,12 +106,15 @@ build/calibration/net/$(1).tcl build/calibration/xschem/$(1).spice build/calibra
 	gen/sumweigh counter $(1) -inputs $$($(1)_INPUTS) -out build/calibration
 
 build/calibration/extracted/$(1).spice: build/calibration/gds/$(1).gds build/calibration/xschem/$(1).spice
-	signoff extract $(GATES:%=-D %_netlist=) -D $(1)_layout=build/calibration/gds/$(1).gds \
+	signoff extract $(EXTRACTED:%=-D %_netlist=) -D $(1)_layout=build/calibration/gds/$(1).gds \
 		-D $(1)_schematic=build/calibration/xschem/$(1).spice signoff/sumweigh.toml $(1)
 	mkdir -p $$(@D)
 	mv build/extracted/$(1).spice $$@
 
-build/net/$(1).calibration.tcl: build/calibration/extracted/$(1).spice bench/calibrate.tcl bench/counter_measure.tcl
+build/calibration/reduced/$(1).spice: build/calibration/extracted/$(1).spice char/reduce.tcl
+	tclsh char/reduce.tcl $$< $$@
+
+build/net/$(1).calibration.tcl: build/calibration/reduced/$(1).spice bench/calibrate.tcl bench/counter_measure.tcl
 	tclsh bench/calibrate.tcl $$< $$@
 
 build/net/$(1).tcl build/xschem/$(1).sch build/xschem/$(1).sym build/xschem/$(1).spice build/gds/$(1).gds build/lef/$(1).lef &: \
@@ -143,10 +146,11 @@ $(foreach row,$(ROWS),$(eval $(call row_rules,$(row))))
 # Netlists that signoff extracts from the gate layouts, with their parallel
 # fingers merged, which signoff and the characteriser simulate, and the
 # Liberty that the characteriser measures on them at every corner
-extracted: $(GATES:%=build/reduced/%.spice)
+EXTRACTED := $(GATES) $(COUNTERS)
+extracted: $(EXTRACTED:%=build/reduced/%.spice)
 
 build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
-	signoff extract $(GATES:%=-D %_netlist=) signoff/sumweigh.toml $*
+	signoff extract $(EXTRACTED:%=-D %_netlist=) signoff/sumweigh.toml $*
 
 build/reduced/%.spice: build/extracted/%.spice char/reduce.tcl
 	tclsh char/reduce.tcl $< $@
