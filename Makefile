@@ -106,7 +106,7 @@ build/calibration/net/$(1).tcl build/calibration/xschem/$(1).spice build/calibra
 	gen/sumweigh counter $(1) -inputs $$($(1)_INPUTS) -out build/calibration
 
 build/calibration/extracted/$(1).spice: build/calibration/gds/$(1).gds build/calibration/xschem/$(1).spice
-	signoff extract $(EXTRACTED:%=-D %_netlist=) -D $(1)_layout=build/calibration/gds/$(1).gds \
+	signoff extract $$(EXTRACTED:%=-D %_netlist=) -D $(1)_layout=build/calibration/gds/$(1).gds \
 		-D $(1)_schematic=build/calibration/xschem/$(1).spice signoff/sumweigh.toml $(1)
 	mkdir -p $$(@D)
 	mv build/extracted/$(1).spice $$@
