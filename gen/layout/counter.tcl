@@ -178,8 +178,9 @@ proc counter::instance {network gate} {
 # share a track where their spans leave a spacing between them. A pin from
 # the top edge and a pin from the bottom edge at nearly the same x need the
 # top one's track two above the other's, so that their Metal2 does not meet.
-# Returns the track index of each net and the count of tracks.
-proc counter::plan_channel {name nets} {
+# Nets named in first take their tracks before the others, from the lowest
+# up. Returns the track index of each net and the count of tracks.
+proc counter::plan_channel {name nets {first {}}} {
     set pitch [slice::get track_pitch]
     set pad [slice::get pad]
     set space [slice::get wire_space]
@@ -228,6 +229,8 @@ proc counter::plan_channel {name nets} {
 
     # Tracks, each net after the nets below it, leftmost first
     set order [lsort -integer -index 1 [lmap net [dict keys $nets] {list $net [lindex [dict get $spans $net] 0]}]]
+    set order [concat [lsearch -all -inline -index 0 -regexp $order "^([join $first |])\$"] \
+        [lsearch -all -inline -index 0 -not -regexp $order "^([join $first |])\$"]]
     set tracks [dict create]
     set ends {}
     while {[llength $order] > 0} {
@@ -343,24 +346,21 @@ proc counter::fill {x1 x2 first last} {
     }
 }
 
-# Band of a list of the network's bands, with a pin for every net that
-# anything outside it uses: the top-level pins on the edge that faces the
-# cell's own edge, every other net on the edge that faces its channel
-proc counter::band {network name bands widest} {
-    set records [band_records $network $bands]
+# Band of device records, with a pin for every net that anything outside it
+# uses, on the edge that facing names. The input band faces both ways: its
+# top-level pins go on the top edge and every other net on the bottom edge.
+proc counter::band {network name records widest facing} {
     set pins {}
     set sides [dict create]
     foreach net [outside_nets $network $records] {
         lappend pins [list $net $net]
-        if {$bands eq "inputs"} {
+        if {$facing eq "inputs"} {
             dict set sides $net [expr {$net in [dict get $network pins] ? "top" : "bottom"}]
-        } elseif {[string match i2_* $bands]} {
-            dict set sides $net top
         } else {
-            dict set sides $net bottom
+            dict set sides $net $facing
         }
     }
-    if {$bands eq "inputs"} {
+    if {$facing eq "inputs"} {
         lappend pins {EC E}
         dict set sides EC bottom
     }
@@ -458,20 +458,51 @@ proc counter::build {network} {
     }
 
     # Bands
-    set input_band [band $network ${name}_inputs inputs $share_width]
+    set input_band [band $network ${name}_inputs [band_records $network inputs] $share_width inputs]
     set control_x [expr {$left + $site}]
-    set control_band [band $network ${name}_control control [expr {$share_x - $control_x - 2 * $site}]]
+    set control_band [band $network ${name}_control [band_records $network control] \
+        [expr {$share_x - $control_x - 2 * $site}] bottom]
     set outputs_x [expr {$share_x + $share_width + 2 * $site}]
     set enable_x [expr {$width - $enable_width}]
-    set outputs_band [band $network ${name}_outputs outputs [expr {$enable_x - $outputs_x - 2 * $site}]]
-    set replica_bands [dict create]
-    set lower 0
+    set outputs_band [band $network ${name}_outputs [band_records $network outputs] \
+        [expr {$enable_x - $outputs_x - 2 * $site}] bottom]
+
+    # Replica tier. Every comparator gets the same replica band, drawn once
+    # from the first gate's replicas, so that every I2 sees the same wiring
+    # around its replicas. It lies on top of the tier, under channel B, and
+    # the gate's ONE driver band lies below it. ONE and PB come up from the
+    # driver band through a channel row and on Metal4 columns right of the
+    # replica band.
+    set tier_width [expr {$core_width - $left - $site}]
+    set records [band_records $network i2_[lindex $order 0]]
+    set replica_records [lsearch -all -inline -regexp $records {^M(RY|PY)_}]
+    set replica_band [band $network ${name}_replicas $replica_records $tier_width top]
+    set replica_names [lmap record $replica_records {lindex $record 0}]
+    set driver_bands [dict create]
+    set drivers 0
     foreach gate $order {
-        set band [band $network ${name}_$gate i2_$gate [expr {$core_width - $left - $site}]]
-        dict set replica_bands $gate $band
-        set lower [expr {max($lower, [dict get $band count])}]
+        set records [lsearch -all -inline -not -regexp [band_records $network i2_$gate] {^M(RY|PY)_}]
+        set band [band $network ${name}_$gate $records $tier_width top]
+        dict set driver_bands $gate $band
+        set drivers [expr {max($drivers, [dict get $band count])}]
     }
+    set rows_g [expr {$drivers % 2 ? 1 : 2}]
+    set replica_row [expr {$drivers + $rows_g}]
+    set lower [expr {$replica_row + [dict get $replica_band count]}]
     set lower_top [expr {$lower * $row}]
+    set replica_x $left
+    set driver_columns [list ONE [expr {$left + [dict get $replica_band width] + 2 * $site + $site / 2}] \
+        PB [expr {$left + [dict get $replica_band width] + 3 * $site + $site / 2}]]
+    if {[lindex $driver_columns end] > $core_width - $site} {
+        error "the replica band leaves no room beside it for the ONE and PB columns"
+    }
+    set replica_pins [dict create]
+    foreach shape [dict get $replica_band found] {
+        lassign $shape pin layer rectangle
+        if {$layer eq "metal2"} {
+            dict set replica_pins [expr {[string match I2_* $pin] ? "I2" : $pin}] [slice::centre_x $rectangle]
+        }
+    }
 
     # Plates of each I2 in one row over its comparator
     set plates [plates $network]
@@ -495,6 +526,28 @@ proc counter::build {network} {
         }
     }
     set i2_x [slice::centre_x [lindex [dict get $core_pins I2] 0]]
+
+    # I2's drop to channel B lands two sites beside the replica band's I2
+    # pin, on the side clear of every gate's plate risers
+    set drop_x ""
+    set pin_x [expr {$replica_x + [dict get $replica_pins I2]}]
+    foreach candidate [list [expr {$pin_x + 2 * $site}] [expr {$pin_x - 2 * $site}]] {
+        set clear 1
+        dict for {gate mims} $rows_of {
+            foreach plate $mims {
+                lassign [dict get $plate plate] x1 - x2 -
+                if {abs($first_x + ($x1 + $x2) / 2 - $candidate) < 2 * $site} {
+                    set clear 0
+                }
+            }
+        }
+        if {$clear && $drop_x eq ""} {
+            set drop_x $candidate
+        }
+    }
+    if {$drop_x eq ""} {
+        error "the drop of I2 finds no place beside the replica band's I2 pin clear of the plate risers"
+    }
 
     # Points of channel A, below the bands
     set channel_a [dict create]
@@ -528,7 +581,7 @@ proc counter::build {network} {
             set pin_x [expr {$origin + [slice::centre_x [lindex [dict get $core_pins $pin] 0]]}]
             dict lappend channel_b [dict get $connections $pin] [list pin $pin_x core 1]
         }
-        dict lappend channel_b [dict get $connections I2] [list riser [expr {$origin + $i2_x}] drop_$gate]
+        dict lappend channel_b [dict get $connections I2] [list riser [expr {$origin + $drop_x}] drop_$gate]
         foreach plate [dict get $rows_of $gate] {
             lassign [dict get $plate plate] x1 - x2 -
             if {[dict get $plate net] ne "VSS"} {
@@ -536,13 +589,12 @@ proc counter::build {network} {
                     [list riser [expr {$origin + $first_x + ($x1 + $x2) / 2}] plate_$gate]
             }
         }
-        set band [dict get $replica_bands $gate]
-        foreach shape [dict get $band found] {
-            lassign $shape pin layer rectangle
-            if {$layer eq "metal2"} {
-                dict lappend channel_b $pin [list pin [expr {[slice::centre_x $rectangle] + $origin + $left}] \
-                    [expr {[dict get $band count] * $row}] 0]
-            }
+        dict for {pin x} $replica_pins {
+            dict lappend channel_b [dict get [list I2 [dict get $connections I2] R R] $pin] \
+                [list pin [expr {$origin + $replica_x + $x}] $lower_top 0]
+        }
+        foreach {net x} $driver_columns {
+            dict lappend channel_b [expr {$net eq "ONE" ? "ONE_$gate" : $net}] [list trunk [expr {$origin + $x}]]
         }
     }
 
@@ -593,7 +645,32 @@ proc counter::build {network} {
         }
     }
     set plan_a [plan_channel "channel A" $channel_a]
-    set plan_b [plan_channel "channel B" $channel_b]
+    set i2_nets [lmap gate $order {dict get [lindex [instance $network $gate] 1] I2}]
+    set plan_b [plan_channel "channel B" $channel_b $i2_nets]
+
+    # Channel rows of the replica tier, one a gate, from the driver band's
+    # pins to the ONE and PB columns
+    set channels_g [dict create]
+    foreach gate $order {
+        set origin [dict get $origins $gate]
+        set band [dict get $driver_bands $gate]
+        set nets [dict create]
+        foreach shape [dict get $band found] {
+            lassign $shape pin layer rectangle
+            if {$layer eq "metal2"} {
+                dict lappend nets $pin [list pin [expr {$origin + $left + [slice::centre_x $rectangle]}] \
+                    [expr {[dict get $band count] * $row}] 0]
+            }
+        }
+        foreach {net x} $driver_columns {
+            dict lappend nets [expr {$net eq "ONE" ? "ONE_$gate" : $net}] [list trunk [expr {$origin + $x}]]
+        }
+        set plan [plan_channel "the channel of ${name}_$gate" $nets]
+        if {2 * $margin + [dict get $plan count] * $pitch > $rows_g * $row + ($drivers - [dict get $band count]) * $row} {
+            error "the channel of ${name}_$gate needs [dict get $plan count] tracks"
+        }
+        dict set channels_g $gate [list $nets $plan]
+    }
 
     # Points of channel P, between cap_share7 and the input band
     set channel_p [dict create]
@@ -660,6 +737,8 @@ proc counter::build {network} {
     box values 0 0 0 0
     foreach gate $order {
         getcell ${name}_$gate child 0 0 parent [expr {[dict get $origins $gate] + $left}] 0
+        identify drivers_$gate
+        getcell ${name}_replicas child 0 0 parent [expr {[dict get $origins $gate] + $replica_x}] [expr {$replica_row * $row}]
         identify replicas_$gate
         getcell crtl_core_slice v child 0 0 parent [dict get $origins $gate] $core_top
         identify x$gate
@@ -685,7 +764,9 @@ proc counter::build {network} {
     lappend occupied [list $left $width [expr {$core_y / $row}] [expr {$core_top / $row}]]
     foreach gate $order {
         set x [expr {[dict get $origins $gate] + $left}]
-        lappend occupied [list $x [expr {$x + [dict get $replica_bands $gate width]}] 0 [dict get $replica_bands $gate count]]
+        lappend occupied [list $x [expr {$x + [dict get $driver_bands $gate width]}] 0 [dict get $driver_bands $gate count]]
+        set x [expr {[dict get $origins $gate] + $replica_x}]
+        lappend occupied [list $x [expr {$x + [dict get $replica_band width]}] $replica_row $lower]
     }
     fill_around 0 $width 0 $count $occupied
     slice::draw_straps $width $count [list [expr {$site / 2}] [expr {$site / 2 + $site}]]
@@ -695,8 +776,10 @@ proc counter::build {network} {
     set y_stack [expr {$core_top + $margin + 2 * $pitch}]
     set y5 [expr {$y_stack + 3 * $dy + [slice::units 0.2]}]
     set y_mims [expr {$core_y + $lift + $largest / 2}]
-    set y_drop [expr {$core_y + $lift + [slice::units [expr {$slice::mim_enclose + $slice::mim_ring}]] \
-        - [slice::units $mim_via_space] - $via5 / 2}]
+    set y_drop [expr {$core_y + $lift + [slice::units $slice::mim_enclose] - 3 * $top_half}]
+    if {$y_drop + $via5 / 2 > $core_y + $lift + [slice::units [expr {$slice::mim_enclose + $slice::mim_ring - $mim_via_space}]]} {
+        error "the drop of I2 lies too near the MIMs"
+    }
     set ends [dict create]
     foreach gate $order {
         set origin [dict get $origins $gate]
@@ -715,7 +798,10 @@ proc counter::build {network} {
             [expr {max($mim_right, $strip + $top_half)}] [expr {$y_mims + $top_half}]
         slice::add metal6 [expr {$strip - $top_half}] [expr {$y_drop - $top_half}] \
             [expr {$strip + $top_half}] [expr {$y5 + $top_half}]
-        slice::square via5 $strip $y_drop $via5
+        set drop [expr {$origin + $drop_x}]
+        slice::add metal6 [expr {min($strip, $drop) - $top_half}] [expr {$y_drop - $top_half}] \
+            [expr {max($strip, $drop) + $top_half}] [expr {$y_drop + $top_half}]
+        slice::square via5 $drop $y_drop $via5
         dict set ends drop_$gate $y_drop
         foreach plate $placed {
             lassign [dict get $plate plate] x1 bottom x2 -
@@ -778,6 +864,28 @@ proc counter::build {network} {
         }]
     }
     set heights_b [draw_channel $nets $plan_b [expr {$lower_top + $margin}]]
+
+    # Replica tier: its channels and the ONE and PB columns up to channel B
+    set half [expr {[slice::get wire] / 2}]
+    foreach gate $order {
+        lassign [dict get $channels_g $gate] nets plan
+        set nets [dict map {net points} $nets {
+            lmap point $points {
+                if {[lindex $point 0] eq "pin"} {
+                    list pin [lindex $point 1] [lindex $point 2] 0
+                } else {
+                    set point
+                }
+            }
+        }]
+        set heights [draw_channel $nets $plan [expr {[dict get $driver_bands $gate count] * $row + $margin}]]
+        foreach {net x} $driver_columns {
+            set net [expr {$net eq "ONE" ? "ONE_$gate" : $net}]
+            set x [expr {[dict get $origins $gate] + $x}]
+            slice::add metal4 [expr {$x - $half}] [expr {[dict get $heights $net] - $pad}] \
+                [expr {$x + $half}] [expr {[dict get $heights_b $net] + $pad}]
+        }
+    }
 
     # Channel A: I1 and I2 up to TopMetal1 below the tracks
     set i1_points {}
