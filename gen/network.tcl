@@ -499,8 +499,8 @@ proc network::share {name inputs} {
 namespace eval network {
     # Gate width in um that a comparator's P pin loads. crtl_core_slice reads
     # P only at the NAND2 that starts its local window (design review row V1),
-    # taken here as 0.50 um of NMOS and 1.00 um of PMOS.
-    variable slice_p_gate 1.5
+    # MPBN2 and MPBP2 of 4.00 um each.
+    variable slice_p_gate 8.0
 
     # Each I2 carries replicas of I1's non-MIM loads (sumweigh architecture,
     # section Signalling): a reset switch and a pair replica for every other
@@ -680,6 +680,8 @@ proc network::output_latch {bit d db} {
 # Nothing is written, so a refusal leaves every file as it was.
 proc network::counter_cell {name inputs {calibration {}}} {
     variable plate_wiring_ff
+    variable pmos_per_ff
+    variable nmos_per_ff
     variable slice_p_gate
     variable replica_switch
     variable replica_pair_width
@@ -741,22 +743,24 @@ proc network::counter_cell {name inputs {calibration {}}} {
             incr halves $count
         }
         set plate_ff [drawn_ff $records]
-        set balance_halves [expr {2 * $largest - $halves}]
+        set balance_halves [expr {int(round(2 * $largest)) - $halves}]
         set balance_ff [expr {$i1_ff - $plate_ff}]
         set words [join [lmap plate $plates {format "%s %.1f fF" [dict get $plate net] [dict get $plate capacitance_ff]}] {, }]
         if {$balance_halves == 0 && abs($balance_ff) > 0.5 * $smallest} {
             refuse calibration [format "gate %s: plates %s hold %.1f fF, but its I2 has no balance to redraw towards I1's %.1f fF" \
                 $gate_name $words $plate_ff $i1_ff]
         }
-        if {$balance_halves > 0} {
-            set balance [plate_mims CB_$gate_name $i2 VSS $balance_halves \
-                [expr {[llength $calibration] > 0 ? $balance_ff : ""}] $unit_side $half_side]
-            set narrowest [tcl::mathfunc::min {*}[lmap record $balance {dict get $record side}]]
-            if {$balance_ff <= 0 || $narrowest < $mim_contact_min + 2 * $mim_ring} {
-                refuse calibration [format "gate %s: plates %s hold %.1f fF, more than I1's %.1f fF less the smallest MIMs of its balance" \
-                    $gate_name $words $plate_ff $i1_ff]
+        if {$balance_halves > 0 && [llength $calibration] == 0} {
+            lappend records {*}[plate_mims CB_$gate_name $i2 VSS $balance_halves "" $unit_side $half_side]
+        } elseif {$balance_halves > 0} {
+
+            # Refuse a balance whose smallest MIM the kit can't draw
+            set least [expr {$smallest * $balance_halves / ($balance_halves % 2 ? 1.0 : 2.0)}]
+            if {$balance_ff < $least} {
+                refuse calibration [format "gate %s: plates %s hold %.1f fF, more than I1's %.1f fF less the\
+                    %.1f fF of the smallest balance that can be drawn" $gate_name $words $plate_ff $i1_ff $least]
             }
-            lappend records {*}$balance
+            lappend records {*}[plate_mims CB_$gate_name $i2 VSS $balance_halves $balance_ff $unit_side $half_side]
         }
         lappend capacitors {*}$records
         lappend gates [dict create name $gate_name layer [dict get $gate layer] \
@@ -767,7 +771,6 @@ proc network::counter_cell {name inputs {calibration {}}} {
             balance_halves $balance_halves balance_ff [format %.2f [expr {[drawn_ff $records] - $plate_ff}]] \
             mim_ff [format %.2f [drawn_ff $records]]]
     }
-
 
     # Input latches and plate drivers, one group for each input
     set cores [llength $gates]
@@ -809,8 +812,8 @@ proc network::counter_cell {name inputs {calibration {}}} {
         set k [string range $source 1 end]
         lappend output_records {*}[inverter MWB$k D_$source WB$k 0.50 1.00]
         set load [dict get $plate_load W$k]
-        lappend output_records {*}[inverter MW$k WB$k W$k [width [expr {$::network::nmos_per_ff * $load}]] \
-            [width [expr {$::network::pmos_per_ff * $load}]]]
+        lappend output_records {*}[inverter MW$k WB$k W$k [width [expr {$nmos_per_ff * $load}]] \
+            [width [expr {$pmos_per_ff * $load}]]]
     }
     foreach gate $gates {
         if {[regexp {^S([0-9]+)$} [dict get $gate output] -> bit]} {
@@ -830,7 +833,8 @@ proc network::counter_cell {name inputs {calibration {}}} {
     lappend control {*}$first {*}$second {*}$plate {*}$plate_enable
 
     # Reset of the slice, held low until E, P and E2 are low and every
-    # second-layer plate is back at VSS
+    # second-layer plate is back at VSS. R drives MR1 and MR2 of every core
+    # and the replica switches.
     set reset_load [expr {2 * $cores * [lindex $replica_switch 1]}]
     set reset_load [expr {$reset_load + [gate_width $i2_records R]}]
     lappend control {*}$reset_a \
