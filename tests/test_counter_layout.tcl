@@ -2,8 +2,9 @@
 
 # Draws the (7,3) counter into a scratch folder, with the subcells that make
 # has built, and checks what the layout script reports and writes. It also
-# gives the script a network whose MIM row is wider than a comparator, and
-# one that does not exist, both of which must be refused.
+# gives the script a network whose MIM row is wider than a comparator, one
+# whose gates have different replicas, and one that does not exist, all of
+# which must be refused.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -137,6 +138,18 @@ if {[info exists needed]} {
     check "the width named is the row's, 48.81 um" [near $needed 48.81 0.005] "(named $needed um)"
 }
 check "cnt73_wide writes no GDS" [expr {![file exists [file join $folder gds cnt73_wide.gds]]}]
+
+# Replicas that differ between gates
+set folder [file join $run odd]
+set ::env(SUMWEIGH_OUT) $folder
+puts "test_counter_layout: drawing cnt73_odd, whose s0 has a smaller pair replica"
+lassign [run_logged [file join $folder mag cnt73_odd.log] \
+    gen/layout/run_magic.sh cnt73_odd counter [file join $cases cnt73_odd.tcl]] code output
+check "cnt73_odd is refused by the layout" [expr {$code != 0}] "(exit status 0)"
+check "cnt73_odd's refusal names s0 and the shared replica band" \
+    [regexp {the replicas of s0 differ from those of g2, and the layout draws one replica band for all} $output] \
+    "(output: [string range $output 0 400])"
+check "cnt73_odd writes no GDS" [expr {![file exists [file join $folder gds cnt73_odd.gds]]}]
 
 # No network
 set folder [file join $run none]

@@ -6,9 +6,9 @@
 # from the bottom edge up:
 #
 #   rows           contents
-#   replica bands  each gate's ONE driver and I2 replicas, under its own
-#                  comparator, with S0, S1 and S2 on the bottom edge between
-#                  them
+#   replica tier   under each comparator its gate's ONE driver band, a
+#                  channel row and the replica band, drawn once for all gates,
+#                  with S0, S1 and S2 on the bottom edge between them
 #   channel B      E, E2, R and P up to the comparators, each plate up to its
 #                  MIMs, each I2 down to its replicas, PB to the ONE drivers
 #   comparators    xg2, xg4, xg6, xs1 and xs0 side by side and upside down,
@@ -38,7 +38,7 @@ namespace eval counter {
     variable spine_nets {E EB PB}
 
     # Height of the MIM row's plates above the comparator's lower edge, in um,
-    # which leaves room below them for the Metal5 drop of I2
+    # which leaves room below them for the TopMetal1 of I2's drop
     variable mim_lift 2.4
 
     # Least spacing of a MIM's Vmim to a TopVia1, in um (MIM.c + MIM.d + M5.b)
@@ -477,7 +477,20 @@ proc counter::build {network} {
     set records [band_records $network i2_[lindex $order 0]]
     set replica_records [lsearch -all -inline -regexp $records {^M(RY|PY)_}]
     set replica_band [band $network ${name}_replicas $replica_records $tier_width top]
-    set replica_names [lmap record $replica_records {lindex $record 0}]
+
+    # Check that every gate's replicas are the first gate's but for their names
+    set first [lindex $order 0]
+    foreach gate [lrange $order 1 end] {
+        set records [lsearch -all -inline -regexp [band_records $network i2_$gate] {^M(RY|PY)_}]
+        set same [expr {[llength $records] == [llength $replica_records]}]
+        foreach record $records other $replica_records {
+            set record [string map [list _${gate} _${first}] $record]
+            set same [expr {$same && [lrange $record 1 end] eq [lrange $other 1 end]}]
+        }
+        if {!$same} {
+            error "the replicas of $gate differ from those of $first, and the layout draws one replica band for all"
+        }
+    }
     set driver_bands [dict create]
     set drivers 0
     foreach gate $order {
