@@ -229,8 +229,8 @@ proc counter::plan_channel {name nets {first {}}} {
 
     # Tracks, each net after the nets below it, leftmost first
     set order [lsort -integer -index 1 [lmap net [dict keys $nets] {list $net [lindex [dict get $spans $net] 0]}]]
-    set order [concat [lsearch -all -inline -index 0 -regexp $order "^([join $first |])\$"] \
-        [lsearch -all -inline -index 0 -not -regexp $order "^([join $first |])\$"]]
+    set order [concat [lmap entry $order {expr {[lindex $entry 0] in $first ? $entry : [continue]}}] \
+        [lmap entry $order {expr {[lindex $entry 0] ni $first ? $entry : [continue]}}]]
     set tracks [dict create]
     set ends {}
     while {[llength $order] > 0} {
@@ -336,7 +336,7 @@ proc counter::fill {x1 x2 first last} {
     slice::draw_template [expr {$x2 - $x1}] [expr {$last - $first + 1}] {}
     set drawn $slice::shapes
     set slice::shapes $kept
-    set lowest [expr {$row - ($row - [slice::get nwell_above_vss])}]
+    set lowest [slice::get nwell_above_vss]
     dict for {layer list} $drawn {
         foreach rectangle $list {
             if {[lindex $rectangle 1] >= $lowest} {
