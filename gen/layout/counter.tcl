@@ -23,11 +23,13 @@
 # A spine of five sites at the left edge holds the supply straps and the
 # Metal4 columns of E, EB and PB. The other nets between channels A and B,
 # and the sum bits on to the bottom edge, run on Metal4 columns over the
-# comparators' edges, which the comparator keeps free of Metal4. I1 stays
-# on TopMetal1 above channel A's tracks. Every I2 takes the same path: up to
-# TopMetal1 at its pin, down over its comparator on a TopMetal1 strip to its
-# MIM row over the comparator's upper rows, which lie next to channel B,
-# away from the differential half, and on down a Metal5 drop to channel B.
+# comparators' edges, which the comparator keeps free of Metal4. I1 runs on
+# a TopMetal1 bus along channel A, below its tracks, where no switching wire
+# runs under it. Every I2 takes the same path: up to TopMetal1 at its pin,
+# down over its comparator on a TopMetal1 strip to its MIM row over the
+# comparator's upper rows, which lie next to channel B, away from the
+# differential half, and on down a Metal5 drop to its replica band, which is
+# the same band for every gate.
 # The script writes mag/NAME.mag, gds/NAME.gds and lef/NAME.lef in the views
 # folder. crtl_core_slice, cap_share7 and enbuf_x2 are read from build/mag
 # and build/lef.
@@ -706,14 +708,19 @@ proc counter::build {network} {
 
     # Rows. Channel B keeps a free track below the comparators, where the
     # balance plates meet the VSS rail. Channel A keeps the I1 and I2 stacks
-    # below its tracks and the stack of cap_share7's SUM above them.
+    # and the I1 bus below its tracks, the bus a micron clear of the lowest,
+    # so that no switching track runs under I1, and the stack of cap_share7's
+    # SUM above them.
     set rows_b [expr {(2 * $margin + ([dict get $plan_b count] + 1) * $pitch + $row - 1) / $row}]
     if {($lower + $rows_b) % 2} {
         incr rows_b
     }
     set core_y [expr {($lower + $rows_b) * $row}]
     set core_top [expr {$core_y + $core_height}]
-    set below_a [slice::units 2.3]
+    set stack_rise [expr {$margin + 2 * $pitch}]
+    set pad_rise [expr {$stack_rise + 3 * $dy + [slice::units 0.2]}]
+    set bus_rise [expr {$pad_rise + 4 * $top_half}]
+    set below_a [expr {$bus_rise + $top_half + [slice::units 1.0]}]
     set above_a [slice::units 2.0]
     set rows_a [expr {max(2, ($below_a + $above_a + [dict get $plan_a count] * $pitch + $row - 1) / $row)}]
     if {$rows_a % 2} {
@@ -786,8 +793,8 @@ proc counter::build {network} {
 
     # MIM rows and the I2 strips, which meet the I2 stacks of channel A
     set lift [slice::units $mim_lift]
-    set y_stack [expr {$core_top + $margin + 2 * $pitch}]
-    set y5 [expr {$y_stack + 3 * $dy + [slice::units 0.2]}]
+    set y_stack [expr {$core_top + $stack_rise}]
+    set y5 [expr {$core_top + $pad_rise}]
     set y_mims [expr {$core_y + $lift + $largest / 2}]
     set y_drop [expr {$core_y + $lift + [slice::units $slice::mim_enclose] - 3 * $top_half}]
     if {$y_drop + $via5 / 2 > $core_y + $lift + [slice::units [expr {$slice::mim_enclose + $slice::mim_ring - $mim_via_space}]]} {
@@ -918,7 +925,7 @@ proc counter::build {network} {
     }
 
     # Channel A: the I1 bus, which cap_share7's SUM joins from above
-    set y_bus [expr {$y5 + $top_half + [slice::units $slice::top_width] + $top_half}]
+    set y_bus [expr {$core_top + $bus_rise}]
     set sum_x [expr {$share_x + [slice::centre_x [lindex [dict get $share_pins SUM] 0]]}]
     set y_sum [expr {$share_y - $dy}]
     slice::wire metal2 $sum_x $share_y $sum_x $y_sum
