@@ -886,18 +886,8 @@ proc counter::build {network} {
     set heights_b [draw_channel $nets $plan_b [expr {$lower_top + $margin}]]
 
     # Replica tier: its channels and the ONE and PB columns up to channel B
-    set half [expr {[slice::get wire] / 2}]
     foreach gate $order {
         lassign [dict get $channels_g $gate] nets plan
-        set nets [dict map {net points} $nets {
-            lmap point $points {
-                if {[lindex $point 0] eq "pin"} {
-                    list pin [lindex $point 1] [lindex $point 2] 0
-                } else {
-                    set point
-                }
-            }
-        }]
         set heights [draw_channel $nets $plan [expr {[dict get $driver_bands $gate count] * $row + $margin}]]
         foreach {net x} $driver_columns {
             set net [expr {$net eq "ONE" ? "ONE_$gate" : $net}]
