@@ -6,9 +6,9 @@
 # from the bottom edge up:
 #
 #   rows           contents
-#   replica bands  each gate's ONE driver and I2 replicas, under its own
-#                  comparator, with S0, S1 and S2 on the bottom edge between
-#                  them
+#   replica tier   under each comparator its gate's ONE driver band, a
+#                  channel row and the replica band, drawn once for all gates,
+#                  with S0, S1 and S2 on the bottom edge between them
 #   channel B      E, E2, R and P up to the comparators, each plate up to its
 #                  MIMs, each I2 down to its replicas, PB to the ONE drivers
 #   comparators    xg2, xg4, xg6, xs1 and xs0 side by side and upside down,
@@ -23,11 +23,13 @@
 # A spine of five sites at the left edge holds the supply straps and the
 # Metal4 columns of E, EB and PB. The other nets between channels A and B,
 # and the sum bits on to the bottom edge, run on Metal4 columns over the
-# comparators' edges, which the comparator keeps free of Metal4. I1 stays
-# on TopMetal1 above channel A's tracks. Every I2 takes the same path: up to
-# TopMetal1 at its pin, down over its comparator on a TopMetal1 strip to its
-# MIM row over the comparator's upper rows, which lie next to channel B,
-# away from the differential half, and on down a Metal5 drop to channel B.
+# comparators' edges, which the comparator keeps free of Metal4. I1 runs on
+# a TopMetal1 bus along channel A, below its tracks, where no switching wire
+# runs under it. Every I2 takes the same path: up to TopMetal1 at its pin,
+# down over its comparator on a TopMetal1 strip to its MIM row over the
+# comparator's upper rows, which lie next to channel B, away from the
+# differential half, and on down a Metal5 drop to its replica band, which is
+# the same band for every gate.
 # The script writes mag/NAME.mag, gds/NAME.gds and lef/NAME.lef in the views
 # folder. crtl_core_slice, cap_share7 and enbuf_x2 are read from build/mag
 # and build/lef.
@@ -38,7 +40,7 @@ namespace eval counter {
     variable spine_nets {E EB PB}
 
     # Height of the MIM row's plates above the comparator's lower edge, in um,
-    # which leaves room below them for the Metal5 drop of I2
+    # which leaves room below them for the TopMetal1 of I2's drop
     variable mim_lift 2.4
 
     # Least spacing of a MIM's Vmim to a TopVia1, in um (MIM.c + MIM.d + M5.b)
@@ -178,8 +180,9 @@ proc counter::instance {network gate} {
 # share a track where their spans leave a spacing between them. A pin from
 # the top edge and a pin from the bottom edge at nearly the same x need the
 # top one's track two above the other's, so that their Metal2 does not meet.
-# Returns the track index of each net and the count of tracks.
-proc counter::plan_channel {name nets} {
+# Nets named in first take their tracks before the others, from the lowest
+# up. Returns the track index of each net and the count of tracks.
+proc counter::plan_channel {name nets {first {}}} {
     set pitch [slice::get track_pitch]
     set pad [slice::get pad]
     set space [slice::get wire_space]
@@ -228,6 +231,8 @@ proc counter::plan_channel {name nets} {
 
     # Tracks, each net after the nets below it, leftmost first
     set order [lsort -integer -index 1 [lmap net [dict keys $nets] {list $net [lindex [dict get $spans $net] 0]}]]
+    set order [concat [lmap entry $order {expr {[lindex $entry 0] in $first ? $entry : [continue]}}] \
+        [lmap entry $order {expr {[lindex $entry 0] ni $first ? $entry : [continue]}}]]
     set tracks [dict create]
     set ends {}
     while {[llength $order] > 0} {
@@ -333,7 +338,7 @@ proc counter::fill {x1 x2 first last} {
     slice::draw_template [expr {$x2 - $x1}] [expr {$last - $first + 1}] {}
     set drawn $slice::shapes
     set slice::shapes $kept
-    set lowest [expr {$row - ($row - [slice::get nwell_above_vss])}]
+    set lowest [slice::get nwell_above_vss]
     dict for {layer list} $drawn {
         foreach rectangle $list {
             if {[lindex $rectangle 1] >= $lowest} {
@@ -343,24 +348,21 @@ proc counter::fill {x1 x2 first last} {
     }
 }
 
-# Band of a list of the network's bands, with a pin for every net that
-# anything outside it uses: the top-level pins on the edge that faces the
-# cell's own edge, every other net on the edge that faces its channel
-proc counter::band {network name bands widest} {
-    set records [band_records $network $bands]
+# Band of device records, with a pin for every net that anything outside it
+# uses, on the edge that facing names. The input band faces both ways: its
+# top-level pins go on the top edge and every other net on the bottom edge.
+proc counter::band {network name records widest facing} {
     set pins {}
     set sides [dict create]
     foreach net [outside_nets $network $records] {
         lappend pins [list $net $net]
-        if {$bands eq "inputs"} {
+        if {$facing eq "inputs"} {
             dict set sides $net [expr {$net in [dict get $network pins] ? "top" : "bottom"}]
-        } elseif {[string match i2_* $bands]} {
-            dict set sides $net top
         } else {
-            dict set sides $net bottom
+            dict set sides $net $facing
         }
     }
-    if {$bands eq "inputs"} {
+    if {$facing eq "inputs"} {
         lappend pins {EC E}
         dict set sides EC bottom
     }
@@ -458,20 +460,64 @@ proc counter::build {network} {
     }
 
     # Bands
-    set input_band [band $network ${name}_inputs inputs $share_width]
+    set input_band [band $network ${name}_inputs [band_records $network inputs] $share_width inputs]
     set control_x [expr {$left + $site}]
-    set control_band [band $network ${name}_control control [expr {$share_x - $control_x - 2 * $site}]]
+    set control_band [band $network ${name}_control [band_records $network control] \
+        [expr {$share_x - $control_x - 2 * $site}] bottom]
     set outputs_x [expr {$share_x + $share_width + 2 * $site}]
     set enable_x [expr {$width - $enable_width}]
-    set outputs_band [band $network ${name}_outputs outputs [expr {$enable_x - $outputs_x - 2 * $site}]]
-    set replica_bands [dict create]
-    set lower 0
-    foreach gate $order {
-        set band [band $network ${name}_$gate i2_$gate [expr {$core_width - $left - $site}]]
-        dict set replica_bands $gate $band
-        set lower [expr {max($lower, [dict get $band count])}]
+    set outputs_band [band $network ${name}_outputs [band_records $network outputs] \
+        [expr {$enable_x - $outputs_x - 2 * $site}] bottom]
+
+    # Replica tier. Every comparator gets the same replica band, drawn once
+    # from the first gate's replicas, so that every I2 sees the same wiring
+    # around its replicas. It lies on top of the tier, under channel B, and
+    # the gate's ONE driver band lies below it. ONE and PB come up from the
+    # driver band through a channel row and on Metal4 columns right of the
+    # replica band.
+    set tier_width [expr {$core_width - $left - $site}]
+    set records [band_records $network i2_[lindex $order 0]]
+    set replica_records [lsearch -all -inline -regexp $records {^M(RY|PY)_}]
+    set replica_band [band $network ${name}_replicas $replica_records $tier_width top]
+
+    # Check that every gate's replicas are the first gate's but for their names
+    set first [lindex $order 0]
+    foreach gate [lrange $order 1 end] {
+        set records [lsearch -all -inline -regexp [band_records $network i2_$gate] {^M(RY|PY)_}]
+        set same [expr {[llength $records] == [llength $replica_records]}]
+        foreach record $records other $replica_records {
+            set record [string map [list _${gate} _${first}] $record]
+            set same [expr {$same && [lrange $record 1 end] eq [lrange $other 1 end]}]
+        }
+        if {!$same} {
+            error "the replicas of $gate differ from those of $first, and the layout draws one replica band for all"
+        }
     }
+    set driver_bands [dict create]
+    set drivers 0
+    foreach gate $order {
+        set records [lsearch -all -inline -not -regexp [band_records $network i2_$gate] {^M(RY|PY)_}]
+        set band [band $network ${name}_$gate $records $tier_width top]
+        dict set driver_bands $gate $band
+        set drivers [expr {max($drivers, [dict get $band count])}]
+    }
+    set rows_g [expr {$drivers % 2 ? 1 : 2}]
+    set replica_row [expr {$drivers + $rows_g}]
+    set lower [expr {$replica_row + [dict get $replica_band count]}]
     set lower_top [expr {$lower * $row}]
+    set replica_x $left
+    set driver_columns [list ONE [expr {$left + [dict get $replica_band width] + 2 * $site + $site / 2}] \
+        PB [expr {$left + [dict get $replica_band width] + 3 * $site + $site / 2}]]
+    if {[lindex $driver_columns end] > $core_width - $site} {
+        error "the replica band leaves no room beside it for the ONE and PB columns"
+    }
+    set replica_pins [dict create]
+    foreach shape [dict get $replica_band found] {
+        lassign $shape pin layer rectangle
+        if {$layer eq "metal2"} {
+            dict set replica_pins [expr {[string match I2_* $pin] ? "I2" : $pin}] [slice::centre_x $rectangle]
+        }
+    }
 
     # Plates of each I2 in one row over its comparator
     set plates [plates $network]
@@ -495,6 +541,28 @@ proc counter::build {network} {
         }
     }
     set i2_x [slice::centre_x [lindex [dict get $core_pins I2] 0]]
+
+    # I2's drop to channel B lands two sites beside the replica band's I2
+    # pin, on the side clear of every gate's plate risers
+    set drop_x ""
+    set pin_x [expr {$replica_x + [dict get $replica_pins I2]}]
+    foreach candidate [list [expr {$pin_x + 2 * $site}] [expr {$pin_x - 2 * $site}]] {
+        set clear 1
+        dict for {gate mims} $rows_of {
+            foreach plate $mims {
+                lassign [dict get $plate plate] x1 - x2 -
+                if {abs($first_x + ($x1 + $x2) / 2 - $candidate) < 2 * $site} {
+                    set clear 0
+                }
+            }
+        }
+        if {$clear && $drop_x eq ""} {
+            set drop_x $candidate
+        }
+    }
+    if {$drop_x eq ""} {
+        error "the drop of I2 finds no place beside the replica band's I2 pin clear of the plate risers"
+    }
 
     # Points of channel A, below the bands
     set channel_a [dict create]
@@ -528,7 +596,7 @@ proc counter::build {network} {
             set pin_x [expr {$origin + [slice::centre_x [lindex [dict get $core_pins $pin] 0]]}]
             dict lappend channel_b [dict get $connections $pin] [list pin $pin_x core 1]
         }
-        dict lappend channel_b [dict get $connections I2] [list riser [expr {$origin + $i2_x}] drop_$gate]
+        dict lappend channel_b [dict get $connections I2] [list riser [expr {$origin + $drop_x}] drop_$gate]
         foreach plate [dict get $rows_of $gate] {
             lassign [dict get $plate plate] x1 - x2 -
             if {[dict get $plate net] ne "VSS"} {
@@ -536,13 +604,12 @@ proc counter::build {network} {
                     [list riser [expr {$origin + $first_x + ($x1 + $x2) / 2}] plate_$gate]
             }
         }
-        set band [dict get $replica_bands $gate]
-        foreach shape [dict get $band found] {
-            lassign $shape pin layer rectangle
-            if {$layer eq "metal2"} {
-                dict lappend channel_b $pin [list pin [expr {[slice::centre_x $rectangle] + $origin + $left}] \
-                    [expr {[dict get $band count] * $row}] 0]
-            }
+        dict for {pin x} $replica_pins {
+            dict lappend channel_b [dict get [list I2 [dict get $connections I2] R R] $pin] \
+                [list pin [expr {$origin + $replica_x + $x}] $lower_top 0]
+        }
+        foreach {net x} $driver_columns {
+            dict lappend channel_b [expr {$net eq "ONE" ? "ONE_$gate" : $net}] [list trunk [expr {$origin + $x}]]
         }
     }
 
@@ -593,7 +660,32 @@ proc counter::build {network} {
         }
     }
     set plan_a [plan_channel "channel A" $channel_a]
-    set plan_b [plan_channel "channel B" $channel_b]
+    set i2_nets [lmap gate $order {dict get [lindex [instance $network $gate] 1] I2}]
+    set plan_b [plan_channel "channel B" $channel_b $i2_nets]
+
+    # Channel rows of the replica tier, one a gate, from the driver band's
+    # pins to the ONE and PB columns
+    set channels_g [dict create]
+    foreach gate $order {
+        set origin [dict get $origins $gate]
+        set band [dict get $driver_bands $gate]
+        set nets [dict create]
+        foreach shape [dict get $band found] {
+            lassign $shape pin layer rectangle
+            if {$layer eq "metal2"} {
+                dict lappend nets $pin [list pin [expr {$origin + $left + [slice::centre_x $rectangle]}] \
+                    [expr {[dict get $band count] * $row}] 0]
+            }
+        }
+        foreach {net x} $driver_columns {
+            dict lappend nets [expr {$net eq "ONE" ? "ONE_$gate" : $net}] [list trunk [expr {$origin + $x}]]
+        }
+        set plan [plan_channel "the channel of ${name}_$gate" $nets]
+        if {2 * $margin + [dict get $plan count] * $pitch > $rows_g * $row + ($drivers - [dict get $band count]) * $row} {
+            error "the channel of ${name}_$gate needs [dict get $plan count] tracks"
+        }
+        dict set channels_g $gate [list $nets $plan]
+    }
 
     # Points of channel P, between cap_share7 and the input band
     set channel_p [dict create]
@@ -616,14 +708,19 @@ proc counter::build {network} {
 
     # Rows. Channel B keeps a free track below the comparators, where the
     # balance plates meet the VSS rail. Channel A keeps the I1 and I2 stacks
-    # below its tracks and the stack of cap_share7's SUM above them.
+    # and the I1 bus below its tracks, the bus a micron clear of the lowest,
+    # so that no switching track runs under I1, and the stack of cap_share7's
+    # SUM above them.
     set rows_b [expr {(2 * $margin + ([dict get $plan_b count] + 1) * $pitch + $row - 1) / $row}]
     if {($lower + $rows_b) % 2} {
         incr rows_b
     }
     set core_y [expr {($lower + $rows_b) * $row}]
     set core_top [expr {$core_y + $core_height}]
-    set below_a [slice::units 2.3]
+    set stack_rise [expr {$margin + 2 * $pitch}]
+    set pad_rise [expr {$stack_rise + 3 * $dy + [slice::units 0.2]}]
+    set bus_rise [expr {$pad_rise + 4 * $top_half}]
+    set below_a [expr {$bus_rise + $top_half + [slice::units 1.0]}]
     set above_a [slice::units 2.0]
     set rows_a [expr {max(2, ($below_a + $above_a + [dict get $plan_a count] * $pitch + $row - 1) / $row)}]
     if {$rows_a % 2} {
@@ -660,6 +757,8 @@ proc counter::build {network} {
     box values 0 0 0 0
     foreach gate $order {
         getcell ${name}_$gate child 0 0 parent [expr {[dict get $origins $gate] + $left}] 0
+        identify drivers_$gate
+        getcell ${name}_replicas child 0 0 parent [expr {[dict get $origins $gate] + $replica_x}] [expr {$replica_row * $row}]
         identify replicas_$gate
         getcell crtl_core_slice v child 0 0 parent [dict get $origins $gate] $core_top
         identify x$gate
@@ -685,18 +784,22 @@ proc counter::build {network} {
     lappend occupied [list $left $width [expr {$core_y / $row}] [expr {$core_top / $row}]]
     foreach gate $order {
         set x [expr {[dict get $origins $gate] + $left}]
-        lappend occupied [list $x [expr {$x + [dict get $replica_bands $gate width]}] 0 [dict get $replica_bands $gate count]]
+        lappend occupied [list $x [expr {$x + [dict get $driver_bands $gate width]}] 0 [dict get $driver_bands $gate count]]
+        set x [expr {[dict get $origins $gate] + $replica_x}]
+        lappend occupied [list $x [expr {$x + [dict get $replica_band width]}] $replica_row $lower]
     }
     fill_around 0 $width 0 $count $occupied
     slice::draw_straps $width $count [list [expr {$site / 2}] [expr {$site / 2 + $site}]]
 
     # MIM rows and the I2 strips, which meet the I2 stacks of channel A
     set lift [slice::units $mim_lift]
-    set y_stack [expr {$core_top + $margin + 2 * $pitch}]
-    set y5 [expr {$y_stack + 3 * $dy + [slice::units 0.2]}]
+    set y_stack [expr {$core_top + $stack_rise}]
+    set y5 [expr {$core_top + $pad_rise}]
     set y_mims [expr {$core_y + $lift + $largest / 2}]
-    set y_drop [expr {$core_y + $lift + [slice::units [expr {$slice::mim_enclose + $slice::mim_ring}]] \
-        - [slice::units $mim_via_space] - $via5 / 2}]
+    set y_drop [expr {$core_y + $lift + [slice::units $slice::mim_enclose] - 3 * $top_half}]
+    if {$y_drop + $via5 / 2 > $core_y + $lift + [slice::units [expr {$slice::mim_enclose + $slice::mim_ring - $mim_via_space}]]} {
+        error "the drop of I2 lies too near the MIMs"
+    }
     set ends [dict create]
     foreach gate $order {
         set origin [dict get $origins $gate]
@@ -715,7 +818,10 @@ proc counter::build {network} {
             [expr {max($mim_right, $strip + $top_half)}] [expr {$y_mims + $top_half}]
         slice::add metal6 [expr {$strip - $top_half}] [expr {$y_drop - $top_half}] \
             [expr {$strip + $top_half}] [expr {$y5 + $top_half}]
-        slice::square via5 $strip $y_drop $via5
+        set drop [expr {$origin + $drop_x}]
+        slice::add metal6 [expr {min($strip, $drop) - $top_half}] [expr {$y_drop - $top_half}] \
+            [expr {max($strip, $drop) + $top_half}] [expr {$y_drop + $top_half}]
+        slice::square via5 $drop $y_drop $via5
         dict set ends drop_$gate $y_drop
         foreach plate $placed {
             lassign [dict get $plate plate] x1 bottom x2 -
@@ -779,6 +885,18 @@ proc counter::build {network} {
     }
     set heights_b [draw_channel $nets $plan_b [expr {$lower_top + $margin}]]
 
+    # Replica tier: its channels and the ONE and PB columns up to channel B
+    foreach gate $order {
+        lassign [dict get $channels_g $gate] nets plan
+        set heights [draw_channel $nets $plan [expr {[dict get $driver_bands $gate count] * $row + $margin}]]
+        foreach {net x} $driver_columns {
+            set net [expr {$net eq "ONE" ? "ONE_$gate" : $net}]
+            set x [expr {[dict get $origins $gate] + $x}]
+            slice::add metal4 [expr {$x - $half}] [expr {[dict get $heights $net] - $pad}] \
+                [expr {$x + $half}] [expr {[dict get $heights_b $net] + $pad}]
+        }
+    }
+
     # Channel A: I1 and I2 up to TopMetal1 below the tracks
     set i1_points {}
     foreach gate $order {
@@ -797,7 +915,7 @@ proc counter::build {network} {
     }
 
     # Channel A: the I1 bus, which cap_share7's SUM joins from above
-    set y_bus [expr {$y5 + $top_half + [slice::units $slice::top_width] + $top_half}]
+    set y_bus [expr {$core_top + $bus_rise}]
     set sum_x [expr {$share_x + [slice::centre_x [lindex [dict get $share_pins SUM] 0]]}]
     set y_sum [expr {$share_y - $dy}]
     slice::wire metal2 $sum_x $share_y $sum_x $y_sum
