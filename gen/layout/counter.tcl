@@ -728,6 +728,12 @@ proc counter::build {network} {
     }
     set share_y [expr {$core_top + $rows_a * $row}]
     set tier [expr {max($share_height / $row, [dict get $control_band count], [dict get $outputs_band count])}]
+
+    # Keep the tier an even count of rows, so that the input band above it
+    # starts on a VSS rail like every cell of the template
+    if {$tier % 2} {
+        incr tier
+    }
     set tier_top [expr {$share_y + $tier * $row}]
     set input_x [expr {$share_x + (($share_width - [dict get $input_band width]) / 2 / $site) * $site}]
     dict for {net points} $channel_p {
