@@ -2,9 +2,10 @@
 
 # Draws the (7,3) counter into a scratch folder, with the subcells that make
 # has built, and checks what the layout script reports and writes. It also
-# gives the script a network whose MIM row is wider than a comparator, one
-# whose gates have different replicas, and one that does not exist, all of
-# which must be refused.
+# gives the script a network whose bands are taller than cap_share7, which
+# must be drawn clean, and a network whose MIM row is wider than a
+# comparator, one whose gates have different replicas, and one that does not
+# exist, all of which must be refused.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -118,6 +119,46 @@ if {[file exists [file join $folder lef cnt73_t.lef]]} {
     }
     check "every pin is on Metal2 or a rail" \
         [expr {[regexp -all {LAYER Metal2 ;} [dict get $lef text]] >= 11}] "(fewer than 11 Metal2 pins)"
+}
+
+# Bands taller than cap_share7
+set folder [file join $run tall]
+set ::env(SUMWEIGH_OUT) $folder
+puts "test_counter_layout: drawing cnt73_tall, whose control and output bands take three rows"
+lassign [run_logged [file join $folder mag cnt73_tall.log] \
+    gen/layout/run_magic.sh cnt73_tall counter [file join $cases cnt73_tall.tcl]] code output
+check "cnt73_tall is drawn" [expr {$code == 0}] "(output: [string range $output end-400 end])"
+set tier 0
+foreach band {control outputs} {
+    if {[regexp "cnt73_tall_$band: \\d+ devices in (\\d+) rows" $output -> rows]} {
+        set tier [expr {max($tier, $rows)}]
+    }
+}
+check "cnt73_tall's bands take an odd count of rows, more than cap_share7's two" \
+    [expr {$tier > 2 && $tier % 2 == 1}] "(tallest band of $tier rows)"
+check "cnt73_tall has no Magic DRC error" [regexp {cnt73_tall: Magic finds 0 DRC errors} $output] \
+    "(no line 'Magic finds 0 DRC errors')"
+
+# Check that every subcell starts on a VSS rail, an even count of 3.78 um
+# rows up, in Magic's units of 5 nm at magscale 1 2
+set path [file join $folder mag cnt73_tall.mag]
+if {[file readable $path]} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    check "cnt73_tall.mag is at magscale 1 2" [regexp {\nmagscale 1 2\n} $text]
+    set odd {}
+    set uses 0
+    foreach {- cell y} [regexp -all -inline {\nuse (\S+)[^\n]*\n[^\n]*\ntransform -?1 0 -?\d+ 0 -?1 (-?\d+)} $text] {
+        incr uses
+        if {$y % 756 != 0 || ($y / 756) % 2 != 0} {
+            lappend odd $cell
+        }
+    }
+    check "cnt73_tall places its subcells" [expr {$uses >= 10}] "($uses placed)"
+    check "every subcell of cnt73_tall starts on a VSS rail" [expr {$odd eq ""}] "(off a VSS rail: $odd)"
+} else {
+    check "cnt73_tall writes mag/cnt73_tall.mag" 0
 }
 
 # A MIM row wider than the comparator
