@@ -278,8 +278,10 @@ proc network::gate {name weights threshold} {
 
 # Drivers and latch
 
-# Round a width to 0.2 um, which the layout can always split into fingers on
-# its 10 nm grid
+# Round a width to 0.2 um. The layout splits such a width into equal fingers
+# up to 24.8 um of PMOS or 19.2 um of NMOS. A wider one may have no finger
+# count that a row holds, and the counter layout then draws it as two
+# devices in parallel, which LVS merges.
 proc network::width {microns} {
     return [format %.2f [expr {max(0.4, round($microns * 5) / 5.0)}]]
 }
