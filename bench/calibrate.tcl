@@ -106,7 +106,11 @@ if {[catch {
     foreach gate $counter::gates {
         dict set plates $gate [counter::plates $network $gate]
     }
-    set calibration [counter::calibrate $i1 $i2 $plates]
+    set decisions [counter::decisions $evaluations $counter::first_layer]
+    dict for {gate values} $decisions {
+        puts "calibrate: $gate decided [join $values {}] for s = 0 to $inputs"
+    }
+    set calibration [counter::calibrate $i1 $i2 $plates $decisions]
     set curve [counter::curve $evaluations $counter::first_layer $counter::second_layer]
     set margins [counter::margins $evaluations]
 } problem]} {

@@ -116,6 +116,11 @@ puts "counter bench: ngspice took [expr {[clock seconds] - $started}] s"
 if {[catch {
     counter::check_log $log
     set evaluations [counter::evaluations $log $windows $counter::gates]
+    set plates [dict create]
+    foreach gate $counter::second_layer {
+        dict set plates $gate [dict get $probes $gate plates]
+    }
+    set levels [counter::plate_levels $log $windows $plates]
 } problem]} {
     fail "[file join $folder $mode.log]: $problem"
 }
@@ -199,26 +204,39 @@ proc print_margin {evaluations margins curve step vdd network} {
 
 # Settle figures
 
-proc print_settle {evaluations counts step first_layer} {
-    set tenmv [lrange $evaluations 0 [expr {$counts - 1}]]
-    set sigmas [lrange $evaluations $counts end]
+# The charge still to arrive is read from the plates of each second-layer
+# I2: each plate's capacitance times its swing from the latch enable to 0.1
+# ns before E falls, over Cu VDD. V(I2) itself is no reference after the
+# latch enable, since the gate's own latch moves it there. Its change over
+# the same time, in unit steps, is printed beside the figure.
+proc print_settle {evaluations levels counts step unit vdd network} {
+    set capacitances [dict create]
+    foreach gate $counter::second_layer {
+        foreach plate [dict get [counter::gate_record $network $gate] plates] {
+            dict set capacitances $gate [string tolower [dict get $plate net]] [dict get $plate capacitance_ff]
+        }
+    }
+    set tenmv [lrange $levels 0 [expr {$counts - 1}]]
+    set sigmas [lrange $levels $counts end]
     set count 0
-    foreach evaluation $tenmv {
+    foreach evaluation [lrange $evaluations 0 [expr {$counts - 1}]] plates $tenmv {
         set line {}
-        foreach gate {s1 s0} {
+        foreach gate $counter::second_layer {
             set record [dict get $evaluation gates $gate]
-            lappend line [format "%s %.4f" $gate [counter::settle_units [dict get $record i2late] [dict get $record i2le] $step]]
+            lappend line [format "%s %.4f from its plates, %.4f in V(I2)" $gate \
+                [counter::settle_units [dict get $plates $gate] [dict get $capacitances $gate] $unit $vdd] \
+                [counter::i2_units [dict get $record i2late] [dict get $record i2le] $step]]
         }
         lassign [counter::deciding $count] deciding sign
         puts "counter bench: s $count, $deciding offset [expr {$sign > 0 ? "up" : "down"}] 10 mV, units still to\
             arrive at the latch enable: [join $line {, }]"
         incr count
     }
-    lassign [counter::settle $tenmv {s1 s0} $step] units gate at
-    lassign [counter::settle $sigmas {s1 s0} $step] sigma_units sigma_gate sigma_at
-    lassign [counter::e2_margin $sigmas $first_layer] e2 e2_at
+    lassign [counter::settle $tenmv $counter::second_layer $capacitances $unit $vdd] units gate at
+    lassign [counter::settle $sigmas $counter::second_layer $capacitances $unit $vdd] sigma_units sigma_gate sigma_at
+    lassign [counter::e2_margin [lrange $evaluations $counts end] $counter::first_layer] e2 e2_at
     puts "counter bench: most charge still to arrive at $gate, s $at (10 mV), and at $sigma_gate, s $sigma_at (4 sigma)"
-    puts "counter bench: least time from the first layer's last decision to E2 at s $e2_at"
+    puts "counter bench: least time from the first layer's last decision to E2 at s $e2_at (4 sigma)"
     puts [format "max_units = %.4f" [expr {abs($units)}]]
     puts [format "sigma_max_units = %.4f" [expr {abs($sigma_units)}]]
     puts [format "e2_margin_ns = %.4f" [expr {$e2 * 1e9}]]
@@ -229,7 +247,9 @@ if {[catch {
     if {$mode eq "margin"} {
         print_margin $first $margins $curve $step $vdd $network
     } else {
-        print_settle $evaluations $counts $step $counter::first_layer
+        puts [format "counter bench: the offset capacitor puts about %.2f mV on I2, by the measured unit step" \
+            [expr {$offset_c * $step / ($unit * 1e-15) * 1e3}]]
+        print_settle $evaluations $levels $counts $step $unit $vdd $network
     }
 } problem]} {
     fail $problem

@@ -232,9 +232,9 @@ proc counter::connections {subcircuits cell inputs} {
 }
 
 # Returns a dict of each gate and its probes below the cell's instance: the
-# top nets i2, d and db, and int, se and seb inside its comparator, in the
-# schematic's or the extracted netlist's form. The cell must also hold I1,
-# P and E2.
+# top nets i2, d and db, int, se and seb inside its comparator, in the
+# schematic's or the extracted netlist's form, and plates, the nets of the
+# plates on its I2. The cell must also hold I1, P and E2.
 proc counter::probes {subcircuits network} {
     set cell [string tolower [dict get $network name]]
     if {![dict exists $subcircuits $cell]} {
@@ -260,6 +260,15 @@ proc counter::probes {subcircuits network} {
         foreach net {int se seb} {
             dict set result $name $net [margin::inner_probe $subcircuits $cell $instance $net]
         }
+        set plates {}
+        foreach plate [dict get $gate plates] {
+            set net [string tolower [dict get $plate net]]
+            if {![margin::has_net $body $net]} {
+                error "subcircuit $cell has no net [string toupper $net] of a plate of gate $name"
+            }
+            lappend plates $net
+        }
+        dict set result $name plates $plates
     }
     return $result
 }
@@ -284,11 +293,14 @@ proc counter::vectors_text {probes} {
 # (the earlier of SE rising and SEB falling), the least and greatest of
 # V(I1) - V(I2) between them, V(I1) at INT and at the latch enable, V(I2) at
 # the latch enable and late in the evaluation, the peaks of D and DB while E
-# is high, and the time that D or DB rose. The count line holds S0, S1 and S2
+# is high, and the time that D or DB rose. A second-layer gate also has a
+# plate line for each plate on its I2, with the plate's level at the latch
+# enable and late in the evaluation. The count line holds S0, S1 and S2
 # before E falls, and the rises of E and E2.
 proc counter::measures_text {index window probes vdd} {
     variable read_before_fall
     variable gates
+    variable second_layer
     lassign $window rise fall
     set half [expr {$vdd / 2.0}]
     set from [seconds $rise]
@@ -312,6 +324,13 @@ meas tran dbpeak$tag max v(xdut.$db) from=$from to=[seconds $fall]
 meas tran tdec$tag when sum_$gate=$half rise=1 td=$from
 echo gate $index $gate \$&tint$tag \$&tle$tag \$&dmin$tag \$&dmax$tag \$&ionint$tag \$&ionle$tag\
  \$&itwole$tag \$&itwolate$tag \$&dpeak$tag \$&dbpeak$tag \$&tdec$tag\n"
+        if {$gate in $second_layer} {
+            foreach net $plates {
+                append text "meas tran ple${tag}_$net find v(xdut.$net) at=\$&tle$tag
+meas tran plate${tag}_$net find v(xdut.$net) at=$late
+echo plate $index $gate $net \$&ple${tag}_$net \$&plate${tag}_$net\n"
+            }
+        }
     }
     append text "meas tran sz$index find v(s0) at=$late
 meas tran so$index find v(s1) at=$late
@@ -580,28 +599,80 @@ proc counter::unit_step {rows column} {
 
 # Charge still to arrive
 
-# Returns the charge still to arrive on a second-layer I2 at its gate's latch
-# enable, in units: V(I2) late in the evaluation less V(I2) at the latch
-# enable, over the unit step. Negative where I2 overshot.
-proc counter::settle_units {i2late i2le step} {
-    set i2late [measure::number $i2late "V(I2) late"]
-    set i2le [measure::number $i2le "V(I2) at the latch enable"]
-    set step [measure::number $step "unit step"]
-    if {$step <= 0} {
-        error "the unit step of $step V is not positive"
+# Plate lines are {index gate net at_latch late}. Returns a list, one
+# element a window, of dicts of gate, then net, then {at_latch late}, for
+# the given gates, each of which must have a line for each of its plates
+# in every window.
+proc counter::plate_levels {log windows plates} {
+    set lines [measure::lines $log plate 5]
+    set result {}
+    set index 1
+    foreach window $windows {
+        set levels [dict create]
+        foreach line $lines {
+            lassign $line number gate net at_latch late
+            if {$number ne $index} {
+                continue
+            }
+            if {![dict exists $plates $gate] || $net ni [dict get $plates $gate]} {
+                error "plate line of '$gate $net' in evaluation $index, which is no plate of a second-layer gate"
+            }
+            if {[dict exists $levels $gate $net]} {
+                error "two plate lines of $gate $net in evaluation $index"
+            }
+            dict set levels $gate $net [list [measure::number $at_latch "$net of $gate at the latch enable in evaluation $index"] \
+                [measure::number $late "$net of $gate late in evaluation $index"]]
+        }
+        dict for {gate nets} $plates {
+            foreach net $nets {
+                if {![dict exists $levels $gate $net]} {
+                    error "no plate line of $gate $net in evaluation $index"
+                }
+            }
+        }
+        lappend result $levels
+        incr index
     }
-    return [expr {($i2late - $i2le) / $step}]
+    set expected [tcl::mathop::+ {*}[lmap nets [dict values $plates] {llength $nets}]]
+    if {[llength $lines] != $expected * [llength $windows]} {
+        error "[llength $lines] plate lines, not [expr {$expected * [llength $windows]}]"
+    }
+    return $result
+}
+
+# Returns the charge still to arrive on an I2 at its gate's latch enable, in
+# units of Cu VDD: the sum over its plates of each plate's capacitance times
+# the swing still ahead of it, from its level at the latch enable to its level
+# late in the evaluation. The plates are driven by logic that no latch event
+# moves, so their late level is the level I2 was heading for, and the charge
+# over Cu VDD is the shortfall of V(I2) over the unit step. Levels is a dict
+# of net and {at_latch late}, capacitances one of net and fF.
+proc counter::settle_units {levels capacitances unit vdd} {
+    set unit [measure::number $unit "unit"]
+    set vdd [measure::number $vdd "supply"]
+    if {$unit <= 0 || $vdd <= 0} {
+        error "the unit of $unit fF or the supply of $vdd V is not positive"
+    }
+    set charge 0.0
+    dict for {net pair} $levels {
+        if {![dict exists $capacitances $net]} {
+            error "no capacitance of plate $net"
+        }
+        lassign $pair at_latch late
+        set charge [expr {$charge + [dict get $capacitances $net] * ($late - $at_latch)}]
+    }
+    return [expr {$charge / ($unit * $vdd)}]
 }
 
 # Returns {units gate count}: the largest charge still to arrive over the
-# given gates and every count, by magnitude with its sign
-proc counter::settle {evaluations gates step} {
+# given gates and every count, by magnitude with its sign. Levels is the
+# list that plate_levels returns, capacitances a dict of gate, net and fF.
+proc counter::settle {levels gates capacitances unit vdd} {
     set worst ""
     set count 0
-    foreach evaluation $evaluations {
+    foreach evaluation $levels {
         foreach gate $gates {
-            set record [dict get $evaluation gates $gate]
-            set units [settle_units [dict get $record i2late] [dict get $record i2le] $step]
+            set units [settle_units [dict get $evaluation $gate] [dict get $capacitances $gate] $unit $vdd]
             if {$worst eq "" || abs($units) > abs([lindex $worst 0])} {
                 set worst [list $units $gate $count]
             }
@@ -612,6 +683,19 @@ proc counter::settle {evaluations gates step} {
         error "no evaluations to take the settling of"
     }
     return $worst
+}
+
+# Returns the change of V(I2) from the latch enable to late in the
+# evaluation, over the unit step. Unlike settle_units, it holds what the
+# gate's own latch does to I2 after its latch enable.
+proc counter::i2_units {i2late i2le step} {
+    set i2late [measure::number $i2late "V(I2) late"]
+    set i2le [measure::number $i2le "V(I2) at the latch enable"]
+    set step [measure::number $step "unit step"]
+    if {$step <= 0} {
+        error "the unit step of $step V is not positive"
+    }
+    return [expr {($i2late - $i2le) / $step}]
 }
 
 # Margin of E2
@@ -660,16 +744,20 @@ proc counter::offset_capacitance {shift total amplitude} {
 # Calibration
 
 # Takes V(I1) at each gate's latch enable for counts 0 to 7 (a dict of gate
-# and list), V(I2) at the same time (likewise), and each gate's nominal plate
-# capacitances (gate, then plate, in fF). Each level of I2 is read as the mean
-# of V(I2) at the two counts that it separates, and lands after calibration at
-# the midpoint of V(I1) at those counts: ONE of g_k between k - 1 and k, ONE of
-# S1 between 1 and 2 and ONE with W4 between 5 and 6, ONE of S0 between 0 and
-# 1 and each further W between the next pair. A plate's contribution is its
-# level less the level below it, and it is scaled by the wanted step over
-# that contribution, since the node's total capacitance stays fixed. Returns
-# a dict of gate, then plate, then calibrated capacitance in fF.
-proc counter::calibrate {i1 i2 plates} {
+# and list), V(I2) at the same time (likewise), each gate's nominal plate
+# capacitances (gate, then plate, in fF) and the decisions that g2, g4 and g6
+# made at each count (gate and list of 0 or 1). Each level of I2 lands after
+# calibration at the midpoint of V(I1) at the two counts that it separates:
+# ONE of g_k between k - 1 and k, ONE of S1 between 1 and 2 and ONE with W4
+# between 5 and 6, ONE of S0 between 0 and 1 and each further W between the
+# next pair. A level is read as the mean of V(I2) at those two counts, or, where
+# the first layer decided otherwise there, at every count whose decisions
+# drive that level's plates, since a nominal gate near its threshold may decide
+# wrongly. A plate's contribution is its level less the level below it, and it
+# is scaled by the wanted step over that contribution, since the node's total
+# capacitance stays fixed. Returns a dict of gate, then plate, then calibrated
+# capacitance in fF.
+proc counter::calibrate {i1 i2 plates decisions} {
     foreach gate {g2 g4 g6 s1 s0} {
         foreach what {i1 i2} {
             if {![dict exists [set $what] $gate] || [llength [dict get [set $what] $gate]] != 8} {
@@ -677,27 +765,61 @@ proc counter::calibrate {i1 i2 plates} {
             }
         }
     }
+    foreach gate {g2 g4 g6} {
+        if {![dict exists $decisions $gate] || [llength [dict get $decisions $gate]] != 8} {
+            error "the decisions of gate $gate are not 8 counts"
+        }
+        foreach decision [dict get $decisions $gate] {
+            if {$decision ni {0 1}} {
+                error "decision '$decision' of gate $gate is not 0 or 1"
+            }
+        }
+    }
 
     # Plates in the order of the levels they add, each with the two counts
-    # whose midpoint its level must reach, where I2 is read at that level
+    # whose midpoint its level must reach and the first-layer decisions
+    # that drive the level
     set plan {
-        g2 {{ONE {1 2}}}
-        g4 {{ONE {3 4}}}
-        g6 {{ONE {5 6}}}
-        s1 {{ONE {1 2}} {W4 {5 6}}}
-        s0 {{ONE {0 1}} {W2 {2 3}} {W4 {4 5}} {W6 {6 7}}}
+        g2 {{ONE {1 2} {}}}
+        g4 {{ONE {3 4} {}}}
+        g6 {{ONE {5 6} {}}}
+        s1 {{ONE {1 2} {g4 0}} {W4 {5 6} {g4 1}}}
+        s0 {{ONE {0 1} {g2 0 g4 0 g6 0}} {W2 {2 3} {g2 1 g4 0 g6 0}} {W4 {4 5} {g2 1 g4 1 g6 0}}
+            {W6 {6 7} {g2 1 g4 1 g6 1}}}
     }
     set result [dict create]
     foreach {gate levels} $plan {
         set below_level 0.0
         set below_target 0.0
         foreach level $levels {
-            lassign $level plate counts
+            lassign $level plate counts pattern
             if {![dict exists $plates $gate $plate]} {
                 error "gate $gate has no nominal capacitance of plate $plate"
             }
             set nominal [measure::number [dict get $plates $gate $plate] "capacitance of $plate of $gate"]
-            set values [lmap count $counts {measure::number [lindex [dict get $i2 $gate] $count] "V(I2) of $gate"}]
+
+            # Counts whose decisions drive this level
+            set matching {}
+            for {set count 0} {$count < 8} {incr count} {
+                set same 1
+                dict for {driver value} $pattern {
+                    if {[lindex [dict get $decisions $driver] $count] != $value} {
+                        set same 0
+                    }
+                }
+                if {$same} {
+                    lappend matching $count
+                }
+            }
+            set read [lmap count $counts {expr {$count in $matching ? $count : [continue]}}]
+            if {[llength $read] == 0} {
+                set read $matching
+            }
+            if {[llength $read] == 0} {
+                error "gate $gate, plate $plate: no count gave the decisions '$pattern' of its level"
+            }
+
+            set values [lmap count $read {measure::number [lindex [dict get $i2 $gate] $count] "V(I2) of $gate"}]
             set measured [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
             set target [expr {([lindex [dict get $i1 $gate] [lindex $counts 0]] \
                 + [lindex [dict get $i1 $gate] [lindex $counts 1]]) / 2.0}]
@@ -710,6 +832,21 @@ proc counter::calibrate {i1 i2 plates} {
             dict set result $gate $plate [expr {$nominal * $wanted / $contribution}]
             set below_level $measured
             set below_target $target
+        }
+    }
+    return $result
+}
+
+# First-layer decisions
+
+# Returns a dict of each first-layer gate and its decision at each count, 1
+# where D peaked above DB while E was high
+proc counter::decisions {evaluations first_layer} {
+    set result [dict create]
+    foreach evaluation $evaluations {
+        foreach gate $first_layer {
+            set record [dict get $evaluation gates $gate]
+            dict lappend result $gate [expr {[dict get $record dpeak] > [dict get $record dbpeak]}]
         }
     }
     return $result

@@ -221,22 +221,68 @@ expect_error "a curve that falls has no unit step" [list counter::unit_step [lre
 expect_error "one count has no unit step" [list counter::unit_step [lrange $curve 0 0] 2] "too few"
 
 # Charge still to arrive
+# W2 of 69.06 fF still 0.3 V below its late level holds 69.06 * 0.3 fC, which
+# over a unit of 34.53 fF at 1.2 V is 0.5 unit.
 puts "test_counter_bench: settling"
-check "5 mV still to arrive on a 90 mV step is 0.0556 unit" [near [attempt {counter::settle_units 0.405 0.4 0.09}] [expr {0.005 / 0.09}] 1e-12]
-check "an overshoot of 1 mV is -0.0111 unit" [near [attempt {counter::settle_units 0.399 0.4 0.09}] [expr {-0.001 / 0.09}] 1e-12]
-expect_error "a unit step of zero fails" {counter::settle_units 0.405 0.4 0} "not positive"
-expect_error "a late V(I2) 'nan' fails" {counter::settle_units nan 0.4 0.09} "not a number"
-foreach {order changes expected where} {
-    "S0 at count 4 larger" {4 {s0 i2late} 0.3046 6 {s1 i2late} 0.2455} 0.0046 {s0 4}
-    "S1 at count 6 larger" {4 {s0 i2late} 0.3045 6 {s1 i2late} 0.2454} -0.0046 {s1 6}
-} {
-    set found [attempt [list counter::settle [evaluations {*}$changes] {s1 s0} 0.09]]
-    check "charge of +4.6 and -4.5 mV or +4.5 and -4.6 mV to arrive, $order, is found at $where" \
-        [expr {[near [lindex $found 0] [expr {$expected / 0.09}] 1e-9] && [lrange $found 1 2] eq $where}] \
-        "(returned '$found')"
+set capacitances {s1 {one_s1 51.8 w4 138.13} s0 {one_s0 17.27 w2 69.06 w4 69.06 w6 69.06}}
+check "W2 of 69.06 fF 0.3 V short of its level is 0.5 unit" \
+    [near [attempt {counter::settle_units {w2 {0.9 1.2} one_s0 {1.2 1.2}} {one_s0 17.27 w2 69.06} 34.53 1.2}] 0.5 1e-9]
+set swing [expr {0.0501 * 34.53 * 1.2 / 138.13}]
+check "W4 of S1 short by 0.0501 unit reads 0.0501, just past the specification's 0.05" \
+    [near [attempt [list counter::settle_units [list one_s1 {1.2 1.2} w4 [list [expr {1.2 - $swing}] 1.2]] \
+        [dict get $capacitances s1] 34.53 1.2]] 0.0501 1e-9]
+check "a plate above its late level gives a negative charge" \
+    [expr {[attempt {counter::settle_units {w2 {0.01 0}} {w2 69.06} 34.53 1.2}] < 0}]
+expect_error "a plate without a capacitance fails" {counter::settle_units {w8 {1.1 1.2}} {w2 69.06} 34.53 1.2} "no capacitance of plate w8"
+expect_error "a unit of zero fails" {counter::settle_units {w2 {1.1 1.2}} {w2 69.06} 0 1.2} "not positive"
+proc levels {args} {
+    set result {}
+    for {set count 0} {$count <= 7} {incr count} {
+        set evaluation [dict create s1 {one_s1 {1.2 1.2} w4 {0 0}} s0 {one_s0 {1.2 1.2} w2 {0 0} w4 {0 0} w6 {0 0}}]
+        foreach {at gate net pair} $args {
+            if {$at == $count} {
+                dict set evaluation $gate $net $pair
+            }
+        }
+        lappend result $evaluation
+    }
+    return $result
 }
-check "a first-layer I2 still moving is not a second-layer figure" \
-    [near [lindex [counter::settle [evaluations 4 {g4 i2late} 0.5] {s1 s0} 0.09] 0] 0 1e-12]
+set small [expr {1.2 - 0.0460 * 34.53 * 1.2 / 69.06}]
+set smaller [expr {1.2 - 0.0450 * 34.53 * 1.2 / 69.06}]
+foreach {order arguments where} [list \
+    "S0 at count 4 larger" [list 4 s0 w4 [list $small 1.2] 6 s1 w4 [list 0.0 [expr {-0.0450 * 34.53 * 1.2 / 138.13}]]] {s0 4} \
+    "S1 at count 6 larger" [list 4 s0 w4 [list $smaller 1.2] 6 s1 w4 [list 0.0 [expr {-0.0460 * 34.53 * 1.2 / 138.13}]]] {s1 6} \
+] {
+    set found [attempt [list counter::settle [levels {*}$arguments] {s1 s0} $capacitances 34.53 1.2]]
+    check "charge of 0.046 and -0.045 unit or 0.045 and -0.046 unit to arrive, $order, is 0.046 unit at $where" \
+        [expr {[near [expr {abs([lindex $found 0])}] 0.046 1e-9] && [lrange $found 1 2] eq $where}] "(returned '$found')"
+}
+check "V(I2) 1 mV above its level at the latch enable is 1/90 unit" [near [attempt {counter::i2_units 0.401 0.4 0.09}] [expr {0.001 / 0.09}] 1e-12]
+expect_error "a unit step of zero fails" {counter::i2_units 0.405 0.4 0} "not positive"
+
+# Plate lines
+set plates {s1 {one_s1 w4} s0 {one_s0 w2 w4 w6}}
+set plate_log ""
+foreach index {1 2} {
+    dict for {gate nets} $plates {
+        foreach net $nets {
+            append plate_log "plate $index $gate $net 1.19 1.2\n"
+        }
+    }
+}
+set two [counter::windows 2]
+set found [attempt [list counter::plate_levels $plate_log $two $plates]]
+check "twelve plate lines give two evaluations of six plates" \
+    [expr {[llength $found] == 2 && [dict get [lindex $found 1] s0 w6] eq {1.19 1.2}}] "(returned '$found')"
+expect_error "a plate line missing fails" [list counter::plate_levels [string map {"plate 2 s0 w6 1.19 1.2\n" ""} $plate_log] $two $plates] \
+    "no plate line of s0 w6 in evaluation 2"
+expect_error "a plate line twice fails" [list counter::plate_levels "$plate_log\nplate 1 s1 w4 1.19 1.2" $two $plates] "two plate lines"
+expect_error "a plate line of W8 fails" [list counter::plate_levels "$plate_log\nplate 1 s1 w8 1.19 1.2" $two $plates] "no plate of"
+expect_error "a plate line short of its late level fails" \
+    [list counter::plate_levels [string map {"plate 1 s1 w4 1.19 1.2" "plate 1 s1 w4 1.19"} $plate_log] $two $plates] "garbled 'plate' line"
+expect_error "a plate line of a third evaluation fails" [list counter::plate_levels "$plate_log\nplate 3 s1 w4 1.19 1.2" $two $plates] \
+    "13 plate lines, not 12"
 
 # Margin of E2
 puts "test_counter_bench: margin of E2"
@@ -279,6 +325,7 @@ dict set i2 g6 [lrepeat 8 0.53]
 dict set i2 s1 {0.15 0.15 0.15 0.15 0.52 0.52 0.52 0.52}
 dict set i2 s0 {0.05 0.05 0.22 0.22 0.40 0.40 0.58 0.58}
 set plates {g2 {ONE 51.8} g4 {ONE 120.9} g6 {ONE 190.0} s1 {ONE 51.8 W4 138.1} s0 {ONE 17.3 W2 69.1 W4 69.1 W6 69.1}}
+set decisions {g2 {0 0 1 1 1 1 1 1} g4 {0 0 0 0 1 1 1 1} g6 {0 0 0 0 0 0 1 1}}
 
 # By hand for g2: V(I1) of 0.11 and 0.20 V at counts 1 and 2 put the
 # midpoint at 0.155 V, and ONE's 51.8 fF gave 0.13 V, so ONE becomes
@@ -286,7 +333,7 @@ set plates {g2 {ONE 51.8} g4 {ONE 120.9} g6 {ONE 190.0} s1 {ONE 51.8 W4 138.1} s
 # counts 2 and 3 must reach (0.2 + 0.29) / 2 = 0.245 V above ONE's midpoint of
 # 0.065 V, 0.18 V, where it gave 0.22 - 0.05 = 0.17 V, so W2 becomes
 # 69.1 * 0.18 / 0.17 = 73.165 fF.
-set found [attempt [list counter::calibrate $i1 $i2 $plates]]
+set found [attempt [list counter::calibrate $i1 $i2 $plates $decisions]]
 check "calibration by hand: ONE of g2 becomes 61.763 fF" \
     [expr {![catch {dict get $found g2 ONE} value] && [near $value [expr {51.8 * 0.155 / 0.13}] 1e-9]}] "(returned '$found')"
 check "calibration by hand: W2 of S0 becomes 73.165 fF" \
@@ -295,14 +342,30 @@ check "calibration by hand: W4 of S1 scales the step from ONE's level to 5 and 6
     [expr {![catch {dict get $found s1 W4} value] && [near $value [expr {138.1 * (0.515 - 0.155) / (0.52 - 0.15)}] 1e-9]}] \
     "(returned '$found')"
 check "a plate already at its midpoint keeps its capacitance" \
-    [near [dict get [counter::calibrate $i1 [dict replace $i2 g4 [lrepeat 8 0.335]] $plates] g4 ONE] 120.9 1e-9]
+    [near [dict get [counter::calibrate $i1 [dict replace $i2 g4 [lrepeat 8 0.335]] $plates $decisions] g4 ONE] 120.9 1e-9]
 expect_error "a level of S0 that does not rise fails" \
-    [list counter::calibrate $i1 [dict replace $i2 s0 {0.05 0.05 0.04 0.04 0.40 0.40 0.58 0.58}] $plates] \
+    [list counter::calibrate $i1 [dict replace $i2 s0 {0.05 0.05 0.04 0.04 0.40 0.40 0.58 0.58}] $plates $decisions] \
     "gate s0, plate W2"
-expect_error "a curve of 7 counts fails" [list counter::calibrate [dict replace $i1 g4 [lrange [dict get $i1 g4] 0 6]] $i2 $plates] \
+expect_error "a curve of 7 counts fails" [list counter::calibrate [dict replace $i1 g4 [lrange [dict get $i1 g4] 0 6]] $i2 $plates $decisions] \
     "V(I1) of gate g4 is not 8 counts"
 expect_error "a gate without W6 fails" \
-    [list counter::calibrate $i1 $i2 [dict replace $plates s0 {ONE 17.3 W2 69.1 W4 69.1}]] "no nominal capacitance of plate W6"
+    [list counter::calibrate $i1 $i2 [dict replace $plates s0 {ONE 17.3 W2 69.1 W4 69.1}] $decisions] \
+    "no nominal capacitance of plate W6"
+
+# A nominal g6 that fired at count 5 drove W6 there as well, so the level of
+# W4 on S0 is read at count 4 alone: (0.40 - 0.22) V gave a wanted
+# (0.425 - 0.245) V, and W4 keeps its 69.1 fF.
+set wrong_g6 [dict replace $decisions g6 {0 0 0 0 0 1 1 1}]
+set found [attempt [list counter::calibrate $i1 [dict replace $i2 s0 {0.05 0.05 0.22 0.22 0.40 0.58 0.58 0.58}] $plates $wrong_g6]]
+check "a wrong decision of g6 at count 5 leaves W4 of S0 read at count 4" \
+    [expr {![catch {dict get $found s0 W4} value] && [near $value 69.1 1e-9]}] "(returned '$found')"
+set found [attempt [list counter::calibrate $i1 [dict replace $i2 s0 {0.05 0.05 0.22 0.22 0.40 0.58 0.58 0.58}] $plates $decisions]]
+check "the same levels read as if g6 had decided right make W4 of S0 69.1 * 0.18 / 0.27 = 46.07 fF" \
+    [expr {![catch {dict get $found s0 W4} value] && [near $value [expr {69.1 * 0.18 / 0.27}] 1e-9]}] "(returned '$found')"
+expect_error "a level that no count drove fails" \
+    [list counter::calibrate $i1 $i2 $plates [dict replace $decisions g4 {0 0 0 0 0 0 0 0}]] "no count gave the decisions"
+expect_error "a decision of 2 fails" [list counter::calibrate $i1 $i2 $plates [dict replace $decisions g2 {0 0 2 1 1 1 1 1}]] \
+    "not 0 or 1"
 
 # Netlists
 puts "test_counter_bench: netlist forms"
@@ -331,6 +394,11 @@ expect_error "a flat netlist without g6's SE fails" \
 expect_error "a flat netlist without I2_s0 fails" \
     [list counter::probes [margin::subcircuits [margin::cards [string map {I2_s0 I2_sx} [read_case flat.spice]]]] $network] \
     "no net I2_S0 of gate s0"
+expect_error "a flat netlist without W6 fails" \
+    [list counter::probes [margin::subcircuits [margin::cards [string map {"I2_s0 W6" "I2_s0 W7"} [read_case flat.spice]]]] $network] \
+    "no net W6 of a plate of gate s0"
+check "the flat netlist gives S0 the plates ONE_s0, W2, W4 and W6" \
+    [expr {![catch {dict get $flat s0 plates} found] && $found eq {one_s0 w2 w4 w6}}] "(returned '$flat')"
 expect_error "a flat netlist without E2 fails" \
     [list counter::probes [margin::subcircuits [margin::cards [string map {" E2 " " EX "} [read_case flat.spice]]]] $network] \
     "no net E2"
@@ -422,6 +490,59 @@ if {[llength $evaluations] == 8} {
         [expr {$step * 1e3}]]
     check "hand check: the unit step of the schematic lies within 20% of the charge equation's" \
         [expr {abs($step - $hand) <= 0.2 * $hand}] [format "(%.2f mV against %.2f mV)" [expr {$step * 1e3}] [expr {$hand * 1e3}]]
+}
+
+# The bench itself on a broken set-up
+# Each case stops before ngspice runs, except the last, which has no ngspice
+# on its PATH. All but the first three need build/net/cnt73_s.tcl, which make
+# writes.
+puts "test_counter_bench: the bench on a broken set-up"
+foreach {name text} [list neither.spice [string map {"X8 xg6_SE" "X8 xg6_LE"} [read_case flat.spice]]] {
+    set channel [open [file join $run $name] w]
+    puts $channel $text
+    close $channel
+}
+set channel [open [file join $run header.spice] w]
+puts $channel "* no models"
+close $channel
+proc bench_run {arguments settings} {
+    global run env cases
+    set saved [array get env]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        unset -nocomplain env($name)
+    }
+    array set env [list SIGNOFF_HEADER [file join $run header.spice] \
+        SIGNOFF_NETLIST [file normalize [file join $cases hierarchical.spice]] SIGNOFF_DIR $run SIGNOFF_VDD 1.2]
+    array set env $settings
+    foreach {name value} $settings {
+        if {$value eq ""} {
+            unset env($name)
+        }
+    }
+    set status [catch {exec [info nameofexecutable] bench/counter.tcl {*}$arguments 2>@1} output]
+
+    # Unset names one by one, since unsetting the whole array would cut env
+    # off from the environment of later child processes.
+    foreach name [array names env] {
+        if {![dict exists $saved $name]} {
+            unset env($name)
+        }
+    }
+    array set env $saved
+    return [list $status $output]
+}
+foreach {label arguments settings pattern} [list \
+    "no mode" cnt73_s {} "usage" \
+    "a mode 'offset'" {cnt73_s offset} {} "usage" \
+    "a counter without a network" {nokit_counter margin} {} "build/net/nokit_counter.tcl can't be read" \
+    "SIGNOFF_NETLIST unset" {cnt73_s margin} {SIGNOFF_NETLIST ""} "SIGNOFF_NETLIST is not set" \
+    "SIGNOFF_VDD 'high'" {cnt73_s settle} {SIGNOFF_VDD high} "not a positive supply" \
+    "a netlist without g6's SE" {cnt73_s margin} [list SIGNOFF_NETLIST [file join $run neither.spice]] "neither" \
+    "no ngspice on the PATH" {cnt73_s margin} [list PATH [file join $run nothing]] "ngspice failed" \
+] {
+    lassign [bench_run $arguments $settings] status output
+    check "the bench with $label exits non-zero" [expr {$status != 0}] "(printed '$output')"
+    check "the bench with $label says so" [string match "*$pattern*" $output] "(printed '$output')"
 }
 
 file delete -force $run

@@ -6,6 +6,15 @@ xg6 I1 I2_g6 E R P D_g6 DB_g6 VDD VSS crtl_core_slice
 xs0 I1 I2_s0 E2 R P D_s0 DB_s0 VDD VSS crtl_core_slice
 xs1 I1 I2_s1 E2 R P D_s1 DB_s1 VDD VSS crtl_core_slice
 xenable DONE E2 EB2 VDD VSS enbuf_x2
+XCONE_g2 I2_g2 ONE_g2 cap_cmim w=4.745u l=4.745u m=1
+XCONE_g4 I2_g4 ONE_g4 cap_cmim w=4.745u l=4.745u m=1
+XCONE_g6 I2_g6 ONE_g6 cap_cmim w=4.745u l=4.745u m=1
+XCONE_s1 I2_s1 ONE_s1 cap_cmim w=4.745u l=4.745u m=1
+XCW4_s1 I2_s1 W4 cap_cmim w=4.745u l=4.745u m=1
+XCONE_s0 I2_s0 ONE_s0 cap_cmim w=3.34u l=3.34u m=1
+XCW2_s0 I2_s0 W2 cap_cmim w=4.745u l=4.745u m=1
+XCW4_s0 I2_s0 W4 cap_cmim w=4.745u l=4.745u m=1
+XCW6_s0 I2_s0 W6 cap_cmim w=4.745u l=4.745u m=1
 .ends
 .subckt crtl_core_slice I1 I2 E R P D DB VDD VSS
 XMIN1 INT PB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
