@@ -190,7 +190,8 @@ proc margin::cards {text} {
 # Subcircuits
 
 # Returns a dict of each subcircuit's name and {ports cards}, from the
-# cards of a netlist.
+# cards of a netlist. The ports end at params: or at the first parameter,
+# name=value or name = value.
 proc margin::subcircuits {cards} {
     set found [dict create]
     set name ""
@@ -203,6 +204,11 @@ proc margin::subcircuits {cards} {
             set name [lindex $card 1]
             set ports {}
             foreach port [lrange $card 2 end] {
+                if {[string index $port 0] eq "="} {
+                    # Drops the name of a parameter written "name = value"
+                    set ports [lrange $ports 0 end-1]
+                    break
+                }
                 if {[string first = $port] >= 0 || $port eq "params:"} {
                     break
                 }

@@ -406,21 +406,6 @@ expect_error "a netlist with both forms for xg4 fails" \
     [list counter::probes [margin::subcircuits [margin::cards [string map {"xg4 I1" "XB xg4_SE 0 0\nxg4 I1"} [read_case hierarchical.spice]]]] $network] \
     "ambiguous"
 
-# Gaps of the mutation draw over bench/margin_measure.tcl (seed 1222)
-puts "test_counter_bench: gaps of the margin mutation draw"
-expect_error "least_by_count with a count of -1 fails" {margin::least_by_count {{-1 0.1} {0 0.2} {1 0.05} {2 0.08}} 2} "not from 0 to 2"
-expect_error "least_by_count with a count of 1.5 fails" {margin::least_by_count {{0 0.2} {1.5 0.1} {1 0.05} {2 0.08}} 2} "not from 0 to 2"
-expect_error "least_by_count with a count of 1.0 fails" {margin::least_by_count {{0 0.2} {1.0 0.1} {1 0.05} {2 0.08}} 2} "not from 0 to 2"
-foreach {label line} {
-    "params: and name=value" ".subckt cell A B params: w=1 l=2"
-    "name=value" ".subckt cell A B w=1"
-    "name = value with spaces" ".subckt cell A B PARAMS: w = 1"
-} {
-    set found [attempt [list margin::subcircuits [margin::cards "$line\nR1 A B 1k\n.ends"]]]
-    check "a subcircuit line with $label after its ports has ports A and B only" \
-        [expr {![catch {lindex [dict get $found cell] 0} ports] && $ports eq {a b}}] "(returned '$found')"
-}
-
 # Log lines
 puts "test_counter_bench: log lines"
 set log [read_case margin_typ_nominal.log]
@@ -477,6 +462,51 @@ if {[llength $evaluations] == 8} {
         [near [expr {[lindex [counter::latency $evaluations {g4 s1 s0}] 0] * 1e9}] 1.8008 0.00006]
 }
 
+# The calibrated run's figures, as the bench printed them
+set calibrated [attempt [list counter::evaluations [read_case margin_typ_calibrated.log] $windows $counter::gates]]
+if {[llength $calibrated] == 8} {
+    set margins [counter::margins $calibrated]
+    check "the calibrated log reads -63.413 mV of least margin at S1, count 5, as the bench printed" \
+        [expr {[near [expr {[dict get $margins min] * 1e3}] -63.413 0.0006] && [dict get $margins where] eq {s1 5}}] \
+        "(returned '$margins')"
+    set found [counter::least_at_latch $calibrated]
+    check "the calibrated log reads 15.559 mV at the latch enable alone, at S0, count 6" \
+        [expr {[near [expr {[lindex $found 0] * 1e3}] 15.559 0.0006] && [lrange $found 1 2] eq {s0 6}}] "(returned '$found')"
+    check "the calibrated log has 3 output errors" [expr {[counter::errors $calibrated $vdd] == 3}]
+}
+
+# The committed calibration from the nominal log
+# bench/calibrate.tcl read the same run of the nominal schematic
+puts "test_counter_bench: calibration of the committed nominal log"
+if {[llength $evaluations] == 8} {
+    set i1 [dict create]
+    set i2 [dict create]
+    foreach evaluation $evaluations {
+        foreach gate $counter::gates {
+            dict lappend i1 $gate [dict get $evaluation gates $gate i1le]
+            dict lappend i2 $gate [dict get $evaluation gates $gate i2le]
+        }
+    }
+    set nominal_plates [dict create]
+    foreach gate $counter::gates {
+        dict set nominal_plates $gate [counter::plates $network $gate]
+    }
+    set decisions [counter::decisions $evaluations $counter::first_layer]
+    check "the nominal g6 decided 1 at count 5, wrongly" [expr {[dict get $decisions g6] eq {0 0 0 0 0 1 1 1}}] \
+        "(returned '$decisions')"
+    set found [attempt [list counter::calibrate $i1 $i2 $nominal_plates $decisions]]
+    set committed [dict get [network::read_calibration [file join $cases calibration_schematic.tcl]] calibration]
+    set differ {}
+    dict for {gate pairs} $committed {
+        dict for {plate value} $pairs {
+            if {[catch {dict get $found $gate $plate} got] || abs($got - $value) > 0.006} {
+                lappend differ "$gate $plate"
+            }
+        }
+    }
+    check "the nominal log gives the committed calibration" [expr {$differ eq ""}] "(differ: $differ; returned '$found')"
+}
+
 # Hand check of the unit step
 # The charge equation gives VDD Cu / C_tot from the network's unit and load.
 # The committed log reads the step at the second layer's latch enable, from
@@ -490,6 +520,80 @@ if {[llength $evaluations] == 8} {
         [expr {$step * 1e3}]]
     check "hand check: the unit step of the schematic lies within 20% of the charge equation's" \
         [expr {abs($step - $hand) <= 0.2 * $hand}] [format "(%.2f mV against %.2f mV)" [expr {$step * 1e3}] [expr {$hand * 1e3}]]
+}
+
+# Hand check of a calibrated margin by the charge equation
+# g4 at count 4 with the calibrated ONE of the committed calibration: four
+# units of I1 high against ONE on I2_g4, each node holding I1's MIM total and
+# the network's non-MIM load. By hand, V(I1) - V(I2) = VDD (4 Cu - C_ONE) /
+# C_tot. A deck of ideal capacitors gives the same figure through ngspice.
+puts "test_counter_bench: hand check of a calibrated margin by the charge equation"
+set file [network::read_calibration [file join $cases calibration_schematic.tcl]]
+set one [dict get $file calibration g4 ONE]
+set unit [dict get $network unit_ff]
+set total [expr {[dict get $network i1_ff] + [dict get $network load_ff]}]
+set hand [expr {$vdd * (4 * $unit - $one) / $total}]
+set deck "* g4 at count 4 by the charge equation
+vp p 0 pwl(0 0 1n 0 1.1n $vdd)
+c1 i1 p [expr {4 * $unit}]f
+c2 i1 0 [expr {3 * $unit}]f
+c3 i1 0 [dict get $network load_ff]f
+c4 i2 p ${one}f
+c5 i2 0 [expr {[dict get $network i1_ff] - $one}]f
+c6 i2 0 [dict get $network load_ff]f
+r1 i1 0 1e15
+r2 i2 0 1e15
+.control
+set noaskquit
+tran 1p 2n
+meas tran ione find v(i1) at=2n
+meas tran itwo find v(i2) at=2n
+echo charge \$&ione \$&itwo
+.endc
+.end
+"
+set channel [open [file join $run charge.spice] w]
+puts $channel $deck
+close $channel
+catch {exec ngspice -b [file join $run charge.spice] 2>@1} log
+set lines [attempt [list measure::lines $log charge 2]]
+if {[llength $lines] != 1} {
+    check "the deck of ideal capacitors ran" 0 "(read '$lines' from its log)"
+} else {
+    lassign [lindex $lines 0] i1 i2
+    set simulated [counter::signed_worst [expr {$i1 - $i2}] [expr {$i1 - $i2}] [counter::fires g4 4]]
+    puts [format "test_counter_bench: %.2f fF of ONE against 4 units of %.2f fF on %.1f fF gives %.3f mV by hand,\
+        %.3f mV in the deck" $one $unit $total [expr {$hand * 1e3}] [expr {$simulated * 1e3}]]
+    check "hand check: the deck of ideal capacitors gives the charge equation's margin of g4 at count 4 within 0.1%" \
+        [expr {abs($simulated - $hand) <= 1e-3 * abs($hand)}] \
+        [format "(%.3f mV by hand, %.3f mV simulated)" [expr {$hand * 1e3}] [expr {$simulated * 1e3}]]
+}
+
+# The same margin on the transistor level
+# With C_tot of I2_g4 fixed by the redrawn balance, the charge equation scales
+# V(I2_g4) with ONE alone: from the nominal schematic's V(I2) at g4's latch
+# enable at count 4, ONE's nominal and calibrated capacitance give V(I2) after
+# calibration, and V(I1) of the calibrated run less that is the margin by hand.
+# The calibrated run is the schematic drawn with the committed calibration, S0's
+# plates scaled to fit I1's MIM total, at the typical corner.
+puts "test_counter_bench: hand check of the calibrated margin of g4 at count 4 on the schematic"
+set nominal_one [dict get [counter::plates $network g4] ONE]
+set before [attempt [list counter::evaluations [read_case margin_typ_nominal.log] $windows $counter::gates]]
+set after [attempt [list counter::evaluations [read_case margin_typ_calibrated.log] $windows $counter::gates]]
+if {[llength $before] != 8 || [llength $after] != 8} {
+    check "the nominal and calibrated logs give eight evaluations each" 0 "(returned '[string range $before 0 100]', '[string range $after 0 100]')"
+} else {
+    set i2_before [dict get [lindex $before 4] gates g4 i2le]
+    set i1_after [dict get [lindex $after 4] gates g4 i1le]
+    set i2_after [dict get [lindex $after 4] gates g4 i2le]
+    set hand [expr {$i1_after - $i2_before * $one / $nominal_one}]
+    set measured [counter::signed_worst [expr {$i1_after - $i2_after}] [expr {$i1_after - $i2_after}] [counter::fires g4 4]]
+    puts [format "test_counter_bench: V(I2_g4) %.2f mV with %.2f fF of ONE gives %.2f mV with %.2f fF, so %.2f mV of\
+        margin by hand against %.2f mV measured" [expr {$i2_before * 1e3}] $nominal_one \
+        [expr {$i2_before * $one / $nominal_one * 1e3}] $one [expr {$hand * 1e3}] [expr {$measured * 1e3}]]
+    check "hand check: the calibrated margin of g4 at count 4 at its latch enable lies within 10% of the charge equation's" \
+        [expr {abs($measured - $hand) <= 0.1 * abs($hand)}] \
+        [format "(%.2f mV by hand, %.2f mV measured)" [expr {$hand * 1e3}] [expr {$measured * 1e3}]]
 }
 
 # The bench itself on a broken set-up

@@ -69,6 +69,23 @@ expect_error "a count of 3 with two inputs fails" {margin::least_by_count {{0 0.
 expect_error "a margin 'x' fails" {margin::least_by_count {{0 0.2} {1 x} {2 0.08}} 2} "not a number"
 expect_error "a pair without its margin fails" {margin::least_by_count {{0 0.2} {1} {2 0.08}} 2} "not a count and a margin"
 
+# Gaps of the mutation draw over bench/margin_measure.tcl (seed 1222)
+puts "test_margin: gaps of the margin mutation draw"
+expect_error "least_by_count with a count of -1 fails" {margin::least_by_count {{-1 0.1} {0 0.2} {1 0.05} {2 0.08}} 2} "not from 0 to 2"
+expect_error "least_by_count with a count of 1.5 fails" {margin::least_by_count {{0 0.2} {1.5 0.1} {1 0.05} {2 0.08}} 2} "not from 0 to 2"
+expect_error "least_by_count with a count of 1.0 fails" {margin::least_by_count {{0 0.2} {1.0 0.1} {1 0.05} {2 0.08}} 2} "not from 0 to 2"
+foreach {label line} {
+    "params: and name=value" ".subckt cell A B params: w=1 l=2"
+    "name=value" ".subckt cell A B w=1"
+    "PARAMS: and name = value" ".subckt cell A B PARAMS: w = 1"
+    "name = value" ".subckt cell A B w = 1"
+    "name =value" ".subckt cell A B w =1"
+} {
+    set found [attempt [list margin::subcircuits [margin::cards "$line\nR1 A B 1k\n.ends"]]]
+    check "a subcircuit line with $label after its ports has ports A and B only" \
+        [expr {![catch {lindex [dict get $found cell] 0} ports] && $ports eq {a b}}] "(returned '$found')"
+}
+
 # Output after the decision
 puts "test_margin: output after the decision"
 check "Y high where the gate fires is right" [expr {[attempt {margin::wrong_output 1.2 0 1 1.2}] eq "0"}]
