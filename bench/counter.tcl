@@ -2,13 +2,15 @@
 
 # Run by signoff as the commands of benches margin_73s and settle_73s, once
 # for each corner, from the project root: tclsh bench/counter.tcl cnt73_s
-# margin (or settle). It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its
+# margin (or settle), with the calibration file that the counter was drawn
+# with as a third argument where there is one. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its
 # deck, works in $SIGNOFF_DIR and prints figures as "name = number". One
 # ngspice run applies every count s = 0..7 in turn, one evaluation each, with
 # the input vector of counter::vector.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
+source [file join [file dirname $here] gen network.tcl]
 source [file join $here margin_measure.tcl]
 source [file join $here counter_measure.tcl]
 fconfigure stdout -buffering line
@@ -145,7 +147,7 @@ puts [format "counter bench: unit step %.3f mV from V(I1) at the second layer's 
 
 # Margin figures
 
-proc print_margin {evaluations margins curve step vdd network} {
+proc print_margin {evaluations margins curve step vdd network nominal} {
     set count 0
     foreach evaluation $evaluations {
         set line {}
@@ -187,15 +189,14 @@ proc print_margin {evaluations margins curve step vdd network} {
 
     # Margin before calibration
 
-    # The network holds the calibration's plates, and its nominal margins
-    # where gen/sumweigh carried them over from the calibration file
-    set calibration [expr {[dict exists $network calibration] ? [dict get $network calibration] : ""}]
-    if {[llength $calibration] == 0} {
-        puts "counter bench: build/net/[dict get $network name].tcl carries no calibration, so this netlist is nominal"
-    } elseif {![dict exists $network nominal_margins]} {
-        puts "counter bench: build/net/[dict get $network name].tcl carries a calibration but not its nominal margins"
+    # The nominal margins come from the calibration file given on the
+    # command line, which must hold the network's calibration
+    if {[llength $nominal] == 0} {
+        set calibrated [expr {[dict exists $network calibration] && [llength [dict get $network calibration]] > 0}]
+        puts "counter bench: no calibration file given, and build/net/[dict get $network name].tcl is\
+            [expr {$calibrated ? "calibrated" : "nominal"}]"
     } else {
-        set before [measure::least [dict values [dict get $network nominal_margins]]]
+        set before [measure::least [dict values $nominal]]
         puts [format "counter bench: margin before calibration %.3f mV, after %.3f mV" $before \
             [expr {[dict get $margins min] * 1e3}]]
         puts [format "nominal_min_mv = %.3f" $before]
@@ -245,7 +246,7 @@ proc print_settle {evaluations levels counts step unit vdd network} {
 puts "errors = $errors"
 if {[catch {
     if {$mode eq "margin"} {
-        print_margin $first $margins $curve $step $vdd $network
+        print_margin $first $margins $curve $step $vdd $network $nominal
     } else {
         puts [format "counter bench: the offset capacitor puts about %.2f mV on I2, by the measured unit step" \
             [expr {$offset_c * $step / ($unit * 1e-15) * 1e3}]]

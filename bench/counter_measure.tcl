@@ -43,11 +43,11 @@ namespace eval counter {
 # vdd, folder and corner, or raises an error that the bench prints.
 proc counter::setup {bench arguments modes} {
     global env
-    if {[llength $arguments] != 2 || ![regexp {^[a-z][a-z0-9_]*$} [lindex $arguments 0]] \
+    if {[llength $arguments] ni {2 3} || ![regexp {^[a-z][a-z0-9_]*$} [lindex $arguments 0]] \
             || [lindex $arguments 1] ni $modes} {
-        error "usage: tclsh bench/$bench.tcl CELL [join $modes |]"
+        error "usage: tclsh bench/$bench.tcl CELL [join $modes |] \[CALIBRATION_FILE\]"
     }
-    lassign $arguments cell mode
+    lassign $arguments cell mode calibration_file
     set network [load_network [file join build net $cell.tcl]]
     set fault [measure::environment_fault]
     if {$fault ne ""} {
@@ -57,8 +57,41 @@ proc counter::setup {bench arguments modes} {
         error "SIGNOFF_VDD of '$env(SIGNOFF_VDD)' is not a positive supply"
     }
     set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}]
+    set nominal {}
+    if {$calibration_file ne ""} {
+        set nominal [nominal_margins $calibration_file $network]
+    }
     return [dict create cell $cell mode $mode network $network inputs [dict get $network inputs] \
-        vdd $vdd folder $env(SIGNOFF_DIR) corner $corner]
+        vdd $vdd folder $env(SIGNOFF_DIR) corner $corner nominal $nominal]
+}
+
+# Margins before calibration
+
+# Reads the calibration file that the counter was drawn with and returns its
+# nominal margins, gate and mV. The file's plates must be the network's
+# calibration, so that the margins belong to the netlist under test.
+proc counter::nominal_margins {path network} {
+    if {![file readable $path]} {
+        error "$path can't be read"
+    }
+    set file [network::read_calibration $path]
+    if {![dict exists $file margins]} {
+        error "$path sets no margins"
+    }
+    set drawn [expr {[dict exists $network calibration] ? [dict get $network calibration] : {}}]
+    dict for {gate pairs} [dict get $file calibration] {
+        dict for {plate value} $pairs {
+            if {[catch {dict get $drawn $gate $plate} other] || abs($other - $value) > 1e-6 * abs($value)} {
+                error "$path gives $gate $plate $value fF, but [dict get $network name] was drawn with\
+                    '[expr {[llength $drawn] ? $other : "no calibration"}]'"
+            }
+        }
+    }
+    set margins [dict get $file margins]
+    foreach gate [dict keys $margins] {
+        measure::number [dict get $margins $gate] "nominal margin of $gate"
+    }
+    return $margins
 }
 
 # Network of a counter

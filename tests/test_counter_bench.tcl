@@ -406,6 +406,27 @@ expect_error "a netlist with both forms for xg4 fails" \
     [list counter::probes [margin::subcircuits [margin::cards [string map {"xg4 I1" "XB xg4_SE 0 0\nxg4 I1"} [read_case hierarchical.spice]]]] $network] \
     "ambiguous"
 
+# Margins before calibration
+# The network test's hand-written calibration carries margins of its own
+puts "test_counter_bench: margins before calibration"
+set calibration_case tests/cases/counter/calibration_73s.tcl
+set drawn [network::counter_cell cnt73_s 7 [dict get [network::read_calibration $calibration_case] calibration]]
+set found [attempt [list counter::nominal_margins $calibration_case $drawn]]
+check "the calibration file's margins are read for the network drawn with it" \
+    [expr {$found eq {g2 35.1 g4 34.0 g6 33.2 s1 30.4 s0 31.8}}] "(returned '$found')"
+expect_error "the calibration file of a nominal network fails" [list counter::nominal_margins $calibration_case $network] \
+    "was drawn with"
+set changed [dict replace $drawn calibration [dict replace [dict get $drawn calibration] g4 {ONE 124.1}]]
+expect_error "a network drawn with 124.1 fF where the file gives 124.0 fF for ONE of g4 fails" \
+    [list counter::nominal_margins $calibration_case $changed] "g4 ONE 124.0"
+set channel [open [file join $run no_margins.tcl] w]
+puts $channel [string map {"set margins" "set other"} [read_case ../counter/calibration_73s.tcl]]
+close $channel
+expect_error "a calibration file without margins fails" [list counter::nominal_margins [file join $run no_margins.tcl] $drawn] \
+    "sets no margins"
+expect_error "a calibration file that can't be read fails" [list counter::nominal_margins [file join $run none.tcl] $drawn] \
+    "can't be read"
+
 # Log lines
 puts "test_counter_bench: log lines"
 set log [read_case margin_typ_nominal.log]
@@ -638,6 +659,8 @@ proc bench_run {arguments settings} {
 foreach {label arguments settings pattern} [list \
     "no mode" cnt73_s {} "usage" \
     "a mode 'offset'" {cnt73_s offset} {} "usage" \
+    "four arguments" {cnt73_s margin a b} {} "usage" \
+    "a calibration file that can't be read" [list cnt73_s margin [file join $run none.tcl]] {} "can't be read" \
     "a counter without a network" {nokit_counter margin} {} "build/net/nokit_counter.tcl can't be read" \
     "SIGNOFF_NETLIST unset" {cnt73_s margin} {SIGNOFF_NETLIST ""} "SIGNOFF_NETLIST is not set" \
     "SIGNOFF_VDD 'high'" {cnt73_s settle} {SIGNOFF_VDD high} "not a positive supply" \
