@@ -209,7 +209,8 @@ proc print_margin {evaluations margins curve step vdd network nominal} {
 # I2: each plate's capacitance times its swing from the latch enable to 0.1
 # ns before E falls, over Cu VDD. V(I2) itself is no reference after the
 # latch enable, since the gate's own latch moves it there. Its change over
-# the same time, in unit steps, is printed beside the figure.
+# the same time, in unit steps, is printed beside the figure, and so is the
+# charge still to arrive at the gate's INT, while the gate integrates.
 proc print_settle {evaluations levels counts step unit vdd network} {
     set capacitances [dict create]
     foreach gate $counter::second_layer {
@@ -224,8 +225,9 @@ proc print_settle {evaluations levels counts step unit vdd network} {
         set line {}
         foreach gate $counter::second_layer {
             set record [dict get $evaluation gates $gate]
-            lappend line [format "%s %.4f from its plates, %.4f in V(I2)" $gate \
+            lappend line [format "%s %.4f from its plates (%.3f from INT), %.4f in V(I2)" $gate \
                 [counter::settle_units [dict get $plates $gate] [dict get $capacitances $gate] $unit $vdd] \
+                [counter::settle_units [dict get $plates $gate] [dict get $capacitances $gate] $unit $vdd int] \
                 [counter::i2_units [dict get $record i2late] [dict get $record i2le] $step]]
         }
         lassign [counter::deciding $count] deciding sign
@@ -235,12 +237,15 @@ proc print_settle {evaluations levels counts step unit vdd network} {
     }
     lassign [counter::settle $tenmv $counter::second_layer $capacitances $unit $vdd] units gate at
     lassign [counter::settle $sigmas $counter::second_layer $capacitances $unit $vdd] sigma_units sigma_gate sigma_at
+    lassign [counter::settle $tenmv $counter::second_layer $capacitances $unit $vdd int] from_int int_gate int_at
     lassign [counter::e2_margin [lrange $evaluations $counts end] $counter::first_layer] e2 e2_at
     puts "counter bench: most charge still to arrive at $gate, s $at (10 mV), and at $sigma_gate, s $sigma_at (4 sigma)"
     puts "counter bench: least time from the first layer's last decision to E2 at s $e2_at (4 sigma)"
     puts [format "max_units = %.4f" [expr {abs($units)}]]
     puts [format "sigma_max_units = %.4f" [expr {abs($sigma_units)}]]
     puts [format "e2_margin_ns = %.4f" [expr {$e2 * 1e9}]]
+    puts "counter bench: most charge still to arrive at INT at $int_gate, s $int_at (10 mV)"
+    puts [format "int_max_units = %.4f" [expr {abs($from_int)}]]
 }
 
 puts "errors = $errors"

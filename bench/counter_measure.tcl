@@ -327,8 +327,8 @@ proc counter::vectors_text {probes} {
 # V(I1) - V(I2) between them, V(I1) at INT and at the latch enable, V(I2) at
 # the latch enable and late in the evaluation, the peaks of D and DB while E
 # is high, and the time that D or DB rose. A second-layer gate also has a
-# plate line for each plate on its I2, with the plate's level at the latch
-# enable and late in the evaluation. The count line holds S0, S1 and S2
+# plate line for each plate on its I2, with the plate's level at INT, at the
+# latch enable and late in the evaluation. The count line holds S0, S1 and S2
 # before E falls, and the rises of E and E2.
 proc counter::measures_text {index window probes vdd} {
     variable read_before_fall
@@ -359,9 +359,10 @@ echo gate $index $gate \$&tint$tag \$&tle$tag \$&dmin$tag \$&dmax$tag \$&ionint$
  \$&itwole$tag \$&itwolate$tag \$&dpeak$tag \$&dbpeak$tag \$&tdec$tag\n"
         if {$gate in $second_layer} {
             foreach net $plates {
-                append text "meas tran ple${tag}_$net find v(xdut.$net) at=\$&tle$tag
+                append text "meas tran pint${tag}_$net find v(xdut.$net) at=\$&tint$tag
+meas tran ple${tag}_$net find v(xdut.$net) at=\$&tle$tag
 meas tran plate${tag}_$net find v(xdut.$net) at=$late
-echo plate $index $gate $net \$&ple${tag}_$net \$&plate${tag}_$net\n"
+echo plate $index $gate $net \$&pint${tag}_$net \$&ple${tag}_$net \$&plate${tag}_$net\n"
             }
         }
     }
@@ -632,18 +633,18 @@ proc counter::unit_step {rows column} {
 
 # Charge still to arrive
 
-# Plate lines are {index gate net at_latch late}. Returns a list, one
-# element a window, of dicts of gate, then net, then {at_latch late}, for
-# the given gates, each of which must have a line for each of its plates
+# Plate lines are {index gate net at_int at_latch late}. Returns a list, one
+# element a window, of dicts of gate, then net, then {at_int at_latch late},
+# for the given gates, each of which must have a line for each of its plates
 # in every window.
 proc counter::plate_levels {log windows plates} {
-    set lines [measure::lines $log plate 5]
+    set lines [measure::lines $log plate 6]
     set result {}
     set index 1
     foreach window $windows {
         set levels [dict create]
         foreach line $lines {
-            lassign $line number gate net at_latch late
+            lassign $line number gate net
             if {$number ne $index} {
                 continue
             }
@@ -653,8 +654,11 @@ proc counter::plate_levels {log windows plates} {
             if {[dict exists $levels $gate $net]} {
                 error "two plate lines of $gate $net in evaluation $index"
             }
-            dict set levels $gate $net [list [measure::number $at_latch "$net of $gate at the latch enable in evaluation $index"] \
-                [measure::number $late "$net of $gate late in evaluation $index"]]
+            set values {}
+            foreach value [lrange $line 3 end] what {"at INT" "at the latch enable" "late"} {
+                lappend values [measure::number $value "$net of $gate $what in evaluation $index"]
+            }
+            dict set levels $gate $net $values
         }
         dict for {gate nets} $plates {
             foreach net $nets {
@@ -679,8 +683,10 @@ proc counter::plate_levels {log windows plates} {
 # late in the evaluation. The plates are driven by logic that no latch event
 # moves, so their late level is the level I2 was heading for, and the charge
 # over Cu VDD is the shortfall of V(I2) over the unit step. Levels is a dict
-# of net and {at_latch late}, capacitances one of net and fF.
-proc counter::settle_units {levels capacitances unit vdd} {
+# of net and {at_int at_latch late}, capacitances one of net and fF. With
+# from "int", the swing is taken from INT instead, which gives the charge that
+# arrives while the gate integrates.
+proc counter::settle_units {levels capacitances unit vdd {from latch}} {
     set unit [measure::number $unit "unit"]
     set vdd [measure::number $vdd "supply"]
     if {$unit <= 0 || $vdd <= 0} {
@@ -691,8 +697,12 @@ proc counter::settle_units {levels capacitances unit vdd} {
         if {![dict exists $capacitances $net]} {
             error "no capacitance of plate $net"
         }
-        lassign $pair at_latch late
-        set charge [expr {$charge + [dict get $capacitances $net] * ($late - $at_latch)}]
+        if {[llength $pair] != 3} {
+            error "levels '$pair' of plate $net are not at INT, at the latch enable and late"
+        }
+        lassign $pair at_int at_latch late
+        set start [expr {$from eq "int" ? $at_int : $at_latch}]
+        set charge [expr {$charge + [dict get $capacitances $net] * ($late - $start)}]
     }
     return [expr {$charge / ($unit * $vdd)}]
 }
@@ -700,12 +710,12 @@ proc counter::settle_units {levels capacitances unit vdd} {
 # Returns {units gate count}: the largest charge still to arrive over the
 # given gates and every count, by magnitude with its sign. Levels is the
 # list that plate_levels returns, capacitances a dict of gate, net and fF.
-proc counter::settle {levels gates capacitances unit vdd} {
+proc counter::settle {levels gates capacitances unit vdd {from latch}} {
     set worst ""
     set count 0
     foreach evaluation $levels {
         foreach gate $gates {
-            set units [settle_units [dict get $evaluation $gate] [dict get $capacitances $gate] $unit $vdd]
+            set units [settle_units [dict get $evaluation $gate] [dict get $capacitances $gate] $unit $vdd $from]
             if {$worst eq "" || abs($units) > abs([lindex $worst 0])} {
                 set worst [list $units $gate $count]
             }

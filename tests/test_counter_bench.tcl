@@ -226,19 +226,23 @@ expect_error "one count has no unit step" [list counter::unit_step [lrange $curv
 puts "test_counter_bench: settling"
 set capacitances {s1 {one_s1 51.8 w4 138.13} s0 {one_s0 17.27 w2 69.06 w4 69.06 w6 69.06}}
 check "W2 of 69.06 fF 0.3 V short of its level is 0.5 unit" \
-    [near [attempt {counter::settle_units {w2 {0.9 1.2} one_s0 {1.2 1.2}} {one_s0 17.27 w2 69.06} 34.53 1.2}] 0.5 1e-9]
+    [near [attempt {counter::settle_units {w2 {0.5 0.9 1.2} one_s0 {1.2 1.2 1.2}} {one_s0 17.27 w2 69.06} 34.53 1.2}] 0.5 1e-9]
+check "W2 of 69.06 fF 0.7 V short of its level at INT is 1.1667 unit from INT" \
+    [near [attempt {counter::settle_units {w2 {0.5 0.9 1.2} one_s0 {1.2 1.2 1.2}} {one_s0 17.27 w2 69.06} 34.53 1.2 int}] \
+    [expr {69.06 * 0.7 / (34.53 * 1.2)}] 1e-9]
 set swing [expr {0.0501 * 34.53 * 1.2 / 138.13}]
 check "W4 of S1 short by 0.0501 unit reads 0.0501, just past the specification's 0.05" \
-    [near [attempt [list counter::settle_units [list one_s1 {1.2 1.2} w4 [list [expr {1.2 - $swing}] 1.2]] \
+    [near [attempt [list counter::settle_units [list one_s1 {1.2 1.2 1.2} w4 [list 0 [expr {1.2 - $swing}] 1.2]] \
         [dict get $capacitances s1] 34.53 1.2]] 0.0501 1e-9]
 check "a plate above its late level gives a negative charge" \
-    [expr {[attempt {counter::settle_units {w2 {0.01 0}} {w2 69.06} 34.53 1.2}] < 0}]
-expect_error "a plate without a capacitance fails" {counter::settle_units {w8 {1.1 1.2}} {w2 69.06} 34.53 1.2} "no capacitance of plate w8"
-expect_error "a unit of zero fails" {counter::settle_units {w2 {1.1 1.2}} {w2 69.06} 0 1.2} "not positive"
+    [expr {[attempt {counter::settle_units {w2 {0.01 0.01 0}} {w2 69.06} 34.53 1.2}] < 0}]
+expect_error "a plate without a capacitance fails" {counter::settle_units {w8 {1.0 1.1 1.2}} {w2 69.06} 34.53 1.2} "no capacitance of plate w8"
+expect_error "a unit of zero fails" {counter::settle_units {w2 {1.0 1.1 1.2}} {w2 69.06} 0 1.2} "not positive"
+expect_error "a plate with two levels fails" {counter::settle_units {w2 {1.1 1.2}} {w2 69.06} 34.53 1.2} "not at INT"
 proc levels {args} {
     set result {}
     for {set count 0} {$count <= 7} {incr count} {
-        set evaluation [dict create s1 {one_s1 {1.2 1.2} w4 {0 0}} s0 {one_s0 {1.2 1.2} w2 {0 0} w4 {0 0} w6 {0 0}}]
+        set evaluation [dict create s1 {one_s1 {1.2 1.2 1.2} w4 {0 0 0}} s0 {one_s0 {1.2 1.2 1.2} w2 {0 0 0} w4 {0 0 0} w6 {0 0 0}}]
         foreach {at gate net pair} $args {
             if {$at == $count} {
                 dict set evaluation $gate $net $pair
@@ -251,8 +255,8 @@ proc levels {args} {
 set small [expr {1.2 - 0.0460 * 34.53 * 1.2 / 69.06}]
 set smaller [expr {1.2 - 0.0450 * 34.53 * 1.2 / 69.06}]
 foreach {order arguments where} [list \
-    "S0 at count 4 larger" [list 4 s0 w4 [list $small 1.2] 6 s1 w4 [list 0.0 [expr {-0.0450 * 34.53 * 1.2 / 138.13}]]] {s0 4} \
-    "S1 at count 6 larger" [list 4 s0 w4 [list $smaller 1.2] 6 s1 w4 [list 0.0 [expr {-0.0460 * 34.53 * 1.2 / 138.13}]]] {s1 6} \
+    "S0 at count 4 larger" [list 4 s0 w4 [list 0 $small 1.2] 6 s1 w4 [list 0 0.0 [expr {-0.0450 * 34.53 * 1.2 / 138.13}]]] {s0 4} \
+    "S1 at count 6 larger" [list 4 s0 w4 [list 0 $smaller 1.2] 6 s1 w4 [list 0 0.0 [expr {-0.0460 * 34.53 * 1.2 / 138.13}]]] {s1 6} \
 ] {
     set found [attempt [list counter::settle [levels {*}$arguments] {s1 s0} $capacitances 34.53 1.2]]
     check "charge of 0.046 and -0.045 unit or 0.045 and -0.046 unit to arrive, $order, is 0.046 unit at $where" \
@@ -267,21 +271,24 @@ set plate_log ""
 foreach index {1 2} {
     dict for {gate nets} $plates {
         foreach net $nets {
-            append plate_log "plate $index $gate $net 1.19 1.2\n"
+            append plate_log "plate $index $gate $net 1.0 1.19 1.2\n"
         }
     }
 }
 set two [counter::windows 2]
 set found [attempt [list counter::plate_levels $plate_log $two $plates]]
 check "twelve plate lines give two evaluations of six plates" \
-    [expr {[llength $found] == 2 && [dict get [lindex $found 1] s0 w6] eq {1.19 1.2}}] "(returned '$found')"
-expect_error "a plate line missing fails" [list counter::plate_levels [string map {"plate 2 s0 w6 1.19 1.2\n" ""} $plate_log] $two $plates] \
+    [expr {[llength $found] == 2 && [dict get [lindex $found 1] s0 w6] eq {1.0 1.19 1.2}}] "(returned '$found')"
+expect_error "a plate line missing fails" [list counter::plate_levels [string map {"plate 2 s0 w6 1.0 1.19 1.2\n" ""} $plate_log] $two $plates] \
     "no plate line of s0 w6 in evaluation 2"
-expect_error "a plate line twice fails" [list counter::plate_levels "$plate_log\nplate 1 s1 w4 1.19 1.2" $two $plates] "two plate lines"
-expect_error "a plate line of W8 fails" [list counter::plate_levels "$plate_log\nplate 1 s1 w8 1.19 1.2" $two $plates] "no plate of"
+expect_error "a plate line twice fails" [list counter::plate_levels "$plate_log\nplate 1 s1 w4 1.0 1.19 1.2" $two $plates] "two plate lines"
+expect_error "a plate line of W8 fails" [list counter::plate_levels "$plate_log\nplate 1 s1 w8 1.0 1.19 1.2" $two $plates] "no plate of"
 expect_error "a plate line short of its late level fails" \
-    [list counter::plate_levels [string map {"plate 1 s1 w4 1.19 1.2" "plate 1 s1 w4 1.19"} $plate_log] $two $plates] "garbled 'plate' line"
-expect_error "a plate line of a third evaluation fails" [list counter::plate_levels "$plate_log\nplate 3 s1 w4 1.19 1.2" $two $plates] \
+    [list counter::plate_levels [string map {"plate 1 s1 w4 1.0 1.19 1.2" "plate 1 s1 w4 1.0 1.19"} $plate_log] $two $plates] "garbled 'plate' line"
+expect_error "a plate line with a late level 'nan' fails" \
+    [list counter::plate_levels [string map {"plate 1 s0 w2 1.0 1.19 1.2" "plate 1 s0 w2 1.0 1.19 nan"} $plate_log] $two $plates] \
+    "w2 of s0 late in evaluation 1 is not a number"
+expect_error "a plate line of a third evaluation fails" [list counter::plate_levels "$plate_log\nplate 3 s1 w4 1.0 1.19 1.2" $two $plates] \
     "13 plate lines, not 12"
 
 # Margin of E2
