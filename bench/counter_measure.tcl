@@ -540,15 +540,17 @@ proc counter::errors {evaluations vdd} {
 
 # Losing output
 
-# Returns {percent gate count}: the highest peak of the output that should
-# stay low (DB where the gate fires, D where it does not) over every gate and
-# count, in percent of the supply
+# Returns {percent gate count}: the highest peak of the losing output over
+# every gate and count, in percent of the supply. The losing output is the one
+# of D and DB with the lower peak, whichever way the gate decided, since a
+# completion that reads both high fires early either way; a wrong decision
+# counts among the errors.
 proc counter::losing {evaluations vdd} {
     set worst ""
     set count 0
     foreach evaluation $evaluations {
         dict for {gate record} [dict get $evaluation gates] {
-            set peak [dict get $record [expr {[fires $gate $count] ? "dbpeak" : "dpeak"}]]
+            set peak [expr {min([dict get $record dpeak], [dict get $record dbpeak])}]
             set percent [expr {100.0 * $peak / $vdd}]
             if {$worst eq "" || $percent > [lindex $worst 0]} {
                 set worst [list $percent $gate $count]

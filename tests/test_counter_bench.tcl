@@ -183,6 +183,9 @@ foreach {order changes where} {
         [expr {[near [lindex $found 0] [expr {100 * 0.121 / 1.2}] 1e-9] && [lrange $found 1 2] eq $where}] \
         "(returned '$found')"
 }
+set found [attempt [list counter::losing [evaluations 5 {g4 dpeak} 0.02 5 {g4 dbpeak} 1.2] $vdd]]
+check "a wrong decision of g4 reads its lower output, D at 0.02 V, as losing" \
+    [expr {[near [lindex $found 0] [expr {100 * 0.02 / 1.2}] 1e-9] && [lrange $found 1 2] eq {g4 5}}] "(returned '$found')"
 set found [attempt [list counter::losing [evaluations 5 {g4 dpeak} 0.5] $vdd]]
 check "the winning output's peak of g4 is not read as losing" [expr {[near [lindex $found 0] [expr {100 * 0.01 / 1.2}] 1e-9]}] \
     "(returned '$found')"
@@ -486,6 +489,9 @@ if {[llength $evaluations] == 8} {
         [expr {[near [expr {[dict get $margins min] * 1e3}] -73.445 0.0006] && [dict get $margins where] eq {s0 5}}] \
         "(returned '$margins')"
     check "the committed log has 3 output errors" [expr {[counter::errors $evaluations $vdd] == 3}]
+    check "the committed log's losing output peaks at 0.479% of the supply, at g2, count 2" \
+        [expr {[llength [set found [counter::losing $evaluations $vdd]]] == 3 && [near [lindex $found 0] 0.4788 0.0001] && [lrange $found 1 2] eq {g2 2}}] \
+        "(returned '[counter::losing $evaluations $vdd]')"
     check "the committed log reads 1.8008 ns of latency" \
         [near [expr {[lindex [counter::latency $evaluations {g4 s1 s0}] 0] * 1e9}] 1.8008 0.00006]
 }
