@@ -499,17 +499,18 @@ proc network::share {name inputs} {
 namespace eval network {
     # Gate width in um that a comparator's P pin loads. crtl_core_slice reads
     # P only at the NAND2 that starts its local window (design review row V1),
-    # taken here as 0.50 um of NMOS and 1.00 um of PMOS.
-    variable slice_p_gate 1.5
+    # MPBN2 and MPBP2 of 4.00 um each.
+    variable slice_p_gate 8.0
 
     # Each I2 carries replicas of I1's non-MIM loads (sumweigh architecture,
     # section Signalling): a reset switch and a pair replica for every other
     # core on I1. A 32/0.25 PMOS with source, drain and bulk at VDD measured
-    # 97 fF at 0.25 V, while a core's pair loads I1 with about 47 fF because
-    # its source follows, so each other core takes 16 um in 8 fingers.
+    # 97 fF at 0.25 V, while a core's pair loads I1 with about 42 fF because
+    # its source follows (a schematic run of the nominal cnt73_s at the
+    # typical corner), so each other core takes 14 um in 7 fingers.
     variable replica_switch {nmos 1.00 0.13 1}
-    variable replica_pair_width 16.0
-    variable replica_pair_fingers 8
+    variable replica_pair_width 14.0
+    variable replica_pair_fingers 7
     variable replica_pair_length 0.25
 }
 
@@ -680,6 +681,8 @@ proc network::output_latch {bit d db} {
 # Nothing is written, so a refusal leaves every file as it was.
 proc network::counter_cell {name inputs {calibration {}}} {
     variable plate_wiring_ff
+    variable pmos_per_ff
+    variable nmos_per_ff
     variable slice_p_gate
     variable replica_switch
     variable replica_pair_width
@@ -741,22 +744,24 @@ proc network::counter_cell {name inputs {calibration {}}} {
             incr halves $count
         }
         set plate_ff [drawn_ff $records]
-        set balance_halves [expr {2 * $largest - $halves}]
+        set balance_halves [expr {int(round(2 * $largest)) - $halves}]
         set balance_ff [expr {$i1_ff - $plate_ff}]
         set words [join [lmap plate $plates {format "%s %.1f fF" [dict get $plate net] [dict get $plate capacitance_ff]}] {, }]
         if {$balance_halves == 0 && abs($balance_ff) > 0.5 * $smallest} {
             refuse calibration [format "gate %s: plates %s hold %.1f fF, but its I2 has no balance to redraw towards I1's %.1f fF" \
                 $gate_name $words $plate_ff $i1_ff]
         }
-        if {$balance_halves > 0} {
-            set balance [plate_mims CB_$gate_name $i2 VSS $balance_halves \
-                [expr {[llength $calibration] > 0 ? $balance_ff : ""}] $unit_side $half_side]
-            set narrowest [tcl::mathfunc::min {*}[lmap record $balance {dict get $record side}]]
-            if {$balance_ff <= 0 || $narrowest < $mim_contact_min + 2 * $mim_ring} {
-                refuse calibration [format "gate %s: plates %s hold %.1f fF, more than I1's %.1f fF less the smallest MIMs of its balance" \
-                    $gate_name $words $plate_ff $i1_ff]
+        if {$balance_halves > 0 && [llength $calibration] == 0} {
+            lappend records {*}[plate_mims CB_$gate_name $i2 VSS $balance_halves "" $unit_side $half_side]
+        } elseif {$balance_halves > 0} {
+
+            # Refuse a balance whose smallest MIM the kit can't draw
+            set least [expr {$smallest * $balance_halves / ($balance_halves % 2 ? 1.0 : 2.0)}]
+            if {$balance_ff < $least} {
+                refuse calibration [format "gate %s: plates %s hold %.1f fF, more than I1's %.1f fF less the\
+                    %.1f fF of the smallest balance that can be drawn" $gate_name $words $plate_ff $i1_ff $least]
             }
-            lappend records {*}$balance
+            lappend records {*}[plate_mims CB_$gate_name $i2 VSS $balance_halves $balance_ff $unit_side $half_side]
         }
         lappend capacitors {*}$records
         lappend gates [dict create name $gate_name layer [dict get $gate layer] \
@@ -767,7 +772,6 @@ proc network::counter_cell {name inputs {calibration {}}} {
             balance_halves $balance_halves balance_ff [format %.2f [expr {[drawn_ff $records] - $plate_ff}]] \
             mim_ff [format %.2f [drawn_ff $records]]]
     }
-
 
     # Input latches and plate drivers, one group for each input
     set cores [llength $gates]
@@ -803,19 +807,38 @@ proc network::counter_cell {name inputs {calibration {}}} {
         lappend i2_records {*}$group
     }
 
-    # Second-layer plate drivers and output latches
+    # Second-layer plate drivers, each a taper of two inverters. A minimum
+    # first stage left W4 at 90% only after E2 had started the second layer
+    # (design review table, section Counters).
     set output_records {}
     foreach source $sources {
         set k [string range $source 1 end]
-        lappend output_records {*}[inverter MWB$k D_$source WB$k 0.50 1.00]
         set load [dict get $plate_load W$k]
-        lappend output_records {*}[inverter MW$k WB$k W$k [width [expr {$::network::nmos_per_ff * $load}]] \
-            [width [expr {$::network::pmos_per_ff * $load}]]]
+        set last [inverter MW$k WB$k W$k [width [expr {$nmos_per_ff * $load}]] \
+            [width [expr {$pmos_per_ff * $load}]]]
+        lappend output_records {*}[inverter MWB$k D_$source WB$k [fan_out [gate_width $last WB$k]]] {*}$last
     }
+
+    # Output latches. The top bit comes from the first layer, so its latch
+    # takes D and DB only once the second layer's top gate has decided, and a
+    # pulse of E too short for the second layer leaves the whole word as it
+    # was.
+    set aligned [lindex [lmap gate $gates {expr {[dict get $gate output] eq "S[expr {$bits - 2}]" ? $gate : [continue]}}] 0]
     foreach gate $gates {
-        if {[regexp {^S([0-9]+)$} [dict get $gate output] -> bit]} {
-            lappend output_records {*}[output_latch $bit [dict get $gate d] [dict get $gate db]]
+        if {![regexp {^S([0-9]+)$} [dict get $gate output] -> bit]} {
+            continue
         }
+        if {[dict get $gate layer] == 2} {
+            lappend output_records {*}[output_latch $bit [dict get $gate d] [dict get $gate db]]
+            continue
+        }
+        set k [string range [dict get $gate name] 1 end]
+        lappend output_records \
+            {*}[nor DECIDED$bit [list [dict get $aligned d] [dict get $aligned db]] WAIT$bit 0.50 1.00] \
+            {*}[inverter MDBN$k [dict get $gate db] DBN$k 0.50 1.00] \
+            {*}[nor SET$bit [list WB$k WAIT$bit] SET$bit 0.50 1.00] \
+            {*}[nor CLEAR$bit [list DBN$k WAIT$bit] CLEAR$bit 0.50 1.00] \
+            {*}[output_latch $bit SET$bit CLEAR$bit]
     }
 
     # Enable complement and plate enable chain, each stage sized for a
@@ -823,14 +846,24 @@ proc network::counter_cell {name inputs {calibration {}}} {
     set control [inverter MEB E EB 1.00 2.00]
     set reset_a [nor RA {E P E2} RA 0.50 1.50]
     set plate_enable [inverter MPB P PB [fan_out [gate_width [concat $input_records $i2_records] PB]]]
-    set load [expr {$cores * $slice_p_gate + [gate_width $plate_enable P] + [gate_width $reset_a P]}]
+    set load [expr {[gate_width $plate_enable P] + [gate_width $reset_a P]}]
     set plate [inverter MP PD2 P [fan_out $load]]
     set second [inverter MPD2 PD1 PD2 [fan_out [gate_width $plate PD2]]]
     set first [inverter MPD1 EB PD1 [fan_out [gate_width $second PD1]]]
     lappend control {*}$first {*}$second {*}$plate {*}$plate_enable
 
+    # Window start of the comparators, from a replica of the plates: ONE of
+    # the middle first-layer gate, whose driver is sized per fF like every
+    # plate's, through two inverters. With P itself the first layer began to
+    # integrate while its plates stood at 37 to 57% (design review table,
+    # section Counters).
+    set replica ONE_[dict get [lindex $gates [expr {([llength $sources] - 1) / 2}]] name]
+    set plated [inverter MPLATED PLATEDB PLATED [fan_out [expr {$cores * $slice_p_gate}]]]
+    lappend control {*}[inverter MPLATEDB $replica PLATEDB [fan_out [gate_width $plated PLATEDB]]] {*}$plated
+
     # Reset of the slice, held low until E, P and E2 are low and every
-    # second-layer plate is back at VSS
+    # second-layer plate is back at VSS. R drives MR1 and MR2 of every core
+    # and the replica switches.
     set reset_load [expr {2 * $cores * [lindex $replica_switch 1]}]
     set reset_load [expr {$reset_load + [gate_width $i2_records R]}]
     lappend control {*}$reset_a \
@@ -838,13 +871,15 @@ proc network::counter_cell {name inputs {calibration {}}} {
         {*}[nand RN {RA RW} RN 1.00 1.00] \
         {*}[inverter MR RN R [fan_out $reset_load]]
 
-    # Completion: each first-layer gate with exactly one of D and DB high
+    # Completion: each first-layer gate with exactly one of D and DB high,
+    # read from D's plate driver W, so that E2 waits for the second layer's
+    # plates
     set complete {}
     foreach source $sources {
         set k [string range $source 1 end]
         lappend control \
-            {*}[nor NO$k [list D_$source DB_$source] NO$k 0.50 1.00] \
-            {*}[nand NA$k [list D_$source DB_$source] NA$k 0.50 1.00] \
+            {*}[nor NO$k [list W$k DB_$source] NO$k 0.50 1.00] \
+            {*}[nand NA$k [list W$k DB_$source] NA$k 0.50 1.00] \
             {*}[inverter MAN$k NA$k AN$k 0.50 1.00] \
             {*}[nor C$k [list NO$k AN$k] C$k 0.50 1.00]
         lappend complete C$k
@@ -863,7 +898,7 @@ proc network::counter_cell {name inputs {calibration {}}} {
     set instances [list [list xshare cap_share$inputs [list {*}$share_pins SUM I1 VDD VDD VSS VSS]]]
     foreach gate $gates {
         lappend instances [list [dict get $gate instance] crtl_core_slice [list I1 I1 I2 [dict get $gate i2] \
-            E [dict get $gate enable] R R P P D [dict get $gate d] DB [dict get $gate db] VDD VDD VSS VSS]]
+            E [dict get $gate enable] R R P PLATED D [dict get $gate d] DB [dict get $gate db] VDD VDD VSS VSS]]
     }
     lappend instances [list xenable enbuf_x2 {A DONE E E2 EB EB2 VDD VDD VSS VSS}]
 
