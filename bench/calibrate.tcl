@@ -1,10 +1,12 @@
 # Counter threshold calibration
 
-# tclsh bench/calibrate.tcl NETLIST CALIBRATION_FILE runs the nominal cnt73_s
-# of NETLIST through every count s = 0..7 once, at the typical corner of the
-# specification's limits, and writes the calibration that gen/sumweigh
-# counter -calibration reads (design review case R3). NETLIST must hold
-# cnt73_s and its subcircuits. The run works in build/calibrate/cnt73_s.
+# tclsh bench/calibrate.tcl NETLIST CALIBRATION_FILE [-jobs N] runs the
+# nominal cnt73_s of NETLIST through every count s = 0..7 once, at the
+# typical corner of the specification's limits, and writes the calibration
+# that gen/sumweigh counter -calibration reads (design review case R3).
+# NETLIST must hold cnt73_s and its subcircuits. Each count is its own
+# ngspice run in its own folder under build/calibrate/cnt73_s, N at a time
+# (the machine's core count by default).
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -20,10 +22,14 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 2} {
-    fail "usage: tclsh bench/calibrate.tcl NETLIST CALIBRATION_FILE"
+if {[catch {counter::jobs_option $argv} parsed]} {
+    fail $parsed
 }
-lassign $argv netlist output
+lassign $parsed jobs arguments
+if {[llength $arguments] != 2} {
+    fail "usage: tclsh bench/calibrate.tcl NETLIST CALIBRATION_FILE \[-jobs N\]"
+}
+lassign $arguments netlist output
 set netlist [file normalize $netlist]
 set cell cnt73_s
 set inputs 7
@@ -63,37 +69,33 @@ if {[catch {
     fail "$netlist: $problem"
 }
 
-# Deck and run
+# Decks and runs
 
 set folder [file join $root build calibrate $cell]
 file delete -force $folder
 file mkdir $folder
 char::write_file [file join $folder header.spice] [char::header $corner]
-char::write_file [file join $folder .spiceinit] [char::spiceinit]
-set counts {}
+set window [lindex [counter::windows 1] 0]
+set paths {}
 for {set count 0} {$count <= $inputs} {incr count} {
-    lappend counts $count
+    set path [file join $folder s$count calibrate.spice]
+    char::write_file [file join $folder s$count .spiceinit] [char::spiceinit]
+    char::write_file $path [counter::deck "$cell calibration, count $count" [file join $folder header.spice] $netlist \
+        $vdd [counter::stimulus [list $count] [list $window] $inputs $vdd] $ports $cell [list $window] $probes]
+    lappend paths $path
 }
-set windows [counter::windows [llength $counts]]
-set path [file join $folder calibrate.spice]
-char::write_file $path [counter::deck "$cell calibration, every count in turn" [file join $folder header.spice] \
-    $netlist $vdd [counter::stimulus $counts $windows $inputs $vdd] $ports $cell $windows $probes]
-puts "calibrate: running [llength $counts] evaluations in $path"
+puts "calibrate: running [llength $paths] evaluations, $jobs at a time, in s0 to s$inputs under $folder"
 set started [clock seconds]
-set previous [pwd]
-cd $folder
-if {[catch {counter::run $path} log]} {
-    fail $log
+if {[catch {counter::run_all $paths $jobs} problem]} {
+    fail $problem
 }
-cd $previous
 puts "calibrate: ngspice took [expr {[clock seconds] - $started}] s"
 
 # Calibration
 
 # Each gate's plates are scaled from V(I1) and V(I2) at its own latch enable
 if {[catch {
-    counter::check_log $log
-    set evaluations [counter::evaluations $log $windows $counter::gates]
+    set evaluations [dict get [counter::read_runs $paths $window $counter::gates] evaluations]
     set i1 [dict create]
     set i2 [dict create]
     foreach evaluation $evaluations {
@@ -114,7 +116,7 @@ if {[catch {
     set curve [counter::curve $evaluations $counter::first_layer $counter::second_layer]
     set margins [counter::margins $evaluations]
 } problem]} {
-    fail "[file rootname $path].log: $problem"
+    fail $problem
 }
 
 # Calibration file

@@ -3,10 +3,12 @@
 # Run by signoff as the commands of benches margin_73s and settle_73s, once
 # for each corner, from the project root: tclsh bench/counter.tcl cnt73_s
 # margin (or settle), with the calibration file that the counter was drawn
-# with as a third argument where there is one. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its
-# deck, works in $SIGNOFF_DIR and prints figures as "name = number". One
-# ngspice run applies every count s = 0..7 in turn, one evaluation each, with
-# the input vector of counter::vector.
+# with as a third argument where there is one, and -jobs N for the number of
+# ngspice runs at a time (the machine's core count by default). It includes
+# $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, works in $SIGNOFF_DIR
+# and prints figures as "name = number". Each evaluation, one count s = 0..7
+# with the input vector of counter::vector, is its own ngspice run in its own
+# folder.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
@@ -22,7 +24,10 @@ proc fail {message} {
 
 # Counter
 
-if {[catch {counter::setup counter $argv {margin settle}} setup]} {
+if {[catch {
+    lassign [counter::jobs_option $argv] jobs arguments
+    counter::setup counter $arguments {margin settle}
+} setup]} {
     fail $setup
 }
 dict with setup {}
@@ -50,23 +55,20 @@ puts "counter bench: latch enables probed as [join [lmap gate $counter::gates {d
 
 # The margin bench runs every count once. The settle bench runs every count
 # with the deciding first-layer gate 10 mV towards its slower decision, then
-# again with it four offset sigmas away, for the timing of E2.
+# again with it four offset sigmas away, for the timing of E2. Each
+# evaluation is one window of E in its own run and folder.
 set shifts [list 10e-3]
 if {$mode eq "settle"} {
     lappend shifts [expr {4 * $counter::offset_sigma}]
 }
 set plan {}
-foreach shift $shifts {
+foreach shift $shifts suffix {"" _4sigma} {
     for {set count 0} {$count < $counts} {incr count} {
-        lappend plan [list $count $shift]
+        lappend plan [list $count $shift s$count$suffix]
     }
 }
-set windows [counter::windows [llength $plan]]
+set window [lindex [counter::windows 1] 0]
 puts "counter bench: count s sets s inputs high from A(3s mod $inputs) upwards, wrapping past A[expr {$inputs - 1}]"
-
-# Stimulus
-
-set sources [counter::stimulus [lmap step $plan {lindex $step 0}] $windows $inputs $vdd]
 
 # Offsets of the deciding gate
 
@@ -85,47 +87,65 @@ if {$mode eq "settle"} {
     set offset_c [counter::offset_capacitance [lindex $shifts 0] $total $vdd]
     puts [format "counter bench: offset capacitor %.3f fF on I2 of %.1f fF, stepped by up to %.3f V with P" \
         [expr {$offset_c * 1e15}] [expr {$total * 1e15}] [expr {[lindex $shifts end] / [lindex $shifts 0] * $vdd}]]
+}
+proc offsets {count shift} {
+    global probes vdd shifts offset_c window
+    set text ""
     foreach gate $counter::first_layer {
-        set levels {}
-        foreach step $plan {
-            lassign $step count shift
-            lassign [counter::deciding $count] deciding sign
-            lappend levels [expr {$deciding eq $gate ? $sign * $shift / [lindex $shifts 0] * $vdd : 0}]
-        }
+        lassign [counter::deciding $count] deciding sign
+        set level [expr {$deciding eq $gate ? $sign * $shift / [lindex $shifts 0] * $vdd : 0}]
         set i2 [dict get $probes $gate i2]
-        append sources "vamp_$gate amp_$gate 0 [counter::steps $levels $windows]
+        append text "vamp_$gate amp_$gate 0 [counter::steps [list $level] [list $window]]
 boffset_$gate offset_$gate 0 v = v(xdut.$i2) + v(xdut.p) / $vdd * v(amp_$gate)
 coffset_$gate offset_$gate xdut.$i2 [format %.6g $offset_c]\n"
     }
+    return $text
 }
 
-# Deck and run
+# Decks
 
-set path [file join $folder $mode.spice]
-set channel [open $path w]
-puts -nonewline $channel [counter::deck "$cell $mode, every count in turn" $env(SIGNOFF_HEADER) \
-    $env(SIGNOFF_NETLIST) $vdd $sources $ports $cell $windows $probes]
-close $channel
-puts "counter bench: running [llength $plan] evaluations in $path"
+# Each run's folder lies in the run's folder, and its deck reaches the
+# header and the netlist by their whole paths
+set header [file normalize $env(SIGNOFF_HEADER)]
+set netlist [file normalize $env(SIGNOFF_NETLIST)]
+set paths {}
+foreach step $plan {
+    lassign $step count shift name
+    set sources [counter::stimulus [list $count] [list $window] $inputs $vdd]
+    if {$mode eq "settle"} {
+        append sources [offsets $count $shift]
+    }
+    set path [file join [file normalize $folder] $name $mode.spice]
+    file delete -force [file dirname $path]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel [counter::deck "$cell $mode, count $count" $header $netlist $vdd $sources $ports $cell \
+        [list $window] $probes]
+    close $channel
+    lappend paths $path
+}
+
+# Runs
+
+puts "counter bench: running [llength $plan] evaluations, $jobs at a time, in [join [lmap step $plan {lindex $step 2}] {, }]\
+    under $folder"
 set started [clock seconds]
-if {[catch {counter::run $path} log]} {
-    fail $log
+if {[catch {counter::run_all $paths $jobs} problem]} {
+    fail $problem
 }
 puts "counter bench: ngspice took [expr {[clock seconds] - $started}] s"
 
 # Evaluations read
 
-if {[catch {
-    counter::check_log $log
-    set evaluations [counter::evaluations $log $windows $counter::gates]
-    set plates [dict create]
-    foreach gate $counter::second_layer {
-        dict set plates $gate [dict get $probes $gate plates]
-    }
-    set levels [counter::plate_levels $log $windows $plates]
-} problem]} {
-    fail "[file join $folder $mode.log]: $problem"
+set plates [dict create]
+foreach gate $counter::second_layer {
+    dict set plates $gate [dict get $probes $gate plates]
 }
+if {[catch {counter::read_runs $paths $window $counter::gates $plates} runs]} {
+    fail $runs
+}
+set evaluations [dict get $runs evaluations]
+set levels [dict get $runs levels]
 set first [lrange $evaluations 0 [expr {$counts - 1}]]
 
 # Figures common to both benches
@@ -206,11 +226,13 @@ proc print_margin {evaluations margins curve step vdd network nominal} {
 # Settle figures
 
 # The charge still to arrive is read from the plates of each second-layer
-# I2: each plate's capacitance times its swing from the latch enable to 0.1
-# ns before E falls, over Cu VDD. V(I2) itself is no reference after the
-# latch enable, since the gate's own latch moves it there. Its change over
-# the same time, in unit steps, is printed beside the figure, and so is the
-# charge still to arrive at the gate's INT, while the gate integrates.
+# I2: each plate's capacitance times its swing from the gate's INT, or from
+# its latch enable, to 0.1 ns before E falls, over Cu VDD. The figure is the
+# worst from INT to the latch enable, which lies at INT since the plates
+# only rise, and the value at the latch enable is printed beside it. V(I2)
+# itself is no reference after the latch enable, since the gate's own latch
+# moves it there. Its change over the same time, in unit steps, is printed
+# as well.
 proc print_settle {evaluations levels counts step unit vdd network} {
     set capacitances [dict create]
     foreach gate $counter::second_layer {
@@ -225,27 +247,33 @@ proc print_settle {evaluations levels counts step unit vdd network} {
         set line {}
         foreach gate $counter::second_layer {
             set record [dict get $evaluation gates $gate]
-            lappend line [format "%s %.4f from its plates (%.3f from INT), %.4f in V(I2)" $gate \
-                [counter::settle_units [dict get $plates $gate] [dict get $capacitances $gate] $unit $vdd] \
+            lappend line [format "%s %.4f at INT, %.4f at the latch enable, %.4f in V(I2) after it" $gate \
                 [counter::settle_units [dict get $plates $gate] [dict get $capacitances $gate] $unit $vdd int] \
+                [counter::settle_units [dict get $plates $gate] [dict get $capacitances $gate] $unit $vdd latch] \
                 [counter::i2_units [dict get $record i2late] [dict get $record i2le] $step]]
         }
         lassign [counter::deciding $count] deciding sign
         puts "counter bench: s $count, $deciding offset [expr {$sign > 0 ? "up" : "down"}] 10 mV, units still to\
-            arrive at the latch enable: [join $line {, }]"
+            arrive: [join $line {, }]"
         incr count
     }
-    lassign [counter::settle $tenmv $counter::second_layer $capacitances $unit $vdd] units gate at
-    lassign [counter::settle $sigmas $counter::second_layer $capacitances $unit $vdd] sigma_units sigma_gate sigma_at
-    lassign [counter::settle $tenmv $counter::second_layer $capacitances $unit $vdd int] from_int int_gate int_at
+    set figures {}
+    foreach group [list $tenmv $sigmas] {
+        foreach from {{int latch} latch} {
+            lappend figures [counter::settle $group $counter::second_layer $capacitances $unit $vdd $from]
+        }
+    }
+    lassign $figures window latch sigma_window sigma_latch
     lassign [counter::e2_margin [lrange $evaluations $counts end] $counter::first_layer] e2 e2_at
-    puts "counter bench: most charge still to arrive at $gate, s $at (10 mV), and at $sigma_gate, s $sigma_at (4 sigma)"
+    puts "counter bench: most charge still to arrive from INT at [lindex $window 1], s [lindex $window 2] (10 mV),\
+        and at [lindex $sigma_window 1], s [lindex $sigma_window 2] (4 sigma)"
+    puts "counter bench: most charge still to arrive at the latch enable at [lindex $latch 1], s [lindex $latch 2]\
+        (10 mV), and at [lindex $sigma_latch 1], s [lindex $sigma_latch 2] (4 sigma)"
     puts "counter bench: least time from the first layer's last decision to E2 at s $e2_at (4 sigma)"
-    puts [format "max_units = %.4f" [expr {abs($units)}]]
-    puts [format "sigma_max_units = %.4f" [expr {abs($sigma_units)}]]
+    foreach name {max_units at_latch_units sigma_max_units sigma_at_latch_units} figure $figures {
+        puts [format "%s = %.4f" $name [expr {abs([lindex $figure 0])}]]
+    }
     puts [format "e2_margin_ns = %.4f" [expr {$e2 * 1e9}]]
-    puts "counter bench: most charge still to arrive at INT at $int_gate, s $int_at (10 mV)"
-    puts [format "int_max_units = %.4f" [expr {abs($from_int)}]]
 }
 
 puts "errors = $errors"

@@ -34,6 +34,10 @@ namespace eval counter {
     # Fields of a gate line and of a count line, after the tag
     variable gate_fields {index gate tint tle dmin dmax i1int i1le i2le i2late dpeak dbpeak tdecide}
     variable count_fields {index s0 s1 s2 te te2}
+
+    # Runs ended and not yet read, and each running channel's output
+    variable finished {}
+    variable output
 }
 
 # Bench set-up
@@ -45,7 +49,7 @@ proc counter::setup {bench arguments modes} {
     global env
     if {[llength $arguments] ni {2 3} || ![regexp {^[a-z][a-z0-9_]*$} [lindex $arguments 0]] \
             || [lindex $arguments 1] ni $modes} {
-        error "usage: tclsh bench/$bench.tcl CELL [join $modes |] \[CALIBRATION_FILE\]"
+        error "usage: tclsh bench/$bench.tcl CELL [join $modes |] \[CALIBRATION_FILE\] \[-jobs N\]"
     }
     lassign $arguments cell mode calibration_file
     set network [load_network [file join build net $cell.tcl]]
@@ -72,7 +76,7 @@ proc counter::setup {bench arguments modes} {
 # calibration, so that the margins belong to the netlist under test.
 proc counter::nominal_margins {path network} {
     if {![file readable $path]} {
-        error "$path can't be read"
+        error "calibration file $path can't be read; make writes it when it calibrates the counter"
     }
     set file [network::read_calibration $path]
     if {![dict exists $file margins]} {
@@ -694,6 +698,9 @@ proc counter::settle_units {levels capacitances unit vdd {from latch}} {
     if {$unit <= 0 || $vdd <= 0} {
         error "the unit of $unit fF or the supply of $vdd V is not positive"
     }
+    if {$from ni {int latch}} {
+        error "'$from' is neither int nor latch"
+    }
     set charge 0.0
     dict for {net pair} $levels {
         if {![dict exists $capacitances $net]} {
@@ -712,14 +719,22 @@ proc counter::settle_units {levels capacitances unit vdd {from latch}} {
 # Returns {units gate count}: the largest charge still to arrive over the
 # given gates and every count, by magnitude with its sign. Levels is the
 # list that plate_levels returns, capacitances a dict of gate, net and fF.
+# From lists the times to read it at, int or latch or both: the worst from
+# INT to the latch enable is read at both, since the plates only rise and it
+# then lies at INT.
 proc counter::settle {levels gates capacitances unit vdd {from latch}} {
+    if {[llength $from] == 0 || [llength [lsearch -all -inline -not -regexp $from {^(int|latch)$}]]} {
+        error "'$from' names no time to read the charge at"
+    }
     set worst ""
     set count 0
     foreach evaluation $levels {
         foreach gate $gates {
-            set units [settle_units [dict get $evaluation $gate] [dict get $capacitances $gate] $unit $vdd $from]
-            if {$worst eq "" || abs($units) > abs([lindex $worst 0])} {
-                set worst [list $units $gate $count]
+            foreach start $from {
+                set units [settle_units [dict get $evaluation $gate] [dict get $capacitances $gate] $unit $vdd $start]
+                if {$worst eq "" || abs($units) > abs([lindex $worst 0])} {
+                    set worst [list $units $gate $count]
+                }
             }
         }
         incr count
@@ -957,17 +972,135 @@ $body.endc
 "
 }
 
-# Runs ngspice on a deck in its folder and returns the log. ngspice may exit
-# non-zero or write to stderr after a deck that ran, so such a run is kept
-# only if it echoed count lines, which are then counted and checked.
-proc counter::run {path} {
-    if {[catch {exec ngspice -b $path 2>@1} log]} {
-        if {![regexp -line {^count } $log]} {
-            error "ngspice failed on $path: [string range $log end-400 end]"
+# Runs
+
+# Reads the option -jobs N from a command line. Returns {jobs arguments}, the
+# number of ngspice runs at a time and the arguments without the option. The
+# machine's core count stands where the option is absent.
+proc counter::jobs_option {arguments} {
+    set index [lsearch -exact $arguments -jobs]
+    if {$index < 0} {
+        if {[catch {exec nproc} jobs] || ![string is integer -strict [string trim $jobs]]} {
+            error "nproc gave no core count for -jobs: $jobs"
+        }
+        return [list [string trim $jobs] $arguments]
+    }
+    set jobs [lindex $arguments $index+1]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "-jobs '$jobs' is not a positive number of runs"
+    }
+    return [list $jobs [lreplace $arguments $index $index+1]]
+}
+
+# Runs ngspice on each deck of a list in the deck's own folder, at most jobs
+# at a time, and writes each log beside its deck with the extension .log.
+# ngspice may exit non-zero or write to stderr after a deck that ran, so such
+# a run is kept only if it echoed count lines, which read_runs then counts
+# and checks. After a run fails no other starts, and once the runs under way
+# have ended the error names every failed deck.
+proc counter::run_all {paths jobs} {
+    variable finished
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "'$jobs' is not a positive number of runs"
+    }
+    set finished {}
+    set waiting $paths
+    set active 0
+    set failures {}
+    while {[llength $waiting] || $active} {
+
+        # Start runs up to the limit
+        while {$active < $jobs && [llength $waiting] && ![llength $failures]} {
+            set waiting [lassign $waiting path]
+            if {[catch {start $path} problem]} {
+                lappend failures $problem
+            } else {
+                incr active
+            }
+        }
+        if {!$active} {
+            break
+        }
+
+        # Wait for one to end
+        vwait [namespace current]::finished
+        foreach record $finished {
+            lassign $record path status log
+            incr active -1
+            if {$status && ![regexp -line {^count } $log]} {
+                lappend failures "ngspice failed on $path: [string range $log end-400 end]"
+                continue
+            }
+            set channel [open [file rootname $path].log w]
+            puts $channel $log
+            close $channel
+        }
+        set finished {}
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+}
+
+# Starts ngspice on one deck in the deck's folder
+proc counter::start {path} {
+    variable output
+    set previous [pwd]
+    cd [file dirname $path]
+    set failed [catch {open |[list ngspice -b [file tail $path] 2>@1] r} channel]
+    cd $previous
+    if {$failed} {
+        error "ngspice failed on $path: $channel"
+    }
+    fconfigure $channel -blocking 0
+    set output($channel) ""
+    fileevent $channel readable [list [namespace current]::collect $channel $path]
+}
+
+# Collects a run's output, and its exit status once it ends
+proc counter::collect {channel path} {
+    variable output
+    variable finished
+    append output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    set log $output($channel)
+    unset output($channel)
+    if {$status && ![regexp {child process exited abnormally} $message]} {
+        append log \n$message
+    }
+    lappend finished [list $path $status $log]
+}
+
+# Reads the log of each run from its folder, the deck's path with the
+# extension .log, each run one evaluation in the given window. Returns a dict
+# of evaluations, a list with one element a run as evaluations returns it,
+# and levels, one element a run as plate_levels returns it for the given
+# plates (empty where no plates are given). A missing, failed or garbled log
+# raises an error that names it.
+proc counter::read_runs {paths window gates {plates {}}} {
+    set evaluations {}
+    set levels {}
+    foreach path $paths {
+        set log_path [file rootname $path].log
+        if {[catch {
+            if {![file readable $log_path]} {
+                error "the log can't be read"
+            }
+            set channel [open $log_path]
+            set log [read $channel]
+            close $channel
+            check_log $log
+            lappend evaluations {*}[evaluations $log [list $window] $gates]
+            if {[dict size $plates]} {
+                lappend levels {*}[plate_levels $log [list $window] $plates]
+            }
+        } problem]} {
+            error "$log_path: $problem"
         }
     }
-    set channel [open [file rootname $path].log w]
-    puts $channel $log
-    close $channel
-    return $log
+    return [dict create evaluations $evaluations levels $levels]
 }

@@ -673,12 +673,15 @@ foreach {label arguments settings pattern} [list \
     "no mode" cnt73_s {} "usage" \
     "a mode 'offset'" {cnt73_s offset} {} "usage" \
     "four arguments" {cnt73_s margin a b} {} "usage" \
-    "a calibration file that can't be read" [list cnt73_s margin [file join $run none.tcl]] {} "can't be read" \
+    "a calibration file that can't be read" [list cnt73_s margin [file join $run none.tcl]] {} "calibration file * can't be read" \
     "a counter without a network" {nokit_counter margin} {} "build/net/nokit_counter.tcl can't be read" \
     "SIGNOFF_NETLIST unset" {cnt73_s margin} {SIGNOFF_NETLIST ""} "SIGNOFF_NETLIST is not set" \
     "SIGNOFF_VDD 'high'" {cnt73_s settle} {SIGNOFF_VDD high} "not a positive supply" \
     "a netlist without g6's SE" {cnt73_s margin} [list SIGNOFF_NETLIST [file join $run neither.spice]] "neither" \
-    "no ngspice on the PATH" {cnt73_s margin} [list PATH [file join $run nothing]] "ngspice failed" \
+    "-jobs 0" {cnt73_s margin -jobs 0} {} "not a positive number of runs" \
+    "-jobs without a number" {cnt73_s margin -jobs} {} "not a positive number of runs" \
+    "no nproc on the PATH and no -jobs" {cnt73_s margin} [list PATH [file join $run nothing]] "nproc gave no core count" \
+    "no ngspice on the PATH" {cnt73_s margin -jobs 2} [list PATH [file join $run nothing]] "ngspice failed" \
 ] {
     lassign [bench_run $arguments $settings] status output
     check "the bench with $label exits non-zero" [expr {$status != 0}] "(printed '$output')"
