@@ -1046,8 +1046,10 @@ proc counter::run_all {paths jobs} {
 proc counter::start {path} {
     variable output
     set previous [pwd]
-    cd [file dirname $path]
-    set failed [catch {open |[list ngspice -b [file tail $path] 2>@1] r} channel]
+    set failed [catch {
+        cd [file dirname $path]
+        open |[list ngspice -b [file tail $path] 2>@1] r
+    } channel]
     cd $previous
     if {$failed} {
         error "ngspice failed on $path: $channel"

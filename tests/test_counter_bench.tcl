@@ -265,6 +265,30 @@ foreach {order arguments where} [list \
     check "charge of 0.046 and -0.045 unit or 0.045 and -0.046 unit to arrive, $order, is 0.046 unit at $where" \
         [expr {[near [expr {abs([lindex $found 0])}] 0.046 1e-9] && [lrange $found 1 2] eq $where}] "(returned '$found')"
 }
+
+# The settle figure is the worst from INT to the latch enable
+set past [expr {1.2 - 0.0501 * 34.53 * 1.2 / 138.13}]
+set within [expr {1.2 - 0.0100 * 34.53 * 1.2 / 138.13}]
+set found [attempt [list counter::settle [levels 5 s1 w4 [list $past $within 1.2]] {s1 s0} $capacitances 34.53 1.2 {int latch}]]
+check "W4 of S1 short by 0.0501 unit at INT and 0.01 unit at the latch enable reads 0.0501 from INT, past the 0.05 limit" \
+    [expr {[near [lindex $found 0] 0.0501 1e-9] && [lrange $found 1 2] eq {s1 5} && abs([lindex $found 0]) > 0.05}] \
+    "(returned '$found')"
+set found [attempt [list counter::settle [levels 5 s1 w4 [list $past $within 1.2]] {s1 s0} $capacitances 34.53 1.2 latch]]
+check "the same case reads 0.01 unit at the latch enable, within the limit" [near [lindex $found 0] 0.01 1e-9] "(returned '$found')"
+set above [expr {1.2 + 0.0300 * 34.53 * 1.2 / 138.13}]
+foreach {order pair expected} [list \
+    "INT's 0.0501 above the latch enable's 0.03" [list $past $above 1.2] 0.0501 \
+    "the latch enable's -0.03 above INT's 0.01" [list $within $above 1.2] -0.03 \
+] {
+    set found [attempt [list counter::settle [levels 5 s1 w4 $pair] {s1 s0} $capacitances 34.53 1.2 {int latch}]]
+    check "the worst from INT to the latch enable, $order, is $expected unit" [near [lindex $found 0] $expected 1e-9] \
+        "(returned '$found')"
+}
+expect_error "a charge read at 'late' fails" [list counter::settle [levels] {s1 s0} $capacitances 34.53 1.2 {int late}] \
+    "names no time"
+expect_error "a charge read at no time fails" [list counter::settle [levels] {s1 s0} $capacitances 34.53 1.2 {}] "names no time"
+expect_error "a plate's charge read from 'late' fails" {counter::settle_units {w2 {1.0 1.1 1.2}} {w2 69.06} 34.53 1.2 late} \
+    "neither int nor latch"
 check "V(I2) 1 mV above its level at the latch enable is 1/90 unit" [near [attempt {counter::i2_units 0.401 0.4 0.09}] [expr {0.001 / 0.09}] 1e-12]
 expect_error "a unit step of zero fails" {counter::i2_units 0.405 0.4 0} "not positive"
 
@@ -480,6 +504,101 @@ expect_error "INT of g4 after its latch enable fails" \
 expect_error "a log with an Error line fails" [list counter::check_log "$log\nError: no such vector xdut.xg2.se"] "no such vector"
 expect_error "a log with a failed measure fails" \
     [list counter::check_log " meas tran tseg2_3 when v(xdut.xg2.se)=0.6 rise=1 td=3e-08 failed!\n$log"] "a measure failed"
+
+# Runs
+# Each run is a deck of its own in its own folder. A deck that ngspice can't
+# open fails the whole set, and so does a log that is missing or garbled.
+puts "test_counter_bench: runs"
+set runs [file join $run runs]
+proc log_has {path pattern} {
+    if {![file readable $path]} {
+        return 0
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return [regexp -line $pattern $text]
+}
+set decks {}
+foreach name {s0 s1 s2} {
+    file mkdir [file join $runs $name]
+    set path [file join $runs $name tiny.spice]
+    set channel [open $path w]
+    puts $channel "* $name\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho count $name done\n.endc\n.end"
+    close $channel
+    lappend decks $path
+}
+foreach jobs {1 3} {
+    foreach path $decks {
+        file delete [file rootname $path].log
+    }
+    set status [catch {counter::run_all $decks $jobs} problem]
+    set written [lmap path $decks {log_has [file rootname $path].log "^count [file tail [file dirname $path]] done"}]
+    check "three decks, $jobs at a time, each leave their own log" [expr {!$status && $written eq {1 1 1}}] \
+        "(returned '$problem', logs '$written')"
+}
+file mkdir [file join $runs s8]
+expect_error "a deck that ngspice can't open fails the runs" \
+    [list counter::run_all [list [lindex $decks 0] [file join $runs s8 none.spice] [lindex $decks 1]] 2] \
+    "ngspice failed on */s8/none.spice"
+expect_error "a deck in a folder that does not exist fails the runs" \
+    [list counter::run_all [list [lindex $decks 0] [file join $runs s9 none.spice]] 2] "ngspice failed on */s9/none.spice"
+expect_error "-jobs 0 fails the runs" [list counter::run_all $decks 0] "not a positive number"
+
+# A stand-in ngspice on the PATH notes when each run starts and ends, so
+# that the most runs at once can be counted
+file mkdir [file join $runs bin]
+set stand_in [file join $runs bin ngspice]
+set channel [open $stand_in w]
+puts $channel "#!/bin/sh\necho start >> [file join $runs events]\nsleep 0.3\necho end >> [file join $runs events]\necho 'count 1'"
+close $channel
+file attributes $stand_in -permissions 0755
+set saved_path $env(PATH)
+set env(PATH) "[file join $runs bin]:$saved_path"
+foreach jobs {2 3} {
+    file delete [file join $runs events]
+    set status [catch {counter::run_all [concat $decks $decks] $jobs} problem]
+    set channel [open [file join $runs events]]
+    set running 0
+    set most 0
+    foreach event [split [string trim [read $channel]] \n] {
+        incr running [expr {$event eq "start" ? 1 : -1}]
+        set most [expr {max($most, $running)}]
+    }
+    close $channel
+    check "six runs with -jobs $jobs run $jobs at once at most, and $jobs at some time" [expr {!$status && $most == $jobs}] \
+        "(returned '$problem', at most $most at once)"
+}
+set env(PATH) $saved_path
+
+# Logs of the runs, each one evaluation in the first window, here evaluation
+# 1 of the committed log
+set window [lindex [counter::windows 8] 0]
+set first_lines [lsearch -all -inline -regexp [split [read_case margin_typ_nominal.log] \n] {^(gate|count|plate) 1 }]
+set read_paths {}
+foreach name {s0 s1} {
+    set channel [open [file join $runs $name margin.log] w]
+    puts $channel [join $first_lines \n]
+    close $channel
+    lappend read_paths [file join $runs $name margin.spice]
+}
+set found [attempt [list counter::read_runs $read_paths $window $counter::gates]]
+check "two runs' logs give two evaluations" \
+    [expr {[llength [dict get $found evaluations]] == 2 && [dict get [lindex [dict get $found evaluations] 1] gates g4 tint] \
+    == [dict get [lindex [dict get $found evaluations] 0] gates g4 tint]}] "(returned '[string range $found 0 200]')"
+expect_error "a run whose log is missing fails" \
+    [list counter::read_runs [list {*}$read_paths [file join $runs s2 margin.spice]] $window $counter::gates] \
+    "s2/margin.log: the log can't be read"
+set channel [open [file join $runs s1 margin.log] w]
+puts $channel [join [lsearch -all -inline -not -regexp $first_lines {^gate 1 s0 }] \n]
+close $channel
+expect_error "a run whose log lacks S0's gate line fails" [list counter::read_runs $read_paths $window $counter::gates] \
+    "s1/margin.log: 4 gate lines, not 5"
+set channel [open [file join $runs s1 margin.log] w]
+puts $channel "[join $first_lines \n]\nError: no such vector xdut.xg2.se"
+close $channel
+expect_error "a run whose log holds an Error line fails" [list counter::read_runs $read_paths $window $counter::gates] \
+    "s1/margin.log"
 
 # Figures of the committed log, as the bench printed them
 puts "test_counter_bench: figures of the committed log"
