@@ -62,7 +62,7 @@ if {$mode eq "settle"} {
     lappend shifts [expr {4 * $counter::offset_sigma}]
 }
 set plan {}
-foreach shift $shifts suffix {"" _4sigma} {
+foreach shift $shifts suffix [lrange {"" _4sigma} 0 [llength $shifts]-1] {
     for {set count 0} {$count < $counts} {incr count} {
         lappend plan [list $count $shift s$count$suffix]
     }
