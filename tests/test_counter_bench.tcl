@@ -807,6 +807,17 @@ foreach {label arguments settings pattern} [list \
     check "the bench with $label says so" [string match "*$pattern*" $output] "(printed '$output')"
 }
 
+# The bench with the stand-in ngspice, whose logs hold a count line alone
+foreach {mode evaluations} {margin 8 settle 16} {
+    lassign [bench_run [list cnt73_s $mode -jobs 3] [list PATH "[file join $runs bin]:$env(PATH)"]] status output
+    check "the $mode bench runs $evaluations evaluations, each in its own folder" \
+        [expr {[string match "*running $evaluations evaluations, 3 at a time, in s0, s1, *" $output] \
+        && [file isdirectory [file join $run s7]] && ($mode eq "margin" || [file isdirectory [file join $run s7_4sigma]])}] \
+        "(printed '$output')"
+    check "the $mode bench on logs with a garbled count line exits non-zero and names the first log" \
+        [expr {$status != 0 && [string match "*s0/$mode.log: garbled*" $output]}] "(printed '$output')"
+}
+
 file delete -force $run
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
