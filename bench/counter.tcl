@@ -88,6 +88,8 @@ if {$mode eq "settle"} {
     puts [format "counter bench: offset capacitor %.3f fF on I2 of %.1f fF, stepped by up to %.3f V with P" \
         [expr {$offset_c * 1e15}] [expr {$total * 1e15}] [expr {[lindex $shifts end] / [lindex $shifts 0] * $vdd}]]
 }
+
+# Returns the sources that put one evaluation's offset on its deciding gate
 proc offsets {count shift} {
     global probes vdd shifts offset_c window
     set text ""
