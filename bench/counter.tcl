@@ -2,13 +2,17 @@
 
 # Run by signoff as the commands of benches margin_73s and settle_73s, once
 # for each corner, from the project root: tclsh bench/counter.tcl cnt73_s
-# margin (or settle). It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its
-# deck, works in $SIGNOFF_DIR and prints figures as "name = number". One
-# ngspice run applies every count s = 0..7 in turn, one evaluation each, with
-# the input vector of counter::vector.
+# margin (or settle), with the calibration file that the counter was drawn
+# with as a third argument where there is one, and -jobs N for the number of
+# ngspice runs at a time (the machine's core count by default). It includes
+# $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, works in $SIGNOFF_DIR
+# and prints figures as "name = number". Each evaluation, one count s = 0..7
+# with the input vector of counter::vector, is its own ngspice run in its own
+# folder.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
+source [file join [file dirname $here] gen network.tcl]
 source [file join $here margin_measure.tcl]
 source [file join $here counter_measure.tcl]
 fconfigure stdout -buffering line
@@ -20,7 +24,10 @@ proc fail {message} {
 
 # Counter
 
-if {[catch {counter::setup counter $argv {margin settle}} setup]} {
+if {[catch {
+    lassign [counter::jobs_option $argv] jobs arguments
+    counter::setup counter $arguments {margin settle}
+} setup]} {
     fail $setup
 }
 dict with setup {}
@@ -48,23 +55,20 @@ puts "counter bench: latch enables probed as [join [lmap gate $counter::gates {d
 
 # The margin bench runs every count once. The settle bench runs every count
 # with the deciding first-layer gate 10 mV towards its slower decision, then
-# again with it four offset sigmas away, for the timing of E2.
+# again with it four offset sigmas away, for the timing of E2. Each
+# evaluation is one window of E in its own run and folder.
 set shifts [list 10e-3]
 if {$mode eq "settle"} {
     lappend shifts [expr {4 * $counter::offset_sigma}]
 }
 set plan {}
-foreach shift $shifts {
+foreach shift $shifts suffix [lrange {"" _4sigma} 0 [llength $shifts]-1] {
     for {set count 0} {$count < $counts} {incr count} {
-        lappend plan [list $count $shift]
+        lappend plan [list $count $shift s$count$suffix]
     }
 }
-set windows [counter::windows [llength $plan]]
+set window [lindex [counter::windows 1] 0]
 puts "counter bench: count s sets s inputs high from A(3s mod $inputs) upwards, wrapping past A[expr {$inputs - 1}]"
-
-# Stimulus
-
-set sources [counter::stimulus [lmap step $plan {lindex $step 0}] $windows $inputs $vdd]
 
 # Offsets of the deciding gate
 
@@ -83,42 +87,67 @@ if {$mode eq "settle"} {
     set offset_c [counter::offset_capacitance [lindex $shifts 0] $total $vdd]
     puts [format "counter bench: offset capacitor %.3f fF on I2 of %.1f fF, stepped by up to %.3f V with P" \
         [expr {$offset_c * 1e15}] [expr {$total * 1e15}] [expr {[lindex $shifts end] / [lindex $shifts 0] * $vdd}]]
+}
+
+# Returns the sources that put one evaluation's offset on its deciding gate
+proc offsets {count shift} {
+    global probes vdd shifts offset_c window
+    set text ""
     foreach gate $counter::first_layer {
-        set levels {}
-        foreach step $plan {
-            lassign $step count shift
-            lassign [counter::deciding $count] deciding sign
-            lappend levels [expr {$deciding eq $gate ? $sign * $shift / [lindex $shifts 0] * $vdd : 0}]
-        }
+        lassign [counter::deciding $count] deciding sign
+        set level [expr {$deciding eq $gate ? $sign * $shift / [lindex $shifts 0] * $vdd : 0}]
         set i2 [dict get $probes $gate i2]
-        append sources "vamp_$gate amp_$gate 0 [counter::steps $levels $windows]
+        append text "vamp_$gate amp_$gate 0 [counter::steps [list $level] [list $window]]
 boffset_$gate offset_$gate 0 v = v(xdut.$i2) + v(xdut.p) / $vdd * v(amp_$gate)
 coffset_$gate offset_$gate xdut.$i2 [format %.6g $offset_c]\n"
     }
+    return $text
 }
 
-# Deck and run
+# Decks
 
-set path [file join $folder $mode.spice]
-set channel [open $path w]
-puts -nonewline $channel [counter::deck "$cell $mode, every count in turn" $env(SIGNOFF_HEADER) \
-    $env(SIGNOFF_NETLIST) $vdd $sources $ports $cell $windows $probes]
-close $channel
-puts "counter bench: running [llength $plan] evaluations in $path"
+# Each run's folder lies in the run's folder, and its deck reaches the
+# header and the netlist by their whole paths
+set header [file normalize $env(SIGNOFF_HEADER)]
+set netlist [file normalize $env(SIGNOFF_NETLIST)]
+set paths {}
+foreach step $plan {
+    lassign $step count shift name
+    set sources [counter::stimulus [list $count] [list $window] $inputs $vdd]
+    if {$mode eq "settle"} {
+        append sources [offsets $count $shift]
+    }
+    set path [file join [file normalize $folder] $name $mode.spice]
+    file delete -force [file dirname $path]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel [counter::deck "$cell $mode, count $count" $header $netlist $vdd $sources $ports $cell \
+        [list $window] $probes]
+    close $channel
+    lappend paths $path
+}
+
+# Runs
+
+puts "counter bench: running [llength $plan] evaluations, $jobs at a time, in [join [lmap step $plan {lindex $step 2}] {, }]\
+    under $folder"
 set started [clock seconds]
-if {[catch {counter::run $path} log]} {
-    fail $log
+if {[catch {counter::run_all $paths $jobs} problem]} {
+    fail $problem
 }
 puts "counter bench: ngspice took [expr {[clock seconds] - $started}] s"
 
 # Evaluations read
 
-if {[catch {
-    counter::check_log $log
-    set evaluations [counter::evaluations $log $windows $counter::gates]
-} problem]} {
-    fail "[file join $folder $mode.log]: $problem"
+set plates [dict create]
+foreach gate $counter::second_layer {
+    dict set plates $gate [dict get $probes $gate plates]
 }
+if {[catch {counter::read_runs $paths $window $counter::gates $plates} runs]} {
+    fail $runs
+}
+set evaluations [dict get $runs evaluations]
+set levels [dict get $runs levels]
 set first [lrange $evaluations 0 [expr {$counts - 1}]]
 
 # Figures common to both benches
@@ -140,7 +169,7 @@ puts [format "counter bench: unit step %.3f mV from V(I1) at the second layer's 
 
 # Margin figures
 
-proc print_margin {evaluations margins curve step vdd network} {
+proc print_margin {evaluations margins curve step vdd network nominal} {
     set count 0
     foreach evaluation $evaluations {
         set line {}
@@ -182,15 +211,14 @@ proc print_margin {evaluations margins curve step vdd network} {
 
     # Margin before calibration
 
-    # The network holds the calibration's plates, and its nominal margins
-    # where gen/sumweigh carried them over from the calibration file
-    set calibration [expr {[dict exists $network calibration] ? [dict get $network calibration] : ""}]
-    if {[llength $calibration] == 0} {
-        puts "counter bench: build/net/[dict get $network name].tcl carries no calibration, so this netlist is nominal"
-    } elseif {![dict exists $network nominal_margins]} {
-        puts "counter bench: build/net/[dict get $network name].tcl carries a calibration but not its nominal margins"
+    # The nominal margins come from the calibration file given on the
+    # command line, which must hold the network's calibration
+    if {[llength $nominal] == 0} {
+        set calibrated [expr {[dict exists $network calibration] && [llength [dict get $network calibration]] > 0}]
+        puts "counter bench: no calibration file given, and build/net/[dict get $network name].tcl is\
+            [expr {$calibrated ? "calibrated" : "nominal"}]"
     } else {
-        set before [measure::least [dict values [dict get $network nominal_margins]]]
+        set before [measure::least [dict values $nominal]]
         puts [format "counter bench: margin before calibration %.3f mV, after %.3f mV" $before \
             [expr {[dict get $margins min] * 1e3}]]
         puts [format "nominal_min_mv = %.3f" $before]
@@ -199,37 +227,65 @@ proc print_margin {evaluations margins curve step vdd network} {
 
 # Settle figures
 
-proc print_settle {evaluations counts step first_layer} {
-    set tenmv [lrange $evaluations 0 [expr {$counts - 1}]]
-    set sigmas [lrange $evaluations $counts end]
+# The charge still to arrive is read from the plates of each second-layer
+# I2: each plate's capacitance times its swing from the gate's INT, or from
+# its latch enable, to 0.1 ns before E falls, over Cu VDD. The figure is the
+# worst from INT to the latch enable, which lies at INT since the plates
+# only rise, and the value at the latch enable is printed beside it. V(I2)
+# itself is no reference after the latch enable, since the gate's own latch
+# moves it there. Its change over the same time, in unit steps, is printed
+# as well.
+proc print_settle {evaluations levels counts step unit vdd network} {
+    set capacitances [dict create]
+    foreach gate $counter::second_layer {
+        foreach plate [dict get [counter::gate_record $network $gate] plates] {
+            dict set capacitances $gate [string tolower [dict get $plate net]] [dict get $plate capacitance_ff]
+        }
+    }
+    set tenmv [lrange $levels 0 [expr {$counts - 1}]]
+    set sigmas [lrange $levels $counts end]
     set count 0
-    foreach evaluation $tenmv {
+    foreach evaluation [lrange $evaluations 0 [expr {$counts - 1}]] plates $tenmv {
         set line {}
-        foreach gate {s1 s0} {
+        foreach gate $counter::second_layer {
             set record [dict get $evaluation gates $gate]
-            lappend line [format "%s %.4f" $gate [counter::settle_units [dict get $record i2late] [dict get $record i2le] $step]]
+            lappend line [format "%s %.4f at INT, %.4f at the latch enable, %.4f in V(I2) after it" $gate \
+                [counter::settle_units [dict get $plates $gate] [dict get $capacitances $gate] $unit $vdd int] \
+                [counter::settle_units [dict get $plates $gate] [dict get $capacitances $gate] $unit $vdd latch] \
+                [counter::i2_units [dict get $record i2late] [dict get $record i2le] $step]]
         }
         lassign [counter::deciding $count] deciding sign
         puts "counter bench: s $count, $deciding offset [expr {$sign > 0 ? "up" : "down"}] 10 mV, units still to\
-            arrive at the latch enable: [join $line {, }]"
+            arrive: [join $line {, }]"
         incr count
     }
-    lassign [counter::settle $tenmv {s1 s0} $step] units gate at
-    lassign [counter::settle $sigmas {s1 s0} $step] sigma_units sigma_gate sigma_at
-    lassign [counter::e2_margin $sigmas $first_layer] e2 e2_at
-    puts "counter bench: most charge still to arrive at $gate, s $at (10 mV), and at $sigma_gate, s $sigma_at (4 sigma)"
-    puts "counter bench: least time from the first layer's last decision to E2 at s $e2_at"
-    puts [format "max_units = %.4f" [expr {abs($units)}]]
-    puts [format "sigma_max_units = %.4f" [expr {abs($sigma_units)}]]
+    set figures {}
+    foreach group [list $tenmv $sigmas] {
+        foreach from {{int latch} latch} {
+            lappend figures [counter::settle $group $counter::second_layer $capacitances $unit $vdd $from]
+        }
+    }
+    lassign $figures window latch sigma_window sigma_latch
+    lassign [counter::e2_margin [lrange $evaluations $counts end] $counter::first_layer] e2 e2_at
+    puts "counter bench: most charge still to arrive from INT at [lindex $window 1], s [lindex $window 2] (10 mV),\
+        and at [lindex $sigma_window 1], s [lindex $sigma_window 2] (4 sigma)"
+    puts "counter bench: most charge still to arrive at the latch enable at [lindex $latch 1], s [lindex $latch 2]\
+        (10 mV), and at [lindex $sigma_latch 1], s [lindex $sigma_latch 2] (4 sigma)"
+    puts "counter bench: least time from the first layer's last decision to E2 at s $e2_at (4 sigma)"
+    foreach name {max_units at_latch_units sigma_max_units sigma_at_latch_units} figure $figures {
+        puts [format "%s = %.4f" $name [expr {abs([lindex $figure 0])}]]
+    }
     puts [format "e2_margin_ns = %.4f" [expr {$e2 * 1e9}]]
 }
 
 puts "errors = $errors"
 if {[catch {
     if {$mode eq "margin"} {
-        print_margin $first $margins $curve $step $vdd $network
+        print_margin $first $margins $curve $step $vdd $network $nominal
     } else {
-        print_settle $evaluations $counts $step $counter::first_layer
+        puts [format "counter bench: the offset capacitor puts about %.2f mV on I2, by the measured unit step" \
+            [expr {$offset_c * $step / ($unit * 1e-15) * 1e3}]]
+        print_settle $evaluations $levels $counts $step $unit $vdd $network
     }
 } problem]} {
     fail $problem

@@ -34,6 +34,10 @@ namespace eval counter {
     # Fields of a gate line and of a count line, after the tag
     variable gate_fields {index gate tint tle dmin dmax i1int i1le i2le i2late dpeak dbpeak tdecide}
     variable count_fields {index s0 s1 s2 te te2}
+
+    # Runs ended and not yet read, and each running channel's output
+    variable finished {}
+    variable output
 }
 
 # Bench set-up
@@ -43,11 +47,11 @@ namespace eval counter {
 # vdd, folder and corner, or raises an error that the bench prints.
 proc counter::setup {bench arguments modes} {
     global env
-    if {[llength $arguments] != 2 || ![regexp {^[a-z][a-z0-9_]*$} [lindex $arguments 0]] \
+    if {[llength $arguments] ni {2 3} || ![regexp {^[a-z][a-z0-9_]*$} [lindex $arguments 0]] \
             || [lindex $arguments 1] ni $modes} {
-        error "usage: tclsh bench/$bench.tcl CELL [join $modes |]"
+        error "usage: tclsh bench/$bench.tcl CELL [join $modes |] \[CALIBRATION_FILE\] \[-jobs N\]"
     }
-    lassign $arguments cell mode
+    lassign $arguments cell mode calibration_file
     set network [load_network [file join build net $cell.tcl]]
     set fault [measure::environment_fault]
     if {$fault ne ""} {
@@ -57,8 +61,41 @@ proc counter::setup {bench arguments modes} {
         error "SIGNOFF_VDD of '$env(SIGNOFF_VDD)' is not a positive supply"
     }
     set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}]
+    set nominal {}
+    if {$calibration_file ne ""} {
+        set nominal [nominal_margins $calibration_file $network]
+    }
     return [dict create cell $cell mode $mode network $network inputs [dict get $network inputs] \
-        vdd $vdd folder $env(SIGNOFF_DIR) corner $corner]
+        vdd $vdd folder $env(SIGNOFF_DIR) corner $corner nominal $nominal]
+}
+
+# Margins before calibration
+
+# Reads the calibration file that the counter was drawn with and returns its
+# nominal margins, gate and mV. The file's plates must be the network's
+# calibration, so that the margins belong to the netlist under test.
+proc counter::nominal_margins {path network} {
+    if {![file readable $path]} {
+        error "calibration file $path can't be read; make writes it when it calibrates the counter"
+    }
+    set file [network::read_calibration $path]
+    if {![dict exists $file margins]} {
+        error "$path sets no margins"
+    }
+    set drawn [expr {[dict exists $network calibration] ? [dict get $network calibration] : {}}]
+    dict for {gate pairs} [dict get $file calibration] {
+        dict for {plate value} $pairs {
+            if {[catch {dict get $drawn $gate $plate} other] || abs($other - $value) > 1e-6 * abs($value)} {
+                error "$path gives $gate $plate $value fF, but [dict get $network name] was drawn with\
+                    '[expr {[llength $drawn] ? $other : "no calibration"}]'"
+            }
+        }
+    }
+    set margins [dict get $file margins]
+    foreach gate [dict keys $margins] {
+        measure::number [dict get $margins $gate] "nominal margin of $gate"
+    }
+    return $margins
 }
 
 # Network of a counter
@@ -232,9 +269,9 @@ proc counter::connections {subcircuits cell inputs} {
 }
 
 # Returns a dict of each gate and its probes below the cell's instance: the
-# top nets i2, d and db, and int, se and seb inside its comparator, in the
-# schematic's or the extracted netlist's form. The cell must also hold I1,
-# P and E2.
+# top nets i2, d and db, int, se and seb inside its comparator, in the
+# schematic's or the extracted netlist's form, and plates, the nets of the
+# plates on its I2. The cell must also hold I1, P and E2.
 proc counter::probes {subcircuits network} {
     set cell [string tolower [dict get $network name]]
     if {![dict exists $subcircuits $cell]} {
@@ -260,6 +297,15 @@ proc counter::probes {subcircuits network} {
         foreach net {int se seb} {
             dict set result $name $net [margin::inner_probe $subcircuits $cell $instance $net]
         }
+        set plates {}
+        foreach plate [dict get $gate plates] {
+            set net [string tolower [dict get $plate net]]
+            if {![margin::has_net $body $net]} {
+                error "subcircuit $cell has no net [string toupper $net] of a plate of gate $name"
+            }
+            lappend plates $net
+        }
+        dict set result $name plates $plates
     }
     return $result
 }
@@ -284,11 +330,14 @@ proc counter::vectors_text {probes} {
 # (the earlier of SE rising and SEB falling), the least and greatest of
 # V(I1) - V(I2) between them, V(I1) at INT and at the latch enable, V(I2) at
 # the latch enable and late in the evaluation, the peaks of D and DB while E
-# is high, and the time that D or DB rose. The count line holds S0, S1 and S2
+# is high, and the time that D or DB rose. A second-layer gate also has a
+# plate line for each plate on its I2, with the plate's level at INT, at the
+# latch enable and late in the evaluation. The count line holds S0, S1 and S2
 # before E falls, and the rises of E and E2.
 proc counter::measures_text {index window probes vdd} {
     variable read_before_fall
     variable gates
+    variable second_layer
     lassign $window rise fall
     set half [expr {$vdd / 2.0}]
     set from [seconds $rise]
@@ -312,6 +361,14 @@ meas tran dbpeak$tag max v(xdut.$db) from=$from to=[seconds $fall]
 meas tran tdec$tag when sum_$gate=$half rise=1 td=$from
 echo gate $index $gate \$&tint$tag \$&tle$tag \$&dmin$tag \$&dmax$tag \$&ionint$tag \$&ionle$tag\
  \$&itwole$tag \$&itwolate$tag \$&dpeak$tag \$&dbpeak$tag \$&tdec$tag\n"
+        if {$gate in $second_layer} {
+            foreach net $plates {
+                append text "meas tran pint${tag}_$net find v(xdut.$net) at=\$&tint$tag
+meas tran ple${tag}_$net find v(xdut.$net) at=\$&tle$tag
+meas tran plate${tag}_$net find v(xdut.$net) at=$late
+echo plate $index $gate $net \$&pint${tag}_$net \$&ple${tag}_$net \$&plate${tag}_$net\n"
+            }
+        }
     }
     append text "meas tran sz$index find v(s0) at=$late
 meas tran so$index find v(s1) at=$late
@@ -487,15 +544,17 @@ proc counter::errors {evaluations vdd} {
 
 # Losing output
 
-# Returns {percent gate count}: the highest peak of the output that should
-# stay low (DB where the gate fires, D where it does not) over every gate and
-# count, in percent of the supply
+# Returns {percent gate count}: the highest peak of the losing output over
+# every gate and count, in percent of the supply. The losing output is the one
+# of D and DB with the lower peak, whichever way the gate decided, since a
+# completion that reads both high fires early either way; a wrong decision
+# counts among the errors.
 proc counter::losing {evaluations vdd} {
     set worst ""
     set count 0
     foreach evaluation $evaluations {
         dict for {gate record} [dict get $evaluation gates] {
-            set peak [dict get $record [expr {[fires $gate $count] ? "dbpeak" : "dpeak"}]]
+            set peak [expr {min([dict get $record dpeak], [dict get $record dbpeak])}]
             set percent [expr {100.0 * $peak / $vdd}]
             if {$worst eq "" || $percent > [lindex $worst 0]} {
                 set worst [list $percent $gate $count]
@@ -580,30 +639,102 @@ proc counter::unit_step {rows column} {
 
 # Charge still to arrive
 
-# Returns the charge still to arrive on a second-layer I2 at its gate's latch
-# enable, in units: V(I2) late in the evaluation less V(I2) at the latch
-# enable, over the unit step. Negative where I2 overshot.
-proc counter::settle_units {i2late i2le step} {
-    set i2late [measure::number $i2late "V(I2) late"]
-    set i2le [measure::number $i2le "V(I2) at the latch enable"]
-    set step [measure::number $step "unit step"]
-    if {$step <= 0} {
-        error "the unit step of $step V is not positive"
+# Plate lines are {index gate net at_int at_latch late}. Returns a list, one
+# element a window, of dicts of gate, then net, then {at_int at_latch late},
+# for the given gates, each of which must have a line for each of its plates
+# in every window.
+proc counter::plate_levels {log windows plates} {
+    set lines [measure::lines $log plate 6]
+    set result {}
+    set index 1
+    foreach window $windows {
+        set levels [dict create]
+        foreach line $lines {
+            lassign $line number gate net
+            if {$number ne $index} {
+                continue
+            }
+            if {![dict exists $plates $gate] || $net ni [dict get $plates $gate]} {
+                error "plate line of '$gate $net' in evaluation $index, which is no plate of a second-layer gate"
+            }
+            if {[dict exists $levels $gate $net]} {
+                error "two plate lines of $gate $net in evaluation $index"
+            }
+            set values {}
+            foreach value [lrange $line 3 end] what {"at INT" "at the latch enable" "late"} {
+                lappend values [measure::number $value "$net of $gate $what in evaluation $index"]
+            }
+            dict set levels $gate $net $values
+        }
+        dict for {gate nets} $plates {
+            foreach net $nets {
+                if {![dict exists $levels $gate $net]} {
+                    error "no plate line of $gate $net in evaluation $index"
+                }
+            }
+        }
+        lappend result $levels
+        incr index
     }
-    return [expr {($i2late - $i2le) / $step}]
+    set expected [tcl::mathop::+ {*}[lmap nets [dict values $plates] {llength $nets}]]
+    if {[llength $lines] != $expected * [llength $windows]} {
+        error "[llength $lines] plate lines, not [expr {$expected * [llength $windows]}]"
+    }
+    return $result
+}
+
+# Returns the charge still to arrive on an I2 at its gate's latch enable, in
+# units of Cu VDD: the sum over its plates of each plate's capacitance times
+# the swing still ahead of it, from its level at the latch enable to its level
+# late in the evaluation. The plates are driven by logic that no latch event
+# moves, so their late level is the level I2 was heading for, and the charge
+# over Cu VDD is the shortfall of V(I2) over the unit step. Levels is a dict
+# of net and {at_int at_latch late}, capacitances one of net and fF. With
+# from "int", the swing is taken from INT instead, which gives the charge that
+# arrives while the gate integrates.
+proc counter::settle_units {levels capacitances unit vdd {from latch}} {
+    set unit [measure::number $unit "unit"]
+    set vdd [measure::number $vdd "supply"]
+    if {$unit <= 0 || $vdd <= 0} {
+        error "the unit of $unit fF or the supply of $vdd V is not positive"
+    }
+    if {$from ni {int latch}} {
+        error "'$from' is neither int nor latch"
+    }
+    set charge 0.0
+    dict for {net pair} $levels {
+        if {![dict exists $capacitances $net]} {
+            error "no capacitance of plate $net"
+        }
+        if {[llength $pair] != 3} {
+            error "levels '$pair' of plate $net are not at INT, at the latch enable and late"
+        }
+        lassign $pair at_int at_latch late
+        set start [expr {$from eq "int" ? $at_int : $at_latch}]
+        set charge [expr {$charge + [dict get $capacitances $net] * ($late - $start)}]
+    }
+    return [expr {$charge / ($unit * $vdd)}]
 }
 
 # Returns {units gate count}: the largest charge still to arrive over the
-# given gates and every count, by magnitude with its sign
-proc counter::settle {evaluations gates step} {
+# given gates and every count, by magnitude with its sign. Levels is the
+# list that plate_levels returns, capacitances a dict of gate, net and fF.
+# From lists the times to read it at, int or latch or both: the worst from
+# INT to the latch enable is read at both, since the plates only rise and it
+# then lies at INT.
+proc counter::settle {levels gates capacitances unit vdd {from latch}} {
+    if {[llength $from] == 0 || [llength [lsearch -all -inline -not -regexp $from {^(int|latch)$}]]} {
+        error "'$from' names no time to read the charge at"
+    }
     set worst ""
     set count 0
-    foreach evaluation $evaluations {
+    foreach evaluation $levels {
         foreach gate $gates {
-            set record [dict get $evaluation gates $gate]
-            set units [settle_units [dict get $record i2late] [dict get $record i2le] $step]
-            if {$worst eq "" || abs($units) > abs([lindex $worst 0])} {
-                set worst [list $units $gate $count]
+            foreach start $from {
+                set units [settle_units [dict get $evaluation $gate] [dict get $capacitances $gate] $unit $vdd $start]
+                if {$worst eq "" || abs($units) > abs([lindex $worst 0])} {
+                    set worst [list $units $gate $count]
+                }
             }
         }
         incr count
@@ -612,6 +743,19 @@ proc counter::settle {evaluations gates step} {
         error "no evaluations to take the settling of"
     }
     return $worst
+}
+
+# Returns the change of V(I2) from the latch enable to late in the
+# evaluation, over the unit step. Unlike settle_units, it holds what the
+# gate's own latch does to I2 after its latch enable.
+proc counter::i2_units {i2late i2le step} {
+    set i2late [measure::number $i2late "V(I2) late"]
+    set i2le [measure::number $i2le "V(I2) at the latch enable"]
+    set step [measure::number $step "unit step"]
+    if {$step <= 0} {
+        error "the unit step of $step V is not positive"
+    }
+    return [expr {($i2late - $i2le) / $step}]
 }
 
 # Margin of E2
@@ -660,16 +804,20 @@ proc counter::offset_capacitance {shift total amplitude} {
 # Calibration
 
 # Takes V(I1) at each gate's latch enable for counts 0 to 7 (a dict of gate
-# and list), V(I2) at the same time (likewise), and each gate's nominal plate
-# capacitances (gate, then plate, in fF). Each level of I2 is read as the mean
-# of V(I2) at the two counts that it separates, and lands after calibration at
-# the midpoint of V(I1) at those counts: ONE of g_k between k - 1 and k, ONE of
-# S1 between 1 and 2 and ONE with W4 between 5 and 6, ONE of S0 between 0 and
-# 1 and each further W between the next pair. A plate's contribution is its
-# level less the level below it, and it is scaled by the wanted step over
-# that contribution, since the node's total capacitance stays fixed. Returns
-# a dict of gate, then plate, then calibrated capacitance in fF.
-proc counter::calibrate {i1 i2 plates} {
+# and list), V(I2) at the same time (likewise), each gate's nominal plate
+# capacitances (gate, then plate, in fF) and the decisions that g2, g4 and g6
+# made at each count (gate and list of 0 or 1). Each level of I2 lands after
+# calibration at the midpoint of V(I1) at the two counts that it separates:
+# ONE of g_k between k - 1 and k, ONE of S1 between 1 and 2 and ONE with W4
+# between 5 and 6, ONE of S0 between 0 and 1 and each further W between the
+# next pair. A level is read as the mean of V(I2) at those two counts, or, where
+# the first layer decided otherwise there, at every count whose decisions
+# drive that level's plates, since a nominal gate near its threshold may decide
+# wrongly. A plate's contribution is its level less the level below it, and it
+# is scaled by the wanted step over that contribution, since the node's total
+# capacitance stays fixed. Returns a dict of gate, then plate, then calibrated
+# capacitance in fF.
+proc counter::calibrate {i1 i2 plates decisions} {
     foreach gate {g2 g4 g6 s1 s0} {
         foreach what {i1 i2} {
             if {![dict exists [set $what] $gate] || [llength [dict get [set $what] $gate]] != 8} {
@@ -677,27 +825,61 @@ proc counter::calibrate {i1 i2 plates} {
             }
         }
     }
+    foreach gate {g2 g4 g6} {
+        if {![dict exists $decisions $gate] || [llength [dict get $decisions $gate]] != 8} {
+            error "the decisions of gate $gate are not 8 counts"
+        }
+        foreach decision [dict get $decisions $gate] {
+            if {$decision ni {0 1}} {
+                error "decision '$decision' of gate $gate is not 0 or 1"
+            }
+        }
+    }
 
     # Plates in the order of the levels they add, each with the two counts
-    # whose midpoint its level must reach, where I2 is read at that level
+    # whose midpoint its level must reach and the first-layer decisions
+    # that drive the level
     set plan {
-        g2 {{ONE {1 2}}}
-        g4 {{ONE {3 4}}}
-        g6 {{ONE {5 6}}}
-        s1 {{ONE {1 2}} {W4 {5 6}}}
-        s0 {{ONE {0 1}} {W2 {2 3}} {W4 {4 5}} {W6 {6 7}}}
+        g2 {{ONE {1 2} {}}}
+        g4 {{ONE {3 4} {}}}
+        g6 {{ONE {5 6} {}}}
+        s1 {{ONE {1 2} {g4 0}} {W4 {5 6} {g4 1}}}
+        s0 {{ONE {0 1} {g2 0 g4 0 g6 0}} {W2 {2 3} {g2 1 g4 0 g6 0}} {W4 {4 5} {g2 1 g4 1 g6 0}}
+            {W6 {6 7} {g2 1 g4 1 g6 1}}}
     }
     set result [dict create]
     foreach {gate levels} $plan {
         set below_level 0.0
         set below_target 0.0
         foreach level $levels {
-            lassign $level plate counts
+            lassign $level plate counts pattern
             if {![dict exists $plates $gate $plate]} {
                 error "gate $gate has no nominal capacitance of plate $plate"
             }
             set nominal [measure::number [dict get $plates $gate $plate] "capacitance of $plate of $gate"]
-            set values [lmap count $counts {measure::number [lindex [dict get $i2 $gate] $count] "V(I2) of $gate"}]
+
+            # Counts whose decisions drive this level
+            set matching {}
+            for {set count 0} {$count < 8} {incr count} {
+                set same 1
+                dict for {driver value} $pattern {
+                    if {[lindex [dict get $decisions $driver] $count] != $value} {
+                        set same 0
+                    }
+                }
+                if {$same} {
+                    lappend matching $count
+                }
+            }
+            set read [lmap count $counts {expr {$count in $matching ? $count : [continue]}}]
+            if {[llength $read] == 0} {
+                set read $matching
+            }
+            if {[llength $read] == 0} {
+                error "gate $gate, plate $plate: no count gave the decisions '$pattern' of its level"
+            }
+
+            set values [lmap count $read {measure::number [lindex [dict get $i2 $gate] $count] "V(I2) of $gate"}]
             set measured [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
             set target [expr {([lindex [dict get $i1 $gate] [lindex $counts 0]] \
                 + [lindex [dict get $i1 $gate] [lindex $counts 1]]) / 2.0}]
@@ -710,6 +892,21 @@ proc counter::calibrate {i1 i2 plates} {
             dict set result $gate $plate [expr {$nominal * $wanted / $contribution}]
             set below_level $measured
             set below_target $target
+        }
+    }
+    return $result
+}
+
+# First-layer decisions
+
+# Returns a dict of each first-layer gate and its decision at each count, 1
+# where D peaked above DB while E was high
+proc counter::decisions {evaluations first_layer} {
+    set result [dict create]
+    foreach evaluation $evaluations {
+        foreach gate $first_layer {
+            set record [dict get $evaluation gates $gate]
+            dict lappend result $gate [expr {[dict get $record dpeak] > [dict get $record dbpeak]}]
         }
     }
     return $result
@@ -775,17 +972,137 @@ $body.endc
 "
 }
 
-# Runs ngspice on a deck in its folder and returns the log. ngspice may exit
-# non-zero or write to stderr after a deck that ran, so such a run is kept
-# only if it echoed count lines, which are then counted and checked.
-proc counter::run {path} {
-    if {[catch {exec ngspice -b $path 2>@1} log]} {
-        if {![regexp -line {^count } $log]} {
-            error "ngspice failed on $path: [string range $log end-400 end]"
+# Runs
+
+# Reads the option -jobs N from a command line. Returns {jobs arguments}, the
+# number of ngspice runs at a time and the arguments without the option. The
+# machine's core count stands where the option is absent.
+proc counter::jobs_option {arguments} {
+    set index [lsearch -exact $arguments -jobs]
+    if {$index < 0} {
+        if {[catch {exec nproc} jobs] || ![string is integer -strict [string trim $jobs]]} {
+            error "nproc gave no core count for -jobs: $jobs"
+        }
+        return [list [string trim $jobs] $arguments]
+    }
+    set jobs [lindex $arguments $index+1]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "-jobs '$jobs' is not a positive number of runs"
+    }
+    return [list $jobs [lreplace $arguments $index $index+1]]
+}
+
+# Runs ngspice on each deck of a list in the deck's own folder, at most jobs
+# at a time, and writes each log beside its deck with the extension .log.
+# ngspice may exit non-zero or write to stderr after a deck that ran, so such
+# a run is kept only if it echoed count lines, which read_runs then counts
+# and checks. After a run fails no other starts, and once the runs under way
+# have ended the error names every failed deck.
+proc counter::run_all {paths jobs} {
+    variable finished
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "'$jobs' is not a positive number of runs"
+    }
+    set finished {}
+    set waiting $paths
+    set active 0
+    set failures {}
+    while {[llength $waiting] || $active} {
+
+        # Start runs up to the limit
+        while {$active < $jobs && [llength $waiting] && ![llength $failures]} {
+            set waiting [lassign $waiting path]
+            if {[catch {start $path} problem]} {
+                lappend failures $problem
+            } else {
+                incr active
+            }
+        }
+        if {!$active} {
+            break
+        }
+
+        # Wait for one to end
+        vwait [namespace current]::finished
+        foreach record $finished {
+            lassign $record path status log
+            incr active -1
+            if {$status && ![regexp -line {^count } $log]} {
+                lappend failures "ngspice failed on $path: [string range $log end-400 end]"
+                continue
+            }
+            set channel [open [file rootname $path].log w]
+            puts $channel $log
+            close $channel
+        }
+        set finished {}
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+}
+
+# Starts ngspice on one deck in the deck's folder
+proc counter::start {path} {
+    variable output
+    set previous [pwd]
+    set failed [catch {
+        cd [file dirname $path]
+        open |[list ngspice -b [file tail $path] 2>@1] r
+    } channel]
+    cd $previous
+    if {$failed} {
+        error "ngspice failed on $path: $channel"
+    }
+    fconfigure $channel -blocking 0
+    set output($channel) ""
+    fileevent $channel readable [list [namespace current]::collect $channel $path]
+}
+
+# Collects a run's output, and its exit status once it ends
+proc counter::collect {channel path} {
+    variable output
+    variable finished
+    append output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    set log $output($channel)
+    unset output($channel)
+    if {$status && ![regexp {child process exited abnormally} $message]} {
+        append log \n$message
+    }
+    lappend finished [list $path $status $log]
+}
+
+# Reads the log of each run from its folder, the deck's path with the
+# extension .log, each run one evaluation in the given window. Returns a dict
+# of evaluations, a list with one element a run as evaluations returns it,
+# and levels, one element a run as plate_levels returns it for the given
+# plates (empty where no plates are given). A missing, failed or garbled log
+# raises an error that names it.
+proc counter::read_runs {paths window gates {plates {}}} {
+    set evaluations {}
+    set levels {}
+    foreach path $paths {
+        set log_path [file rootname $path].log
+        if {[catch {
+            if {![file readable $log_path]} {
+                error "the log can't be read"
+            }
+            set channel [open $log_path]
+            set log [read $channel]
+            close $channel
+            check_log $log
+            lappend evaluations {*}[evaluations $log [list $window] $gates]
+            if {[dict size $plates]} {
+                lappend levels {*}[plate_levels $log [list $window] $plates]
+            }
+        } problem]} {
+            error "$log_path: $problem"
         }
     }
-    set channel [open [file rootname $path].log w]
-    puts $channel $log
-    close $channel
-    return $log
+    return [dict create evaluations $evaluations levels $levels]
 }

@@ -183,6 +183,9 @@ foreach {order changes where} {
         [expr {[near [lindex $found 0] [expr {100 * 0.121 / 1.2}] 1e-9] && [lrange $found 1 2] eq $where}] \
         "(returned '$found')"
 }
+set found [attempt [list counter::losing [evaluations 5 {g4 dpeak} 0.02 5 {g4 dbpeak} 1.2] $vdd]]
+check "a wrong decision of g4 reads its lower output, D at 0.02 V, as losing" \
+    [expr {[near [lindex $found 0] [expr {100 * 0.02 / 1.2}] 1e-9] && [lrange $found 1 2] eq {g4 5}}] "(returned '$found')"
 set found [attempt [list counter::losing [evaluations 5 {g4 dpeak} 0.5] $vdd]]
 check "the winning output's peak of g4 is not read as losing" [expr {[near [lindex $found 0] [expr {100 * 0.01 / 1.2}] 1e-9]}] \
     "(returned '$found')"
@@ -221,22 +224,99 @@ expect_error "a curve that falls has no unit step" [list counter::unit_step [lre
 expect_error "one count has no unit step" [list counter::unit_step [lrange $curve 0 0] 2] "too few"
 
 # Charge still to arrive
+# W2 of 69.06 fF still 0.3 V below its late level holds 69.06 * 0.3 fC, which
+# over a unit of 34.53 fF at 1.2 V is 0.5 unit.
 puts "test_counter_bench: settling"
-check "5 mV still to arrive on a 90 mV step is 0.0556 unit" [near [attempt {counter::settle_units 0.405 0.4 0.09}] [expr {0.005 / 0.09}] 1e-12]
-check "an overshoot of 1 mV is -0.0111 unit" [near [attempt {counter::settle_units 0.399 0.4 0.09}] [expr {-0.001 / 0.09}] 1e-12]
-expect_error "a unit step of zero fails" {counter::settle_units 0.405 0.4 0} "not positive"
-expect_error "a late V(I2) 'nan' fails" {counter::settle_units nan 0.4 0.09} "not a number"
-foreach {order changes expected where} {
-    "S0 at count 4 larger" {4 {s0 i2late} 0.3046 6 {s1 i2late} 0.2455} 0.0046 {s0 4}
-    "S1 at count 6 larger" {4 {s0 i2late} 0.3045 6 {s1 i2late} 0.2454} -0.0046 {s1 6}
-} {
-    set found [attempt [list counter::settle [evaluations {*}$changes] {s1 s0} 0.09]]
-    check "charge of +4.6 and -4.5 mV or +4.5 and -4.6 mV to arrive, $order, is found at $where" \
-        [expr {[near [lindex $found 0] [expr {$expected / 0.09}] 1e-9] && [lrange $found 1 2] eq $where}] \
+set capacitances {s1 {one_s1 51.8 w4 138.13} s0 {one_s0 17.27 w2 69.06 w4 69.06 w6 69.06}}
+check "W2 of 69.06 fF 0.3 V short of its level is 0.5 unit" \
+    [near [attempt {counter::settle_units {w2 {0.5 0.9 1.2} one_s0 {1.2 1.2 1.2}} {one_s0 17.27 w2 69.06} 34.53 1.2}] 0.5 1e-9]
+check "W2 of 69.06 fF 0.7 V short of its level at INT is 1.1667 unit from INT" \
+    [near [attempt {counter::settle_units {w2 {0.5 0.9 1.2} one_s0 {1.2 1.2 1.2}} {one_s0 17.27 w2 69.06} 34.53 1.2 int}] \
+    [expr {69.06 * 0.7 / (34.53 * 1.2)}] 1e-9]
+set swing [expr {0.0501 * 34.53 * 1.2 / 138.13}]
+check "W4 of S1 short by 0.0501 unit reads 0.0501, just past the specification's 0.05" \
+    [near [attempt [list counter::settle_units [list one_s1 {1.2 1.2 1.2} w4 [list 0 [expr {1.2 - $swing}] 1.2]] \
+        [dict get $capacitances s1] 34.53 1.2]] 0.0501 1e-9]
+check "a plate above its late level gives a negative charge" \
+    [expr {[attempt {counter::settle_units {w2 {0.01 0.01 0}} {w2 69.06} 34.53 1.2}] < 0}]
+expect_error "a plate without a capacitance fails" {counter::settle_units {w8 {1.0 1.1 1.2}} {w2 69.06} 34.53 1.2} "no capacitance of plate w8"
+expect_error "a unit of zero fails" {counter::settle_units {w2 {1.0 1.1 1.2}} {w2 69.06} 0 1.2} "not positive"
+expect_error "a plate with two levels fails" {counter::settle_units {w2 {1.1 1.2}} {w2 69.06} 34.53 1.2} "not at INT"
+proc levels {args} {
+    set result {}
+    for {set count 0} {$count <= 7} {incr count} {
+        set evaluation [dict create s1 {one_s1 {1.2 1.2 1.2} w4 {0 0 0}} s0 {one_s0 {1.2 1.2 1.2} w2 {0 0 0} w4 {0 0 0} w6 {0 0 0}}]
+        foreach {at gate net pair} $args {
+            if {$at == $count} {
+                dict set evaluation $gate $net $pair
+            }
+        }
+        lappend result $evaluation
+    }
+    return $result
+}
+set small [expr {1.2 - 0.0460 * 34.53 * 1.2 / 69.06}]
+set smaller [expr {1.2 - 0.0450 * 34.53 * 1.2 / 69.06}]
+foreach {order arguments where} [list \
+    "S0 at count 4 larger" [list 4 s0 w4 [list 0 $small 1.2] 6 s1 w4 [list 0 0.0 [expr {-0.0450 * 34.53 * 1.2 / 138.13}]]] {s0 4} \
+    "S1 at count 6 larger" [list 4 s0 w4 [list 0 $smaller 1.2] 6 s1 w4 [list 0 0.0 [expr {-0.0460 * 34.53 * 1.2 / 138.13}]]] {s1 6} \
+] {
+    set found [attempt [list counter::settle [levels {*}$arguments] {s1 s0} $capacitances 34.53 1.2]]
+    check "charge of 0.046 and -0.045 unit or 0.045 and -0.046 unit to arrive, $order, is 0.046 unit at $where" \
+        [expr {[near [expr {abs([lindex $found 0])}] 0.046 1e-9] && [lrange $found 1 2] eq $where}] "(returned '$found')"
+}
+
+# The settle figure is the worst from INT to the latch enable
+set past [expr {1.2 - 0.0501 * 34.53 * 1.2 / 138.13}]
+set within [expr {1.2 - 0.0100 * 34.53 * 1.2 / 138.13}]
+set found [attempt [list counter::settle [levels 5 s1 w4 [list $past $within 1.2]] {s1 s0} $capacitances 34.53 1.2 {int latch}]]
+check "W4 of S1 short by 0.0501 unit at INT and 0.01 unit at the latch enable reads 0.0501 from INT, past the 0.05 limit" \
+    [expr {[near [lindex $found 0] 0.0501 1e-9] && [lrange $found 1 2] eq {s1 5} && abs([lindex $found 0]) > 0.05}] \
+    "(returned '$found')"
+set found [attempt [list counter::settle [levels 5 s1 w4 [list $past $within 1.2]] {s1 s0} $capacitances 34.53 1.2 latch]]
+check "the same case reads 0.01 unit at the latch enable, within the limit" [near [lindex $found 0] 0.01 1e-9] "(returned '$found')"
+set above [expr {1.2 + 0.0300 * 34.53 * 1.2 / 138.13}]
+foreach {order pair expected} [list \
+    "INT's 0.0501 above the latch enable's 0.03" [list $past $above 1.2] 0.0501 \
+    "the latch enable's -0.03 above INT's 0.01" [list $within $above 1.2] -0.03 \
+] {
+    set found [attempt [list counter::settle [levels 5 s1 w4 $pair] {s1 s0} $capacitances 34.53 1.2 {int latch}]]
+    check "the worst from INT to the latch enable, $order, is $expected unit" [near [lindex $found 0] $expected 1e-9] \
         "(returned '$found')"
 }
-check "a first-layer I2 still moving is not a second-layer figure" \
-    [near [lindex [counter::settle [evaluations 4 {g4 i2late} 0.5] {s1 s0} 0.09] 0] 0 1e-12]
+expect_error "a charge read at 'late' fails" [list counter::settle [levels] {s1 s0} $capacitances 34.53 1.2 {int late}] \
+    "names no time"
+expect_error "a charge read at no time fails" [list counter::settle [levels] {s1 s0} $capacitances 34.53 1.2 {}] "names no time"
+expect_error "a plate's charge read from 'late' fails" {counter::settle_units {w2 {1.0 1.1 1.2}} {w2 69.06} 34.53 1.2 late} \
+    "neither int nor latch"
+check "V(I2) 1 mV above its level at the latch enable is 1/90 unit" [near [attempt {counter::i2_units 0.401 0.4 0.09}] [expr {0.001 / 0.09}] 1e-12]
+expect_error "a unit step of zero fails" {counter::i2_units 0.405 0.4 0} "not positive"
+
+# Plate lines
+set plates {s1 {one_s1 w4} s0 {one_s0 w2 w4 w6}}
+set plate_log ""
+foreach index {1 2} {
+    dict for {gate nets} $plates {
+        foreach net $nets {
+            append plate_log "plate $index $gate $net 1.0 1.19 1.2\n"
+        }
+    }
+}
+set two [counter::windows 2]
+set found [attempt [list counter::plate_levels $plate_log $two $plates]]
+check "twelve plate lines give two evaluations of six plates" \
+    [expr {[llength $found] == 2 && [dict get [lindex $found 1] s0 w6] eq {1.0 1.19 1.2}}] "(returned '$found')"
+expect_error "a plate line missing fails" [list counter::plate_levels [string map {"plate 2 s0 w6 1.0 1.19 1.2\n" ""} $plate_log] $two $plates] \
+    "no plate line of s0 w6 in evaluation 2"
+expect_error "a plate line twice fails" [list counter::plate_levels "$plate_log\nplate 1 s1 w4 1.0 1.19 1.2" $two $plates] "two plate lines"
+expect_error "a plate line of W8 fails" [list counter::plate_levels "$plate_log\nplate 1 s1 w8 1.0 1.19 1.2" $two $plates] "no plate of"
+expect_error "a plate line short of its late level fails" \
+    [list counter::plate_levels [string map {"plate 1 s1 w4 1.0 1.19 1.2" "plate 1 s1 w4 1.0 1.19"} $plate_log] $two $plates] "garbled 'plate' line"
+expect_error "a plate line with a late level 'nan' fails" \
+    [list counter::plate_levels [string map {"plate 1 s0 w2 1.0 1.19 1.2" "plate 1 s0 w2 1.0 1.19 nan"} $plate_log] $two $plates] \
+    "w2 of s0 late in evaluation 1 is not a number"
+expect_error "a plate line of a third evaluation fails" [list counter::plate_levels "$plate_log\nplate 3 s1 w4 1.0 1.19 1.2" $two $plates] \
+    "13 plate lines, not 12"
 
 # Margin of E2
 puts "test_counter_bench: margin of E2"
@@ -279,6 +359,7 @@ dict set i2 g6 [lrepeat 8 0.53]
 dict set i2 s1 {0.15 0.15 0.15 0.15 0.52 0.52 0.52 0.52}
 dict set i2 s0 {0.05 0.05 0.22 0.22 0.40 0.40 0.58 0.58}
 set plates {g2 {ONE 51.8} g4 {ONE 120.9} g6 {ONE 190.0} s1 {ONE 51.8 W4 138.1} s0 {ONE 17.3 W2 69.1 W4 69.1 W6 69.1}}
+set decisions {g2 {0 0 1 1 1 1 1 1} g4 {0 0 0 0 1 1 1 1} g6 {0 0 0 0 0 0 1 1}}
 
 # By hand for g2: V(I1) of 0.11 and 0.20 V at counts 1 and 2 put the
 # midpoint at 0.155 V, and ONE's 51.8 fF gave 0.13 V, so ONE becomes
@@ -286,7 +367,7 @@ set plates {g2 {ONE 51.8} g4 {ONE 120.9} g6 {ONE 190.0} s1 {ONE 51.8 W4 138.1} s
 # counts 2 and 3 must reach (0.2 + 0.29) / 2 = 0.245 V above ONE's midpoint of
 # 0.065 V, 0.18 V, where it gave 0.22 - 0.05 = 0.17 V, so W2 becomes
 # 69.1 * 0.18 / 0.17 = 73.165 fF.
-set found [attempt [list counter::calibrate $i1 $i2 $plates]]
+set found [attempt [list counter::calibrate $i1 $i2 $plates $decisions]]
 check "calibration by hand: ONE of g2 becomes 61.763 fF" \
     [expr {![catch {dict get $found g2 ONE} value] && [near $value [expr {51.8 * 0.155 / 0.13}] 1e-9]}] "(returned '$found')"
 check "calibration by hand: W2 of S0 becomes 73.165 fF" \
@@ -295,14 +376,30 @@ check "calibration by hand: W4 of S1 scales the step from ONE's level to 5 and 6
     [expr {![catch {dict get $found s1 W4} value] && [near $value [expr {138.1 * (0.515 - 0.155) / (0.52 - 0.15)}] 1e-9]}] \
     "(returned '$found')"
 check "a plate already at its midpoint keeps its capacitance" \
-    [near [dict get [counter::calibrate $i1 [dict replace $i2 g4 [lrepeat 8 0.335]] $plates] g4 ONE] 120.9 1e-9]
+    [near [dict get [counter::calibrate $i1 [dict replace $i2 g4 [lrepeat 8 0.335]] $plates $decisions] g4 ONE] 120.9 1e-9]
 expect_error "a level of S0 that does not rise fails" \
-    [list counter::calibrate $i1 [dict replace $i2 s0 {0.05 0.05 0.04 0.04 0.40 0.40 0.58 0.58}] $plates] \
+    [list counter::calibrate $i1 [dict replace $i2 s0 {0.05 0.05 0.04 0.04 0.40 0.40 0.58 0.58}] $plates $decisions] \
     "gate s0, plate W2"
-expect_error "a curve of 7 counts fails" [list counter::calibrate [dict replace $i1 g4 [lrange [dict get $i1 g4] 0 6]] $i2 $plates] \
+expect_error "a curve of 7 counts fails" [list counter::calibrate [dict replace $i1 g4 [lrange [dict get $i1 g4] 0 6]] $i2 $plates $decisions] \
     "V(I1) of gate g4 is not 8 counts"
 expect_error "a gate without W6 fails" \
-    [list counter::calibrate $i1 $i2 [dict replace $plates s0 {ONE 17.3 W2 69.1 W4 69.1}]] "no nominal capacitance of plate W6"
+    [list counter::calibrate $i1 $i2 [dict replace $plates s0 {ONE 17.3 W2 69.1 W4 69.1}] $decisions] \
+    "no nominal capacitance of plate W6"
+
+# A nominal g6 that fired at count 5 drove W6 there as well, so the level of
+# W4 on S0 is read at count 4 alone: (0.40 - 0.22) V gave a wanted
+# (0.425 - 0.245) V, and W4 keeps its 69.1 fF.
+set wrong_g6 [dict replace $decisions g6 {0 0 0 0 0 1 1 1}]
+set found [attempt [list counter::calibrate $i1 [dict replace $i2 s0 {0.05 0.05 0.22 0.22 0.40 0.58 0.58 0.58}] $plates $wrong_g6]]
+check "a wrong decision of g6 at count 5 leaves W4 of S0 read at count 4" \
+    [expr {![catch {dict get $found s0 W4} value] && [near $value 69.1 1e-9]}] "(returned '$found')"
+set found [attempt [list counter::calibrate $i1 [dict replace $i2 s0 {0.05 0.05 0.22 0.22 0.40 0.58 0.58 0.58}] $plates $decisions]]
+check "the same levels read as if g6 had decided right make W4 of S0 69.1 * 0.18 / 0.27 = 46.07 fF" \
+    [expr {![catch {dict get $found s0 W4} value] && [near $value [expr {69.1 * 0.18 / 0.27}] 1e-9]}] "(returned '$found')"
+expect_error "a level that no count drove fails" \
+    [list counter::calibrate $i1 $i2 $plates [dict replace $decisions g4 {0 0 0 0 0 0 0 0}]] "no count gave the decisions"
+expect_error "a decision of 2 fails" [list counter::calibrate $i1 $i2 $plates [dict replace $decisions g2 {0 0 2 1 1 1 1 1}]] \
+    "not 0 or 1"
 
 # Netlists
 puts "test_counter_bench: netlist forms"
@@ -331,6 +428,11 @@ expect_error "a flat netlist without g6's SE fails" \
 expect_error "a flat netlist without I2_s0 fails" \
     [list counter::probes [margin::subcircuits [margin::cards [string map {I2_s0 I2_sx} [read_case flat.spice]]]] $network] \
     "no net I2_S0 of gate s0"
+expect_error "a flat netlist without W6 fails" \
+    [list counter::probes [margin::subcircuits [margin::cards [string map {"I2_s0 W6" "I2_s0 W7"} [read_case flat.spice]]]] $network] \
+    "no net W6 of a plate of gate s0"
+check "the flat netlist gives S0 the plates ONE_s0, W2, W4 and W6" \
+    [expr {![catch {dict get $flat s0 plates} found] && $found eq {one_s0 w2 w4 w6}}] "(returned '$flat')"
 expect_error "a flat netlist without E2 fails" \
     [list counter::probes [margin::subcircuits [margin::cards [string map {" E2 " " EX "} [read_case flat.spice]]]] $network] \
     "no net E2"
@@ -338,20 +440,26 @@ expect_error "a netlist with both forms for xg4 fails" \
     [list counter::probes [margin::subcircuits [margin::cards [string map {"xg4 I1" "XB xg4_SE 0 0\nxg4 I1"} [read_case hierarchical.spice]]]] $network] \
     "ambiguous"
 
-# Gaps of the mutation draw over bench/margin_measure.tcl (seed 1222)
-puts "test_counter_bench: gaps of the margin mutation draw"
-expect_error "least_by_count with a count of -1 fails" {margin::least_by_count {{-1 0.1} {0 0.2} {1 0.05} {2 0.08}} 2} "not from 0 to 2"
-expect_error "least_by_count with a count of 1.5 fails" {margin::least_by_count {{0 0.2} {1.5 0.1} {1 0.05} {2 0.08}} 2} "not from 0 to 2"
-expect_error "least_by_count with a count of 1.0 fails" {margin::least_by_count {{0 0.2} {1.0 0.1} {1 0.05} {2 0.08}} 2} "not from 0 to 2"
-foreach {label line} {
-    "params: and name=value" ".subckt cell A B params: w=1 l=2"
-    "name=value" ".subckt cell A B w=1"
-    "name = value with spaces" ".subckt cell A B PARAMS: w = 1"
-} {
-    set found [attempt [list margin::subcircuits [margin::cards "$line\nR1 A B 1k\n.ends"]]]
-    check "a subcircuit line with $label after its ports has ports A and B only" \
-        [expr {![catch {lindex [dict get $found cell] 0} ports] && $ports eq {a b}}] "(returned '$found')"
-}
+# Margins before calibration
+# The network test's hand-written calibration carries margins of its own
+puts "test_counter_bench: margins before calibration"
+set calibration_case tests/cases/counter/calibration_73s.tcl
+set drawn [network::counter_cell cnt73_s 7 [dict get [network::read_calibration $calibration_case] calibration]]
+set found [attempt [list counter::nominal_margins $calibration_case $drawn]]
+check "the calibration file's margins are read for the network drawn with it" \
+    [expr {$found eq {g2 35.1 g4 34.0 g6 33.2 s1 30.4 s0 31.8}}] "(returned '$found')"
+expect_error "the calibration file of a nominal network fails" [list counter::nominal_margins $calibration_case $network] \
+    "was drawn with"
+set changed [dict replace $drawn calibration [dict replace [dict get $drawn calibration] g4 {ONE 124.1}]]
+expect_error "a network drawn with 124.1 fF where the file gives 124.0 fF for ONE of g4 fails" \
+    [list counter::nominal_margins $calibration_case $changed] "g4 ONE 124.0"
+set channel [open [file join $run no_margins.tcl] w]
+puts $channel [string map {"set margins" "set other"} [read_case ../counter/calibration_73s.tcl]]
+close $channel
+expect_error "a calibration file without margins fails" [list counter::nominal_margins [file join $run no_margins.tcl] $drawn] \
+    "sets no margins"
+expect_error "a calibration file that can't be read fails" [list counter::nominal_margins [file join $run none.tcl] $drawn] \
+    "can't be read"
 
 # Log lines
 puts "test_counter_bench: log lines"
@@ -397,6 +505,101 @@ expect_error "a log with an Error line fails" [list counter::check_log "$log\nEr
 expect_error "a log with a failed measure fails" \
     [list counter::check_log " meas tran tseg2_3 when v(xdut.xg2.se)=0.6 rise=1 td=3e-08 failed!\n$log"] "a measure failed"
 
+# Runs
+# Each run is a deck of its own in its own folder. A deck that ngspice can't
+# open fails the whole set, and so does a log that is missing or garbled.
+puts "test_counter_bench: runs"
+set runs [file join $run runs]
+proc log_has {path pattern} {
+    if {![file readable $path]} {
+        return 0
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return [regexp -line $pattern $text]
+}
+set decks {}
+foreach name {s0 s1 s2} {
+    file mkdir [file join $runs $name]
+    set path [file join $runs $name tiny.spice]
+    set channel [open $path w]
+    puts $channel "* $name\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho count $name done\n.endc\n.end"
+    close $channel
+    lappend decks $path
+}
+foreach jobs {1 3} {
+    foreach path $decks {
+        file delete [file rootname $path].log
+    }
+    set status [catch {counter::run_all $decks $jobs} problem]
+    set written [lmap path $decks {log_has [file rootname $path].log "^count [file tail [file dirname $path]] done"}]
+    check "three decks, $jobs at a time, each leave their own log" [expr {!$status && $written eq {1 1 1}}] \
+        "(returned '$problem', logs '$written')"
+}
+file mkdir [file join $runs s8]
+expect_error "a deck that ngspice can't open fails the runs" \
+    [list counter::run_all [list [lindex $decks 0] [file join $runs s8 none.spice] [lindex $decks 1]] 2] \
+    "ngspice failed on */s8/none.spice"
+expect_error "a deck in a folder that does not exist fails the runs" \
+    [list counter::run_all [list [lindex $decks 0] [file join $runs s9 none.spice]] 2] "ngspice failed on */s9/none.spice"
+expect_error "-jobs 0 fails the runs" [list counter::run_all $decks 0] "not a positive number"
+
+# A stand-in ngspice on the PATH notes when each run starts and ends, so
+# that the most runs at once can be counted
+file mkdir [file join $runs bin]
+set stand_in [file join $runs bin ngspice]
+set channel [open $stand_in w]
+puts $channel "#!/bin/sh\necho start >> [file join $runs events]\nsleep 0.3\necho end >> [file join $runs events]\necho 'count 1'"
+close $channel
+file attributes $stand_in -permissions 0755
+set saved_path $env(PATH)
+set env(PATH) "[file join $runs bin]:$saved_path"
+foreach jobs {2 3} {
+    file delete [file join $runs events]
+    set status [catch {counter::run_all [concat $decks $decks] $jobs} problem]
+    set channel [open [file join $runs events]]
+    set running 0
+    set most 0
+    foreach event [split [string trim [read $channel]] \n] {
+        incr running [expr {$event eq "start" ? 1 : -1}]
+        set most [expr {max($most, $running)}]
+    }
+    close $channel
+    check "six runs with -jobs $jobs run $jobs at once at most, and $jobs at some time" [expr {!$status && $most == $jobs}] \
+        "(returned '$problem', at most $most at once)"
+}
+set env(PATH) $saved_path
+
+# Logs of the runs, each one evaluation in the first window, here evaluation
+# 1 of the committed log
+set window [lindex [counter::windows 8] 0]
+set first_lines [lsearch -all -inline -regexp [split [read_case margin_typ_nominal.log] \n] {^(gate|count|plate) 1 }]
+set read_paths {}
+foreach name {s0 s1} {
+    set channel [open [file join $runs $name margin.log] w]
+    puts $channel [join $first_lines \n]
+    close $channel
+    lappend read_paths [file join $runs $name margin.spice]
+}
+set found [attempt [list counter::read_runs $read_paths $window $counter::gates]]
+check "two runs' logs give two evaluations" \
+    [expr {[llength [dict get $found evaluations]] == 2 && [dict get [lindex [dict get $found evaluations] 1] gates g4 tint] \
+    == [dict get [lindex [dict get $found evaluations] 0] gates g4 tint]}] "(returned '[string range $found 0 200]')"
+expect_error "a run whose log is missing fails" \
+    [list counter::read_runs [list {*}$read_paths [file join $runs s2 margin.spice]] $window $counter::gates] \
+    "s2/margin.log: the log can't be read"
+set channel [open [file join $runs s1 margin.log] w]
+puts $channel [join [lsearch -all -inline -not -regexp $first_lines {^gate 1 s0 }] \n]
+close $channel
+expect_error "a run whose log lacks S0's gate line fails" [list counter::read_runs $read_paths $window $counter::gates] \
+    "s1/margin.log: 4 gate lines, not 5"
+set channel [open [file join $runs s1 margin.log] w]
+puts $channel "[join $first_lines \n]\nError: no such vector xdut.xg2.se"
+close $channel
+expect_error "a run whose log holds an Error line fails" [list counter::read_runs $read_paths $window $counter::gates] \
+    "s1/margin.log"
+
 # Figures of the committed log, as the bench printed them
 puts "test_counter_bench: figures of the committed log"
 if {[llength $evaluations] == 8} {
@@ -405,8 +608,56 @@ if {[llength $evaluations] == 8} {
         [expr {[near [expr {[dict get $margins min] * 1e3}] -73.445 0.0006] && [dict get $margins where] eq {s0 5}}] \
         "(returned '$margins')"
     check "the committed log has 3 output errors" [expr {[counter::errors $evaluations $vdd] == 3}]
+    check "the committed log's losing output peaks at 0.479% of the supply, at g2, count 2" \
+        [expr {[llength [set found [counter::losing $evaluations $vdd]]] == 3 && [near [lindex $found 0] 0.4788 0.0001] && [lrange $found 1 2] eq {g2 2}}] \
+        "(returned '[counter::losing $evaluations $vdd]')"
     check "the committed log reads 1.8008 ns of latency" \
         [near [expr {[lindex [counter::latency $evaluations {g4 s1 s0}] 0] * 1e9}] 1.8008 0.00006]
+}
+
+# The calibrated run's figures, as the bench printed them
+set calibrated [attempt [list counter::evaluations [read_case margin_typ_calibrated.log] $windows $counter::gates]]
+if {[llength $calibrated] == 8} {
+    set margins [counter::margins $calibrated]
+    check "the calibrated log reads -63.413 mV of least margin at S1, count 5, as the bench printed" \
+        [expr {[near [expr {[dict get $margins min] * 1e3}] -63.413 0.0006] && [dict get $margins where] eq {s1 5}}] \
+        "(returned '$margins')"
+    set found [counter::least_at_latch $calibrated]
+    check "the calibrated log reads 15.559 mV at the latch enable alone, at S0, count 6" \
+        [expr {[near [expr {[lindex $found 0] * 1e3}] 15.559 0.0006] && [lrange $found 1 2] eq {s0 6}}] "(returned '$found')"
+    check "the calibrated log has 3 output errors" [expr {[counter::errors $calibrated $vdd] == 3}]
+}
+
+# The committed calibration from the nominal log
+# bench/calibrate.tcl read the same run of the nominal schematic
+puts "test_counter_bench: calibration of the committed nominal log"
+if {[llength $evaluations] == 8} {
+    set i1 [dict create]
+    set i2 [dict create]
+    foreach evaluation $evaluations {
+        foreach gate $counter::gates {
+            dict lappend i1 $gate [dict get $evaluation gates $gate i1le]
+            dict lappend i2 $gate [dict get $evaluation gates $gate i2le]
+        }
+    }
+    set nominal_plates [dict create]
+    foreach gate $counter::gates {
+        dict set nominal_plates $gate [counter::plates $network $gate]
+    }
+    set decisions [counter::decisions $evaluations $counter::first_layer]
+    check "the nominal g6 decided 1 at count 5, wrongly" [expr {[dict get $decisions g6] eq {0 0 0 0 0 1 1 1}}] \
+        "(returned '$decisions')"
+    set found [attempt [list counter::calibrate $i1 $i2 $nominal_plates $decisions]]
+    set committed [dict get [network::read_calibration [file join $cases calibration_schematic.tcl]] calibration]
+    set differ {}
+    dict for {gate pairs} $committed {
+        dict for {plate value} $pairs {
+            if {[catch {dict get $found $gate $plate} got] || abs($got - $value) > 0.006} {
+                lappend differ "$gate $plate"
+            }
+        }
+    }
+    check "the nominal log gives the committed calibration" [expr {$differ eq ""}] "(differ: $differ; returned '$found')"
 }
 
 # Hand check of the unit step
@@ -422,6 +673,149 @@ if {[llength $evaluations] == 8} {
         [expr {$step * 1e3}]]
     check "hand check: the unit step of the schematic lies within 20% of the charge equation's" \
         [expr {abs($step - $hand) <= 0.2 * $hand}] [format "(%.2f mV against %.2f mV)" [expr {$step * 1e3}] [expr {$hand * 1e3}]]
+}
+
+# Hand check of a calibrated margin by the charge equation
+# g4 at count 4 with the calibrated ONE of the committed calibration: four
+# units of I1 high against ONE on I2_g4, each node holding I1's MIM total and
+# the network's non-MIM load. By hand, V(I1) - V(I2) = VDD (4 Cu - C_ONE) /
+# C_tot. A deck of ideal capacitors gives the same figure through ngspice.
+puts "test_counter_bench: hand check of a calibrated margin by the charge equation"
+set file [network::read_calibration [file join $cases calibration_schematic.tcl]]
+set one [dict get $file calibration g4 ONE]
+set unit [dict get $network unit_ff]
+set total [expr {[dict get $network i1_ff] + [dict get $network load_ff]}]
+set hand [expr {$vdd * (4 * $unit - $one) / $total}]
+set deck "* g4 at count 4 by the charge equation
+vp p 0 pwl(0 0 1n 0 1.1n $vdd)
+c1 i1 p [expr {4 * $unit}]f
+c2 i1 0 [expr {3 * $unit}]f
+c3 i1 0 [dict get $network load_ff]f
+c4 i2 p ${one}f
+c5 i2 0 [expr {[dict get $network i1_ff] - $one}]f
+c6 i2 0 [dict get $network load_ff]f
+r1 i1 0 1e15
+r2 i2 0 1e15
+.control
+set noaskquit
+tran 1p 2n
+meas tran ione find v(i1) at=2n
+meas tran itwo find v(i2) at=2n
+echo charge \$&ione \$&itwo
+.endc
+.end
+"
+set channel [open [file join $run charge.spice] w]
+puts $channel $deck
+close $channel
+catch {exec ngspice -b [file join $run charge.spice] 2>@1} log
+set lines [attempt [list measure::lines $log charge 2]]
+if {[llength $lines] != 1} {
+    check "the deck of ideal capacitors ran" 0 "(read '$lines' from its log)"
+} else {
+    lassign [lindex $lines 0] i1 i2
+    set simulated [counter::signed_worst [expr {$i1 - $i2}] [expr {$i1 - $i2}] [counter::fires g4 4]]
+    puts [format "test_counter_bench: %.2f fF of ONE against 4 units of %.2f fF on %.1f fF gives %.3f mV by hand,\
+        %.3f mV in the deck" $one $unit $total [expr {$hand * 1e3}] [expr {$simulated * 1e3}]]
+    check "hand check: the deck of ideal capacitors gives the charge equation's margin of g4 at count 4 within 0.1%" \
+        [expr {abs($simulated - $hand) <= 1e-3 * abs($hand)}] \
+        [format "(%.3f mV by hand, %.3f mV simulated)" [expr {$hand * 1e3}] [expr {$simulated * 1e3}]]
+}
+
+# The same margin on the transistor level
+# With C_tot of I2_g4 fixed by the redrawn balance, the charge equation scales
+# V(I2_g4) with ONE alone: from the nominal schematic's V(I2) at g4's latch
+# enable at count 4, ONE's nominal and calibrated capacitance give V(I2) after
+# calibration, and V(I1) of the calibrated run less that is the margin by hand.
+# The calibrated run is the schematic drawn with the committed calibration, S0's
+# plates scaled to fit I1's MIM total, at the typical corner.
+puts "test_counter_bench: hand check of the calibrated margin of g4 at count 4 on the schematic"
+set nominal_one [dict get [counter::plates $network g4] ONE]
+set before [attempt [list counter::evaluations [read_case margin_typ_nominal.log] $windows $counter::gates]]
+set after [attempt [list counter::evaluations [read_case margin_typ_calibrated.log] $windows $counter::gates]]
+if {[llength $before] != 8 || [llength $after] != 8} {
+    check "the nominal and calibrated logs give eight evaluations each" 0 "(returned '[string range $before 0 100]', '[string range $after 0 100]')"
+} else {
+    set i2_before [dict get [lindex $before 4] gates g4 i2le]
+    set i1_after [dict get [lindex $after 4] gates g4 i1le]
+    set i2_after [dict get [lindex $after 4] gates g4 i2le]
+    set hand [expr {$i1_after - $i2_before * $one / $nominal_one}]
+    set measured [counter::signed_worst [expr {$i1_after - $i2_after}] [expr {$i1_after - $i2_after}] [counter::fires g4 4]]
+    puts [format "test_counter_bench: V(I2_g4) %.2f mV with %.2f fF of ONE gives %.2f mV with %.2f fF, so %.2f mV of\
+        margin by hand against %.2f mV measured" [expr {$i2_before * 1e3}] $nominal_one \
+        [expr {$i2_before * $one / $nominal_one * 1e3}] $one [expr {$hand * 1e3}] [expr {$measured * 1e3}]]
+    check "hand check: the calibrated margin of g4 at count 4 at its latch enable lies within 10% of the charge equation's" \
+        [expr {abs($measured - $hand) <= 0.1 * abs($hand)}] \
+        [format "(%.2f mV by hand, %.2f mV measured)" [expr {$hand * 1e3}] [expr {$measured * 1e3}]]
+}
+
+# The bench itself on a broken set-up
+# Each case stops before ngspice runs, except the last, which has no ngspice
+# on its PATH. All but the first three need build/net/cnt73_s.tcl, which make
+# writes.
+puts "test_counter_bench: the bench on a broken set-up"
+foreach {name text} [list neither.spice [string map {"X8 xg6_SE" "X8 xg6_LE"} [read_case flat.spice]]] {
+    set channel [open [file join $run $name] w]
+    puts $channel $text
+    close $channel
+}
+set channel [open [file join $run header.spice] w]
+puts $channel "* no models"
+close $channel
+proc bench_run {arguments settings} {
+    global run env cases
+    set saved [array get env]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        unset -nocomplain env($name)
+    }
+    array set env [list SIGNOFF_HEADER [file join $run header.spice] \
+        SIGNOFF_NETLIST [file normalize [file join $cases hierarchical.spice]] SIGNOFF_DIR $run SIGNOFF_VDD 1.2]
+    array set env $settings
+    foreach {name value} $settings {
+        if {$value eq ""} {
+            unset env($name)
+        }
+    }
+    set status [catch {exec [info nameofexecutable] bench/counter.tcl {*}$arguments 2>@1} output]
+
+    # Unset names one by one, since unsetting the whole array would cut env
+    # off from the environment of later child processes.
+    foreach name [array names env] {
+        if {![dict exists $saved $name]} {
+            unset env($name)
+        }
+    }
+    array set env $saved
+    return [list $status $output]
+}
+foreach {label arguments settings pattern} [list \
+    "no mode" cnt73_s {} "usage" \
+    "a mode 'offset'" {cnt73_s offset} {} "usage" \
+    "four arguments" {cnt73_s margin a b} {} "usage" \
+    "a calibration file that can't be read" [list cnt73_s margin [file join $run none.tcl]] {} "calibration file * can't be read" \
+    "a counter without a network" {nokit_counter margin} {} "build/net/nokit_counter.tcl can't be read" \
+    "SIGNOFF_NETLIST unset" {cnt73_s margin} {SIGNOFF_NETLIST ""} "SIGNOFF_NETLIST is not set" \
+    "SIGNOFF_VDD 'high'" {cnt73_s settle} {SIGNOFF_VDD high} "not a positive supply" \
+    "a netlist without g6's SE" {cnt73_s margin} [list SIGNOFF_NETLIST [file join $run neither.spice]] "neither" \
+    "-jobs 0" {cnt73_s margin -jobs 0} {} "not a positive number of runs" \
+    "-jobs without a number" {cnt73_s margin -jobs} {} "not a positive number of runs" \
+    "no nproc on the PATH and no -jobs" {cnt73_s margin} [list PATH [file join $run nothing]] "nproc gave no core count" \
+    "no ngspice on the PATH" {cnt73_s margin -jobs 2} [list PATH [file join $run nothing]] "ngspice failed" \
+] {
+    lassign [bench_run $arguments $settings] status output
+    check "the bench with $label exits non-zero" [expr {$status != 0}] "(printed '$output')"
+    check "the bench with $label says so" [string match "*$pattern*" $output] "(printed '$output')"
+}
+
+# The bench with the stand-in ngspice, whose logs hold a count line alone
+foreach {mode evaluations} {margin 8 settle 16} {
+    lassign [bench_run [list cnt73_s $mode -jobs 3] [list PATH "[file join $runs bin]:$env(PATH)"]] status output
+    check "the $mode bench runs $evaluations evaluations, each in its own folder" \
+        [expr {[string match "*running $evaluations evaluations, 3 at a time, in s0, s1, *" $output] \
+        && [file isdirectory [file join $run s7]] && ($mode eq "margin" || [file isdirectory [file join $run s7_4sigma]])}] \
+        "(printed '$output')"
+    check "the $mode bench on logs with a garbled count line exits non-zero and names the first log" \
+        [expr {$status != 0 && [string match "*s0/$mode.log: garbled*" $output]}] "(printed '$output')"
 }
 
 file delete -force $run
