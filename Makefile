@@ -90,8 +90,8 @@ $(foreach share,$(SHARES),$(eval $(call share_rules,$(share))))
 
 all: build/doc/unit_capacitors.rst
 
-build/doc/unit_capacitors.rst: gen/sumweigh gen/network.tcl
-	gen/sumweigh units $@
+build/doc/unit_capacitors.rst: gen/sumweigh gen/network.tcl build/net/cnt73_s.calibration.tcl
+	gen/sumweigh units $@ -calibration build/net/cnt73_s.calibration.tcl
 
 views: doc/unit_capacitors.rst
 

@@ -426,6 +426,17 @@ namespace eval slice {
     variable riser 0.40
 }
 
+# Read the size of a LEF abstract, {width height} in grid units
+proc slice::lef_size {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]} {
+        error "$path holds no SIZE"
+    }
+    return [list [slice::units $width] [slice::units $height]]
+}
+
 # Read the pin rectangles of a LEF abstract, in grid units
 proc slice::lef_pins {path} {
     set channel [open $path]

@@ -445,12 +445,12 @@ proc counter::build {network} {
     set core_pins [slice::lef_pins build/lef/crtl_core_slice.lef]
     set share_pins [slice::lef_pins build/lef/cap_share7.lef]
     set enable_pins [slice::lef_pins build/lef/enbuf_x2.lef]
-    load enbuf_x2
-    lassign [property FIXED_BBOX] - - enable_width -
-    load cap_share7
-    lassign [property FIXED_BBOX] - - share_width share_height
-    load crtl_core_slice
-    lassign [property FIXED_BBOX] - - core_width core_height
+    # Take their sizes from their LEF, and load them only after the bands
+    # are drawn, so that no transistor cell of theirs is in memory while the
+    # generator draws the counter's own
+    lassign [slice::lef_size build/lef/enbuf_x2.lef] enable_width -
+    lassign [slice::lef_size build/lef/cap_share7.lef] share_width share_height
+    lassign [slice::lef_size build/lef/crtl_core_slice.lef] core_width core_height
     set left [expr {$spine * $site}]
     set width [expr {$left + [llength $order] * $core_width}]
     set share_x [expr {(($width - $share_width) / 2 / $site) * $site}]
@@ -1083,6 +1083,7 @@ proc main {root} {
     set out [slice::views_folder $root]
     set mag [file join $out mag]
     set devices::folder [file join $mag $name]
+    set devices::prefix ${name}_
     file mkdir $devices::folder
     addpath [file join $root build mag]
     locking disable

@@ -8,6 +8,14 @@
 namespace eval devices {
     variable cells [dict create]
     variable folder ""
+
+    # Prefix of the cells' names, empty to keep the generator's. The
+    # generator's names are short hashes of the parameters, and two sizes
+    # can share one: a 0.7 um and a 0.6 um finger pair were both
+    # sg13_lv_nmos_BBNXHJ, and the counter's cell replaced the one that its
+    # comparators had placed. A drawing that places other cells' transistors
+    # names its own with a prefix.
+    variable prefix ""
 }
 
 # Record check
@@ -144,6 +152,7 @@ proc devices::bounds {rectangles} {
 proc devices::cell {kind finger length count side endcap} {
     variable cells
     variable folder
+    variable prefix
     set key [list $kind $finger $length $count $side]
     if {[dict exists $cells $key]} {
         return [dict get $cells $key]
@@ -158,6 +167,10 @@ proc devices::cell {kind finger length count side endcap} {
     # that is already taken, since the generator would draw over that cell.
     set taken [lmap geometry [dict values $cells] {dict get $geometry cell}]
     set name [magic::gencell_makecell sg13g2::sg13_lv_$kind {*}$parameters]
+    if {$prefix ne ""} {
+        cellname rename $name $prefix$name
+        set name $prefix$name
+    }
     if {$name in $taken} {
         error "the generator named two different $kind cells $name"
     }
