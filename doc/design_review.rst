@@ -46,6 +46,22 @@ The runs named here are:
    under different loads, and the time from each 50% crossing of E to the
    opposite crossing of EB on both edges of A.
 
+``counter benches``
+   ``bench/counter.tcl``, run by ``signoff run`` as benches ``margin_73s`` and
+   ``settle_73s`` on the extracted cnt73_s at both corners, one ngspice run
+   for each count s = 0 to 7. margin_73s takes each gate's least V(I1) - V(I2)
+   from its INT to its latch enable, signed so that positive is correct, and
+   prints the errors, the latency, the losing output and the shift of I1.
+   settle_73s offsets the deciding first-layer gate by 10 mV towards its
+   slower decision and takes the charge still to arrive on each second-layer
+   I2 at its INT.
+
+``calibration``
+   ``bench/calibrate.tcl``, run by ``make`` on the extracted nominal cnt73_s
+   at the typical corner. It reads V(I1) at each layer's latch enable for
+   every count and writes each I2 plate's calibrated capacitance, which the
+   generator then draws. doc/unit_capacitors.rst carries the result.
+
 ``characteriser``
    ``char/characterise.tcl``, run by ``make`` on the extracted gates at both
    corners. It writes the Liberty files in lib/, with delays, setup and hold,
@@ -89,8 +105,8 @@ Findings of the design review
      - offset bench (core_kick, core_kick_balance), and the margin benches of
        crtl_tg_maj3 and crtl_tg_and4 (margin_maj3, margin_and4: V(I1) - V(I2)
        at SE for every input vector, both corners), and signoff models
-       (logic: every vector of both gates at both corners). The counters'
-       margin benches come with the counters.
+       (logic: every vector of both gates at both corners). For the shared
+       I1 of cnt73_s, the counter benches (margin_73s).
    * - 3
      - critical
      - A balance made only of MIM did not track I1 across the cap corners.
@@ -124,13 +140,15 @@ Findings of the design review
        E-low widths are characterised with all ones followed by all zeros.
      - characteriser (min_pulse_width of E in the Liberty files), and
        signoff models (arcs: each width works and fails 30% short of it).
-       The counters' second layer comes with the counters.
+       cnt73_s's R waits for its second layer's plates (row V1). Its pulse
+       widths come with its characterisation (review:pulse_width_pattern).
    * - 7
      - major
      - A settling limit in per cent of the last first-layer output left charge
        to arrive at SE2.
-     - The figure is charge still to arrive, at most 0.05 unit.
-     - Not built yet: settle benches come with the counters.
+     - The figure is charge still to arrive, at most 0.05 unit. The first
+       layer's W drivers are sized by their load in units.
+     - counter benches (settle_73s, both corners).
    * - 8
      - major
      - The CI estimate exceeded 60 minutes.
@@ -141,7 +159,7 @@ Findings of the design review
      - minor
      - The array area left out the balance units.
      - The unit-capacitor report counts both.
-     - Not built yet: the report comes with the generator's counter subcommand.
+     - doc/unit_capacitors.rst, written by ``gen/sumweigh units``.
    * - 10
      - minor
      - A threshold at or below zero could not be drawn.
@@ -201,8 +219,9 @@ Findings of the design review
      - critical
      - The gate charge that a pair draws from the shared I1 bends V(I1)
        against s.
-     - Thresholds are calibrated on the measured curve.
-     - Not built yet: the calibration comes with the counters.
+     - Thresholds and second-layer weights are calibrated on the measured
+       curve.
+     - calibration, and the counter benches (margin_73s before and after it).
 
 Changes made by the comparator study
 ------------------------------------
@@ -506,12 +525,14 @@ the first evaluation was correct at the slow corner and no node drifted.
        where 12 - 8 >= 4 needs a 1. When E fell, I1 went to -0.29 V, the
        fault of review row 6 again. The architecture's counters need one R
        for the slice and one P for the plate drivers.
-     - Not built yet. The counters get a comparator whose R and P are
-       inputs driven by the slice, low from the rise of E1 until every
+     - cnt73_s's comparators are crtl_core_slice, whose R and P are pins,
+       and the slice drives one R and one P (section Counters). R is low
+       from the rise of E until E, P and E2 are low and every second-layer
        plate is back at VSS. A single gate keeps the chain inside its own
-       cell. It stands in pending as review:slice_reset.
-     - Not built yet: a two-layer bench at s = 5 and 12, both corners,
-       comes with cnt73_s.
+       cell.
+     - counter benches (margin_73s and settle_73s, every count of both
+       layers at both corners, s = 5 among them), and ``tests/test_counter.tcl``
+       (the slice's R and P gates by name and net).
    * - V2
      - major
      - The kick of one gate is 0.11 to 0.18 unit at the bench's point and
@@ -524,8 +545,8 @@ the first evaluation was correct at the slow corner and no node drifted.
      - None yet (row S7). The reviewer proposes steering that makes before
        it breaks, SEB one gate after INT is off, and a dump node held at
        the sense nodes' level.
-     - offset bench (core_kick). The one-sided and seven-gate cases come
-       with the margin benches of the counters (review:margin_window).
+     - offset bench (core_kick), and the counter benches (margin_73s prints
+       the shift that the five gates put on I1 at each count).
    * - V3
      - major
      - DET fell only 2.17 ns (slow) after E fell, because DETB rose through
@@ -629,7 +650,8 @@ offset bench's core_short_equalize row tries 1 ns only.
        allows were refused.
      - The generator takes the smallest unit, 7.6 fF, and adds the same MIM
        to VSS on both nodes until the largest sum is back at 0.5 V.
-     - ``tests/test_network.tcl`` (31 inputs and maj7 accepted).
+     - ``tests/test_network.tcl`` (maj7 and 20 inputs accepted, 21 inputs
+       refused by case R6).
    * - G2
      - minor
      - The gate layout draws one row of MIMs a node beside the centre line,
@@ -861,6 +883,177 @@ its coupling taken from the charge into SUM).
        one there. cap_share adds the TopVia1 obstruction itself.
      - signoff's lef check on every cell, and the routed check.
 
+Counters
+--------
+
+cnt73_s is the first counter, and it changed the plan in five places. Its
+comparators are crtl_core_slice, crtl_core with R and P taken as pins, whose
+integration window starts at AND(E, P) so that the second layer's starts with
+E2 although P rose with E. The slice makes one R and one P. R falls three
+stages after E rises and rises only when E, P and E2 are low and the second
+layer's plates W2, W4 and W6 are back at VSS. E2 starts from the first
+layer's completion, read as exactly one of W and DB high for each first-layer
+gate, and comes through enbuf_x2, whose EB output this revision leaves
+unloaded. Each I2 carries four more reset switches on R and a 56/0.25 PMOS at
+VDD that stands for the other four comparators' inputs on I1. Every input
+passes a latch that is transparent while E is low.
+
+A reviewer who had no part in the change received the requirements and the
+changed plan, and worked six cases through it with ngspice runs of the
+nominal schematic netlist (no calibration) at the typical and slow corners.
+Its decks were not kept in the repository. Rows K1 to K6 are its findings.
+Rows K7 to K10 came from runs made while the counter was built, and
+rows 22 and 24 are the plan review's.
+
+The cases that passed in that review: R was at 10% of VDD 50 ps (typical)
+and 79 ps (slow) before the first plate moved. The losing output of every
+gate stayed within 6 mV for every count. With pulses of E of 0.5 and 0.8 ns,
+E2 stayed within 4 mV of VSS, R and every plate returned to rest, and the
+next evaluation was correct. The input latch showed no hold time at either
+corner, also for changes during the second layer's window, and a setup time
+of about 0.08 ns at the typical corner. Ten evaluations in a row with 0.6 ns
+of E low left between -9.8 and +0.8 mV on the floating nodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix or reason
+     - test or run
+   * - K1
+     - critical
+     - WB4, a 0.5/1.0 inverter, drove the 60 um of W4's last stage, and
+       completion was read from D. At s = 4 (typical) E2 rose 1.100 ns and
+       s1's integration began 1.197 ns after E, while W4 reached 90% only at
+       1.285 ns, so about 1.6 units were still to arrive on I2_s1 and S1 read
+       wrong at s = 4 and 6 at both corners.
+     - Each W driver is a taper of two inverters, the first sized for a
+       fan-out of about four, and completion reads W and DB, so E2 waits for
+       the second layer's plates.
+     - settle bench (settle_73s at the second layer's INT) and margin bench
+       (margin_73s and its errors) on the extracted cnt73_s at both corners.
+   * - K2
+     - major
+     - The settle figure read at the latch enable passed in exactly the runs
+       of K1 (0.006 unit at s = 4), because the comparator integrates from INT
+       to its replica's detection and the level in that window decides.
+     - The settle figure is the worst from the second layer's INT to its
+       latch enable, which is at INT since its plates only rise. The value at
+       the latch enable is printed beside it.
+     - settle bench (max_units and at_latch_units), and
+       ``tests/test_counter_bench.tcl`` (a case past the limit at INT that
+       passes at the latch enable fails).
+   * - K3
+     - major
+     - The first layer's INT and its plates both rose six stages after E. At
+       INT the input plates stood at 37 to 57% of VDD, and at the slow corner
+       with s = 5 g6 decided 1 with V(I1) - V(I2) at -15.4 mV at its latch
+       enable.
+     - The comparators' P pins take PLATED, two inverters after ONE of g4,
+       whose driver is sized per fF like every plate's. Delaying the first
+       layer's INT by four inverters corrected g6 at both corners in the
+       review run.
+     - margin bench (the worst from INT to the latch enable, case R2).
+   * - K4
+     - major
+     - R reaches 10% of VDD only 0.98 ns (typical) and 1.52 ns (slow) after E
+       falls, since it waits for W4 to fall. With 0.4 ns of E low (typical)
+       and 0.6 ns (slow), s = 7 followed by s = 1 read 0 and by s = 3 read 4.
+       s = 7 followed by s = 0 read correctly at every width tried, so the
+       pattern of the gates' characterisation misses it.
+     - None yet. The least E-low width of the counters is to be
+       characterised with pairs whose residue pushes the wrong way (s = 7
+       then 1 or 3). It stands in pending as review:pulse_width_pattern.
+     - Not built yet: the characterisation of cnt73_s.
+   * - K5
+     - major
+     - A pulse of E of 0.8 ns (typical) after s = 1 with s = 7 let the first
+       layer decide but not the second, so S2 took the new bit while S1 and
+       S0 kept the old ones, and the outputs read 5.
+     - S2's latch is set and reset only once s1 has decided (WAIT2, SET2,
+       CLEAR2), so a pulse too short for the second layer leaves the whole
+       word as it was. S0 and s1 decide within the same window.
+     - Not built yet: the least E-high width of cnt73_s, characterised over
+       every count (case R4).
+   * - K6
+     - minor
+     - The largest sum reached 646 mV (typical) and 624 mV (slow), not the
+       0.5 V that the unit is sized for, because the comparators load I1 with
+       about 42 fF each against the 52 fF of the unit rule.
+     - None. The margin grows with the swing, and the pair stayed in
+       saturation in the review runs. The unit rule's load is to be revisited
+       with the comparator's third revision.
+     - margin bench (latency and margins at the slow corner).
+   * - K7
+     - major
+     - The first pair replica, 64/0.25 for the four other comparators, was
+       sized from a 47 fF load per comparator. In a schematic run of the
+       nominal cnt73_s at the typical corner I2_s1 carried 240 fF of non-MIM
+       load against 208 fF on I1, and s = 5 read 7.
+     - The replica is 14 um in 7 fingers for each other comparator, 56/0.25,
+       from the 42 fF per comparator of that run.
+     - ``tests/test_counter.tcl`` (MPY sizes by hand), and the calibration
+       (the scale of each I2 against I1's).
+   * - K8
+     - major
+     - On the schematic, I2_s0 rose about 6% less per unit than I1, and the
+       calibration asked for 245.4 fF of plates on a node that holds I1's
+       241.7 fF of MIM.
+     - The calibration refuses a plate set that leaves no drawable balance,
+       naming the gate and the plates. The smaller replica of K7 lowers each
+       I2's load below I1's, so the calibration shrinks the plates.
+     - ``tests/test_counter.tcl`` (an overfilled calibration refused), and
+       the calibration of the Makefile, which stops the build when it would
+       overfill a node.
+   * - K9
+     - minor
+     - I1 carries 88.6 fF of wiring against about 44 fF on each I2, and
+       couples about 4 fF in all to the switching nets D, DB, W, E2 and DONE.
+       With one replica band for each gate, I2's wiring had ranged from 44.8
+       to 60.7 fF and R coupled up to 17.3 fF into it.
+     - Every I2 takes the same path to one shared replica band, which leaves
+       43.5 to 44.8 fF of wiring and 5.0 fF to R on each, against 4.7 fF from
+       R to I1. The calibration on the extracted netlist absorbs the rest at
+       the typical corner.
+     - pex (cnt73_s.wiring_fF), and the margin bench at both corners.
+   * - K10
+     - major
+     - Magic's transistor generator names a cell by a short hash of its
+       parameters, and a two-finger NMOS of 0.7 um fingers in the calibrated
+       counter took the name of the comparators' 0.6 um one
+       (sg13_lv_nmos_BBNXHJ). The counter had loaded its subcells first, so its
+       cell replaced theirs, and the drawing showed 91 Magic DRC errors and
+       MDUN of every comparator 1.4 um wide in the layout against 1.2 um.
+     - The counter's transistor cells carry its name as a prefix, and it
+       reads its subcells' sizes from their LEF and loads them only after its
+       own bands are drawn. The gates keep the generator's names, load
+       crtl_core first, and showed no such case in LVS.
+     - ``tests/test_counter_layout.tcl`` (every transistor cell of the drawn
+       counter carries its name), and signoff's drc and lvs on cnt73_s.
+   * - 22
+     - major
+     - Completion read from D or DB would fire at the latch enable, since both
+       sense nodes sit near the equalize level when SEB falls.
+     - A gate counts as complete only when exactly one of W and DB is high.
+       The losing output of every gate is measured in every evaluation.
+     - margin bench (losing_pct, the highest losing output in per cent of
+       VDD, against the plan's 10%), and the settle bench's E2 check with the
+       deciding first-layer gate four offset sigmas slower (e2_margin_ns).
+   * - 24
+     - minor
+     - If E falls before the first layer completes, every tail must still
+       turn off.
+     - None yet. crtl_core_slice keeps crtl_core's tail and biases, which
+       never switch off, so cnt73_s draws about 1.17 mA at rest at the
+       typical corner (233.6 uA a comparator in the review run). It stands in
+       pending as review:tails_off until the comparator's tail switches with
+       E.
+     - Not built yet: powerup_73s prints the rest current after a short E
+       pulse.
+
 Cases of the second review of the plan
 --------------------------------------
 
@@ -884,7 +1077,8 @@ the rule here and an item in ``signoff/pending``.
      - Rule for the gates and counters: each input passes a latch that is
        transparent while E is low and closed by the rise of E, and setup and
        hold are characterised at that latch.
-     - Not built yet (review:input_latch in pending).
+     - Built in cnt73_s, whose review runs found no hold time (section
+       Counters). The gates do not have it yet (review:input_latch).
    * - R2
      - major
      - Margin and settling read at SE miss charge that arrives during the
@@ -894,15 +1088,17 @@ the rule here and an item in ``signoff/pending``.
        from INT to the latch enable (the earlier of SE and SEB since the
        second revision), and run settle with the deciding first-layer gate
        offset by 10 mV towards its slower decision.
-     - offset bench for the kick. The margin and settle parts are not built
-       yet (review:margin_window in pending).
+     - offset bench for the kick, and the counter benches (margin_73s from
+       each gate's INT to its latch enable, settle_73s at the second layer's
+       INT with the deciding gate offset).
    * - R3
      - major
      - Redrawing only the threshold capacitor cannot correct a second-layer
        gate, whose levels each need their own weight.
      - Rule for the counters: calibrate every second-layer weight capacitor as
        well as ONE, from midpoints of V(I1) measured at SE2.
-     - Not built yet (review:second_layer_calibration in pending).
+     - calibration, which redraws ONE of every gate and every second-layer
+       weight of cnt73_s, and the counter benches.
    * - R4
      - major
      - Minimum E-high width found with all ones then all zeros hides the
@@ -931,4 +1127,6 @@ the rule here and an item in ``signoff/pending``.
      - Rule for the gate generator: size and balance both nodes to the larger
        unit total, and refuse a network whose predicted margin is below
        12 mV, naming the parameter.
-     - Not built yet (review:unbalanced_networks in pending).
+     - ``tests/test_network.tcl`` (20 inputs accepted at 12.50 mV, 21 refused
+       at 11.90 mV, the threshold named at 11.63 mV, and a negative node the
+       larger) and ``tests/test_counter.tcl`` (11.90 and 12.10 mV).

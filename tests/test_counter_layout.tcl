@@ -91,6 +91,13 @@ set own [lsearch -all -inline -not -glob $written cnt73_t*]
 check "cnt73_t writes only its own cells beside its .mag" [expr {[llength $written] > 1 && $own eq ""}] \
     "(other cells: $own)"
 
+# The generator's names are short hashes, so a transistor cell of the counter
+# that kept its name could stand in for a subcell's of another size
+set drawn [lsort [lmap path [glob -nocomplain -directory [file join $folder mag cnt73_t] *.mag] {file tail $path}]]
+set unprefixed [lsearch -all -inline -not -glob $drawn cnt73_t_sg13_lv_*]
+check "cnt73_t's transistor cells carry its name" [expr {[llength $drawn] > 10 && $unprefixed eq ""}] \
+    "([llength $drawn] cells, without the prefix: $unprefixed)"
+
 # Pins of the abstract
 if {[file exists [file join $folder lef cnt73_t.lef]]} {
     set lef [lef_read [file join $folder lef cnt73_t.lef]]
