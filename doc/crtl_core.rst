@@ -642,6 +642,39 @@ while its offset lies near the limit (row S10 of the design review table).
 Its price is the pre-gain, a kick almost twice the first revision's, and the
 static current of the Power section.
 
+The counters' variant
+---------------------
+
+A counter needs one R and one P for the whole slice (design review row V1),
+so its comparators are crtl_core_slice, which gen/crtl_core_slice.tcl derives
+from crtl_core's device list. It takes R and P as pins and drops crtl_core's
+own R gate (MRN1, MRN2, MRP1, MRP2) and its chain from E to P (MC1 and MC2).
+A NAND of E and P makes PB, and an inverter makes PL, the local start of the
+integration window, which MDTR, MQN1 and MQP1 read where crtl_core reads P. A
+second-layer comparator on E2 therefore starts its window at E2, although P
+rose with the first layer. The same script draws it, 48.96 um by 30.24 um in
+8 rows. Every other device, the pair, the cascodes, the latch and the tail
+among them, is crtl_core's.
+
+.. list-table:: crtl_core_slice at schematic level, ``tclsh bench/core_slice.tcl``
+   :header-rows: 1
+
+   * - corner
+     - E to D or DB, first layer
+     - E2 to D or DB, second layer
+   * - typical
+     - 0.702 ns
+     - 0.571 ns
+   * - slow
+     - 1.068 ns
+     - 0.934 ns
+
+In that run R falls 90 ps and P rises 120 ps after E from ideal sources,
+each node carries 280 fF, and the plates put 12 mV between I1 and I2 both
+ways. Every decision was correct and the losing output stayed within 0.1% of
+VDD. With crtl_core in its place the same deck gave 0.678 ns and 1.065 ns.
+signoff checks crtl_core_slice only inside cnt73_s.
+
 What was not done
 -----------------
 

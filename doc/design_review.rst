@@ -898,11 +898,50 @@ unloaded. Each I2 carries four more reset switches on R and a 56/0.25 PMOS at
 VDD that stands for the other four comparators' inputs on I1. Every input
 passes a latch that is transparent while E is low.
 
+On the extracted and calibrated cnt73_s the counter benches measured the
+figures below (``signoff sim signoff/sumweigh.toml margin_73s`` and
+``settle_73s`` on the build of commit 794d4ad). The least margin lies at s0
+with s = 5 at both corners, and the latency at s = 7.
+
+.. list-table:: Counter benches of cnt73_s
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+   * - least margin before calibration (mV)
+     - -106.7
+     - not run
+   * - least margin after calibration (mV)
+     - 24.5
+     - 22.6
+   * - wrong outputs over the 8 counts
+     - 0
+     - 0
+   * - charge still to arrive on a second-layer I2 at its INT (unit)
+     - 0.0104
+     - 0.0079
+   * - the same with the deciding gate four offset sigmas slower (unit)
+     - 0.0105
+     - 0.0079
+   * - time from the last first-layer decision to E2 (ns)
+     - 0.92
+     - 1.51
+   * - latency from E to the last output decision (ns)
+     - 3.83
+     - 6.37
+   * - highest losing output (% of VDD)
+     - 23.3
+     - 23.8
+   * - shift of I1 from INT to the first layer's latch enable, s = 0 and 7 (mV)
+     - 10.0 and -3.0
+     - 8.4 and -3.3
+
 A reviewer who had no part in the change received the requirements and the
 changed plan, and worked six cases through it with ngspice runs of the
 nominal schematic netlist (no calibration) at the typical and slow corners.
 Its decks were not kept in the repository. Rows K1 to K6 are its findings.
-Rows K7 to K10 came from runs made while the counter was built, and
+Rows K7 to K11 came from runs made while the counter was built, and
 rows 22 and 24 are the plan review's.
 
 The cases that passed in that review: R was at 10% of VDD 50 ps (typical)
@@ -1033,15 +1072,31 @@ of E low left between -9.8 and +0.8 mV on the floating nodes.
        crtl_core first, and showed no such case in LVS.
      - ``tests/test_counter_layout.tcl`` (every transistor cell of the drawn
        counter carries its name), and signoff's drc and lvs on cnt73_s.
+   * - K11
+     - minor
+     - The latency from E to the last output is 3.83 ns at the typical corner
+       and 6.37 ns at the slow corner, against the architecture's budget of
+       1.5 ns a layer. In a probe run of the margin deck at s = 7 (typical,
+       not kept) R fell 0.45 ns after E, PLATED rose at 1.11 ns and the first
+       layer's INT at 1.30 ns. From g4's D at 1.91 ns, W4 took 0.17 ns,
+       completion and DONE 0.67 ns through gates of 0.5 to 1.0 um, and enbuf_x2
+       0.24 ns to E2.
+     - None yet. No row of the specification bounds a counter's latency. The
+       control gates are sized for a fan-out of four without their wiring,
+       which spans the slice; sizing them for their wire loads is the first
+       step.
+     - margin bench (latency_ns at both corners).
    * - 22
      - major
      - Completion read from D or DB would fire at the latch enable, since both
        sense nodes sit near the equalize level when SEB falls.
      - A gate counts as complete only when exactly one of W and DB is high.
        The losing output of every gate is measured in every evaluation.
-     - margin bench (losing_pct, the highest losing output in per cent of
-       VDD, against the plan's 10%), and the settle bench's E2 check with the
-       deciding first-layer gate four offset sigmas slower (e2_margin_ns).
+     - margin bench (losing_pct, project row losing_output_73s, at most 10%
+       of VDD), and the settle bench's E2 check with the deciding first-layer
+       gate four offset sigmas slower (e2_margin_ns). The losing output peaks
+       at 23% of VDD (table above), so the row stands in pending until the
+       comparator's third revision.
    * - 24
      - minor
      - If E falls before the first layer completes, every tail must still

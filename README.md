@@ -39,7 +39,9 @@ It writes the same views as a gate but the Verilog model, and it refuses any cou
 
     gen/sumweigh counter cnt73_s -inputs 7 [-calibration FILE]
 
-It writes the network, the xschem schematic and netlist and the Magic layout under build/, and prints the unit, the number of MIMs and the predicted margin at the slow corner. It needs the symbols and schematics of crtl_core_slice, cap_share7 and enbuf_x2 in build/xschem and says which `make` target builds one that is missing. It refuses any counter but 3, 7 and 15 inputs, and a network whose predicted margin is below 12 mV (design review case R6). Only the counter of 7 inputs is drawn in this release. The calibration file sets `calibration` to each gate's plates and their capacitance in fF, and `curve` to V(I1) in mV at the latch enable of layers 1 and 2 for every count. `gen/sumweigh units FILE -calibration CAL` adds both to the unit-capacitor report.
+It writes the network, the xschem schematic and netlist and the Magic layout under build/, and prints the unit, the number of MIMs and the predicted margin at the slow corner. It needs the views of crtl_core_slice, cap_share7 and enbuf_x2 and says which `make` target builds one that is missing. It refuses any counter but 3, 7 and 15 inputs, and a network whose predicted margin is below 12 mV (design review case R6). Only the counter of 7 inputs is drawn in this release.
+
+The first layer's gates bend the curve of V(I1) against the count, so `make` draws each counter twice. It draws the nominal network into build/calibration, extracts it, and runs `bench/calibrate.tcl` on that netlist at the typical corner, one ngspice run for each count. The calibration file, build/net/cnt73_s.calibration.tcl, gives each plate of every I2 the capacitance that puts its threshold at the midpoint of the measured curve, read at its layer's latch enable. `make` then draws cnt73_s from it into build. `gen/sumweigh units FILE -calibration CAL` adds the calibration to the unit-capacitor report, doc/unit_capacitors.rst. To redraw a counter without measuring its calibration again, as the faults' builds do, run `make -o build/net/cnt73_s.calibration.tcl build/gds/cnt73_s.gds`.
 
 ## Row cells
 
