@@ -426,6 +426,72 @@ namespace eval slice {
     variable riser 0.40
 }
 
+# Label each pin's shapes as a port, in the order of pins. Supplies are
+# inout, and every other pin takes its direction from directions or is an
+# input.
+proc slice::label_ports {pins found directions} {
+    set index 0
+    foreach pin $pins {
+        incr index
+        switch -- $pin {
+            VDD {set class inout; set use power}
+            VSS {set class inout; set use ground}
+            default {
+                set class [expr {[dict exists $directions $pin] ? [dict get $directions $pin] : "input"}]
+                set use signal
+            }
+        }
+        set labelled 0
+        foreach shape $found {
+            lassign $shape text layer rectangle
+            if {$text ne $pin} {
+                continue
+            }
+            box values {*}$rectangle
+            label $pin c $layer
+            select clear
+            select area label
+            port make $index
+            port class $class
+            port use $use
+            incr labelled
+        }
+        if {$labelled == 0} {
+            error "pin $pin has no shape"
+        }
+    }
+    select clear
+}
+
+# Write a block's own cells into mag, its GDS and its abstract. Only the
+# cells named are written, so that no subcell's .mag is rewritten to point at
+# the block's copies of its transistor cells.
+proc slice::write_cells {cells mag gds lef script {edit {}}} {
+    set name [lindex $cells 0]
+    foreach folder [list $mag [file dirname $gds] [file dirname $lef]] {
+        file mkdir $folder
+    }
+    foreach cell $cells {
+        cellname filepath $cell $mag
+    }
+    writeall force {*}$cells
+    puts "$name: wrote [file join $mag $name.mag]"
+
+    gds write $gds
+    puts "$name: wrote $gds"
+
+    slice::write_abstract $name $lef $script $edit
+}
+
+# Source the network file that SUMWEIGH_NETWORK names, and return its network
+proc slice::network_from_environment {} {
+    if {![info exists ::env(SUMWEIGH_NETWORK)] || ![file readable $::env(SUMWEIGH_NETWORK)]} {
+        error "SUMWEIGH_NETWORK names no readable network file"
+    }
+    source $::env(SUMWEIGH_NETWORK)
+    return $network
+}
+
 # Read the size of a LEF abstract, {width height} in grid units
 proc slice::lef_size {path} {
     set channel [open $path]

@@ -1003,67 +1003,25 @@ proc counter::build {network} {
         lappend found [list [expr {$boundary % 2 == 0 ? "VSS" : "VDD"}] metal1 \
             [list [expr {$width - $via / 2}] [expr {$y - $rail}] $width [expr {$y + $rail}]]]
     }
-    ports $network $found
+    set directions {}
+    foreach pin [dict get $network pins] {
+        if {[string match S* $pin]} {
+            dict set directions $pin output
+        }
+    }
+    slice::label_ports [dict get $network pins] $found $directions
     property FIXED_BBOX "0 0 $width $height"
     property LEFclass BLOCK
     return [dict create width $width height $height count $count]
 }
 
-# Ports, in the network's pin order. The inputs and E are inputs, the sum
-# bits outputs and the supplies inout.
-proc counter::ports {network found} {
-    set index 0
-    foreach pin [dict get $network pins] {
-        incr index
-        switch -glob -- $pin {
-            VDD {set class inout; set use power}
-            VSS {set class inout; set use ground}
-            S* {set class output; set use signal}
-            default {set class input; set use signal}
-        }
-        set labelled 0
-        foreach shape $found {
-            lassign $shape text layer rectangle
-            if {$text ne $pin} {
-                continue
-            }
-            box values {*}$rectangle
-            label $pin c $layer
-            select clear
-            select area label
-            port make $index
-            port class $class
-            port use $use
-            incr labelled
-        }
-        if {$labelled == 0} {
-            error "pin $pin has no shape"
-        }
-    }
-    select clear
-}
 
 # Views
 
 proc counter::write_views {name mag gds lef} {
     variable order
-    foreach folder [list $mag [file dirname $gds] [file dirname $lef]] {
-        file mkdir $folder
-    }
     set cells [list $name ${name}_inputs ${name}_control ${name}_outputs {*}[lmap gate $order {list ${name}_$gate}]]
-    foreach cell $cells {
-        cellname filepath $cell $mag
-    }
-
-    # Write only the counter's own cells, as the gate does, so that no
-    # subcell's .mag is rewritten to point at the counter's copies.
-    writeall force {*}$cells
-    puts "$name: wrote [file join $mag $name.mag]"
-
-    gds write $gds
-    puts "$name: wrote $gds"
-
-    slice::write_abstract $name $lef gen/layout/counter.tcl
+    slice::write_cells $cells $mag $gds $lef gen/layout/counter.tcl
 }
 
 proc main {root} {
@@ -1071,10 +1029,7 @@ proc main {root} {
                   gen/layout/slice.tcl gen/layout/draw.tcl gen/layout/build.tcl} {
         uplevel #0 [list source [file join $root $part]]
     }
-    if {![info exists ::env(SUMWEIGH_NETWORK)] || ![file readable $::env(SUMWEIGH_NETWORK)]} {
-        error "SUMWEIGH_NETWORK names no readable network file"
-    }
-    source $::env(SUMWEIGH_NETWORK)
+    set network [slice::network_from_environment]
     set name [dict get $network name]
     cd $root
 

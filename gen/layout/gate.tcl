@@ -295,26 +295,11 @@ proc gate::build {network core_lef} {
 # Views
 
 proc gate::write_views {name mag gds lef} {
-    foreach folder [list $mag [file dirname $gds] [file dirname $lef]] {
-        file mkdir $folder
-    }
-    cellname filepath $name $mag
-    cellname filepath ${name}_latch $mag
-    cellname filepath ${name}_drive $mag
-
-    # Write only the gate's own cells. A transistor cell that the gate draws
-    # with crtl_core's parameters takes the same name, and Magic would then
-    # rewrite crtl_core.mag to point at the gate's copy.
-    writeall force $name ${name}_latch ${name}_drive
-    puts "$name: wrote [file join $mag $name.mag]"
-
-    gds write $gds
-    puts "$name: wrote $gds"
 
     # Magic's abstract obstructs every metal over the whole cell but for the
     # pins, which covers the MIM array on Metal5 and TopMetal1. It leaves out
     # the cut layers, so no TopVia1 obstruction is written.
-    slice::write_abstract $name $lef gen/layout/gate.tcl
+    slice::write_cells [list $name ${name}_latch ${name}_drive] $mag $gds $lef gen/layout/gate.tcl
 }
 
 proc main {root} {
@@ -322,10 +307,7 @@ proc main {root} {
                   gen/layout/slice.tcl gen/layout/draw.tcl gen/layout/build.tcl} {
         uplevel #0 [list source [file join $root $part]]
     }
-    if {![info exists ::env(SUMWEIGH_NETWORK)] || ![file readable $::env(SUMWEIGH_NETWORK)]} {
-        error "SUMWEIGH_NETWORK names no readable network file"
-    }
-    source $::env(SUMWEIGH_NETWORK)
+    set network [slice::network_from_environment]
     set name [dict get $network name]
 
     # The gate's own transistor cells go into a folder of their own, so that

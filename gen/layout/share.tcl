@@ -170,63 +170,17 @@ proc share::build {network} {
         lappend found [list [expr {$boundary % 2 == 0 ? "VSS" : "VDD"}] metal1 \
             [list [expr {$width - $via / 2}] [expr {$y - $rail}] $width [expr {$y + $rail}]]]
     }
-    ports $network $found
+    slice::label_ports [dict get $network pins] $found [dict get $network directions]
     property FIXED_BBOX "0 0 $width $height"
     property LEFclass BLOCK
     return [dict create width $width height $height]
 }
 
-# Ports, in the network's pin order. The inputs are inputs, SUM and the
-# supplies inout.
-proc share::ports {network found} {
-    set directions [dict get $network directions]
-    set index 0
-    foreach pin [dict get $network pins] {
-        incr index
-        switch -- $pin {
-            VDD {set class inout; set use power}
-            VSS {set class inout; set use ground}
-            default {
-                set class [expr {[dict exists $directions $pin] ? [dict get $directions $pin] : "input"}]
-                set use signal
-            }
-        }
-        set labelled 0
-        foreach shape $found {
-            lassign $shape text layer rectangle
-            if {$text ne $pin} {
-                continue
-            }
-            box values {*}$rectangle
-            label $pin c $layer
-            select clear
-            select area label
-            port make $index
-            port class $class
-            port use $use
-            incr labelled
-        }
-        if {$labelled == 0} {
-            error "pin $pin has no shape"
-        }
-    }
-    select clear
-}
 
 # Views
 
 proc share::write_views {name mag gds lef} {
-    foreach folder [list $mag [file dirname $gds] [file dirname $lef]] {
-        file mkdir $folder
-    }
-    cellname filepath $name $mag
-    writeall force $name
-    puts "$name: wrote [file join $mag $name.mag]"
-
-    gds write $gds
-    puts "$name: wrote $gds"
-
-    slice::write_abstract $name $lef gen/layout/share.tcl [list share::obstruct_vias $name]
+    slice::write_cells [list $name] $mag $gds $lef gen/layout/share.tcl [list share::obstruct_vias $name]
 }
 
 # Magic's abstract obstructs every routing layer over the whole cell but for
@@ -248,10 +202,7 @@ proc main {root} {
                   gen/layout/slice.tcl gen/layout/draw.tcl gen/layout/build.tcl} {
         uplevel #0 [list source [file join $root $part]]
     }
-    if {![info exists ::env(SUMWEIGH_NETWORK)] || ![file readable $::env(SUMWEIGH_NETWORK)]} {
-        error "SUMWEIGH_NETWORK names no readable network file"
-    }
-    source $::env(SUMWEIGH_NETWORK)
+    set network [slice::network_from_environment]
     set name [dict get $network name]
 
     set out [slice::views_folder $root]
