@@ -230,15 +230,7 @@ proc counter::windows {count} {
     variable first_rise
     variable high
     variable low
-    if {![string is integer -strict $count] || $count < 1} {
-        error "'$count' is not a number of evaluations"
-    }
-    set windows {}
-    for {set index 0} {$index < $count} {incr index} {
-        set rise [expr {$first_rise + $index * ($high + $low)}]
-        lappend windows [list $rise [expr {$rise + $high}]]
-    }
-    return $windows
+    return [margin::windows $count [list $first_rise $high $low]]
 }
 
 # Writes a time for the deck without the binary fraction's tail

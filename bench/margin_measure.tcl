@@ -56,11 +56,15 @@ proc margin::setup {bench arguments} {
 
 # Windows of E
 
-# Returns {rise fall} of E for each of count evaluations, in seconds
-proc margin::windows {count} {
+# Returns {rise fall} of E for each of count evaluations, in seconds, with
+# the first rise, the high time and the low time of timing or of this bench
+proc margin::windows {count {timing {}}} {
     variable first_rise
     variable high
     variable low
+    if {[llength $timing] == 3} {
+        lassign $timing first_rise high low
+    }
     if {![string is integer -strict $count] || $count < 1} {
         error "'$count' is not a number of evaluations"
     }
