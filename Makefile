@@ -115,7 +115,7 @@ build/calibration/reduced/$(1).spice: build/calibration/extracted/$(1).spice cha
 	tclsh char/reduce.tcl $$< $$@
 
 build/net/$(1).calibration.tcl: build/calibration/reduced/$(1).spice bench/calibrate.tcl bench/counter_measure.tcl
-	tclsh bench/calibrate.tcl $$< $$@
+	tclsh bench/calibrate.tcl -jobs $(JOBS) $$< $$@
 
 build/net/$(1).tcl build/xschem/$(1).sch build/xschem/$(1).sym build/xschem/$(1).spice build/gds/$(1).gds build/lef/$(1).lef &: \
 		build/net/$(1).calibration.tcl $(COUNTER_SOURCES)
