@@ -96,19 +96,7 @@ puts "calibrate: ngspice took [expr {[clock seconds] - $started}] s"
 # Each gate's plates are scaled from V(I1) and V(I2) at its own latch enable
 if {[catch {
     set evaluations [dict get [counter::read_runs $paths $window $counter::gates] evaluations]
-    set i1 [dict create]
-    set i2 [dict create]
-    foreach evaluation $evaluations {
-        foreach gate $counter::gates {
-            dict lappend i1 $gate [dict get $evaluation gates $gate i1le]
-            dict lappend i2 $gate [dict get $evaluation gates $gate i2le]
-        }
-    }
-    set plates [dict create]
-    foreach gate $counter::gates {
-        dict set plates $gate [counter::plates $network $gate]
-    }
-    set decisions [counter::decisions $evaluations $counter::first_layer]
+    dict with [counter::calibration_inputs $evaluations $network] {}
     dict for {gate values} $decisions {
         puts "calibrate: $gate decided [join $values {}] for s = 0 to $inputs"
     }

@@ -243,21 +243,7 @@ proc counter::seconds {time} {
 # Returns the ports of the cell in the order of its .subckt line, in lower
 # case. They must be A0 to A(n-1), E, S0 to S2, VDD and VSS, in any order.
 proc counter::connections {subcircuits cell inputs} {
-    set cell [string tolower $cell]
-    if {![dict exists $subcircuits $cell]} {
-        error "the netlist has no subcircuit $cell"
-    }
-    set ports [lindex [dict get $subcircuits $cell] 0]
-    set expected {}
-    for {set index 0} {$index < $inputs} {incr index} {
-        lappend expected a$index
-    }
-    lappend expected e s0 s1 s2 vdd vss
-    if {[lsort $ports] ne [lsort $expected]} {
-        error "subcircuit $cell has ports '[string toupper $ports]' where\
-            '[string toupper $expected]' were expected in some order"
-    }
-    return $ports
+    return [margin::connections $subcircuits $cell $inputs {s0 s1 s2}]
 }
 
 # Returns a dict of each gate and its probes below the cell's instance: the
@@ -794,6 +780,27 @@ proc counter::offset_capacitance {shift total amplitude} {
 }
 
 # Calibration
+
+# Gathers what counter::calibrate reads from the evaluations of every count:
+# V(I1) and V(I2) at each gate's latch enable, each gate's nominal plates from
+# the network, and the first layer's decisions
+proc counter::calibration_inputs {evaluations network} {
+    variable gates
+    variable first_layer
+    set i1 [dict create]
+    set i2 [dict create]
+    foreach evaluation $evaluations {
+        foreach gate $gates {
+            dict lappend i1 $gate [dict get $evaluation gates $gate i1le]
+            dict lappend i2 $gate [dict get $evaluation gates $gate i2le]
+        }
+    }
+    set plates [dict create]
+    foreach gate $gates {
+        dict set plates $gate [plates $network $gate]
+    }
+    return [dict create i1 $i1 i2 $i2 plates $plates decisions [decisions $evaluations $first_layer]]
+}
 
 # Takes V(I1) at each gate's latch enable for counts 0 to 7 (a dict of gate
 # and list), V(I2) at the same time (likewise), each gate's nominal plate

@@ -309,8 +309,9 @@ proc margin::inner_probe {subcircuits cell instance net} {
 
 # Returns the bench's net for each port of the cell in the order of its
 # .subckt line, the port's own name in lower case. The ports must be A0 to
-# A(n-1), E, Y, YB, VDD and VSS, each once, in any order.
-proc margin::connections {subcircuits cell inputs} {
+# A(n-1), E, the outputs (Y and YB unless named), VDD and VSS, each once, in
+# any order.
+proc margin::connections {subcircuits cell inputs {outputs {y yb}}} {
     set cell [string tolower $cell]
     if {![dict exists $subcircuits $cell]} {
         error "the netlist has no subcircuit $cell"
@@ -320,7 +321,7 @@ proc margin::connections {subcircuits cell inputs} {
     for {set index 0} {$index < $inputs} {incr index} {
         lappend expected a$index
     }
-    lappend expected e y yb vdd vss
+    lappend expected e {*}$outputs vdd vss
     if {[lsort $ports] ne [lsort $expected]} {
         error "subcircuit $cell has ports '[string toupper $ports]' where\
             '[string toupper $expected]' were expected in some order"

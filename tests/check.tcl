@@ -42,3 +42,32 @@ proc read_case {name} {
     close $channel
     return $text
 }
+
+# Run a bench script as signoff would, with its SIGNOFF_ variables from
+# environment and then from settings, where an empty value unsets the name.
+# Returns {status output}, and leaves the environment as it was.
+proc run_bench {script arguments environment settings} {
+    global env
+    set saved [array get env]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        unset -nocomplain env($name)
+    }
+    array set env $environment
+    array set env $settings
+    foreach {name value} $settings {
+        if {$value eq ""} {
+            unset env($name)
+        }
+    }
+    set status [catch {exec [info nameofexecutable] $script {*}$arguments 2>@1} output]
+
+    # Unset names one by one, since unsetting the whole array would cut env
+    # off from the environment of later child processes.
+    foreach name [array names env] {
+        if {![dict exists $saved $name]} {
+            unset env($name)
+        }
+    }
+    array set env $saved
+    return [list $status $output]
+}

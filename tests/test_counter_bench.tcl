@@ -632,19 +632,11 @@ if {[llength $calibrated] == 8} {
 # bench/calibrate.tcl read the same run of the nominal schematic
 puts "test_counter_bench: calibration of the committed nominal log"
 if {[llength $evaluations] == 8} {
-    set i1 [dict create]
-    set i2 [dict create]
-    foreach evaluation $evaluations {
-        foreach gate $counter::gates {
-            dict lappend i1 $gate [dict get $evaluation gates $gate i1le]
-            dict lappend i2 $gate [dict get $evaluation gates $gate i2le]
-        }
-    }
-    set nominal_plates [dict create]
-    foreach gate $counter::gates {
-        dict set nominal_plates $gate [counter::plates $network $gate]
-    }
-    set decisions [counter::decisions $evaluations $counter::first_layer]
+    set inputs [counter::calibration_inputs $evaluations $network]
+    set i1 [dict get $inputs i1]
+    set i2 [dict get $inputs i2]
+    set nominal_plates [dict get $inputs plates]
+    set decisions [dict get $inputs decisions]
     check "the nominal g6 decided 1 at count 5, wrongly" [expr {[dict get $decisions g6] eq {0 0 0 0 0 1 1 1}}] \
         "(returned '$decisions')"
     set found [attempt [list counter::calibrate $i1 $i2 $nominal_plates $decisions]]
@@ -763,30 +755,9 @@ set channel [open [file join $run header.spice] w]
 puts $channel "* no models"
 close $channel
 proc bench_run {arguments settings} {
-    global run env cases
-    set saved [array get env]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-        unset -nocomplain env($name)
-    }
-    array set env [list SIGNOFF_HEADER [file join $run header.spice] \
-        SIGNOFF_NETLIST [file normalize [file join $cases hierarchical.spice]] SIGNOFF_DIR $run SIGNOFF_VDD 1.2]
-    array set env $settings
-    foreach {name value} $settings {
-        if {$value eq ""} {
-            unset env($name)
-        }
-    }
-    set status [catch {exec [info nameofexecutable] bench/counter.tcl {*}$arguments 2>@1} output]
-
-    # Unset names one by one, since unsetting the whole array would cut env
-    # off from the environment of later child processes.
-    foreach name [array names env] {
-        if {![dict exists $saved $name]} {
-            unset env($name)
-        }
-    }
-    array set env $saved
-    return [list $status $output]
+    global run cases
+    return [run_bench bench/counter.tcl $arguments [list SIGNOFF_HEADER [file join $run header.spice] \
+        SIGNOFF_NETLIST [file normalize [file join $cases hierarchical.spice]] SIGNOFF_DIR $run SIGNOFF_VDD 1.2] $settings]
 }
 foreach {label arguments settings pattern} [list \
     "no mode" cnt73_s {} "usage" \

@@ -255,30 +255,9 @@ set channel [open [file join $run header.spice] w]
 puts $channel "* no models"
 close $channel
 proc bench_run {arguments settings} {
-    global run env
-    set saved [array get env]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-        unset -nocomplain env($name)
-    }
-    array set env [list SIGNOFF_HEADER [file join $run header.spice] SIGNOFF_NETLIST [file join $run hierarchical.spice] \
-        SIGNOFF_DIR $run SIGNOFF_VDD 1.2]
-    array set env $settings
-    foreach {name value} $settings {
-        if {$value eq ""} {
-            unset env($name)
-        }
-    }
-    set status [catch {exec [info nameofexecutable] bench/margin.tcl {*}$arguments 2>@1} output]
-
-    # Unset names one by one, since unsetting the whole array would cut env
-    # off from the environment of later child processes.
-    foreach name [array names env] {
-        if {![dict exists $saved $name]} {
-            unset env($name)
-        }
-    }
-    array set env $saved
-    return [list $status $output]
+    global run
+    return [run_bench bench/margin.tcl $arguments [list SIGNOFF_HEADER [file join $run header.spice] \
+        SIGNOFF_NETLIST [file join $run hierarchical.spice] SIGNOFF_DIR $run SIGNOFF_VDD 1.2] $settings]
 }
 foreach {label arguments settings pattern} [list \
     "a cell without a network" nokit_gate {} "build/net/nokit_gate.tcl can't be read" \
