@@ -58,14 +58,7 @@ puts "calibrate: $cell of $netlist at [dict get $corner name], vdd $vdd V"
 if {![file readable $netlist]} {
     fail "$netlist can't be read"
 }
-set channel [open $netlist]
-set text [read $channel]
-close $channel
-if {[catch {
-    set subcircuits [margin::subcircuits [margin::cards $text]]
-    set ports [counter::connections $subcircuits $cell $inputs]
-    set probes [counter::probes $subcircuits $network]
-} problem]} {
+if {[catch {lassign [counter::read_netlist $netlist $network $cell $inputs] ports probes} problem]} {
     fail "$netlist: $problem"
 }
 

@@ -39,14 +39,7 @@ puts "counter bench: $cell $mode, $inputs inputs, unit $unit fF, corner $corner,
 
 # The schematic netlist keeps each comparator as an instance (xg2), and the
 # extracted netlist is flat with the comparator's nets renamed xg2_NET.
-set channel [open $env(SIGNOFF_NETLIST)]
-set text [read $channel]
-close $channel
-if {[catch {
-    set subcircuits [margin::subcircuits [margin::cards $text]]
-    set ports [counter::connections $subcircuits $cell $inputs]
-    set probes [counter::probes $subcircuits $network]
-} problem]} {
+if {[catch {lassign [counter::read_netlist $env(SIGNOFF_NETLIST) $network $cell $inputs] ports probes} problem]} {
     fail "$env(SIGNOFF_NETLIST): $problem"
 }
 puts "counter bench: latch enables probed as [join [lmap gate $counter::gates {dict get $probes $gate se}] {, }]"

@@ -246,6 +246,16 @@ proc counter::connections {subcircuits cell inputs} {
     return [margin::connections $subcircuits $cell $inputs {s0 s1 s2}]
 }
 
+# Reads the netlist file and returns {ports probes}: the cell's ports in the
+# order of its .subckt line and the probes of every gate
+proc counter::read_netlist {path network cell inputs} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set subcircuits [margin::subcircuits [margin::cards $text]]
+    return [list [connections $subcircuits $cell $inputs] [probes $subcircuits $network]]
+}
+
 # Returns a dict of each gate and its probes below the cell's instance: the
 # top nets i2, d and db, int, se and seb inside its comparator, in the
 # schematic's or the extracted netlist's form, and plates, the nets of the
