@@ -89,7 +89,8 @@ puts "calibrate: ngspice took [expr {[clock seconds] - $started}] s"
 # Each gate's plates are scaled from V(I1) and V(I2) at its own latch enable
 if {[catch {
     set evaluations [dict get [counter::read_runs $paths $window $counter::gates] evaluations]
-    dict with [counter::calibration_inputs $evaluations $network] {}
+    set gathered [counter::calibration_inputs $evaluations $network]
+    dict with gathered {}
     dict for {gate values} $decisions {
         puts "calibrate: $gate decided [join $values {}] for s = 0 to $inputs"
     }
