@@ -789,6 +789,40 @@ foreach {mode evaluations} {margin 8 settle 16} {
         [expr {$status != 0 && [string match "*s0/$mode.log: garbled*" $output]}] "(printed '$output')"
 }
 
+# The calibration script from start to end, with a stand-in ngspice that
+# prints, for each count, the log that ngspice wrote for that count of the
+# nominal cnt73_s in a build at the typical corner. The calibration that the
+# build wrote from those runs is expected.tcl beside them.
+puts "test_counter_bench: bench/calibrate.tcl with the logs of a build"
+set replay [file join $run replay]
+file mkdir [file join $replay bin]
+set channel [open [file join $replay bin ngspice] w]
+puts $channel "#!/bin/sh
+count=\$(sed -n '1s/.*count \\(\[0-9\]*\\)\$/\\1/p' \"\$2\")
+cat [file normalize [file join $cases calibrate]]/s\$count.log"
+close $channel
+file attributes [file join $replay bin ngspice] -permissions 0755
+set saved_path $env(PATH)
+set env(PATH) "[file join $replay bin]:$saved_path"
+set status [catch {exec [info nameofexecutable] bench/calibrate.tcl -jobs 2 [file join $cases flat.spice] \
+    [file join $replay calibration.tcl] 2>@1} output]
+set env(PATH) $saved_path
+check "calibrate.tcl on the replayed logs exits 0" [expr {$status == 0}] "(printed '[string range $output end-300 end]')"
+set expected [dict get [network::read_calibration [file join $cases calibrate expected.tcl]] calibration]
+if {[catch {dict get [network::read_calibration [file join $replay calibration.tcl]] calibration} found]} {
+    set found {}
+}
+set differ {}
+dict for {gate pairs} $expected {
+    dict for {plate value} $pairs {
+        if {[catch {dict get $found $gate $plate} got] || abs($got - $value) > 0.006} {
+            lappend differ "$gate $plate"
+        }
+    }
+}
+check "calibrate.tcl on the replayed logs writes the build's calibration" \
+    [expr {[dict size $expected] == 5 && $differ eq ""}] "(differ: $differ; found '$found')"
+
 file delete -force $run
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
