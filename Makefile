@@ -197,11 +197,14 @@ pictures: $(GATES:%=build/gds/%.gds) $(ROWS:%=build/gds/%.gds) gen/layout/pictur
 
 # Copy the built LEF and xschem views over the committed ones. It is not part
 # of all, since the sign-off compares the committed views with the built ones.
-views: $(BUILT:%=build/lef/%.lef) $(BUILT:%=build/xschem/%.sch) $(BUILT:%=build/xschem/%.sym) \
+# crtl_core_slice is signed off only inside the counters, but its views are
+# committed beside the library's, since the counters' schematics read them.
+COMMITTED := $(BUILT) crtl_core_slice
+views: $(COMMITTED:%=build/lef/%.lef) $(COMMITTED:%=build/xschem/%.sch) $(COMMITTED:%=build/xschem/%.sym) \
 		$(GATES:%=build/verilog/%.v) $(LIBERTY) build/doc/crtl_tg_tables.rst \
 		$(DRIVERS:%=build/verilog/%.v) build/doc/enbuf_tables.rst
-	cp $(BUILT:%=build/lef/%.lef) lef/
-	cp $(BUILT:%=build/xschem/%.sch) $(BUILT:%=build/xschem/%.sym) xschem/
+	cp $(COMMITTED:%=build/lef/%.lef) lef/
+	cp $(COMMITTED:%=build/xschem/%.sch) $(COMMITTED:%=build/xschem/%.sym) xschem/
 	mkdir -p verilog
 	cp $(GATES:%=build/verilog/%.v) verilog/
 	mkdir -p lib
