@@ -1,12 +1,12 @@
 # Counter threshold calibration
 
-# tclsh bench/calibrate.tcl NETLIST CALIBRATION_FILE [-jobs N] runs the
+# tclsh bench/calibrate.tcl NETLIST CALIBRATION_FILE [RUNS] [-jobs N] runs the
 # nominal cnt73_s of NETLIST through every count s = 0..7 once, at the
 # typical corner of the specification's limits, and writes the calibration
 # that gen/sumweigh counter -calibration reads (design review case R3).
 # NETLIST must hold cnt73_s and its subcircuits. Each count is its own
-# ngspice run in its own folder under build/calibrate/cnt73_s, N at a time
-# (the machine's core count by default).
+# ngspice run in its own folder under RUNS (build/calibrate/cnt73_s unless
+# given), N at a time (the machine's core count by default).
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -26,10 +26,10 @@ if {[catch {counter::jobs_option $argv} parsed]} {
     fail $parsed
 }
 lassign $parsed jobs arguments
-if {[llength $arguments] != 2} {
-    fail "usage: tclsh bench/calibrate.tcl NETLIST CALIBRATION_FILE \[-jobs N\]"
+if {[llength $arguments] ni {2 3}} {
+    fail "usage: tclsh bench/calibrate.tcl NETLIST CALIBRATION_FILE \[RUNS\] \[-jobs N\]"
 }
-lassign $arguments netlist output
+lassign $arguments netlist output folder
 set netlist [file normalize $netlist]
 set cell cnt73_s
 set inputs 7
@@ -64,7 +64,10 @@ if {[catch {lassign [counter::read_netlist $netlist $network $cell $inputs] port
 
 # Decks and runs
 
-set folder [file join $root build calibrate $cell]
+if {$folder eq ""} {
+    set folder [file join $root build calibrate $cell]
+}
+set folder [file normalize $folder]
 file delete -force $folder
 file mkdir $folder
 char::write_file [file join $folder header.spice] [char::header $corner]

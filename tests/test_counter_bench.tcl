@@ -805,7 +805,7 @@ file attributes [file join $replay bin ngspice] -permissions 0755
 set saved_path $env(PATH)
 set env(PATH) "[file join $replay bin]:$saved_path"
 set status [catch {exec [info nameofexecutable] bench/calibrate.tcl -jobs 2 [file join $cases flat.spice] \
-    [file join $replay calibration.tcl] 2>@1} output]
+    [file join $replay calibration.tcl] [file join $replay runs] 2>@1} output]
 set env(PATH) $saved_path
 check "calibrate.tcl on the replayed logs exits 0" [expr {$status == 0}] "(printed '[string range $output end-300 end]')"
 set expected [dict get [network::read_calibration [file join $cases calibrate expected.tcl]] calibration]
