@@ -1,0 +1,42 @@
+/* Liberty of crtl_tg_maj3 for tests/test_static_power.tcl, made up for the test: the E-high states
+   at 180 uW but that of vector 110 (A0 first), and one E-low state */
+
+library (static_power_case) {
+  time_unit : "1ns";
+  leakage_power_unit : "1pW";
+  cell (crtl_tg_maj3) {
+    area : 2961.1;
+    leakage_power () {
+      value : 2.86567e+08;
+      when : "!A0&!A1&!A2&!E&!Y&YB";
+    }
+    leakage_power () {
+      value : 1.8e+08;
+      when : "!A0&!A1&!A2&E&!Y&YB";
+    }
+    leakage_power () {
+      value : 1.8e+08;
+      when : "A0&!A1&!A2&E&!Y&YB";
+    }
+    leakage_power () {
+      value : 1.8e+08;
+      when : "!A0&A1&!A2&E&!Y&YB";
+    }
+    leakage_power () {
+      value : 1.8e+08;
+      when : "!A0&!A1&A2&E&!Y&YB";
+    }
+    leakage_power () {
+      value : 1.8e+08;
+      when : "A0&!A1&A2&E&Y&!YB";
+    }
+    leakage_power () {
+      value : 1.8e+08;
+      when : "!A0&A1&A2&E&Y&!YB";
+    }
+    leakage_power () {
+      value : 1.8e+08;
+      when : "A0&A1&A2&E&Y&!YB";
+    }
+  }
+}
