@@ -473,10 +473,15 @@ proc char::sweep_done {context plan measures outcomes timeline} {
 
 # Leakage
 
-# Static power of every state. Each state starts from an operating point
-# with the output latch, and with E high the comparator's decision, held at
-# the state by .ic, and runs 5 ns, by which the supply current has settled
-# within 1%. One deck for each level of E and Y.
+# Static power of every state, one deck for each level of E and Y. An E-low
+# state starts from an operating point with the output latch held at the
+# state by .ic. An E-high state starts from rest with the latch held at the
+# other level, and E rises once with the nominal edge, so that crtl_core's
+# floating inputs carry the vector's charge as in use and the evaluation
+# must write the state into the latch. The supply current is read over the
+# last 0.5 ns of the 5 ns that follow the operating point, or of the 10 ns
+# that follow the rise of E, where the tail current settles with a time
+# constant of about 1.5 ns at the slow corner. Both have settled within 0.1%.
 proc char::leakage {context} {
     set inputs [dict get $context inputs]
     store $context leakage {}
@@ -498,31 +503,44 @@ proc char::leakage {context} {
 
 proc char::leakage_deck {context name enable state vectors} {
     variable options
+    variable first_rise
+    variable nominal_slew
     set vdd [dict get $context vdd]
     set inputs [dict get $context inputs]
-    set high [expr {$state * $vdd}]
-    set low [expr {(1 - $state) * $vdd}]
+    set held [expr {$enable ? !$state : $state}]
+    set high [expr {$held * $vdd}]
+    set low [expr {(1 - $held) * $vdd}]
     set lines [list "* [dict get $context cell] $name" ".include \"[dict get $context header]\"" \
         ".include \"[dict get $context netlist]\"" "xdut [join [nodes [dict get $context ports]]] [dict get $context cell]" \
-        "vvdd vdd 0 $vdd" "vvss vss 0 0" "ve e 0 dc [expr {$enable * $vdd}]"]
+        "vvdd vdd 0 $vdd" "vvss vss 0 0"]
     foreach input $inputs {
         lappend lines "v[string tolower $input] [string tolower $input] 0 dc 0"
     }
 
-    # Output latch, and with E high the comparator's decision: D high and SN
-    # low when the gate fires
-    lappend lines ".ic v(xdut.l)=$high v(xdut.lb)=$low"
+    # Enable, and the end of the settled span
     if {$enable} {
-        lappend lines ".ic v(xdut.d)=$high v(xdut.db)=$low v(xdut.xcore_sn)=$low v(xdut.xcore_tn)=$high"
+        set ramp [ramp $nominal_slew]
+        lappend lines "ve e 0 pwl(0 0 [seconds [expr {$first_rise - $ramp / 2}]] 0 [seconds [expr {$first_rise + $ramp / 2}]] $vdd)"
+        set stop [expr {$first_rise + 10e-9}]
+    } else {
+        lappend lines "ve e 0 dc 0"
+        set stop 5e-9
     }
-    lappend lines $options ".control" "set noaskquit"
+    set from [seconds [expr {$stop - 0.5e-9}]]
+    set stop [seconds $stop]
+
+    # Output latch
+    lappend lines ".ic v(xdut.l)=$high v(xdut.lb)=$low" $options ".control" "set noaskquit"
+
+    # Read Y and YB where the span starts, since the last time point may
+    # fall short of the stop time by rounding.
     set index 0
     foreach vector $vectors {
         foreach input $inputs bit $vector {
             lappend lines "alter v[string tolower $input] dc = [expr {$bit * $vdd}]"
         }
-        lappend lines "tran 20p 5n 0 0.5n" "meas tran leak$index avg i(vvdd) from=4.5n to=5n" \
-            "meas tran y$index find v(y) at=5n" "meas tran yb$index find v(yb) at=5n"
+        lappend lines "tran 20p $stop 0 0.1n" "meas tran leak$index avg i(vvdd) from=$from to=$stop" \
+            "meas tran y$index find v(y) at=$from" "meas tran yb$index find v(yb) at=$from"
         incr index
     }
     lappend lines "quit" ".endc" ".end"

@@ -120,6 +120,13 @@ G5).
 The supply power is static power, and it is large. crtl_core's bias draws
 current through the whole cycle, and more in equalize than in evaluation
 (design review row V6). The energies in Liberty are what an edge adds to it.
+With E high the supply power depends on the inputs. crtl_core's tail
+follows the common mode of the charges that the evaluation leaves on I1 and
+I2, so the gate draws less the more inputs are high. The static power
+benches, ``bench/static_power.tcl``, run one evaluation of every vector on
+the extracted gate at both corners and compare the supply 15 to 20 ns after
+E rises with the Liberty's state. The spec rows static_power_maj3 and
+static_power_and4 hold them within 5%.
 
 The Verilog models in ``verilog/`` take their timing from the typical
 corner's Liberty file: E to Y and YB at the middle of the grid, one
@@ -368,9 +375,10 @@ error stops the characteriser without a Liberty file.
        evaluation or the equalize that follows, with no change of Y, less
        the static current at the end of it
    * - leakage
-     - the supply current 4.5 to 5 ns after an operating point in which the
-       output latch, and with E high the comparator's decision, are held at
-       the state
+     - the supply current 4.5 to 5 ns after the operating point, or with E
+       high 9.5 to 10 ns after the rise of E. With E low the output latch is
+       held at the state. With E high the run starts at rest with the inputs applied and
+       the latch at the other level, so that the evaluation writes the state
 
 Decision margins
 ----------------

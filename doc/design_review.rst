@@ -740,6 +740,12 @@ offset bench's core_short_equalize row tries 1 ns only.
      - The gate run writes only its own three cells.
      - ``tests/test_klayout_lvs.tcl`` patches a copy of
        build/mag/crtl_core.mag, whose lines must be crtl_core's own.
+   * - G11
+     - minor
+     - The E-high leakage states ignored the inputs. Each started from an
+       operating point with E high, where I1 and I2 sit at DC levels.
+     - Each starts at rest, and E rises once.
+     - signoff spec rows static_power_maj3 and static_power_and4.
 
 Row cells
 ---------

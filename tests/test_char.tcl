@@ -337,10 +337,18 @@ puts $channel "\[\[corner\]\]\nname = \"typ\"\nprocess = \"tt\"\nvdd = one\ntemp
 close $channel
 expect_error "corners: a supply that is not a number" {char::corners [file join $scratch garbled.toml]} "not a number"
 expect_error "corners: a missing file" {char::corners [file join $scratch none.toml]} "can't be read"
-set deck [char::leakage_deck [dict create cell crtl_tg_maj3 vdd 1.2 inputs {A0 A1} ports {A0 A1 E Y YB VDD VSS} \
-    header h.spice netlist n.spice] test 1 1 {{1 1}}]
-check "leakage deck: the decision held by .ic with E high" \
-    [string match "*.ic v(xdut.d)=1.2 v(xdut.db)=0.0 v(xdut.xcore_sn)=0.0 v(xdut.xcore_tn)=1.2*" $deck]
-check "leakage deck: 5 ns a state, read over the last 0.5 ns" [string match "*meas tran leak0 avg i(vvdd) from=4.5n to=5n*" $deck]
+set gate [dict create cell crtl_tg_maj3 vdd 1.2 inputs {A0 A1} ports {A0 A1 E Y YB VDD VSS} header h.spice netlist n.spice]
+set deck [char::leakage_deck $gate test 1 1 {{1 1}}]
+check "leakage deck, E high: the latch starts at the other level" [string match "*.ic v(xdut.l)=0.0 v(xdut.lb)=1.2\n*" $deck] "($deck)"
+check "leakage deck, E high: no decision held by .ic" [expr {![string match "*v(xdut.d)=*" $deck]}]
+check "leakage deck, E high: E rises once at 0.5 ns over 83 ps" \
+    [string match "*ve e 0 pwl(0 0 4.58333e-10 0 5.41667e-10 1.2)\n*" $deck]
+check "leakage deck, E high: read 9.5 ns to 10 ns after E rises" \
+    [string match "*meas tran leak0 avg i(vvdd) from=1e-08 to=1.05e-08\n*" $deck]
+set deck [char::leakage_deck $gate test 0 1 {{0 1} {1 1}}]
+check "leakage deck, E low: the latch held at the state" [string match "*.ic v(xdut.l)=1.2 v(xdut.lb)=0.0\n*" $deck]
+check "leakage deck, E low: E held low" [string match "*ve e 0 dc 0\n*" $deck]
+check "leakage deck, E low: 5 ns a state, read over the last 0.5 ns" \
+    [string match "*meas tran leak1 avg i(vvdd) from=4.5e-09 to=5e-09\n*" $deck]
 
 puts "$passed passed, $failed failed"
