@@ -263,3 +263,102 @@ proc measure::environment_fault {} {
     }
     return ""
 }
+
+# Simulator start-up file
+
+# Returns the start-up file for the bench's runs, the lines of the one that
+# signoff wrote with every num_threads setting replaced by a single thread,
+# since several runs share the machine at once.
+proc measure::spiceinit {text} {
+    set lines [list "set num_threads=1"]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*set\s+num_threads\M} $line]} {
+            continue
+        }
+        lappend lines $line
+    }
+    return "[string trimright [join $lines \n]]\n"
+}
+
+# Writes that start-up file into the run folder and points ngspice at it.
+# signoff names its own, with the kit's device libraries, in
+# SPICE_USERINIT_DIR.
+proc measure::single_thread {folder} {
+    global env
+    if {![info exists env(SPICE_USERINIT_DIR)] || ![file readable [file join $env(SPICE_USERINIT_DIR) .spiceinit]]} {
+        error "SPICE_USERINIT_DIR names no readable .spiceinit; run this bench through signoff"
+    }
+    set channel [open [file join $env(SPICE_USERINIT_DIR) .spiceinit]]
+    set startup [spiceinit [read $channel]]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts -nonewline $channel $startup
+    close $channel
+    set env(SPICE_USERINIT_DIR) $folder
+    set env(OMP_NUM_THREADS) 1
+}
+
+# Parallel runs
+
+# Runs ngspice on each deck, jobs at a time with one process each, and
+# returns a dict of deck path to {status output}. A run that can't start has
+# status 1 and the reason as its output. progress is a command prefix that
+# takes one line as each run ends.
+proc measure::run_decks {paths jobs progress} {
+    variable queue $paths
+    variable running [dict create]
+    variable results [dict create]
+    variable report $progress
+    variable total [llength $paths]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "'$jobs' is not a number of parallel runs"
+    }
+    for {set slot 0} {$slot < $jobs} {incr slot} {
+        start_deck
+    }
+    while {[dict size $running] > 0} {
+        vwait [namespace current]::running
+    }
+    return $results
+}
+
+# Starts the next deck, if one is left
+proc measure::start_deck {} {
+    variable queue
+    variable running
+    variable results
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue path]
+        if {[catch {open |[list ngspice -b $path 2>@1] r} channel]} {
+            dict set results $path [list 1 $channel]
+            continue
+        }
+        fconfigure $channel -blocking 0
+        dict set running $path [list $channel ""]
+        fileevent $channel readable [list [namespace current]::collect_deck $path $channel]
+        return
+    }
+}
+
+# Reads a run's output and, at its end, keeps its exit status
+proc measure::collect_deck {path channel} {
+    variable running
+    variable results
+    variable report
+    variable total
+    lassign [dict get $running $path] channel output
+    append output [read $channel]
+    if {![eof $channel]} {
+        dict set running $path [list $channel $output]
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    if {$status} {
+        append output "\n$message"
+    }
+    dict set results $path [list $status $output]
+    start_deck
+    dict unset running $path
+    {*}$report "[file rootname [file tail $path]] ended, [dict size $results] of $total"
+}

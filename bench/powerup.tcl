@@ -46,19 +46,10 @@ puts "powerup bench: SN, TN and SE probed as xdut.[dict get $nodes sn], xdut.[di
 
 # Start-up file
 
-# signoff names its start-up file, with the kit's device libraries, in
-# SPICE_USERINIT_DIR. The runs read a copy with one thread.
-if {![info exists env(SPICE_USERINIT_DIR)] || ![file readable [file join $env(SPICE_USERINIT_DIR) .spiceinit]]} {
-    fail "SPICE_USERINIT_DIR names no readable .spiceinit; run this bench through signoff"
+# Give the runs a copy of signoff's start-up file with one thread
+if {[catch {measure::single_thread $folder} problem]} {
+    fail $problem
 }
-set channel [open [file join $env(SPICE_USERINIT_DIR) .spiceinit]]
-set startup [powerup::spiceinit [read $channel]]
-close $channel
-set channel [open [file join $folder .spiceinit] w]
-puts -nonewline $channel $startup
-close $channel
-set env(SPICE_USERINIT_DIR) $folder
-set env(OMP_NUM_THREADS) 1
 
 # Decks
 
@@ -72,51 +63,10 @@ foreach case $cases {
 
 # Runs
 
-# Starts the next case's run, if one is left
-proc start_next {} {
-    global queue running output folder
-    if {[llength $queue] == 0} {
-        return
-    }
-    set name [lindex $queue 0]
-    set queue [lrange $queue 1 end]
-    set path [file join $folder powerup_$name.spice]
-    if {[catch {open |[list ngspice -b $path 2>@1] r} channel]} {
-        fail "ngspice failed on case $name: $channel"
-    }
-    fconfigure $channel -blocking 0
-    set output($name) ""
-    dict set running $name $channel
-    fileevent $channel readable [list collect $name $channel]
-}
-
-# Reads a run's output and, at its end, keeps its exit status
-proc collect {name channel} {
-    global running output status cases
-    append output($name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status($name) [catch {close $channel} message]
-    if {$status($name)} {
-        append output($name) "\n$message"
-    }
-    dict unset running $name
-    puts "powerup bench: case $name ended, [array size status] of [llength $cases]"
-    start_next
-}
-
 set began [clock milliseconds]
-set queue [lmap case $cases {dict get $case name}]
-set running [dict create]
-puts "powerup bench: running [llength $cases] cases, $powerup::jobs at a time, in $folder"
-for {set slot 0} {$slot < $powerup::jobs} {incr slot} {
-    start_next
-}
-while {[dict size $running] > 0} {
-    vwait running
-}
+set paths [lmap name [lmap case $cases {dict get $case name}] {file join $folder powerup_$name.spice}]
+puts "powerup bench: running [llength $paths] cases, $powerup::jobs at a time, in $folder"
+set runs [measure::run_decks $paths $powerup::jobs {puts "powerup bench:"}]
 puts [format "powerup bench: the runs took %.0f s" [expr {([clock milliseconds] - $began) / 1000.0}]]
 
 # Results
@@ -126,12 +76,12 @@ puts [format "powerup bench: the runs took %.0f s" [expr {([clock milliseconds] 
 set results {}
 foreach case $cases {
     set name [dict get $case name]
-    set log $output($name)
+    lassign [dict get $runs [file join $folder powerup_$name.spice]] status log
     set path [file join $folder powerup_$name.log]
     set channel [open $path w]
     puts $channel $log
     close $channel
-    if {$status($name) && ![regexp -line {^powerup } $log]} {
+    if {$status && ![regexp -line {^powerup } $log]} {
         fail "ngspice failed on case $name: [string range $log end-400 end]"
     }
     if {[catch {

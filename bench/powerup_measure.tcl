@@ -338,19 +338,3 @@ proc powerup::errors {results} {
     }
     return $count
 }
-
-# Simulator start-up file
-
-# Returns the start-up file for the bench's runs, the lines of the one that
-# signoff wrote with every num_threads setting replaced by a single thread,
-# since several runs share the machine at once.
-proc powerup::spiceinit {text} {
-    set lines [list "set num_threads=1"]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*set\s+num_threads\M} $line]} {
-            continue
-        }
-        lappend lines $line
-    }
-    return "[string trimright [join $lines \n]]\n"
-}

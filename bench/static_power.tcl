@@ -61,19 +61,10 @@ if {[catch {
 
 # Start-up file
 
-# signoff names its start-up file, with the kit's device libraries, in
-# SPICE_USERINIT_DIR. The runs read a copy with one thread.
-if {![info exists env(SPICE_USERINIT_DIR)] || ![file readable [file join $env(SPICE_USERINIT_DIR) .spiceinit]]} {
-    fail "SPICE_USERINIT_DIR names no readable .spiceinit; run this bench through signoff"
+# Give the runs a copy of signoff's start-up file with one thread
+if {[catch {measure::single_thread $folder} problem]} {
+    fail $problem
 }
-set channel [open [file join $env(SPICE_USERINIT_DIR) .spiceinit]]
-set startup [powerup::spiceinit [read $channel]]
-close $channel
-set channel [open [file join $folder .spiceinit] w]
-puts -nonewline $channel $startup
-close $channel
-set env(SPICE_USERINIT_DIR) $folder
-set env(OMP_NUM_THREADS) 1
 
 # Decks
 
@@ -86,51 +77,10 @@ foreach bits $vectors {
 
 # Runs
 
-# Starts the next vector's run, if one is left
-proc start_next {} {
-    global queue running output folder
-    if {[llength $queue] == 0} {
-        return
-    }
-    set name [lindex $queue 0]
-    set queue [lrange $queue 1 end]
-    set path [file join $folder static_power_$name.spice]
-    if {[catch {open |[list ngspice -b $path 2>@1] r} channel]} {
-        fail "ngspice failed on vector $name: $channel"
-    }
-    fconfigure $channel -blocking 0
-    set output($name) ""
-    dict set running $name $channel
-    fileevent $channel readable [list collect $name $channel]
-}
-
-# Reads a run's output and, at its end, keeps its exit status
-proc collect {name channel} {
-    global running output status vectors
-    append output($name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status($name) [catch {close $channel} message]
-    if {$status($name)} {
-        append output($name) "\n$message"
-    }
-    dict unset running $name
-    puts "static_power bench: vector $name ended, [array size status] of [llength $vectors]"
-    start_next
-}
-
 set began [clock milliseconds]
-set queue [lmap bits $vectors {static_power::label $bits}]
-set running [dict create]
-puts "static_power bench: running [llength $vectors] vectors, $static_power::jobs at a time, in $folder"
-for {set slot 0} {$slot < $static_power::jobs} {incr slot} {
-    start_next
-}
-while {[dict size $running] > 0} {
-    vwait running
-}
+set paths [lmap name [lmap bits $vectors {static_power::label $bits}] {file join $folder static_power_$name.spice}]
+puts "static_power bench: running [llength $paths] vectors, $static_power::jobs at a time, in $folder"
+set runs [measure::run_decks $paths $static_power::jobs {puts "static_power bench:"}]
 puts [format "static_power bench: the runs took %.0f s" [expr {([clock milliseconds] - $began) / 1000.0}]]
 
 # Results
@@ -141,12 +91,12 @@ set rows {}
 puts "static_power bench: vectors are written A0 first, powers in uW, the difference is Liberty - simulated"
 foreach bits $vectors due $expected value $liberty {
     set name [static_power::label $bits]
-    set log $output($name)
+    lassign [dict get $runs [file join $folder static_power_$name.spice]] status log
     set path [file join $folder static_power_$name.log]
     set channel [open $path w]
     puts $channel $log
     close $channel
-    if {$status($name) && ![regexp -line {^static_power } $log]} {
+    if {$status && ![regexp -line {^static_power } $log]} {
         fail "ngspice failed on vector $name: [string range $log end-400 end]"
     }
     if {[catch {static_power::result $log $bits $due $vdd} result]} {

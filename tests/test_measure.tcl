@@ -299,5 +299,36 @@ expect_error "lines with a step line of one field less fails" \
     [list measure::lines "$log\nstep 2 0.0051 1.19968 0.000301" step 5] "garbled"
 check "lines of a log without the tag is empty" [expr {[attempt [list measure::lines $log kick 14]] eq {}}]
 
+# Parallel runs
+puts "test_measure: parallel runs"
+set run [file join /tmp test_measure.[pid]]
+file delete -force $run
+file mkdir [file join $run bin] [file join $run none]
+set channel [open [file join $run bin ngspice] w]
+puts $channel "#!/bin/sh\necho \"ran \$2\"\ncase \$2 in *bad*) exit 3;; esac"
+close $channel
+file attributes [file join $run bin ngspice] -permissions 0755
+set decks {}
+foreach name {one bad three} {
+    lappend decks [file join $run $name.spice]
+}
+set lines {}
+set saved $env(PATH)
+set env(PATH) [file join $run bin]:$saved
+set results [attempt {measure::run_decks $decks 2 {lappend ::lines}}]
+set env(PATH) $saved
+check "runs: a result for every deck" [expr {[catch {lsort [dict keys $results]} keys] == 0 && $keys eq [lsort $decks]}] "($results)"
+check "runs: a run's output is kept" [string match "ran */one.spice*" [lindex [dict get $results [lindex $decks 0]] 1]]
+check "runs: a clean exit has status 0" [expr {[lindex [dict get $results [lindex $decks 2]] 0] == 0}]
+check "runs: a run that exits 3 has status 1" [expr {[lindex [dict get $results [lindex $decks 1]] 0] == 1}]
+check "runs: one progress line a run" [expr {[llength $lines] == 3 && [string match "* ended, 3 of 3" [lindex $lines end]]}] "($lines)"
+set env(PATH) [file join $run none]
+set results [attempt {measure::run_decks [lrange $decks 0 1] 1 {lappend ::lines}}]
+set env(PATH) $saved
+check "runs: with no ngspice every run has status 1" \
+    [expr {[llength $results] == 4 && [lindex [dict get $results [lindex $decks 0]] 0] == 1 && [lindex [dict get $results [lindex $decks 1]] 0] == 1}] "($results)"
+expect_error "runs: no parallel run" {measure::run_decks $decks 0 {lappend ::lines}} "not a number of parallel runs"
+file delete -force $run
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

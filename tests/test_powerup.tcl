@@ -220,10 +220,10 @@ expect_error "a result without its wrong flag fails" {powerup::errors {{tse 1e-9
 
 # Simulator start-up file
 puts "test_powerup: simulator start-up file"
-set startup [attempt {powerup::spiceinit "set num_threads=8\nset ng_nomodcheck\nosdi /kit/psp103.osdi\n"}]
+set startup [attempt {measure::spiceinit "set num_threads=8\nset ng_nomodcheck\nosdi /kit/psp103.osdi\n"}]
 check "eight threads become one" [expr {$startup eq "set num_threads=1\nset ng_nomodcheck\nosdi /kit/psp103.osdi\n"}] \
     "(returned '$startup')"
-set startup [attempt {powerup::spiceinit "osdi /kit/psp103.osdi"}]
+set startup [attempt {measure::spiceinit "osdi /kit/psp103.osdi"}]
 check "a start-up file without a thread setting gets one thread" \
     [expr {$startup eq "set num_threads=1\nosdi /kit/psp103.osdi\n"}] "(returned '$startup')"
 
