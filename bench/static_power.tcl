@@ -5,6 +5,7 @@ source [file join $here measure.tcl]
 source [file join $here margin_measure.tcl]
 source [file join $here powerup_measure.tcl]
 source [file join $here static_power_measure.tcl]
+source [file join [file dirname $here] char measure.tcl]
 source [file join [file dirname $here] char liberty.tcl]
 fconfigure stdout -buffering line
 

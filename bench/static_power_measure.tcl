@@ -204,21 +204,13 @@ proc static_power::literals {when} {
     return [lsort [split [string map {" " ""} $when] &]]
 }
 
-# Returns the when string of a vector with E high and Y at the function
-proc static_power::when {bits due} {
-    set literals {}
-    set index 0
-    foreach bit $bits {
-        lappend literals [expr {$bit ? "A$index" : "!A$index"}]
-        incr index
-    }
-    lappend literals E {*}[expr {$due ? {Y !YB} : {!Y YB}}]
-    return [join $literals &]
-}
-
 # Returns the Liberty's leakage of the vector's E-high state, in pW
 proc static_power::lookup {states bits due} {
-    set when [when $bits $due]
+    set inputs {}
+    foreach bit $bits {
+        lappend inputs A[llength $inputs]
+    }
+    set when [char::when $inputs $bits 1 $due]
     set key [literals $when]
     if {![dict exists $states $key]} {
         error "the Liberty has no leakage_power when \"$when\""

@@ -6,6 +6,7 @@ source bench/measure.tcl
 source bench/margin_measure.tcl
 source bench/powerup_measure.tcl
 source bench/static_power_measure.tcl
+source char/measure.tcl
 source char/liberty.tcl
 source tests/check.tcl
 fconfigure stdout -buffering line
@@ -133,10 +134,6 @@ expect_error "the log whose Y measure failed, without its error lines, fails its
 
 # Liberty states
 puts "test_static_power: Liberty states"
-check "the when string of vector 110 of maj3 is A0&A1&!A2&E&Y&!YB" \
-    [expr {[static_power::when {1 1 0} 1] eq "A0&A1&!A2&E&Y&!YB"}]
-check "the when string of vector 0100 of and4 is !A0&A1&!A2&!A3&E&!Y&YB" \
-    [expr {[static_power::when {0 1 0 0} 0] eq "!A0&A1&!A2&!A3&E&!Y&YB"}]
 set states [attempt [list static_power::states [file join $cases maj3_states.lib] crtl_tg_maj3]]
 check "the made-up Liberty gives nine states" [expr {[catch {dict size $states} size] == 0 && $size == 9}] "(returned '$states')"
 check "vector 110 reads 1.8e8 pW" [expr {[attempt [list static_power::lookup $states {1 1 0} 1]] == 1.8e8}]
