@@ -153,6 +153,115 @@ proc measure::pregain {lines vdd count} {
     return [list $result $wrong]
 }
 
+# Plate scales
+
+# Each line is {index v1 v2}, V(I1) and V(I2) at the rise of INT in a run of
+# the mode of that index, with half a unit between the plates and the plates
+# scaled by that mode's element of previous, {common differential}. The node
+# divides the plate swing between the coupling and everything else on it, the
+# comparator's own input among it, so the scales that reach the mode and half
+# a unit at the window are the previous ones times the wanted level over the
+# level reached. Returns the new {common differential} of each mode, in order.
+proc measure::plate_scales {lines modes halfunit previous} {
+    if {[llength $lines] != [llength $modes] || [llength $previous] != [llength $modes]} {
+        error "[llength $lines] level lines and [llength $previous] previous scales for [llength $modes] common modes"
+    }
+    set halfunit [number $halfunit "half a unit"]
+    set scales {}
+    set index 0
+    foreach line $lines mode $modes pair $previous {
+        lassign $line number v1 v2
+        if {$number != $index} {
+            error "level line $number where $index was expected"
+        }
+        lassign $pair common difference
+        set common [number $common "previous common scale of $mode V"]
+        set difference [number $difference "previous differential scale of $mode V"]
+        set v1 [number $v1 "V(I1) of common mode $mode"]
+        set v2 [number $v2 "V(I2) of common mode $mode"]
+        set reached [expr {($v1 + $v2) / 2.0}]
+        set split [expr {$v1 - $v2}]
+        if {$reached <= 0 || $split <= 0} {
+            error "at a common mode of $mode V the nodes reached $v1 and $v2 V, so they did not follow their plates"
+        }
+        lappend scales [list [expr {$common * $mode / $reached}] [expr {$difference * $halfunit / $split}]]
+        incr index
+    }
+    return $scales
+}
+
+# Node levels at the window
+
+# Each line is {k sign v1 v2}: V(I1) and V(I2) at the rise of INT for the
+# threshold k, whose common mode is element k - 1 of modes, with sign times
+# half a unit between the nodes. Returns the largest departure of the common
+# mode or of the difference from what the bench set, in volts.
+proc measure::level_error {lines modes halfunit} {
+    if {[llength $lines] == 0} {
+        error "no level lines"
+    }
+    set errors {}
+    foreach line $lines {
+        if {[llength $line] != 4} {
+            error "garbled level line: $line"
+        }
+        lassign $line k sign v1 v2
+        if {![string is integer -strict $k] || $k < 1 || $k > [llength $modes]} {
+            error "level line of threshold '$k', which the sweep does not have"
+        }
+        if {$sign ne "1" && $sign ne "-1"} {
+            error "level line of threshold $k with sign '$sign'"
+        }
+        set v1 [number $v1 "V(I1) of threshold $k"]
+        set v2 [number $v2 "V(I2) of threshold $k"]
+        lappend errors [expr {($v1 + $v2) / 2.0 - [lindex $modes $k-1]}]
+        lappend errors [expr {$v1 - $v2 - $sign * $halfunit}]
+    }
+    return [expr {abs([worst $errors])}]
+}
+
+# Delays of the sweep
+
+# Each line is {k sign d db te td}: the outputs at the decision, the 50%
+# crossing of E's rise and the rise of D or DB, for threshold k with I1 above
+# I2 (sign 1) or below (sign -1). Both signs of every threshold must be there,
+# the positive first. Returns the longer delay of the two signs of each
+# threshold, in seconds, and the number of evaluations that decided against
+# their input.
+proc measure::delays {lines vdd count} {
+    if {[llength $lines] != 2 * $count} {
+        error "[llength $lines] delay lines, not [expr {2 * $count}]"
+    }
+    set result {}
+    set wrong 0
+    set index 0
+    foreach line $lines {
+        if {[llength $line] != 6} {
+            error "garbled delay line: $line"
+        }
+        lassign $line k sign d db te td
+        set want_k [expr {$index / 2 + 1}]
+        set want_sign [expr {$index % 2 ? -1 : 1}]
+        if {$k != $want_k || $sign != $want_sign} {
+            error "delay line of threshold $k, sign $sign, where threshold $want_k, sign $want_sign was expected"
+        }
+        incr index
+        if {[decision $d $db $vdd] != ($sign > 0)} {
+            incr wrong
+        }
+        set te [number $te "E rise of threshold $k"]
+        set td [number $td "D or DB rise of threshold $k"]
+        if {$td <= $te} {
+            error "D or DB of threshold $k, sign $sign, rose at $td s, not after E at $te s"
+        }
+        set delay [expr {$td - $te}]
+        if {![dict exists $result $k] || $delay > [dict get $result $k]} {
+            dict set result $k $delay
+        }
+    }
+    return [list $result $wrong]
+}
+
 # Kick in units
 
 # The charge that an event puts on a floating node, in units of Cu * VDD. The

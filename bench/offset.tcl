@@ -4,9 +4,10 @@
 # mismatch sample, from the project root. It includes $SIGNOFF_HEADER and
 # $SIGNOFF_NETLIST in its own decks, works in $SIGNOFF_DIR and prints figures as
 # "name = number". A mismatch sample measures the offset only. A run without a
-# seed also measures the pre-gain, the kick, the parts of the latency, the
-# idle current, the energy per evaluation, the order of SE and EQ when E falls
-# and the order of R and P when E rises.
+# seed also measures the pre-gain, the delay and the node levels over the
+# thresholds, the kick, the parts of the latency, the idle current, the energy
+# per evaluation, the order of SE and EQ when E falls and the order of R and P
+# when E rises.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
@@ -28,10 +29,14 @@ set offset_modes {0.05 0.45}
 set halfunit 0.012
 set thresholds 15
 set swing 0.5
+# E rises and falls as straight ramps of 0.3 ns from 20% to 80%, the gates'
+# max_transition, since a gate gives crtl_core its own E pin. enable_at and
+# fall_at are the starts of the ramps.
 set enable_at 0.5e-9
+set edge 0.5e-9
 # Read the decision late enough for the extracted netlist at the slow corner,
-# which decides 1.1 to 1.5 ns after E rises. An input near the offset takes
-# longer to resolve than that, so about 3 ns of slack is left for it.
+# which decides 1.1 to 1.6 ns after E's 50% crossing. An input near the offset
+# takes longer to resolve than that, so about 2 ns of slack is left for it.
 set decide_at 4.4e-9
 set fall_at 4.5e-9
 
@@ -54,28 +59,28 @@ puts "offset bench: corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNO
 # Deck head
 
 # The plates follow the cell's own plate enable P through a steep tanh, as the
-# gate's input drivers do, and scale so that the node reaches vcm +- vd/2. E
-# rises once unless a run moves erise2 and erise3 into its time, and the input
-# changes sign at flip.
+# gate's input drivers do. scm scales the common mode vcm and sdiff the
+# difference vd, so that the nodes reach vcm +- vd/2 with the comparator's own
+# input capacitance on them. E rises once unless a run moves erise2 and erise3
+# into its time, and the input changes sign at flip.
 proc deck {title body} {
-    global env coupling ground vdd enable_at
-    set scale [expr {($coupling + $ground) / $coupling}]
+    global env coupling ground vdd enable_at edge
     return [string map [list @TITLE@ $title @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @CC@ $coupling @CL@ $ground @SCALE@ $scale @VDD@ $vdd @HALF@ [expr {$vdd / 2.0}] @EN@ $enable_at \
-        @ENR@ [expr {$enable_at + 50e-12}] @BODY@ $body] {* crtl_core @TITLE@
+        @CC@ $coupling @CL@ $ground @SCALE@ [nominal_scale] @VDD@ $vdd @HALF@ [expr {$vdd / 2.0}] @EN@ $enable_at \
+        @ENR@ [expr {$enable_at + $edge}] @EDGE@ $edge @BODY@ $body] {* crtl_core @TITLE@
 .include "@HEADER@"
 .include "@NETLIST@"
-.param vcm=0.25 vd=0 efall=1 erise2=2 efall2=3 erise3=4 flip=5
+.param vcm=0.25 vd=0 scm=@SCALE@ sdiff=@SCALE@ efall=1 erise2=2 efall2=3 erise3=4 flip=5
 vdd vdd 0 @VDD@
 vss vss 0 0
-bp1 p1 0 v='(vcm+vd/2*(time < flip ? 1 : -1))*@SCALE@*0.5*(1+tanh((v(xdut.p)-@HALF@)/0.03))'
-bp2 p2 0 v='(vcm-vd/2*(time < flip ? 1 : -1))*@SCALE@*0.5*(1+tanh((v(xdut.p)-@HALF@)/0.03))'
+bp1 p1 0 v='(vcm*scm+vd/2*sdiff*(time < flip ? 1 : -1))*0.5*(1+tanh((v(xdut.p)-@HALF@)/0.03))'
+bp2 p2 0 v='(vcm*scm-vd/2*sdiff*(time < flip ? 1 : -1))*0.5*(1+tanh((v(xdut.p)-@HALF@)/0.03))'
 cc1 p1 i1 @CC@
 cc2 p2 i2 @CC@
 cl1 i1 0 @CL@
 cl2 i2 0 @CL@
-ve e 0 pwl(0 0 @EN@ 0 @ENR@ @VDD@ 'efall' @VDD@ 'efall+50p' 0 'erise2' 0 'erise2+50p' @VDD@
-+ 'efall2' @VDD@ 'efall2+50p' 0 'erise3' 0 'erise3+50p' @VDD@)
+ve e 0 pwl(0 0 @EN@ 0 @ENR@ @VDD@ 'efall' @VDD@ 'efall+@EDGE@' 0 'erise2' 0 'erise2+@EDGE@' @VDD@
++ 'efall2' @VDD@ 'efall2+@EDGE@' 0 'erise3' 0 'erise3+@EDGE@' @VDD@)
 xdut i1 i2 e d db vdd vss crtl_core
 .control
 set noaskquit
@@ -83,6 +88,19 @@ set noaskquit
 .endc
 .end
 }]
+}
+
+# Plate scale without the comparator
+proc nominal_scale {} {
+    global coupling ground
+    return [expr {($coupling + $ground) / $coupling}]
+}
+
+# Sets the common mode and the plate scales that reach it
+proc plates {mode} {
+    global scales
+    lassign [dict get $scales $mode] common difference
+    return "alterparam vcm=$mode\nalterparam scm=$common\nalterparam sdiff=$difference"
 }
 
 # One evaluation, measured
@@ -140,12 +158,57 @@ proc run {name tag text} {
     return $log
 }
 
+# Plate scales
+
+# Two passes of one short evaluation at each common mode that the bench uses,
+# with half a unit of input, read the node levels at the rise of INT. The
+# first pass starts from the nominal scale, the second from the first's
+# result, since the pair's input capacitance depends on the level. Each mode
+# gets its own scales.
+set sweep {}
+for {set k 1} {$k <= $thresholds} {incr k} {
+    lappend sweep [expr {$swing * ($k - 0.5) / ($thresholds - 0.5)}]
+}
+set modes $offset_modes
+if {$seed eq ""} {
+    lappend modes {*}$sweep 0.25
+}
+set half [expr {$vdd / 2.0}]
+set found [lrepeat [llength $modes] [list [nominal_scale] [nominal_scale]]]
+foreach pass {1 2} {
+    puts "offset bench: plate scales at [llength $modes] common modes, pass $pass"
+    set body "alterparam efall=[expr {$fall_at + 10e-9}]
+alterparam vd=$halfunit\n"
+    set index 0
+    foreach mode $modes pair $found {
+        lassign $pair common difference
+        append body "alterparam vcm=$mode
+alterparam scm=$common
+alterparam sdiff=$difference
+reset
+tran 10p [expr {$enable_at + $edge + 2e-9}]
+meas tran tint when v(xdut.int)=$half rise=1
+meas tran v1 find v(i1) at=\$&tint
+meas tran v2 find v(i2) at=\$&tint
+echo level $index \$&v1 \$&v2\n"
+        incr index
+    }
+    set log [run scales$pass level [deck "plate scales, pass $pass" $body]]
+    if {[catch {measure::plate_scales [measure::lines $log level 3] $modes $halfunit $found} found]} {
+        fail "plate scales, pass $pass: $found"
+    }
+}
+set scales [dict create]
+foreach mode $modes pair $found {
+    dict set scales $mode $pair
+}
+
 # Offset at each common mode
 
 set offsets {}
 foreach mode $offset_modes {
     puts "offset bench: bisecting at a common mode of $mode V"
-    set body "alterparam vcm=$mode
+    set body "[plates $mode]
 alterparam efall=[expr {$fall_at + 10e-9}]
 let lo = $low
 let hi = $high
@@ -175,27 +238,51 @@ if {$seed ne ""} {
     exit 0
 }
 
-# Pre-gain at each threshold
+# Pre-gain, delay and node levels at each threshold
 
 # Threshold k of a counter whose largest sum reaches the swing sits at
 # (k - 1/2) steps of swing / (thresholds - 1/2), with half a unit of input.
-puts "offset bench: pre-gain at $thresholds thresholds"
-set body "alterparam efall=[expr {$fall_at + 10e-9}]
-alterparam vd=$halfunit\n"
+# Each threshold runs with I1 above I2 and then below. The pre-gain is read
+# with I1 above, and the delay and the node levels with both.
+puts "offset bench: pre-gain, delay and node levels at $thresholds thresholds, both signs"
+set body "alterparam efall=[expr {$fall_at + 10e-9}]\n"
 for {set k 1} {$k <= $thresholds} {incr k} {
-    set mode [expr {$swing * ($k - 0.5) / ($thresholds - 0.5)}]
-    append body "alterparam vcm=$mode\n[evaluation $decide_at]\necho gain $k \$&dd \$&dbd \$&sn \$&tn \$&vin\n"
+    set mode [lindex $sweep $k-1]
+    foreach sign {1 -1} {
+        append body "[plates $mode]
+alterparam vd=[expr {$sign * $halfunit}]
+[evaluation $decide_at]
+meas tran te when v(e)=$half rise=1
+let either = v(d) + v(db)
+meas tran td when either=$half rise=1
+meas tran tint when v(xdut.int)=$half rise=1
+meas tran v1 find v(i1) at=\$&tint
+meas tran v2 find v(i2) at=\$&tint
+echo delay $k $sign \$&dd \$&dbd \$&te \$&td
+echo level $k $sign \$&v1 \$&v2\n"
+        if {$sign > 0} {
+            append body "echo gain $k \$&dd \$&dbd \$&sn \$&tn \$&vin\n"
+        }
+    }
 }
-set log [run pregain gain [deck "pre-gain" $body]]
-if {[catch {measure::pregain [measure::lines $log gain 6] $vdd $thresholds} result]} {
-    fail "pre-gain: $result"
+set log [run sweep delay [deck "pre-gain and delay" $body]]
+if {[catch {
+    set gains [lindex [measure::pregain [measure::lines $log gain 6] $vdd $thresholds] 0]
+    lassign [measure::delays [measure::lines $log delay 6] $vdd $thresholds] delays wrong_delay
+    set level [measure::level_error [measure::lines $log level 4] $sweep $halfunit]
+} problem]} {
+    fail "pre-gain and delay: $problem"
 }
-lassign $result gains wrong
-puts "pregain_wrong_decisions = $wrong"
+puts "pregain_wrong_decisions = $wrong_delay"
 foreach {k gain} $gains {
     puts [format "pregain_k%d_mv = %.3f" $k [expr {$gain * 1e3}]]
 }
 puts [format "pregain_min_mv = %.3f" [expr {[measure::least [dict values $gains]] * 1e3}]]
+foreach {k delay} $delays {
+    puts [format "delay_k%d_ns = %.3f" $k [expr {$delay * 1e9}]]
+}
+puts [format "output_delay_ns = %.3f" [expr {[measure::worst [dict values $delays]] * 1e9}]]
+puts [format "level_error_mv = %.3f" [expr {$level * 1e3}]]
 
 # Kick, latency, energy and the falling edge
 
@@ -204,9 +291,9 @@ puts [format "pregain_min_mv = %.3f" [expr {[measure::least [dict values $gains]
 # to the fall of E is charge put on the node by the gate's own events, the
 # edges of EQ, INT and DUMP among them.
 puts "offset bench: kick, latency, energy and falling-edge order"
-set half [expr {$vdd / 2.0}]
 set mode 0.25
-set amplitude [expr {($mode + $halfunit / 2) * ($coupling + $ground) / $coupling}]
+lassign [dict get $scales $mode] common difference
+set amplitude [expr {$mode * $common + $halfunit / 2 * $difference}]
 
 # The energy figure takes one cycle of E, high from enable_at to fall_at and
 # low for as long again. The run ends at the end of that cycle or 4 ns after
@@ -215,11 +302,12 @@ set amplitude [expr {($mode + $halfunit / 2) * ($coupling + $ground) / $coupling
 # with the cell still in equalize.
 set period [expr {2 * ($fall_at - $enable_at)}]
 set stop [expr {max($fall_at + 4e-9, $enable_at + $period)}]
-set body "alterparam vcm=$mode
+set body "[plates $mode]
 alterparam vd=$halfunit
 alterparam efall=$fall_at
 reset
 tran 10p $stop
+meas tran te when v(e)=$half rise=1
 meas tran tint when v(xdut.int)=$half rise=1
 meas tran tref when v(xdut.eq)=[expr {0.95 * $vdd}] fall=1
 meas tran tp when v(xdut.p)=$half rise=1
@@ -243,14 +331,14 @@ meas tran i2min min v(i2) from=$&tref to=$fall_at
 meas tran idle avg i(vdd) from=[expr {$enable_at - 0.2e-9}] to=[expr {$enable_at - 0.05e-9}]
 meas tran charge integ i(vdd) from=$enable_at to=[expr {$enable_at + $period}]
 echo release \$&trfall \$&tp
-echo kick \$&tint \$&tlatch \$&tsplit \$&td \$&tsefall \$&teqrise \$&before \$&i1int \$&i2int \$&i1se \$&i2se \$&i1max \$&i1min \$&i2max \$&i2min \$&idle \$&charge"
+echo kick \$&te \$&tint \$&tlatch \$&tsplit \$&td \$&tsefall \$&teqrise \$&before \$&i1int \$&i2int \$&i1se \$&i2se \$&i1max \$&i1min \$&i2max \$&i2min \$&idle \$&charge"
 set log [run kick kick [deck "kick" $body]]
-set found [measure::lines $log kick 17]
+set found [measure::lines $log kick 18]
 if {[llength $found] != 1} {
     fail "the kick run printed [llength $found] result lines"
 }
 if {[catch {
-    lassign [lindex $found 0] tint tlatch tsplit td tsefall teqrise before i1int i2int i1se i2se i1max i1min i2max i2min idle charge
+    lassign [lindex $found 0] te tint tlatch tsplit td tsefall teqrise before i1int i2int i1se i2se i1max i1min i2max i2min idle charge
     set rise [expr {[measure::number $i1int "V(I1) before EQ falls"] - [measure::number $before "V(I1) before P"]}]
     set kicks {}
     foreach node {1 2} {
@@ -267,8 +355,7 @@ if {[catch {
     }
     lassign [lindex $release_lines 0] trfall tp
     set release [measure::interval $trfall $tp {"R fall" "P rise"}]
-    set latency [expr {([measure::number $td "D or DB rise"] - $enable_at) * 1e9}]
-    set parts [measure::latency_parts $enable_at $tint $tlatch $tsplit $td]
+    set parts [measure::latency_parts $te $tint $tlatch $tsplit $td]
 
     # ngspice counts a source's current from its plus to its minus terminal
     # through the source, so i(vdd) is negative while VDD supplies the cell.
@@ -295,24 +382,23 @@ puts [format "start_ns = %.3f" [expr {$start * 1e9}]]
 puts [format "integration_ns = %.3f" [expr {$window * 1e9}]]
 puts [format "regeneration_ns = %.3f" [expr {$regeneration * 1e9}]]
 puts [format "output_ns = %.3f" [expr {$output * 1e9}]]
-puts [format "output_delay_ns = %.3f" $latency]
 puts [format "idle_current_ua = %.2f" $idle_current]
 puts [format "energy_fj = %.1f" $energy]
 
 # Evaluations in a row
 
-# Three evaluations with 1 ns of E low between them, the second with the
-# first one's input and the third with the opposite input. A replica or
-# detector that has not reset in the short equalize makes the second
-# evaluation decide on the latch alone (design review table, row V3).
+# Three evaluations with 1 ns of E low between the 50% crossings, the
+# second with the first one's input and the third with the opposite input. A
+# replica or detector that has not reset in the short equalize makes the
+# second evaluation decide on the latch alone (design review table, row V3).
 puts "offset bench: three evaluations with 1 ns of E low between them"
 set high [expr {$fall_at - $enable_at}]
 set low 1e-9
-set erise2 [expr {$fall_at + 50e-12 + $low}]
+set erise2 [expr {$fall_at + $low}]
 set efall2 [expr {$erise2 + $high}]
-set erise3 [expr {$efall2 + 50e-12 + $low}]
+set erise3 [expr {$efall2 + $low}]
 set reads [list [expr {$fall_at - 0.1e-9}] [expr {$efall2 - 0.1e-9}] [expr {$erise3 + $decide_at - $enable_at}]]
-set body "alterparam vcm=0.25
+set body "[plates 0.25]
 alterparam vd=$halfunit
 alterparam efall=$fall_at
 alterparam erise2=$erise2

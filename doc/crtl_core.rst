@@ -170,9 +170,22 @@ Requirements and results
 The architecture's gate section sets the requirements. The offset bench
 ``bench/offset.tcl`` measures them on the extracted netlist in every
 ``signoff run``, with a floating node of 200 fF coupling and 170 fF to ground
-on each input and a unit of 12 fF, as in a (15,4) counter. It reads each
-decision 3.9 ns after E rises and drops E after 4.0 ns. It reads the pre-gain
-at the latch enable, the earlier of the rise of SE and the fall of SEB.
+on each input and a unit of 12 fF, as in a (15,4) counter. E rises and falls
+as a ramp of 0.3 ns from 20% to 80%, the gates' max_transition, because a
+gate gives crtl_core its own E pin. The bench times every delay from the 50%
+crossing of E, reads each decision 3.65 ns after that crossing and drops E
+4.0 ns after it.
+
+Each node takes the part of its plate's swing that its coupling capacitance
+gets against everything else on the node, crtl_core's own input among it.
+That input capacitance depends on the level, so before it measures anything
+the bench runs two passes of a short evaluation at each common mode that it
+uses and scales the plates until the nodes reach the common mode and 12 mV
+between I1 and I2 at the rise of INT. The pre-gain sweep then runs each of
+its 15 thresholds with I1 above I2 and again with I1 below. It reads the
+pre-gain with I1 above, at the latch enable, the earlier of the rise of SE
+and the fall of SEB. It reads the delay and the node levels with both signs,
+and core_latency takes the longest delay of the sweep.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +196,8 @@ at the latch enable, the earlier of the rise of SE and the fall of SEB.
    * - input-referred offset, 30 mismatch samples, typical corner
      - core_offset (the specification's)
      - sigma at most 2.5 mV
-   * - E to D or DB with 12 mV of input, both corners
+   * - E to D or DB with 12 mV of input, longest over the 15 thresholds and
+       both signs, both corners
      - core_latency (the specification's)
      - at most 1.5 ns
    * - SN - TN at the latch enable for each of 15 thresholds from 17 mV to
@@ -203,9 +217,14 @@ at the latch enable, the earlier of the rise of SE and the fall of SEB.
    * - mean offset over the 30 samples of core_offset
      - core_offset_mean
      - within 2 mV
-   * - thresholds of the pre-gain sweep that decide zero with 12 mV of input
+   * - evaluations of the pre-gain sweep that decide against 12 mV of
+       input, either sign
      - core_pregain_decisions
      - none
+   * - departure of the common mode or of V(I1) - V(I2) at the rise of INT
+       from the bench's levels, over the pre-gain sweep
+     - core_input_levels
+     - at most 0.12 mV
    * - time from the fall of R to the rise of P after E rises
      - core_reset_order
      - positive

@@ -240,6 +240,78 @@ expect_error "latency parts with an empty INT time fail" \
 expect_error "latency parts with a D time 'abc' fail" \
     {measure::latency_parts 0.5e-9 0.62e-9 0.81e-9 1.05e-9 abc} "not a number"
 
+# Plate scales
+# With previous scales of 1.85, a common mode of 0.25 V that reached 0.225 V
+# and half a unit of 12 mV that reached 10 mV need scales of
+# 1.85 * 0.25 / 0.225 = 2.05556 and 1.85 * 12 / 10 = 2.22. A second pass from
+# scales of 2 that reached 0.05 V and 12 mV keeps them.
+puts "test_measure: plate scales"
+set previous {{1.85 1.85} {2 2}}
+set scales [attempt {measure::plate_scales {{0 0.23 0.22} {1 0.056 0.044}} {0.25 0.05} 0.012 $previous}]
+check "plate scales of two modes pass" [expr {[llength $scales] == 2}] "(returned '$scales')"
+check "common scale of 0.25 V is 2.05556" [near [lindex $scales 0 0] 2.055556 1e-6] "(returned '$scales')"
+check "differential scale of 0.25 V is 2.22" [near [lindex $scales 0 1] 2.22 1e-9] "(returned '$scales')"
+check "scales of 0.05 V that reached their levels stay 2" \
+    [expr {[near [lindex $scales 1 0] 2 1e-9] && [near [lindex $scales 1 1] 2 1e-9]}] "(returned '$scales')"
+expect_error "plate scales with a mode missing fail" {measure::plate_scales {{0 0.23 0.22}} {0.25 0.05} 0.012 $previous} "1 level lines and 2"
+expect_error "plate scales with a previous scale missing fail" \
+    {measure::plate_scales {{0 0.23 0.22} {1 0.056 0.044}} {0.25 0.05} 0.012 {{1.85 1.85}}} "1 previous scales"
+expect_error "plate scales with lines swapped fail" \
+    {measure::plate_scales {{1 0.056 0.044} {0 0.23 0.22}} {0.25 0.05} 0.012 $previous} "line 1 where 0"
+expect_error "plate scales with I2 above I1 fail" {measure::plate_scales {{0 0.22 0.23}} {0.25} 0.012 {{1.85 1.85}}} "did not follow"
+expect_error "plate scales with both nodes at zero fail" {measure::plate_scales {{0 0 0}} {0.25} 0.012 {{1.85 1.85}}} "did not follow"
+expect_error "plate scales with V(I2) 'nan' fail" {measure::plate_scales {{0 0.23 nan}} {0.25} 0.012 {{1.85 1.85}}} "not a number"
+expect_error "plate scales with a previous scale 'abc' fail" {measure::plate_scales {{0 0.23 0.22}} {0.25} 0.012 {{abc 1.85}}} "not a number"
+
+# Node levels
+# Threshold 1 sits at 0.1 V and threshold 2 at 0.3 V. The common mode is off
+# by 0.1 mV on one line and the difference by 0.3 mV on the other.
+puts "test_measure: node levels at the window"
+set modes {0.1 0.3}
+check "level error with the larger error second is 0.3 mV" \
+    [near [attempt {measure::level_error {{1 1 0.1061 0.0941} {2 -1 0.29385 0.30615}} $modes 0.012}] 0.3e-3 1e-12]
+check "level error with the larger error first is 0.3 mV" \
+    [near [attempt {measure::level_error {{2 -1 0.29385 0.30615} {1 1 0.1061 0.0941}} $modes 0.012}] 0.3e-3 1e-12]
+check "level error of exact levels is zero" [near [attempt {measure::level_error {{1 1 0.106 0.094}} $modes 0.012}] 0 1e-15]
+check "level error of a difference of the wrong sign is 24 mV" \
+    [near [attempt {measure::level_error {{1 -1 0.106 0.094}} $modes 0.012}] 0.024 1e-12]
+expect_error "level error without lines fails" {measure::level_error {} $modes 0.012} "no level lines"
+expect_error "level error of threshold 3 of two fails" {measure::level_error {{3 1 0.306 0.294}} $modes 0.012} "does not have"
+expect_error "level error with sign 0 fails" {measure::level_error {{1 0 0.1 0.1}} $modes 0.012} "sign '0'"
+expect_error "level error with V(I2) missing fails" {measure::level_error {{1 1 0.106}} $modes 0.012} "garbled"
+expect_error "level error with V(I1) 'abc' fails" {measure::level_error {{1 1 abc 0.094}} $modes 0.012} "not a number"
+
+# Delays of the sweep
+# Two thresholds, each with I1 above and then below. Threshold 1 is slower
+# with I1 below (1.3 ns), threshold 2 with I1 above (1.4 ns).
+puts "test_measure: delays of the sweep"
+set lines {
+    {1 1 1.2 0 0.75e-9 1.95e-9}
+    {1 -1 0 1.2 0.75e-9 2.05e-9}
+    {2 1 1.2 0 0.75e-9 2.15e-9}
+    {2 -1 0 1.2 0.75e-9 1.85e-9}
+}
+set result [attempt [list measure::delays $lines 1.2 2]]
+check "delays of two thresholds pass with no wrong decision" \
+    [expr {![string match "error: *" $result] && [lindex $result 1] == 0}] "(returned '$result')"
+set delays [lindex $result 0]
+check "delay of threshold 1 is its slower sign, I1 below" \
+    [expr {![catch {dict get $delays 1} found] && [near $found 1.3e-9 1e-18]}] "(returned '$delays')"
+check "delay of threshold 2 is its slower sign, I1 above" \
+    [expr {![catch {dict get $delays 2} found] && [near $found 1.4e-9 1e-18]}] "(returned '$delays')"
+set result [attempt [list measure::delays [lreplace $lines 1 1 {1 -1 1.2 0 0.75e-9 2.05e-9}] 1.2 2]]
+check "a one where I1 was below counts 1 wrong" [expr {[lindex $result 1] eq "1"}] "(returned '$result')"
+set result [attempt [list measure::delays [lreplace $lines 2 2 {2 1 0 1.2 0.75e-9 2.15e-9}] 1.2 2]]
+check "a zero where I1 was above counts 1 wrong" [expr {[lindex $result 1] eq "1"}] "(returned '$result')"
+expect_error "delays with a line missing fail" [list measure::delays [lrange $lines 0 2] 1.2 2] "3 delay lines, not 4"
+expect_error "delays with the signs of threshold 2 swapped fail" \
+    [list measure::delays [lreplace $lines 2 3 [lindex $lines 3] [lindex $lines 2]] 1.2 2] "sign -1, where threshold 2, sign 1"
+expect_error "delays with D rising before E fail" \
+    [list measure::delays [lreplace $lines 0 0 {1 1 1.2 0 0.75e-9 0.7e-9}] 1.2 2] "not after E"
+expect_error "delays with no decision fail" [list measure::delays [lreplace $lines 0 0 {1 1 1.2 1.2 0.75e-9 1.95e-9}] 1.2 2] "no decision"
+expect_error "delays with the D time missing fail" [list measure::delays [lreplace $lines 0 0 {1 1 1.2 0 0.75e-9}] 1.2 2] "garbled"
+expect_error "delays with a D time 'nan' fail" [list measure::delays [lreplace $lines 0 0 {1 1 1.2 0 0.75e-9 nan}] 1.2 2] "not a number"
+
 # Energy
 # 60 fC drawn at 1.2 V is 72 fJ.
 puts "test_measure: energy"
@@ -272,20 +344,21 @@ expect_error "interval with a time 'nan' fails" {measure::interval nan 1e-9 {"R 
 expect_error "interval with a missing time fails" {measure::interval 1e-9 "" {"R fall" "P rise"}} "P rise is not a number"
 
 # Kick logs as ngspice prints them
-# The bench's kick line holds tint tse tsplit td first and idle charge last.
-# Its typical-corner line splits 0.6973 ns into 0.227532, 0.201172, 0.215896
-# and 0.0527 ns, and 1.81949 pC drawn at 1.2 V is 2183.388 fJ.
+# The bench's kick line holds te tint tse tsplit td first and idle charge
+# last. Its typical-corner line splits 0.94328 ns after E's 50% crossing into
+# 0.30473, 0.27530, 0.27111 and 0.09214 ns, and 2.33 pC drawn at 1.2 V is
+# 2796 fJ.
 puts "test_measure: kick logs"
-set found [attempt [list measure::lines [read_case kick.log] kick 17]]
-check "kick log has one line of 17 fields" [expr {[llength $found] == 1 && [llength [lindex $found 0]] == 17}] "(returned '$found')"
+set found [attempt [list measure::lines [read_case kick.log] kick 18]]
+check "kick log has one line of 18 fields" [expr {[llength $found] == 1 && [llength [lindex $found 0]] == 18}] "(returned '$found')"
 set fields [lindex $found 0]
-set parts [attempt [list measure::latency_parts 0.5e-9 {*}[lrange $fields 0 3]]]
-foreach name {start integration regeneration output} expected {0.227532e-9 0.201172e-9 0.215896e-9 0.0527e-9} part $parts {
+set parts [attempt [list measure::latency_parts {*}[lrange $fields 0 4]]]
+foreach name {start integration regeneration output} expected {0.30473e-9 0.27530e-9 0.27111e-9 0.09214e-9} part $parts {
     check "kick log latency part $name is [format %g [expr {$expected * 1e9}]] ns" [near $part $expected 1e-16] "(returned '$part')"
 }
-check "kick log energy is 2183.388 fJ" \
-    [near [attempt [list measure::energy [expr {-[lindex $fields 16]}] 1.2]] 2183.388 1e-3]
-expect_error "kick log with the split missing fails" [list measure::lines [read_case kick_missing_split.log] kick 17] "garbled"
+check "kick log energy is 2796 fJ" \
+    [near [attempt [list measure::energy [expr {-[lindex $fields 17]}] 1.2]] 2796 1e-3]
+expect_error "kick log with the split missing fails" [list measure::lines [read_case kick_missing_split.log] kick 18] "garbled"
 
 # Tagged lines
 puts "test_measure: tagged lines"
