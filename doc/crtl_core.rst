@@ -57,7 +57,7 @@ nodes for a window set by a replica, then lets a latch regenerate.
      - MR1, MR2, nmos 1.0/0.13, gate R
      - hold I1 and I2 at VSS in equalize, identical on both nodes
    * - tail
-     - MP7, pmos 8/0.5, from the diode MB1 (2/0.5) and MB2 (0.3/1.0), with
+     - MP7, pmos 12/0.5, from the diode MB1 (3/0.5) and MB2 (0.3/1.0), with
        the MOS capacitor MCB (4/2) on TAILB
      - a current source that runs all the time, in equalize as well
    * - input pair
@@ -76,13 +76,13 @@ nodes for a window set by a replica, then lets a latch regenerate.
      - short SN and TN and pull both to VSS
    * - latch
      - MN3, MN4, nmos 4/0.25, on the footer MN8 (6/0.13, SE); MP1, MP2,
-       pmos 6/0.18, under the header MP9 (6/0.13, SEB)
+       pmos 6/0.18, under the header MP9 (12/0.13, SEB)
      - both halves off until the latch enable
    * - outputs
      - MOD1 to MOD4 and MOB1 to MOB4, two inverters each
      - D follows TN and DB follows SN
    * - window replica
-     - MRP, pmos 3.8/0.5, from its own bias MB3 (2/0.5), MB4 (0.3/1.0) and
+     - MRP, pmos 4.2/0.5, from its own bias MB3 (2/0.5), MB4 (0.3/1.0) and
        MCR (2/2), charges RP, loaded by MRC. MRR holds RP at VSS while PB is
        high. DETB and DET detect the trip, and MDTR (pmos 1.0/0.13 on P)
        pulls DETB up as soon as P falls.
@@ -164,6 +164,19 @@ half width, one in each half, which LVS merges again. The control logic sits
 in the rows above. The order of the records sets the placement, so the
 steering switches, the equalize switches and the latch are listed together.
 
+The script gives the rows above the count of least Metal3 and Metal4 length
+among those that make the cell an even number of rows. The gates and the
+counters stack their own rows on the comparator and expect its top rail to be
+the one at its bottom. A 9-row crtl_core_slice put the counter's rows above it
+upside down, and cnt73_s then failed DRC and LVS.
+
+The counters also run Metal4 columns over the comparator's side edges, on
+centres up to 1.68 um in from each edge. The comparator keeps that strip free
+only because of where its placement puts its own columns, 2.37 um in at the
+nearest. No rule of the script holds it. A wider variant with a column
+1.49 um in failed the counter's DRC, so check cnt73_s after you resize a
+device in the bottom rows.
+
 Requirements and results
 ------------------------
 
@@ -235,11 +248,11 @@ and core_latency takes the longest delay of the sweep.
      - none
 
 Every ``signoff run`` writes the extracted figures to
-``build/signoff/sumweigh/report.json``. The table below comes from the
-``signoff run`` of ``.ci/run`` on a clean clone of main at the commit that
-added MDTR and the row core_short_equalize. The offset samples use signoff's
-seeds 1 to 30, and each sample's figure is the larger of the offsets at
-common modes of 0.05 V and 0.45 V.
+``build/signoff/sumweigh/report.json``. The table below comes from a
+``signoff run`` of the commit that resized the comparator for the 0.3 ns
+edge, on its branch before the merge. The offset samples use signoff's seeds
+1 to 30, and each sample's figure is the larger of the offsets at common
+modes of 0.05 V and 0.45 V.
 
 .. list-table:: Extracted crtl_core, second revision
    :header-rows: 1
@@ -250,48 +263,48 @@ common modes of 0.05 V and 0.45 V.
      - limit
      - met
    * - offset sigma, 30 samples (mV)
-     - 2.79
+     - 2.24
      - not run
      - at most 2.5
-     - no
+     - yes
    * - offset mean, 30 samples (mV)
-     - -0.10
+     - 0.09
      - not run
      - within 2
      - yes
-   * - E to D or DB (ns)
-     - 0.894
-     - 1.478
+   * - E to D or DB, longest over the sweep (ns)
+     - 0.888
+     - 1.491
      - at most 1.5
      - yes
    * - smallest pre-gain over 15 thresholds (mV)
-     - 13.96
-     - 12.37
+     - 16.16
+     - 10.80
      - at least 15
-     - no
-   * - thresholds deciding wrongly with 12 mV of input
+     - typical only
+   * - evaluations of the sweep deciding wrongly
      - 0
      - 0
      - none
      - yes
    * - kick, largest of I1 and I2 (unit)
-     - 0.183
-     - 0.176
+     - 0.185
+     - 0.184
      - at most 0.02
      - no
    * - kick difference (unit)
      - 0.026
-     - 0.027
+     - 0.028
      - at most 0.01
      - no
    * - fall of SE to rise of EQ (ps)
-     - 75.1
-     - 120.1
+     - 72.5
+     - 114.5
      - positive
      - yes
    * - fall of R to rise of P (ps)
-     - 43.2
-     - 67.3
+     - 32.7
+     - 49.8
      - positive
      - yes
    * - wrong decisions in three evaluations with 1 ns of E low
@@ -299,18 +312,23 @@ common modes of 0.05 V and 0.45 V.
      - 0
      - none
      - yes
+   * - departure of the node levels at the window (mV)
+     - 0.034
+     - 0.027
+     - at most 0.12
+     - yes
 
-The offset, the pre-gain, the kick and the kick difference miss their rows
+The delay is longest at the highest threshold, 0.5 V, at both corners. At the
+slow corner it runs from 1.436 ns at 0.19 V to 1.491 ns at 0.5 V. The
+pre-gain at the slow corner, the kick and the kick difference miss their rows
 and stand in ``signoff/pending`` with their reasons. Design review rows S7,
-S8 and S10 say what was tried.
+S8 and S11 say what was tried.
 
-A sigma over 30 samples is itself uncertain by about 13%. Over 90 seeds, the
-30 of signoff and seeds 31 to 90 in a separate run of the same bench on the
-same extracted netlist, the sigma is 2.59 mV and the mean 0.12 mV. The
-offset of this revision therefore lies just above the specification's limit.
-The previous layout of the same network, without MDTR, gave 2.21 mV over
-signoff's 30 samples, because the seeds land on other devices when the
-extraction orders them differently.
+A sigma over 30 samples is itself uncertain by about 13%, so the offset
+meets the specification's limit by less than that uncertainty. The seeds also
+land on other devices when the extraction orders them differently. The same
+bench on the layout before the resize, in a ``signoff sim`` run over the same
+30 seeds, gave 2.81 mV.
 
 Hand check of the offset
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -340,37 +358,34 @@ factor, width and length, which the source-gate voltage includes. The test
 repeats the run on 40 instances at seed 1 and compares the spread of the
 drawn shifts with the hand figure of one device.
 
-The test reads the measured sigma and the latch devices' own share from the
-row core_offset of ``signoff/pending``. The table gives the hand figures as
-fractions of the measured sigma over signoff's 30 samples and over the 90
-seeds of the results above.
+The test reads the measured sigma and the latch devices' own share from
+``tests/cases/offset/core_offset.txt``, which restates the signoff run of the
+results above and the study's latch-only run. The table gives the hand
+figures as fractions of the measured sigma over signoff's 30 samples.
 
 .. list-table:: Hand figures against the extracted offset sigma
    :header-rows: 1
 
    * - figure
      - sigma (mV)
-     - fraction of the sigma over 30 samples
-     - fraction of the sigma over 90 seeds
+     - fraction of the measured 2.24 mV
    * - threshold mismatch of the pair, by hand
      - 1.10
-     - 0.39
-     - 0.42
+     - 0.49
    * - pair and latch devices, root-sum-square
-     - 1.93
-     - 0.69
-     - 0.75
+     - 1.90
+     - 0.85
 
 The pair's share lies below the measured sigma, as it must. The test also
-asks that the measured sigma be at most twice the pair's share, and it is
-more than that. The root-sum-square with the latch lies further below
-signoff's figure than twice the uncertainty of a 30-sample sigma given above,
-which is the band that the test allows. Taken as root-sum-square, between
-1.7 mV (90 seeds) and 2.0 mV (30 samples) of the extracted cell's offset
-therefore comes from devices outside the pair and the latch. The cascodes,
-the steering switches, the equalize switches and the reset switches are the
-other devices on the signal path. Their shares were not simulated. Both
-comparisons stand in ``tests/misses.txt`` as listed misses of the test.
+asks that the measured sigma be at most twice the pair's share, and at 2.04
+times it is just more than that, so this comparison stands in
+``tests/misses.txt`` as a listed miss of the test. The root-sum-square with
+the latch lies 15% below signoff's figure, within twice the uncertainty of a
+30-sample sigma given above, which is the band that the test allows. Taken as
+root-sum-square, about 1.2 mV of the extracted cell's offset comes from
+devices outside the pair and the latch. The cascodes, the steering switches,
+the equalize switches and the reset switches are the other devices on the
+signal path. Their shares were not simulated.
 
 Where the time goes
 -------------------
@@ -378,6 +393,8 @@ Where the time goes
 The offset bench splits the delay from E to D or DB into four parts: from E
 to the rise of INT, the integration window up to the latch enable, the
 regeneration until SN and TN are half the supply apart, and the output stage.
+It splits the evaluation at a common mode of 0.25 V, from the 50% crossing of
+E's 0.3 ns edge, so the total lies below the longest delay of the sweep.
 The first revision's figures come from a separate run on its extracted netlist
 with the same floating nodes and E high for 20 ns, since the present bench
 reads its decision too early for it.
@@ -404,17 +421,17 @@ reads its decision too early for it.
      - 0.841
      - 11.814
    * - second, typical
-     - 0.243
-     - 0.277
-     - 0.282
-     - 0.092
-     - 0.894
+     - 0.236
+     - 0.288
+     - 0.259
+     - 0.090
+     - 0.873
    * - second, slow
-     - 0.368
-     - 0.491
-     - 0.466
-     - 0.152
-     - 1.478
+     - 0.349
+     - 0.506
+     - 0.434
+     - 0.149
+     - 1.438
 
 In the first revision the window runs to the rise of SE, which was also its
 latch enable.
@@ -441,6 +458,18 @@ carries about four times the current. The window ends with SN near 0.15 to
 0.2 V. The header turns on as the window ends, and the latch devices are
 shorter.
 
+A 0.3 ns edge on E delays every gate that E drives. At the slow corner it
+added about 0.1 ns before INT rose, and the cell then took 1.598 ns at a
+common mode of 0.5 V. There the pair's common source CS sits near 0.93 V at
+1.08 V, the tail runs in triode, and SN and TN reach only about 30 mV by the
+latch enable, so the latch also regenerates from lower. The gates from E to
+PB were therefore widened for a slow edge (MC1N 4 um, MC2N and MC2P 3 and
+8 um, MC3N 3 um), with R's NMOS MRN1 at 6 um so that R still falls before P.
+MIP1 (16 um) raises INT sooner after PB and MIN2 (3 um, with MDIP at 4 um)
+lowers it sooner after DET. The header MP9 is 12 um. MP7 and MB1 are half
+as wide again, at the same ratio, for more headroom, and MRP at 4.2 um brings
+the window back to about 0.5 ns at the slow corner.
+
 Power
 -----
 
@@ -455,23 +484,26 @@ quarter of the idle current.
      - typical
      - slow
    * - current from VDD in equalize (uA)
-     - 239
-     - 118
+     - 256
+     - 126
    * - energy from VDD over one 8 ns cycle, E high for half (fJ)
-     - 2787
-     - 1545
+     - 2999
+     - 1649
 
-At the typical corner the schematic draws 234 uA in equalize, of which the
-tail takes 118 uA, each bias branch 30 uA and the replica 56 uA.
+In a separate ngspice run of the schematic netlist at the typical corner,
+with E low, the cell draws 252 uA, of which the tail takes 128 uA, its bias
+branch 32 uA, the replica's bias branch 30 uA and the replica 61 uA.
 
 As a hand check, the idle current times VDD over the 8 ns period plus the
 switched capacitance times VDD squared gives the energy per evaluation. On
-the extracted netlist about 575 fF switches once per evaluation (the control
-nets with their wiring and gates, one sense node, one output and the latch
-header node), which is 827 fJ at 1.2 V and 670 fJ at 1.08 V. With the idle
-current of the table, the estimate is 3.12 pJ (typical) and 1.69 pJ (slow)
-against the bench's 2.79 and 1.54 pJ. The estimate counts coupling
-capacitance between two switching nets twice, so it is the larger.
+the extracted netlist before the resize for the 0.3 ns edge, about 575 fF
+switched once per evaluation (the control nets with their wiring and gates,
+one sense node, one output and the latch header node), which is 828 fJ at
+1.2 V and 671 fJ at 1.08 V. It was not summed again, and the resize adds some
+gate area on the control nets. With the idle current of the table, the
+estimate is 3.28 pJ (typical) and 1.76 pJ (slow) against the bench's 3.00 and
+1.65 pJ. The estimate counts coupling capacitance between two switching nets
+twice, so it is the larger.
 
 Comparator study
 ----------------
@@ -496,89 +528,89 @@ width times length over the devices, not the layout area.
      - energy (fJ)
      - gate area (um2)
    * - final
-     - 0.674 / 1.080
-     - 19.6 / 18.2
-     - 0.041 / 0.036
-     - 2.28 (30), 2.74 (seeds 1 to 10)
-     - 2483 / 1295
-     - 64.2
+     - 0.668 / 1.079
+     - 23.5 / 21.5
+     - 0.043 / 0.039
+     - 2.31 (30), 2.74 (seeds 1 to 10)
+     - 2745 / 1428
+     - 70.6
    * - bias_switched
      - no decision
      - no decision
      - no decision
      - no decision
      - no decision
-     - 64.2
+     - 70.6
    * - shared_replica_bias
-     - 0.675 / 1.083
-     - 19.6 / 18.0
-     - 0.059 / 0.055
-     - 1.65 (10)
-     - 2198 / 1166
-     - 58.9
+     - 0.728 / 1.193
+     - 22.7 / 21.1
+     - 0.059 / 0.067
+     - 1.72 (10)
+     - 2382 / 1263
+     - 65.3
    * - no_bias_decap
-     - 0.674 / 1.081
-     - 19.7 / 18.2
-     - 0.050 / 0.043
-     - 2.10 (10)
-     - 2473 / 1286
-     - 56.2
-   * - slow_latch
-     - 0.806 / 1.293
-     - 24.3 / 22.6
-     - 0.044 / 0.045
-     - 3.09 (10)
-     - 2459 / 1274
-     - 63.0
-   * - fast_latch
-     - 0.628 / 1.016
-     - 19.4 / 17.8
-     - 0.041 / 0.042
-     - 3.34 (10)
-     - 2474 / 1282
+     - 0.668 / 1.079
+     - 23.5 / 21.5
+     - 0.055 / 0.041
+     - 2.16 (10)
+     - 2744 / 1428
      - 62.6
+   * - slow_latch
+     - 0.812 / 1.314
+     - 29.5 / 26.9
+     - 0.043 / 0.048
+     - 3.11 (10)
+     - 2730 / 1416
+     - 69.4
+   * - fast_latch
+     - 0.624 / 1.016
+     - 23.1 / 21.0
+     - 0.043 / 0.043
+     - 3.33 (10)
+     - 2729 / 1416
+     - 69.0
    * - long_pair
-     - 0.691 / 1.104
-     - 13.4 / 14.0
-     - 0.028 / 0.024
-     - 3.55 (10)
-     - 2467 / 1285
-     - 64.2
+     - 0.683 / 1.095
+     - 15.9 / 16.1
+     - 0.027 / 0.031
+     - 3.60 (10)
+     - 2722 / 1419
+     - 70.6
    * - short_pair
-     - 0.679 / 1.085
-     - 18.7 / 18.8
-     - 0.042 / 0.046
-     - 3.57 (10)
-     - 2469 / 1281
-     - 56.2
+     - 0.674 / 1.082
+     - 20.4 / 20.4
+     - 0.046 / 0.051
+     - 3.58 (10)
+     - 2722 / 1418
+     - 62.6
    * - narrow_cascode
-     - 0.675 / 1.082
-     - 12.7 / 11.8
-     - 0.098 / 0.091
-     - 3.36 (10)
-     - 2489 / 1285
-     - 61.1
+     - 0.686 / 1.108
+     - 15.2 / 13.9
+     - 0.107 / 0.085
+     - 3.47 (10)
+     - 2745 / 1428
+     - 67.5
    * - wide_cascode
-     - 0.675 / 1.083
-     - 21.5 / 19.9
-     - 0.031 / 0.040
-     - 2.66 (10)
-     - 2475 / 1295
-     - 67.3
+     - 0.664 / 1.073
+     - 25.7 / 20.9
+     - 0.035 / 0.047
+     - 2.69 (10)
+     - 2745 / 1429
+     - 73.7
    * - long_window
-     - 0.739 / 1.189
-     - 18.9 / 18.0
-     - 0.084 / 0.079
-     - 2.94 (10)
-     - 2394 / 1240
-     - 63.5
+     - 0.719 / 1.163
+     - 22.9 / 21.4
+     - 0.067 / 0.069
+     - 2.93 (10)
+     - 2658 / 1387
+     - 70.0
    * - short_window
-     - 0.644 / 1.031
-     - 18.0 / 16.5
-     - 0.041 / 0.039
+     - 0.639 / 1.030
+     - 21.8 / 19.6
+     - 0.043 / 0.032
      - 2.83 (10)
-     - 2577 / 1328
-     - 64.8
+     - 2839 / 1473
+     - 71.2
 
 The variants are:
 
@@ -586,16 +618,19 @@ The variants are:
   first revision did, and keeps MCB and MCR. The bias node starts near VDD
   and takes more than 2 ns to settle, so the pair integrates almost nothing
   and the latch decides on its own. No run decided by the input.
-* shared_replica_bias feeds the replica from TAILB and saves 30 uA, but the
-  swing of RP reaches the tail and the kick rises by half.
-* no_bias_decap drops MCB. The kick rises by about a fifth.
+* shared_replica_bias feeds the replica from TAILB and saves 46 uA, but the
+  swing of RP reaches the tail and the kick rises by a third (typical) to
+  three quarters (slow).
+* no_bias_decap drops MCB. The kick rises by about a quarter at the typical
+  corner.
 * slow_latch is the first revision's latch of 0.5 and 0.25 um devices. It has
-  more pre-gain and regenerates 0.13 ns (typical) and 0.21 ns (slow) slower.
+  more pre-gain and regenerates 0.14 ns (typical) and 0.24 ns (slow) slower.
   On the extracted netlist those 0.2 ns do not fit.
-* fast_latch shortens the latch to 0.13 um. It saves 0.05 to 0.06 ns.
-* long_pair is the first revision's 16/0.5 pair. It loses a third of the
-  pre-gain, because the same current sits deeper in strong inversion.
-  short_pair halves the gate area on I1 at a small loss of pre-gain.
+* fast_latch shortens the latch to 0.13 um. It saves 0.04 to 0.06 ns.
+* long_pair is the first revision's 16/0.5 pair. It loses a quarter to a
+  third of the pre-gain, because the same current sits deeper in strong
+  inversion. short_pair halves the gate area on I1 at a loss of about a
+  tenth of the pre-gain.
 * narrow_cascode leaves the pair little drain headroom at the lowest
   threshold, which costs a third of the pre-gain and more than doubles the
   kick.
@@ -605,16 +640,20 @@ The variants are:
   the level that SN reaches, and the delay follows the window.
 
 A sigma over 10 seeds is uncertain by about a quarter. In this run the final
-network gives 2.74 mV over its first 10 seeds and 2.28 mV over 30, so the
+network gives 2.74 mV over its first 10 seeds and 2.31 mV over 30, so the
 offset column tells the variants apart only where they differ by more than
-that. The final network's latch devices alone give 1.59 mV over the same 30
+that. The final network's latch devices alone give 1.55 mV over the same 30
 seeds.
 
 The drawn cell behaves differently from the schematic. On the extracted
 netlist SN and CN carry about 22 and 20 fF of wiring and the control nets 20
-to 29 fF, so the final network takes 0.89 and 1.47 ns instead of 0.67 and
-1.07 ns, and its pre-gain falls below 15 mV. The table below sets the two
-drawn revisions against the rows of the gate's requirements.
+to 29 fF, so the final network takes 0.89 and 1.49 ns instead of 0.67 and
+1.08 ns, and its pre-gain at the slow corner falls below 15 mV. The table below sets the two
+drawn revisions against the rows of the gate's requirements. The first
+revision's figures come from the offset bench as it was then, with a 50 ps
+edge on E, the delay at one common mode and plates scaled without the
+comparator's input capacitance. The second revision's come from the signoff
+run of the results above.
 
 .. list-table:: The two drawn revisions against the comparator's rows, extracted
    :header-rows: 1
@@ -624,42 +663,44 @@ drawn revisions against the rows of the gate's requirements.
      - second revision
    * - core_offset (the specification's)
      - 2.08 mV, met
-     - 2.79 mV, not met
+     - 2.24 mV, met
    * - core_latency (the specification's)
      - 6.8 / 11.8 ns, not met
-     - 0.89 / 1.48 ns, met
+     - 0.89 / 1.49 ns, met
    * - core_offset_mean
      - 0.06 mV, met
-     - -0.10 mV, met
+     - 0.09 mV, met
    * - core_pregain
      - 34.1 / 29.4 mV, met
-     - 14.0 / 12.4 mV, not met
+     - 16.2 / 10.8 mV, not met at the slow corner
    * - core_pregain_decisions
      - none, met
      - none, met
    * - core_kick
      - 0.099 / 0.108 unit, not met
-     - 0.183 / 0.176 unit, not met
+     - 0.185 / 0.184 unit, not met
    * - core_kick_balance
      - 0.019 / 0.023 unit, not met
-     - 0.026 / 0.027 unit, not met
+     - 0.026 / 0.028 unit, not met
    * - core_equalize_order
      - 2124 / 3566 ps, met
-     - 75 / 120 ps, met
+     - 72 / 115 ps, met
    * - core_reset_order
      - 340 / 560 ps in a separate run, met
-     - 43 / 67 ps, met
+     - 33 / 50 ps, met
    * - core_short_equalize
      - not run
      - none, met
+   * - core_input_levels
+     - not run
+     - 0.034 / 0.027 mV, met
 
-The second revision meets six of the ten rows and the first six of the nine
-that were run on it. Each meets one of the specification's two rows. The
-second is the one drawn, because the latency is the row that every gate and
-counter inherits and the one the first revision missed by a factor of eight,
-while its offset lies near the limit (row S10 of the design review table).
-Its price is the pre-gain, a kick almost twice the first revision's, and the
-static current of the Power section.
+The second revision meets eight of the eleven rows, both of the
+specification's among them, and the first revision six of the nine that were
+run on it. The first missed the latency by a factor of eight, and the latency
+is the row that every gate and counter inherits. The second revision's price
+is the pre-gain at the slow corner, a kick almost twice the first revision's,
+and the static current of the Power section.
 
 The counters' variant
 ---------------------
@@ -671,8 +712,8 @@ own R gate (MRN1, MRN2, MRP1, MRP2) and its chain from E to P (MC1 and MC2).
 A NAND of E and P makes PB, and an inverter makes PL, the local start of the
 integration window, which MDTR, MQN1 and MQP1 read where crtl_core reads P. A
 second-layer comparator on E2 therefore starts its window at E2, although P
-rose with the first layer. The same script draws it, 48.96 um by 30.24 um in
-8 rows. Every other device, the pair, the cascodes, the latch and the tail
+rose with the first layer. The same script draws it, 48.96 um by 37.80 um in
+10 rows. Every other device, the pair, the cascodes, the latch and the tail
 among them, is crtl_core's.
 
 .. list-table:: crtl_core_slice at schematic level, ``tclsh bench/core_slice.tcl``
@@ -682,25 +723,27 @@ among them, is crtl_core's.
      - E to D or DB, first layer
      - E2 to D or DB, second layer
    * - typical
-     - 0.702 ns
-     - 0.571 ns
+     - 0.689 ns
+     - 0.560 ns
    * - slow
-     - 1.068 ns
-     - 0.934 ns
+     - 1.048 ns
+     - 0.915 ns
 
 In that run R falls 90 ps and P rises 120 ps after E from ideal sources,
 each node carries 280 fF, and the plates put 12 mV between I1 and I2 both
 ways. Every decision was correct and the losing output stayed within 0.1% of
-VDD. With crtl_core in its place the same deck gave 0.678 ns and 1.065 ns.
-signoff checks crtl_core_slice only inside cnt73_s.
+VDD. signoff checks crtl_core_slice only inside cnt73_s.
 
 What was not done
 -----------------
 
 * The offset at the slow corner with mismatch was not simulated. The
   specification's row asks for the typical corner only.
-* The study's variants are schematic-level runs. Only the final network and
-  the first revision were drawn and extracted.
-* The kick, the kick balance and the pre-gain miss their rows on the
-  extracted netlist. They stand in ``signoff/pending`` with the mechanism
-  found, and doc/design_review.rst says what was tried.
+* The study's variants are schematic-level runs. Of the study, only the final
+  network and the first revision were drawn and extracted. The variants
+  tried while resizing for the 0.3 ns edge were drawn and extracted, and the
+  commit message of that resize lists them.
+* The kick and the kick balance miss their rows on the extracted netlist at
+  both corners, and the pre-gain at the slow corner. They stand in
+  ``signoff/pending`` with the mechanism found, and doc/design_review.rst
+  says what was tried.

@@ -388,7 +388,8 @@ extracted gate, one evaluation each, and reads V(I1) - V(I2) at the rise of
 the comparator's SE. It signs the difference so that positive is correct and
 reports the least over all vectors and over each input count. The
 specification asks for at least 12 mV at both corners. The figures below come
-from ``.ci/run`` on a clean clone of commit 054a688, with signoff's typical
+from a ``signoff run`` of the commit that resized crtl_core for a 0.3 ns
+enable edge, on its branch before the merge, with signoff's typical
 corner (1.2 V, 25 C, cap_typ) and slow corner (1.08 V, 125 C, cap_wcs).
 
 .. list-table::
@@ -402,38 +403,38 @@ corner (1.2 V, 25 C, cap_typ) and slow corner (1.08 V, 125 C, cap_wcs).
      - wrong outputs
    * - crtl_tg_maj3
      - typical
-     - 64.4 mV
-     - 194.8, 64.4, 70.4, 233.2 mV
-     - 599 mV
+     - 61.6 mV
+     - 188.7, 61.6, 65.5, 222.1 mV
+     - 601 mV
      - 0
    * - crtl_tg_maj3
      - slow
-     - 66.0 mV
-     - 201.6, 66.0, 71.8, 236.3 mV
-     - 575 mV
+     - 64.1 mV
+     - 196.6, 64.1, 68.0, 228.4 mV
+     - 576 mV
      - 0
    * - crtl_tg_and4
      - typical
-     - 50.3 mV
-     - 408.0, 282.1, 158.9, 50.3, 58.3 mV
-     - 633 mV
+     - 51.0 mV
+     - 391.7, 269.5, 153.6, 51.0, 57.0 mV
+     - 634 mV
      - 0
    * - crtl_tg_and4
      - slow
-     - 51.5 mV
-     - 407.4, 286.0, 163.7, 51.5, 59.3 mV
-     - 601 mV
+     - 52.5 mV
+     - 396.4, 277.7, 160.0, 52.5, 58.2 mV
+     - 602 mV
      - 0
 
-In the same run crtl_core's input-referred offset had a sigma of 2.79 mV and
-a mean of -0.10 mV over signoff's 30 mismatch samples at the typical corner.
-The sigma misses the specification's 2.5 mV, and doc/crtl_core.rst gives the
-mechanism. A margin of 50 mV is 18 sigma of that offset.
+In the same run crtl_core's input-referred offset had a sigma of 2.24 mV and
+a mean of 0.09 mV over signoff's 30 mismatch samples at the typical corner,
+within the specification's 2.5 mV. A margin of 50 mV is 22 sigma of that
+offset.
 
 The margins sit well below half a unit step by the charge equation, 93 mV
 for maj3 and 69 mV for and4 at the typical corner, because each evaluation's own events move the
 floating nodes. The pair carries the rise of one node to the other through its
-common source, so with every input low V(I1) already stands at 77 mV at SE,
+common source, so with every input low V(I1) already stands at 93 mV at SE,
 and crtl_core's kick of about 0.18 unit (see doc/crtl_core.rst) narrows the
 difference before SE. The largest sums also reach about 0.6 V instead of the
 0.5 V that the unit is sized for, which leaves the pair less headroom than the

@@ -18,8 +18,9 @@ The runs named here are:
 ``offset bench``
    ``bench/offset.tcl``, run by ``signoff run`` as bench ``offset`` on the
    extracted crtl_core. It judges the rows core_offset (30 mismatch samples at
-   the typical corner), core_pregain, core_kick, core_kick_balance and
-   core_equalize_order (nominal runs at both corners).
+   the typical corner), core_latency, core_pregain, core_kick,
+   core_kick_balance, core_equalize_order and core_input_levels (nominal runs
+   at both corners).
 
 ``comparator study``
    ``bench/study/run.sh``, the same bench on the schematic netlists of the study
@@ -470,7 +471,7 @@ extracted netlist and the comparator study.
        The tail current that makes the window short puts the pair in
        moderate inversion, and the window ends with SN near 0.15 to 0.2 V.
      - None yet, it stands in pending. A longer window raises it and costs
-       latency, which has 34 ps to spare at the slow corner.
+       latency, which has 9 ps to spare at the slow corner.
      - offset bench (core_pregain), comparator study (long_window).
    * - S9
      - minor
@@ -494,8 +495,14 @@ extracted netlist and the comparator study.
        gave 1.89 mV against 2.04 mV over 30 schematic seeds for 35 ps more
        delay at the slow corner, which the latency does not have.
      - None yet. It stands in pending. More pre-gain needs a longer window,
-       and the latency has about 20 ps to spare at the slow corner.
+       and the latency has 9 ps to spare at the slow corner.
      - offset bench (core_offset).
+   * - S11
+     - major
+     - Plates scaled without crtl_core's input, E with a 50 ps edge. A
+       0.3 ns edge took 1.60 ns at the slow corner.
+     - Calibrated plates. Faster chain from E to PB, wider tail and header.
+     - offset bench (core_latency, core_input_levels).
 
 Review of the second revision
 -----------------------------

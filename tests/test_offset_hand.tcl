@@ -2,9 +2,9 @@
 
 # Compares the threshold mismatch of crtl_core's input pair, computed from the
 # kit's MOS model library and the pair's size, with the offset sigma that
-# signoff measured on the extracted cell. The measured figure comes from the
-# committed row of signoff/pending, since the unit tests do not run the
-# offset bench.
+# signoff measured on the extracted cell. The measured figure comes from
+# tests/cases/offset/core_offset.txt, which restates signoff's result, since
+# the unit tests do not run the offset bench.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -132,10 +132,10 @@ proc offset_hand::pair_sigma {coefficient width length} {
 # Measured figures
 
 # Returns the measured sigma and its samples, and the latch's own share and
-# its seeds, in mV, from the pending row of core_offset
+# its seeds, in mV, from the row of core_offset
 proc offset_hand::measured {text} {
-    if {![regexp -line {^sumweigh:spec:core_offset[ \t]+(.*)$} $text -> reason]} {
-        error "no row sumweigh:spec:core_offset"
+    if {![regexp -line {^core_offset[ \t]+(.*)$} $text -> reason]} {
+        error "no row core_offset"
     }
     if {![regexp {^(\S+) mV over signoff's (\S+) samples} $reason -> sigma samples]} {
         error "the row of core_offset gives no sigma over signoff's samples"
@@ -329,14 +329,14 @@ check "the pair of 2.2 mV um and 32/0.25 gives 1.100 mV" \
     [near [attempt {offset_hand::pair_sigma 0.0022 32 0.25}] 1.1e-3 1e-9]
 expect_error "a length of zero fails" {offset_hand::pair_sigma 0.0022 32 0} "length '0'"
 
-# Pending row
-puts "test_offset_hand: pending row"
-set row "sumweigh:spec:core_offset      2.79 mV over signoff's 30 samples at the typical corner, so its own offset, 1.59 mV input-referred over 30 schematic seeds, adds"
+# Row of the measured offset
+puts "test_offset_hand: row of the measured offset"
+set row "core_offset      2.79 mV over signoff's 30 samples at the typical corner, so its own offset, 1.59 mV input-referred over 30 schematic seeds, adds"
 set figures [attempt [list offset_hand::measured "# head\n$row\n"]]
 check "the row gives 2.79 mV over 30 samples and a latch share of 1.59 mV over 30 seeds" \
     [expr {![catch {dict get $figures sigma} sigma] && $sigma == 2.79 && [dict get $figures samples] == 30
         && [dict get $figures latch] == 1.59 && [dict get $figures seeds] == 30}] "(returned '$figures')"
-expect_error "a file without the row fails" {offset_hand::measured "sumweigh:spec:core_pregain 14.0 mV"} "no row"
+expect_error "a file without the row fails" {offset_hand::measured "core_pregain 14.0 mV"} "no row"
 expect_error "a sigma of '2.7x9' fails" [list offset_hand::measured [string map {2.79 2.7x9} $row]] "'2.7x9' is not"
 expect_error "a row without the latch's share fails" \
     [list offset_hand::measured [string map {"input-referred" "at the output"} $row]] "no input-referred share"
@@ -414,13 +414,13 @@ check "crtl_core's MP5 and MP6 are equal pmos on I1 and I2" [expr {[llength $siz
 lassign $size width length fingers
 set pair_v [attempt [list offset_hand::pair_sigma $coefficient $width $length]]
 check "the hand figure of the pair is 1.100 mV" [near $pair_v 1.1e-3 5e-7] "(returned '$pair_v')"
-set pending [attempt {offset_hand::measured [offset_hand::read_text signoff/pending]}]
-check "signoff/pending gives the measured sigma and the latch's share" [expr {![catch {dict get $pending sigma}]}] \
-    "(returned '$pending')"
+set measured [attempt {offset_hand::measured [offset_hand::read_text tests/cases/offset/core_offset.txt]}]
+check "tests/cases/offset/core_offset.txt gives the measured sigma and the latch's share" \
+    [expr {![catch {dict get $measured sigma}]}] "(returned '$measured')"
 
-if {[string is double -strict $pair_v] && ![catch {dict get $pending sigma}]} {
+if {[string is double -strict $pair_v] && ![catch {dict get $measured sigma}]} {
     set pair [expr {1e3 * $pair_v}]
-    dict with pending {}
+    dict with measured {}
     puts [format "test_offset_hand: pair %.3f mV, latch %.2f mV, root-sum-square %.3f mV, measured %.2f mV over %d samples" \
         $pair $latch [expr {hypot($pair, $latch)}] $sigma $samples]
     set result [attempt [list offset_hand::below $pair $sigma]]

@@ -294,7 +294,7 @@ check "every variant applies to gen/crtl_core.tcl" [expr {[llength $broken] == 0
 check "every variant but final changes the network" [expr {[llength $unchanged] == 0}] "($unchanged)"
 expect_error "edit of an unknown device fails" [list study::apply $crtl_core::devices {{set MX9 width 1.00}}] "names no device"
 expect_error "edit of an unknown field fails" [list study::apply $crtl_core::devices {{set MP5 size 1.00}}] "names no device or field"
-expect_error "edit to the value a field holds fails" [list study::apply $crtl_core::devices {{set MRP width 3.80}}] "changes nothing"
+expect_error "edit to the value a field holds fails" [list study::apply $crtl_core::devices {{set MRP width 4.20}}] "changes nothing"
 expect_error "drop of an unknown device fails" [list study::apply $crtl_core::devices {{drop MX9}}] "names no device"
 expect_error "join of an unknown net fails" [list study::apply $crtl_core::devices {{join NOWHERE VSS}}] "names no net"
 expect_error "an unknown verb fails" [list study::apply $crtl_core::devices {{swap MP5 MP6}}] "unknown edit"

@@ -27,12 +27,12 @@ module crtl_tg_maj3 (A0, A1, A2, E, Y, YB);
 
     // Timing of library sumweigh_typ_1p20V_25C, delays at the middle of its grid
     specify
-        (E => Y) = (0.934, 1.098);
-        (E => YB) = (0.930, 1.113);
-        $setuphold(posedge E, A0, -0.050, 0.295);
-        $setuphold(posedge E, A1, -0.050, 0.295);
-        $setuphold(posedge E, A2, -0.050, 0.295);
-        $width(posedge E, 0.631);
-        $width(negedge E, 0.393);
+        (E => Y) = (0.893, 1.054);
+        (E => YB) = (0.887, 1.072);
+        $setuphold(posedge E, A0, -0.013, 0.235);
+        $setuphold(posedge E, A1, -0.013, 0.235);
+        $setuphold(posedge E, A2, -0.013, 0.235);
+        $width(posedge E, 0.577);
+        $width(negedge E, 0.463);
     endspecify
 endmodule

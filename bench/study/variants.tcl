@@ -56,12 +56,12 @@ namespace eval study {
             edits {{set MC5 width 36.00} {set MC5 fingers 18} {set MC6 width 36.00} {set MC6 fingers 18}}
         }
         long_window {
-            about "replica MRP 2.50 wide, so the replica trips later"
-            edits {{set MRP width 2.50}}
+            about "replica MRP 3.00 wide, so the replica trips later"
+            edits {{set MRP width 3.00}}
         }
         short_window {
-            about "replica MRP 5.00 wide, so the replica trips earlier"
-            edits {{set MRP width 5.00}}
+            about "replica MRP 5.50 wide, so the replica trips earlier"
+            edits {{set MRP width 5.50}}
         }
     }
 }

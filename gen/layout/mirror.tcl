@@ -330,10 +330,15 @@ proc mirror::build {name pins records} {
     # The rows above are centred on the centre line. Their row count is the
     # one of least Metal3 and Metal4 length, because the weak stages of the
     # delay chain and the replica drive their wiring, and it sets the time
-    # from E to SE at the slow corner.
+    # from E to SE at the slow corner. Only counts that make the cell an even
+    # number of rows are tried, since the gates and the counters stack their
+    # own rows on it and expect its top rail to be the one at its bottom.
     set plan_rest ""
     set least ""
     for {set count 1} {$count <= 12} {incr count} {
+        if {($rows_half + $count) % 2} {
+            continue
+        }
         set slice::strap_rows [expr {$rows_half + $count}]
         set placement [slice::place $rest_slots $rest_pins $names $count]
         if {$placement eq ""} {
