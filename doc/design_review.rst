@@ -409,8 +409,8 @@ extracted netlist and the comparator study.
        through the evaluation. A switched tail also needs the reset hold
        that drains its step through R.
      - The tail and both bias branches run all the time, and the current
-       goes to VSS outside the window. This costs a static current (239 uA
-       typical, 118 uA slow, in the offset bench).
+       goes to VSS outside the window. This costs a static current (256 uA
+       typical, 126 uA slow, in the offset bench).
      - comparator study (variant bias_switched), offset bench
        (idle_current_ua, energy_fj).
    * - S3
