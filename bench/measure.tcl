@@ -194,24 +194,27 @@ proc measure::plate_scales {lines modes halfunit previous} {
 
 # Each line is {k sign v1 v2}: V(I1) and V(I2) at the rise of INT for the
 # threshold k, whose common mode is element k - 1 of modes, with sign times
-# half a unit between the nodes. Returns the largest departure of the common
-# mode or of the difference from what the bench set, in volts.
+# half a unit between the nodes. Both signs of every threshold must be there,
+# the positive first, as in the delay lines. Returns the largest departure of
+# the common mode or of the difference from what the bench set, in volts.
 proc measure::level_error {lines modes halfunit} {
-    if {[llength $lines] == 0} {
-        error "no level lines"
+    set count [llength $modes]
+    if {[llength $lines] != 2 * $count} {
+        error "[llength $lines] level lines, not [expr {2 * $count}]"
     }
     set errors {}
+    set index 0
     foreach line $lines {
         if {[llength $line] != 4} {
             error "garbled level line: $line"
         }
         lassign $line k sign v1 v2
-        if {![string is integer -strict $k] || $k < 1 || $k > [llength $modes]} {
-            error "level line of threshold '$k', which the sweep does not have"
+        set want_k [expr {$index / 2 + 1}]
+        set want_sign [expr {$index % 2 ? -1 : 1}]
+        if {$k ne $want_k || $sign ne $want_sign} {
+            error "level line of threshold $k, sign $sign, where threshold $want_k, sign $want_sign was expected"
         }
-        if {$sign ne "1" && $sign ne "-1"} {
-            error "level line of threshold $k with sign '$sign'"
-        }
+        incr index
         set v1 [number $v1 "V(I1) of threshold $k"]
         set v2 [number $v2 "V(I2) of threshold $k"]
         lappend errors [expr {($v1 + $v2) / 2.0 - [lindex $modes $k-1]}]

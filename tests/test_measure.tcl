@@ -264,22 +264,34 @@ expect_error "plate scales with V(I2) 'nan' fail" {measure::plate_scales {{0 0.2
 expect_error "plate scales with a previous scale 'abc' fail" {measure::plate_scales {{0 0.23 0.22}} {0.25} 0.012 {{abc 1.85}}} "not a number"
 
 # Node levels
-# Threshold 1 sits at 0.1 V and threshold 2 at 0.3 V. The common mode is off
-# by 0.1 mV on one line and the difference by 0.3 mV on the other.
+# Threshold 1 sits at 0.1 V and threshold 2 at 0.3 V, each with I1 above I2
+# and then below. Exact lines reach 0.106 and 0.094 V, and 0.294 and 0.306 V.
+# One line has the common mode off by 0.1 mV and another the difference off
+# by 0.3 mV.
 puts "test_measure: node levels at the window"
 set modes {0.1 0.3}
-check "level error with the larger error second is 0.3 mV" \
-    [near [attempt {measure::level_error {{1 1 0.1061 0.0941} {2 -1 0.29385 0.30615}} $modes 0.012}] 0.3e-3 1e-12]
-check "level error with the larger error first is 0.3 mV" \
-    [near [attempt {measure::level_error {{2 -1 0.29385 0.30615} {1 1 0.1061 0.0941}} $modes 0.012}] 0.3e-3 1e-12]
-check "level error of exact levels is zero" [near [attempt {measure::level_error {{1 1 0.106 0.094}} $modes 0.012}] 0 1e-15]
+set exact {{1 1 0.106 0.094} {1 -1 0.094 0.106} {2 1 0.306 0.294} {2 -1 0.294 0.306}}
+proc levels_with {index line} {
+    return [lreplace $::exact $index $index $line]
+}
+set common_off {1 1 0.1061 0.0941}
+set difference_off {2 -1 0.29385 0.30615}
+check "level error with the larger error on the last line is 0.3 mV" \
+    [near [attempt [list measure::level_error [lreplace [levels_with 0 $common_off] 3 3 $difference_off] $modes 0.012]] 0.3e-3 1e-12]
+check "level error with the larger error on the first line is 0.3 mV" \
+    [near [attempt [list measure::level_error [lreplace [levels_with 0 {1 1 0.10615 0.09385}] 3 3 {2 -1 0.2941 0.3061}] $modes 0.012]] 0.3e-3 1e-12]
+check "level error of exact levels is zero" [near [attempt [list measure::level_error $exact $modes 0.012]] 0 1e-15]
 check "level error of a difference of the wrong sign is 24 mV" \
-    [near [attempt {measure::level_error {{1 -1 0.106 0.094}} $modes 0.012}] 0.024 1e-12]
-expect_error "level error without lines fails" {measure::level_error {} $modes 0.012} "no level lines"
-expect_error "level error of threshold 3 of two fails" {measure::level_error {{3 1 0.306 0.294}} $modes 0.012} "does not have"
-expect_error "level error with sign 0 fails" {measure::level_error {{1 0 0.1 0.1}} $modes 0.012} "sign '0'"
-expect_error "level error with V(I2) missing fails" {measure::level_error {{1 1 0.106}} $modes 0.012} "garbled"
-expect_error "level error with V(I1) 'abc' fails" {measure::level_error {{1 1 abc 0.094}} $modes 0.012} "not a number"
+    [near [attempt [list measure::level_error [levels_with 1 {1 -1 0.106 0.094}] $modes 0.012]] 0.024 1e-12]
+expect_error "level error without lines fails" {measure::level_error {} $modes 0.012} "0 level lines, not 4"
+expect_error "level error with the last line missing fails" [list measure::level_error [lrange $exact 0 2] $modes 0.012] "3 level lines, not 4"
+expect_error "level error with threshold 3 of two fails" \
+    [list measure::level_error [levels_with 3 {3 -1 0.294 0.306}] $modes 0.012] "threshold 3, sign -1, where threshold 2"
+expect_error "level error with the signs of threshold 1 swapped fails" \
+    [list measure::level_error [lreplace $exact 0 1 [lindex $exact 1] [lindex $exact 0]] $modes 0.012] "sign -1, where threshold 1, sign 1"
+expect_error "level error with sign 0 fails" [list measure::level_error [levels_with 0 {1 0 0.1 0.1}] $modes 0.012] "sign 0, where"
+expect_error "level error with V(I2) missing fails" [list measure::level_error [levels_with 0 {1 1 0.106}] $modes 0.012] "garbled"
+expect_error "level error with V(I1) 'abc' fails" [list measure::level_error [levels_with 0 {1 1 abc 0.094}] $modes 0.012] "not a number"
 
 # Delays of the sweep
 # Two thresholds, each with I1 above and then below. Threshold 1 is slower
