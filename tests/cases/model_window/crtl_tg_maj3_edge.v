@@ -1,0 +1,15 @@
+// crtl_tg_maj3 case model, sampled at the rise of E
+
+`timescale 1ns/1ps
+
+module crtl_tg_maj3 (A0, A1, A2, E, Y, YB);
+    input A0, A1, A2, E;
+    output Y, YB;
+    reg state;
+
+    always @(posedge E)
+        state <= A0 + A1 + A2 >= 2;
+
+    assign Y = state;
+    assign YB = ~state;
+endmodule

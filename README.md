@@ -97,6 +97,7 @@ signoff judges the block's GDS and database. The flow's own `make lvs` is not us
 | KLayout | the kit's DRC deck, run by `signoff`, and the kit's LVS deck, run by `lvs/klayout_lvs.sh` |
 | tclsh 8.6 with tcllib | the generator, the benches and the tests |
 | Yosys | reading the generated Verilog models in the tests |
+| Icarus Verilog 13 | running the Verilog models against the extracted gates in the model window benches |
 | OpenROAD-flow-scripts with OpenROAD and Yosys | the routed block, with `FLOW_HOME` set to its flow folder |
 
 The process kit is ihp-sg13g2 under `$PDK_ROOT`.
