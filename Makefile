@@ -67,8 +67,8 @@ define gate_rules
 build/xschem/$(1).sch build/xschem/$(1).sym build/xschem/$(1).spice &: $(GATE_SOURCES) build/xschem/crtl_core.sym
 	gen/sumweigh gate $(1) $$($(1)_PARAMETERS) -views schematic
 
-build/verilog/$(1).v: $(GATE_SOURCES) build/lib/sumweigh_typ_1p20V_25C.lib
-	gen/sumweigh gate $(1) $$($(1)_PARAMETERS) -views verilog -liberty build/lib/sumweigh_typ_1p20V_25C.lib
+build/verilog/$(1).v: $(GATE_SOURCES) $(LIBERTY)
+	gen/sumweigh gate $(1) $$($(1)_PARAMETERS) -views verilog -liberty "$(LIBERTY)"
 
 build/gds/$(1).gds build/lef/$(1).lef &: $(GATE_SOURCES) gen/template.tcl $(wildcard gen/layout/*.tcl) \
 		gen/layout/run_magic.sh build/gds/crtl_core.gds build/lef/crtl_core.lef

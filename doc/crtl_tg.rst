@@ -133,6 +133,24 @@ corner's Liberty file: E to Y and YB at the middle of the grid, one
 ``$setuphold`` an input with the larger setup and hold of its two edges, and
 ``$width`` for E high and E low.
 
+A model takes its inputs some time after the rise of E, as the gate does.
+The instant lies halfway between the latest time after E at which a setup of
+either corner lets an input change and the earliest at which a hold lets it
+change again, and the comment above the model's ``always`` block gives it.
+The model thus takes every change after E that a setup time of either corner
+allows, and none that comes after a hold time. The wait is written into the
+model's own ``always`` block, because Icarus Verilog runs no timing checks
+and so cannot delay the inputs by a negative setup. For the same reason a
+change between the two limits, which is a violation, is not flagged in
+Icarus.
+
+The model window benches, ``bench/model_window.tcl``, check this at both
+corners. For every input and edge they change the input once at half its
+negative setup time after E and once at one and a half times its hold time,
+run the extracted gate in ngspice and the model in Icarus Verilog with the
+same edges, and compare Y and YB at the end of each evaluation. The spec rows
+model_window_maj3 and model_window_and4 allow no difference.
+
 Generating a gate
 -----------------
 
@@ -154,6 +172,11 @@ Run the generator from the project root, after ``make`` has built crtl_core::
    * - ``-views``
      - any of ``schematic``, ``layout`` and ``verilog``, all three unless you
        give a list
+   * - ``-liberty``
+     - Liberty files of the cell, one a corner. The Verilog model takes its
+       delays, setup, hold and pulse widths from the first and its instant of
+       sampling from all of them. Without them it has no timing and takes its
+       inputs at the rise of E.
 
 .. list-table::
    :header-rows: 1

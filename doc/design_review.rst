@@ -753,6 +753,12 @@ offset bench's core_short_equalize row tries 1 ns only.
        operating point with E high, where I1 and I2 sit at DC levels.
      - Each starts at rest, and E rises once.
      - signoff spec rows static_power_maj3 and static_power_and4.
+   * - G12
+     - minor
+     - The models sampled at E and kept an input change 6 to 58 ps later,
+       which the Liberty allows and the gate takes.
+     - Models take inputs midway through every corner's window.
+     - spec rows model_window_maj3 and model_window_and4.
 
 Row cells
 ---------

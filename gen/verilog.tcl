@@ -3,9 +3,10 @@
 # Writes the functional model of a threshold gate: a positive-edge flip-flop
 # clocked by E whose next state is the weighted sum of the inputs at or above
 # the threshold. Y is unknown until the first rising edge of E, and an input
-# that is not 0 or 1 at the edge makes Y unknown. With a Liberty file, the
+# that is not 0 or 1 when it is taken makes Y unknown. With Liberty files, the
 # model gets a specify block whose delays, setup, hold and pulse widths are
-# that file's.
+# the first file's, and takes its inputs after E at an instant inside the
+# setup and hold window of every file.
 
 namespace eval verilog {
     # Grid point of the delay tables that the specify block takes: the
@@ -18,7 +19,9 @@ namespace eval verilog {
 
 # Reads the cell's figures from parsed Liberty (liberty::read) and returns a
 # dict: the library's name, delays {OUTPUT {rise fall}}, checks {INPUT {setup hold}} with the
-# larger of the rise and fall constraints, and widths {high low}, all in ns.
+# larger of the rise and fall constraints, window {after before} with the
+# latest instant after E at which any input may still change and the
+# earliest at which one may change again, and widths {high low}, all in ns.
 proc verilog::timing {groups name inputs} {
     variable slew_index
     variable load_index
@@ -47,6 +50,8 @@ proc verilog::timing {groups name inputs} {
     }
 
     set checks {}
+    set after {}
+    set before {}
     foreach input $inputs {
         set pin [liberty::child $cell pin $input]
         set pair {}
@@ -57,14 +62,47 @@ proc verilog::timing {groups name inputs} {
                 lappend values {*}[liberty::values [liberty::child $arc $kind scalar]]
             }
             lappend pair [tcl::mathfunc::max {*}$values]
+            if {$type eq "setup_rising"} {
+                lappend after {*}[lmap value $values {expr {-$value}}]
+            } else {
+                lappend before {*}$values
+            }
         }
         dict set checks $input $pair
     }
+    set window [list [tcl::mathfunc::max {*}$after] [tcl::mathfunc::min {*}$before]]
 
     set arc [arc [liberty::child $cell pin E] E min_pulse_width]
     set widths [list [liberty::values [liberty::child $arc rise_constraint scalar]] \
         [liberty::values [liberty::child $arc fall_constraint scalar]]]
-    return [dict create library [lindex $library 1] delays $delays checks $checks widths $widths]
+    return [dict create library [lindex $library 1] delays $delays checks $checks window $window widths $widths]
+}
+
+# Instant of sampling
+
+# Returns the time after E, in ns, at which the model takes its inputs: the
+# middle of the part of the window that every corner's timing leaves, and
+# not before E. A change inside the setup of any corner is then taken, and
+# one after the hold of any corner is not.
+proc verilog::sample {timings} {
+    if {[llength $timings] == 0} {
+        error "no Liberty timing to take the instant of sampling from"
+    }
+    set after {}
+    set before {}
+    foreach timing $timings {
+        lassign [dict get $timing window] latest earliest
+        lappend after $latest
+        lappend before $earliest
+    }
+    set after [tcl::mathfunc::max {*}$after]
+    set before [tcl::mathfunc::min {*}$before]
+    set instant [expr {max(0.0, ($after + $before) / 2.0)}]
+    if {$after >= $before || $instant >= $before} {
+        error [format "no instant after E lies inside every corner's window: inputs may change until %.3f ns and again from %.3f ns" \
+            $after $before]
+    }
+    return $instant
 }
 
 # The timing group of a pin with the related pin and type
@@ -91,7 +129,9 @@ proc verilog::specify {timing} {
     return $lines
 }
 
-proc verilog::text {network source {timing {}}} {
+# The model takes its inputs sample ns after the rising edge of E, or at the
+# edge when sample is empty
+proc verilog::text {network source {timing {}} {sample {}}} {
     set name [dict get $network name]
     set inputs [dict get $network inputs]
     set lines [list \
@@ -108,8 +148,13 @@ proc verilog::text {network source {timing {}}} {
         "    integer sum;" \
         "" \
         "    // Weighted sum at the rising edge of E" \
-        "    always @(posedge E) begin" \
-        "        sum = 0;"]
+        "    always @(posedge E) begin"]
+    if {$sample ne ""} {
+        set lines [lreplace $lines end-1 end-1 \
+            [format "    // Weighted sum %.3f ns after the rising edge of E, inside every corner's setup and hold window" $sample]]
+        lappend lines [format "        #%.3f;" $sample]
+    }
+    lappend lines "        sum = 0;"
     foreach input $inputs weight [dict get $network weights] {
         set sign [expr {$weight < 0 ? "-" : "+"}]
         lappend lines "        sum = sum $sign [expr {abs($weight)}] * $input;"
@@ -130,11 +175,11 @@ proc verilog::text {network source {timing {}}} {
     return "[join $lines \n]\n"
 }
 
-proc verilog::write {network source path {timing {}}} {
+proc verilog::write {network source path {timing {}} {sample {}}} {
     file mkdir [file dirname $path]
     set scratch $path.[pid]
     set channel [open $scratch w]
-    puts -nonewline $channel [text $network $source $timing]
+    puts -nonewline $channel [text $network $source $timing $sample]
     close $channel
     file rename -force $scratch $path
     puts "verilog: wrote $path"

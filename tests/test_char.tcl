@@ -206,6 +206,31 @@ set other [attempt {verilog::timing [liberty::read [liberty::text sumweigh_test 
 check "specify: the larger setup when it is the fall constraint" [expr {[lindex [dict get $other checks A0] 0] == -0.1}] "($other)"
 check "specify: the larger hold when it is the rise constraint" [expr {[lindex [dict get $other checks A0] 1] == 0.55}]
 check "specify: pulse widths high then low" [expr {[dict get $timing widths] eq {1.2 0.4}}]
+check "window: inputs may change until the larger negative setup, 0.12 ns, and again from the smaller hold, 0.5 ns" \
+    [expr {[dict get $timing window] eq {0.12 0.5}}] "([dict get $timing window])"
+check "window: the same with the constraints swapped" [expr {[dict get $other window] eq {0.12 0.5}}] "([dict get $other window])"
+set mixed [dict replace $record constraints {A0 {setup {-0.1 -0.12} hold {0.5 0.55}} A1 {setup {-0.2 -0.05} hold {0.6 0.45}}}]
+set third [attempt {verilog::timing [liberty::read [liberty::text sumweigh_test $corner [list $mixed] test]] crtl_tg_test {A0 A1}}]
+check "window: A1's rise setup and fall hold bound it when A1 is the later input" \
+    [expr {[dict get $third window] eq {0.2 0.45}}] "($third)"
+set typical [dict create window {0.12 0.5}]
+set slow [dict create window {0.2 0.45}]
+foreach {order timings} [list "typical first" [list $typical $slow] "slow first" [list $slow $typical]] {
+    check "sample: with the $order, halfway from 0.2 to 0.45 ns" [near [attempt [list verilog::sample $timings]] 0.325 1e-12]
+}
+check "sample: just inside a window of 0.3 to 0.301 ns" \
+    [near [attempt {verilog::sample [list [dict create window {0.3 0.301}]]}] 0.3005 1e-12]
+expect_error "sample: a window that closes where it opens" {verilog::sample [list [dict create window {0.3 0.3}]]} "no instant"
+expect_error "sample: corners whose windows miss each other" \
+    {verilog::sample [list [dict create window {0.3 0.5}] [dict create window {0.1 0.25}]]} "no instant"
+check "sample: positive setups everywhere take the inputs at E" \
+    [near [attempt {verilog::sample [list [dict create window {-0.3 0.1}]]}] 0 1e-12]
+expect_error "sample: no corner" {verilog::sample {}} "no Liberty timing"
+set sampled [verilog::text {name crtl_tg_test inputs {A0 A1} weights {1 1} threshold 2} test $timing 0.325]
+check "sample: the model waits 0.325 ns after the edge" \
+    [string match "*always @(posedge E) begin\n        #0.325;\n        sum = 0;*" $sampled] "($sampled)"
+check "sample: without an instant the model takes its inputs at the edge" \
+    [string match "*always @(posedge E) begin\n        sum = 0;*" [verilog::text {name crtl_tg_test inputs {A0 A1} weights {1 1} threshold 2} test $timing]]
 set model [verilog::text {name crtl_tg_test inputs {A0 A1} weights {1 1} threshold 2} test $timing]
 check "specify: the model holds the delay line" [string match "*(E => YB) = (1.150, 1.150);*" $model]
 check "specify: the model holds the setup and hold of A0" [string match {*$setuphold(posedge E, A0, -0.100, 0.550);*} $model]

@@ -147,12 +147,14 @@ expect_error "differences: a gate level of 2" {model_window::differences {{2 1}}
 # change on the setup side of its window and not on the hold side. Icarus
 # Verilog runs the case models: one takes the inputs at the rise of E and
 # misses the change after E of each input's setup cases, one takes them
-# 0.16 ns later.
+# 0.16 ns later, and so does a model that gen/verilog.tcl writes.
 puts "test_model_window: the bench end to end with a stand-in for ngspice"
-foreach {where model} {edge crtl_tg_maj3_edge.v late crtl_tg_maj3_late.v} {
+source gen/verilog.tcl
+set generated [verilog::text {name crtl_tg_maj3 inputs {A0 A1 A2} weights {1 1 1} threshold 2} tests/test_model_window.tcl {} 0.161]
+foreach {where model} [list edge [read_case crtl_tg_maj3_edge.v] late [read_case crtl_tg_maj3_late.v] generated $generated] {
     write_run $where/build/net/crtl_tg_maj3.tcl "set network {name crtl_tg_maj3 weights {1 1 1} threshold 2}\n"
     write_run $where/lib/sumweigh_typ_1p20V_25C.lib $library
-    write_run $where/verilog/crtl_tg_maj3.v [read_case $model]
+    write_run $where/verilog/crtl_tg_maj3.v $model
 }
 set header [write_run header.spice "* no models\n"]
 set netlist [write_run cells.spice ".subckt crtl_tg_maj3 VDD VSS Y YB E A2 A1 A0\nR1 Y VSS 1k\n.ends\n"]
@@ -188,6 +190,10 @@ check "the bench prints A0's hold rise changing 308.2 ps after E" \
 check "the bench writes the deck, log and testbench of a2_setup_rise" \
     [expr {[file exists [file join $folder a2_setup_rise.spice]] && [file exists [file join $folder a2_setup_rise.log]] \
         && [file exists [file join $folder a2_setup_rise.tb.v]]}]
+
+lassign [bench_run generated {}] status output
+check "a model of gen/verilog.tcl that waits 0.161 ns agrees with the stand-in gate" \
+    [expr {$status == 0 && [regexp -line {^disagreements = 0$} $output]}] "(printed '$output')"
 
 lassign [bench_run edge {}] status output folder
 check "the bench on the model sampled at E exits 0" [expr {$status == 0}] "(printed '$output')"

@@ -322,6 +322,63 @@ foreach {name weights threshold expected} $model_cases {
     check "yosys reads the model of $name" [expr {$code == 0}] "(output '$output')"
 }
 
+# Models with the timing of two corners
+
+# Two Liberty files of crtl_tg_maj3 whose windows differ: the typical
+# corner's inputs may change until 0.05 ns and again from 0.2 ns after E, the
+# slow corner's until 0.1 ns and again from 0.35 ns. The model takes the
+# typical corner's delays, the first file's, and its inputs at 0.15 ns.
+source char/liberty.tcl
+puts "test_network: models from two corners"
+proc corner_library {corner setup hold delay} {
+    set table [lrepeat 3 [lrepeat 3 $delay]]
+    set arcs [dict create cell_rise $table rise_transition $table cell_fall $table fall_transition $table]
+    set constraints {}
+    foreach input {A0 A1 A2} {
+        dict set constraints $input [dict create setup $setup hold $hold]
+    }
+    set record [dict create name crtl_tg_maj3 area 100 inputs {A0 A1 A2} \
+        function [liberty::function {A0 A1 A2} {1 1 1} 2] leakage {A0&A1&A2&E&Y&!YB 1e8} \
+        capacitance {E {0.03 0.03} A0 {0.002 0.002} A1 {0.002 0.002} A2 {0.002 0.002}} pulse {high 0.6 low 0.5} \
+        energy {E {0.4 0.1} A0 {E {0.02 0.02} !E {0.002 0.002}} A1 {E {0.02 0.02} !E {0.002 0.002}} \
+            A2 {E {0.02 0.02} !E {0.002 0.002}}} \
+        constraints $constraints arcs [dict create Y $arcs YB $arcs]]
+    return [liberty::text sumweigh_$corner [dict create name $corner vdd 1.2 temp 25 slews {0.02 0.1 0.3} \
+        loads {0.001 0.01 0.04}] [list $record] tests/test_network.tcl]
+}
+file mkdir [file join $run corners]
+foreach {name setup hold delay} {typical {-0.01 -0.05} {0.25 0.2} 0.9 slow {-0.1 -0.02} {0.35 0.4} 1.5 late {-0.3 -0.3} {0.4 0.4} 1.5} {
+    set channel [open [file join $run corners $name.lib] w]
+    puts -nonewline $channel [corner_library $name $setup $hold $delay]
+    close $channel
+}
+set libraries [lmap name {typical slow} {file join $run corners $name.lib}]
+lassign [generate [file join $run corners both] [list gate crtl_tg_maj3 -weights "1 1 1" -threshold 2 -views verilog \
+    -liberty $libraries]] status output
+set path [file join $run corners both verilog crtl_tg_maj3.v]
+set text [expr {[file exists $path] ? [read_text $path] : ""}]
+check "a model from two corners is written" [expr {$status == 0 && $text ne ""}] "(status $status, output '$output')"
+check "the model from two corners takes its inputs at 0.150 ns" [string match "*begin\n        #0.150;\n*" $text] "(wrote '$text')"
+check "the model from two corners has the first corner's delays" [string match "*(E => Y) = (0.900, 0.900);*" $text] \
+    "(wrote '$text')"
+lassign [generate [file join $run corners reversed] [list gate crtl_tg_maj3 -weights "1 1 1" -threshold 2 -views verilog \
+    -liberty [lreverse $libraries]]] status output
+set path [file join $run corners reversed verilog crtl_tg_maj3.v]
+set text [expr {[file exists $path] ? [read_text $path] : ""}]
+check "with the slow corner first, the model takes its inputs at the same 0.150 ns and the slow delays" \
+    [expr {[string match "*#0.150;*" $text] && [string match "*(E => Y) = (1.500, 1.500);*" $text]}] "(wrote '$text')"
+lassign [generate [file join $run corners missed] [list gate crtl_tg_maj3 -weights "1 1 1" -threshold 2 -views verilog \
+    -liberty [list [lindex $libraries 0] [file join $run corners late.lib]]]] status output
+check "corners whose windows miss each other are refused" \
+    [expr {$status > 0 && [string match "*no instant after E*" $output] \
+        && ![file exists [file join $run corners missed verilog crtl_tg_maj3.v]]}] "(status $status, output '$output')"
+if {$yosys ne ""} {
+    set code [catch {exec {*}$yosys -q -p "read_verilog [file join $run corners both verilog crtl_tg_maj3.v]" 2>@1} output]
+    check "yosys reads the model that waits after E" [expr {$code == 0}] "(output '$output')"
+} else {
+    check "yosys reads the model that waits after E" 0 "(yosys is not on the PATH)"
+}
+
 # Garbled models
 set text [read_text [file join $run verilog crtl_tg_maj3.v]]
 set code [catch {model_terms [regsub -line {^\s*state <= \(sum >= .*$} $text ""]} message]

@@ -10,8 +10,9 @@ module crtl_tg_and4 (A0, A1, A2, A3, E, Y, YB);
     reg state;
     integer sum;
 
-    // Weighted sum at the rising edge of E
+    // Weighted sum 0.165 ns after the rising edge of E, inside every corner's setup and hold window
     always @(posedge E) begin
+        #0.165;
         sum = 0;
         sum = sum + 1 * A0;
         sum = sum + 1 * A1;

@@ -23,7 +23,7 @@ The characteriser, `char/characterise.tcl`, runs ngspice on the netlists that `s
 
     gen/sumweigh gate crtl_tg_maj3 -weights "1 1 1" -threshold 2
 
-It writes the network, the xschem schematic and netlist, the Magic layout, GDS, LEF and a Verilog model under build/. crtl_core must be built first, which `make` does. With `-liberty FILE`, the Verilog model takes its delays, setup, hold and pulse widths from that Liberty file, as `make` does for the library's gates with the typical corner's file. The library's own gates and their parameters are listed in the Makefile. doc/crtl_tg.rst is the gates' datasheet.
+It writes the network, the xschem schematic and netlist, the Magic layout, GDS, LEF and a Verilog model under build/. crtl_core must be built first, which `make` does. With `-liberty "FILE ..."`, one Liberty file a corner, the Verilog model takes its delays, setup, hold and pulse widths from the first file and takes its inputs after E at an instant inside the setup and hold window of every file, as `make` does for the library's gates with the typical corner's file first. The library's own gates and their parameters are listed in the Makefile. doc/crtl_tg.rst is the gates' datasheet.
 
 ## Generating a shared input network
 
