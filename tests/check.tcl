@@ -71,3 +71,31 @@ proc run_bench {script arguments environment settings} {
     array set env $saved
     return [list $status $output]
 }
+
+# Writes a file of the test's run folder, $run, and returns its path
+proc write_run {name text} {
+    global run
+    set path [file join $run $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Run a bench from the folder where of the run folder as signoff would at the
+# typical corner, with header.spice, cells.spice and spiceinit of the run
+# folder and its stand_in folder first on the PATH. Each run gets an output
+# folder of its own. Returns {status output folder}.
+proc stand_in_bench {script arguments where settings} {
+    global run root env
+    set folder [file join $run out[incr ::bench_runs]]
+    file mkdir $folder
+    set environment [list SIGNOFF_HEADER [file join $run header.spice] SIGNOFF_NETLIST [file join $run cells.spice] \
+        SIGNOFF_DIR $folder SIGNOFF_VDD 1.2 SIGNOFF_CORNER typ_1p20V_25C SPICE_USERINIT_DIR [file join $run spiceinit] \
+        PATH [file join $run stand_in]:$env(PATH)]
+    cd [file join $run $where]
+    set result [run_bench [file join $root $script] $arguments $environment $settings]
+    cd $root
+    return [linsert $result end $folder]
+}

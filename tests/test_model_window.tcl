@@ -18,16 +18,6 @@ file delete -force $run
 file mkdir $run
 puts "test_model_window: run folder $run"
 
-proc write_run {name text} {
-    global run
-    set path [file join $run $name]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 # Liberty limits
 puts "test_model_window: Liberty limits"
 set library [read_case maj3_limits.lib]
@@ -166,16 +156,7 @@ foreach tool {iverilog vvp} {
     file link -symbolic [file join $run verilog_only $tool] [auto_execok $tool]
 }
 proc bench_run {where settings} {
-    global run root env
-    set folder [file join $run out[incr ::bench_runs]]
-    file mkdir $folder
-    set environment [list SIGNOFF_HEADER [file join $run header.spice] SIGNOFF_NETLIST [file join $run cells.spice] \
-        SIGNOFF_DIR $folder SIGNOFF_VDD 1.2 SIGNOFF_CORNER typ_1p20V_25C SPICE_USERINIT_DIR [file join $run spiceinit] \
-        PATH [file join $run stand_in]:$env(PATH)]
-    cd [file join $run $where]
-    set result [run_bench [file join $root bench model_window.tcl] crtl_tg_maj3 $environment $settings]
-    cd $root
-    return [linsert $result end $folder]
+    return [stand_in_bench bench/model_window.tcl crtl_tg_maj3 $where $settings]
 }
 lassign [bench_run late {}] status output folder
 puts "test_model_window: the bench printed [llength [split $output \n]] lines"

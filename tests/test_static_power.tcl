@@ -20,17 +20,6 @@ file delete -force $run
 file mkdir $run
 puts "test_static_power: run folder $run"
 
-# Writes a file of the run folder and returns its path
-proc write_run {name text} {
-    global run
-    set path [file join $run $name]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 # Deck
 puts "test_static_power: deck"
 set deck [attempt {static_power::deck crtl_tg_maj3 {a0 a1 a2 e y yb vdd vss} {1 1 0} 1.2 /h/header.spice /h/cells.spice}]
@@ -221,16 +210,7 @@ write_run spiceinit/.spiceinit "set num_threads=4\nset ng_nomodcheck\n"
 file mkdir [file join $run stand_in]
 file copy [file join $cases ngspice] [file join $run stand_in ngspice]
 proc bench_run {where arguments settings} {
-    global run root env
-    set folder [file join $run out[incr ::bench_runs]]
-    file mkdir $folder
-    set environment [list SIGNOFF_HEADER [file join $run header.spice] SIGNOFF_NETLIST [file join $run cells.spice] \
-        SIGNOFF_DIR $folder SIGNOFF_VDD 1.2 SIGNOFF_CORNER typ_1p20V_25C SPICE_USERINIT_DIR [file join $run spiceinit] \
-        PATH [file join $run stand_in]:$env(PATH)]
-    cd [file join $run $where]
-    set result [run_bench [file join $root bench static_power.tcl] $arguments $environment $settings]
-    cd $root
-    return [linsert $result end $folder]
+    return [stand_in_bench bench/static_power.tcl $arguments $where $settings]
 }
 lassign [bench_run bench crtl_tg_maj3 {}] status output folder
 puts "test_static_power: the bench printed [llength [split $output \n]] lines"

@@ -21,7 +21,7 @@ proc write_file {path text} {
 }
 
 # Writes a run folder as run.sh leaves it; an empty status or text writes no file
-proc write_run {folder status text} {
+proc write_outcome {folder status text} {
     file mkdir $folder
     if {$status ne ""} {
         write_file [file join $folder status.txt] "$status\n"
@@ -79,17 +79,17 @@ expect_error "parse of kick_max_units printed twice fails" \
 
 # Outcome of a run folder
 puts "test_study: outcome of a run folder"
-write_run $run/outcome/good 0 $nominal
+write_outcome $run/outcome/good 0 $nominal
 check "outcome of a run with exit status 0 reads its figures" \
     [near [attempt [list summary::figure [summary::outcome $run/outcome/good] pregain_min_mv]] 17.724 0]
-write_run $run/outcome/failed 1 "[string range $nominal 0 [string first kick_diff $nominal]-1]offset bench: kick run: time of D or DB rise is not a number: ''\n"
+write_outcome $run/outcome/failed 1 "[string range $nominal 0 [string first kick_diff $nominal]-1]offset bench: kick run: time of D or DB rise is not a number: ''\n"
 expect_error "outcome of a run with exit status 1 fails with its last line" \
     [list summary::outcome $run/outcome/failed] "exit status '1': offset bench: kick run"
-write_run $run/outcome/unfinished "" $nominal
+write_outcome $run/outcome/unfinished "" $nominal
 expect_error "outcome of a run without an exit status fails" [list summary::outcome $run/outcome/unfinished] "no exit status"
-write_run $run/outcome/silent 0 ""
+write_outcome $run/outcome/silent 0 ""
 expect_error "outcome of a run with status 0 and no out.txt fails" [list summary::outcome $run/outcome/silent] "no out.txt"
-write_run $run/outcome/garbled zero $nominal
+write_outcome $run/outcome/garbled zero $nominal
 expect_error "outcome of a run with exit status 'zero' fails" [list summary::outcome $run/outcome/garbled] "exit status 'zero'"
 expect_error "outcome of a missing run folder fails" [list summary::outcome $run/outcome/missing] "no run folder"
 
@@ -209,10 +209,10 @@ expect_error "a plan line of seed -1 fails" [list summary::plan $run/plans/seed]
 
 # Typical run good, slow run failed, three good seeds
 study_network final
-write_run $study/final/typ_0_all 0 $nominal
-write_run $study/final/slow_0_all 1 "offset bench: pre-gain: 14 pre-gain lines, not 15\n"
+write_outcome $study/final/typ_0_all 0 $nominal
+write_outcome $study/final/slow_0_all 1 "offset bench: pre-gain: 14 pre-gain lines, not 15\n"
 foreach seed {1 2 3} offset {0.5 -0.5 1.5} {
-    write_run $study/final/typ_${seed}_all 0 [seed_output $offset]
+    write_outcome $study/final/typ_${seed}_all 0 [seed_output $offset]
 }
 lassign [row_of final] cells notes
 check "row of final has 17 cells" [expr {[llength $cells] == 17}] "(returned '$cells')"
@@ -227,9 +227,9 @@ check "row of final shows its gate area" [expr {[lindex $cells 16] eq [format %.
 
 # One seed only
 study_network one_seed
-write_run $study/one_seed/typ_0_all 0 $nominal
-write_run $study/one_seed/slow_0_all 0 $nominal
-write_run $study/one_seed/typ_1_all 0 [seed_output 0.7]
+write_outcome $study/one_seed/typ_0_all 0 $nominal
+write_outcome $study/one_seed/slow_0_all 0 $nominal
+write_outcome $study/one_seed/typ_1_all 0 [seed_output 0.7]
 lassign [row_of one_seed] cells notes
 check "row of one seed shows its sigma as failed" [expr {[lindex $cells 9] eq "failed"}] "(returned '$cells')"
 check "row of one seed says why" [string match "*two seeds or more, not 1*" $notes] "(notes '$notes')"
@@ -237,19 +237,19 @@ check "row of one seed shows its mean and a count of 1" [expr {[lrange $cells 10
 
 # A failed seed among three
 study_network failed_seed
-write_run $study/failed_seed/typ_0_all 0 $nominal
-write_run $study/failed_seed/slow_0_all 0 $nominal
-write_run $study/failed_seed/typ_1_all 0 [seed_output 0.5]
-write_run $study/failed_seed/typ_2_all 1 "offset bench: common mode 0.05 V: every step decided one, so the offset lies outside the bracket\n"
-write_run $study/failed_seed/typ_3_all 0 [seed_output 1.5]
+write_outcome $study/failed_seed/typ_0_all 0 $nominal
+write_outcome $study/failed_seed/slow_0_all 0 $nominal
+write_outcome $study/failed_seed/typ_1_all 0 [seed_output 0.5]
+write_outcome $study/failed_seed/typ_2_all 1 "offset bench: common mode 0.05 V: every step decided one, so the offset lies outside the bracket\n"
+write_outcome $study/failed_seed/typ_3_all 0 [seed_output 1.5]
 lassign [row_of failed_seed] cells notes
 check "row with a failed seed shows sigma and mean as failed" [expr {[lrange $cells 9 11] eq {failed failed 3}}] "(returned '$cells')"
 check "row with a failed seed names it" [string match "*seed 2 failed*outside the bracket*" $notes] "(notes '$notes')"
 
 # A missing and a garbled figure
 study_network garbled
-write_run $study/garbled/typ_0_all 0 [string map {"energy_fj = 2480.9\n" ""} $nominal]
-write_run $study/garbled/slow_0_all 0 [string map {"pregain_min_mv = 17.724" "pregain_min_mv = 17.7.24"} $nominal]
+write_outcome $study/garbled/typ_0_all 0 [string map {"energy_fj = 2480.9\n" ""} $nominal]
+write_outcome $study/garbled/slow_0_all 0 [string map {"pregain_min_mv = 17.724" "pregain_min_mv = 17.7.24"} $nominal]
 lassign [row_of garbled] cells notes
 check "row with energy_fj missing at typ shows that cell as failed" \
     [expr {[lindex $cells 12] eq "failed" && [lindex $cells 1] eq "0.665"}] "(returned '$cells')"
@@ -269,10 +269,10 @@ check "row of a variant that never ran has no number and a seed count of 2" \
 
 # Seeds of an earlier study that the plan does not hold
 study_network stale
-write_run $study/stale/typ_0_all 0 $nominal
-write_run $study/stale/slow_0_all 0 $nominal
+write_outcome $study/stale/typ_0_all 0 $nominal
+write_outcome $study/stale/slow_0_all 0 $nominal
 foreach seed {1 2 3} offset {0.5 -0.5 9.5} {
-    write_run $study/stale/typ_${seed}_all 0 [seed_output $offset]
+    write_outcome $study/stale/typ_${seed}_all 0 [seed_output $offset]
 }
 lassign [row_of stale] cells notes
 check "row leaves out a seed folder that is not in the plan" \
