@@ -8,10 +8,9 @@
 # procedures of bench/margin_measure.tcl and numbers with bench/measure.tcl.
 
 namespace eval counter {
-    # Both layers and the enable driver decide within about 3 ns of E at the
-    # slow corner with a gate 10 mV from its threshold, so E stays high for
-    # 8 ns. After E falls, D and DB return to VSS through equalize, the W
-    # plates follow, and R closes only then, so E stays low for 6 ns.
+    # E stays high for 8 ns, which the slow corner needs. After E falls, D
+    # and DB return to VSS through equalize, the W plates follow, and R
+    # closes only then, so E stays low for 6 ns.
     variable first_rise 2e-9
     variable high 8e-9
     variable low 6e-9

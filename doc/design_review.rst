@@ -1105,6 +1105,12 @@ of E low left between -9.8 and +0.8 mV on the floating nodes.
        which spans the slice; sizing them for their wire loads is the first
        step.
      - margin bench (latency_ns at both corners).
+   * - K12
+     - minor
+     - In a run with E high for 7 ns at the slow corner (not kept), the
+       outputs were still invalid as E fell in 17 of 18 evaluations.
+     - The README gives the benches' E window.
+     - margin bench at both corners.
    * - 22
      - major
      - Completion read from D or DB would fire at the latch enable, since both

@@ -43,6 +43,8 @@ It writes the network, the xschem schematic and netlist and the Magic layout und
 
 The first layer's gates bend the curve of V(I1) against the count, so `make` draws each counter twice. It draws the nominal network into build/calibration, extracts it, and runs `bench/calibrate.tcl` on that netlist at the typical corner, one ngspice run for each count. The calibration file, build/net/cnt73_s.calibration.tcl, gives each plate of every I2 the capacitance that puts its threshold at the midpoint of the measured curve, read at its layer's latch enable. `make` then draws cnt73_s from it into build. `gen/sumweigh units FILE -calibration CAL` adds the calibration to the unit-capacitor report, doc/unit_capacitors.rst. To redraw a counter without measuring its calibration again, as the faults' builds do, run `make -o build/net/cnt73_s.calibration.tcl build/gds/cnt73_s.gds`.
 
+The counter benches run cnt73_s with E high for 8 ns and low for 6 ns at both corners, and read its outputs 0.1 ns before E falls (bench/counter.tcl). A shorter E-high window can fail at the slow corner, where the outputs are not yet valid when E falls. The least E-high and E-low widths are not characterised yet (review:pulse_width_pattern).
+
 ## Row cells
 
 A row cell, such as the enable driver enbuf_x2, is one 3.78 um row tall and is placed by the router among the kit's cells. It is drawn from its network in gen/NAME.tcl by the same placer and router as the blocks, through gen/layout/row.tcl. Unlike a block, it keeps every signal wire inside its outline, stands its Metal2 pins inside the row where the router reaches them from Metal3, draws the kit's pSD band over its PMOS half, and has a LEF of CLASS CORE on CoreSite. To add one, write gen/NAME.tcl, add NAME to ROWS in the Makefile, and give it a [[cell]] entry with `row = true` and its ports in signoff/sumweigh.toml. A network file whose outputs also drive gates inside the cell names them in its `outputs` list, as gen/enbuf_x2.tcl does for E and EB. doc/enbuf.rst is the enable driver's datasheet.
