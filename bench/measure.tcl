@@ -358,6 +358,43 @@ proc measure::wrong_decisions {lines expected vdd} {
     return $wrong
 }
 
+# Device records as a subcircuit
+
+# Returns a subcircuit of the kit's low-voltage devices from records of name,
+# kind, total width and length in um, fingers, and drain, gate, source and
+# bulk nets, the form of gen/network.tcl. Every pin must reach a device, so
+# that a misspelt net can't leave a load off.
+proc measure::subcircuit {name pins records} {
+    set lines [list ".subckt $name $pins"]
+    set used {}
+    foreach record $records {
+        if {[llength $record] != 9} {
+            error "device record without nine fields: $record"
+        }
+        lassign $record device kind width length fingers drain gate source bulk
+        if {$kind ni {nmos pmos}} {
+            error "device $device is of kind '$kind', not nmos or pmos"
+        }
+        foreach value [list $width $length] what {width length} {
+            if {[number $value "$what of $device"] <= 0} {
+                error "$what of $device is not positive: $value"
+            }
+        }
+        if {![string is integer -strict $fingers] || $fingers < 1} {
+            error "fingers of $device is not a count: $fingers"
+        }
+        lappend lines "X$device $drain $gate $source $bulk sg13_lv_$kind w=${width}u l=${length}u ng=$fingers m=1"
+        lappend used $drain $gate $source $bulk
+    }
+    foreach pin $pins {
+        if {$pin ni $used} {
+            error "pin $pin of $name reaches no device"
+        }
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
 # Signoff's environment
 
 # Return why a bench can't run when signoff has not set a variable that it

@@ -11,6 +11,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
+source [file join [file dirname $here] gen network.tcl]
 
 # Bench settings
 
@@ -39,6 +40,13 @@ set edge 0.5e-9
 # takes longer to resolve than that, so about 2 ns of slack is left for it.
 set decide_at 4.4e-9
 set fall_at 4.5e-9
+# D and DB drive the gate's output latch, as in crtl_tg_maj3 and
+# crtl_tg_and4. Their extractions carry 8.86 fF on D against 5.91 fF in
+# crtl_core's own, so both outputs get the larger difference as wiring. Y and
+# YB carry 10 fF each. The latch has its own supply, so that the idle current
+# and the energy stay the cell's.
+set latch_wiring 2.95e-15
+set latch_load 10e-15
 
 proc fail {message} {
     puts stderr "offset bench: $message"
@@ -64,12 +72,14 @@ puts "offset bench: corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNO
 # input capacitance on them. E rises once unless a run moves erise2 and erise3
 # into its time, and the input changes sign at flip.
 proc deck {title body} {
-    global env coupling ground vdd enable_at edge
+    global env coupling ground vdd enable_at edge latch latch_wiring latch_load
     return [string map [list @TITLE@ $title @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
         @CC@ $coupling @CL@ $ground @SCALE@ [nominal_scale] @VDD@ $vdd @HALF@ [expr {$vdd / 2.0}] @EN@ $enable_at \
-        @ENR@ [expr {$enable_at + $edge}] @EDGE@ $edge @BODY@ $body] {* crtl_core @TITLE@
+        @ENR@ [expr {$enable_at + $edge}] @EDGE@ $edge @LATCH@ $latch @WIRING@ $latch_wiring @LOAD@ $latch_load \
+        @BODY@ $body] {* crtl_core @TITLE@
 .include "@HEADER@"
 .include "@NETLIST@"
+@LATCH@
 .param vcm=0.25 vd=0 scm=@SCALE@ sdiff=@SCALE@ efall=1 erise2=2 efall2=3 erise3=4 flip=5
 vdd vdd 0 @VDD@
 vss vss 0 0
@@ -82,6 +92,12 @@ cl2 i2 0 @CL@
 ve e 0 pwl(0 0 @EN@ 0 @ENR@ @VDD@ 'efall' @VDD@ 'efall+@EDGE@' 0 'erise2' 0 'erise2+@EDGE@' @VDD@
 + 'efall2' @VDD@ 'efall2+@EDGE@' 0 'erise3' 0 'erise3+@EDGE@' @VDD@)
 xdut i1 i2 e d db vdd vss crtl_core
+vlatch vlatch 0 @VDD@
+xlatch d db y yb vlatch vss gate_latch
+cwd d 0 @WIRING@
+cwdb db 0 @WIRING@
+cy y 0 @LOAD@
+cyb yb 0 @LOAD@
 .control
 set noaskquit
 @BODY@
@@ -156,6 +172,12 @@ proc run {name tag text} {
         fail "ngspice reported on $name: $error"
     }
     return $log
+}
+
+# Output latch
+
+if {[catch {measure::subcircuit gate_latch {D DB Y YB VDD VSS} [network::gate_latch]} latch]} {
+    fail "output latch: $latch"
 }
 
 # Plate scales

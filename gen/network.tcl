@@ -370,8 +370,15 @@ proc network::devices {network} {
     # Local enable complement, sized for a fan-out of about four
     lappend records {*}[inverter ME E NE [fan_out $enable_load]]
 
-    # Output latch, set by D and reset by DB, and its output inverters
-    lappend records \
+    # Output latch
+    lappend records {*}[gate_latch]
+    return $records
+}
+
+# Output latch of a gate, set by D and reset by DB, and its output inverters.
+# The offset bench loads crtl_core's D and DB with the same records.
+proc network::gate_latch {} {
+    return [list \
         [list MLSN1 nmos 0.50 0.13 1 L DB VSS VSS] \
         [list MLSN2 nmos 0.50 0.13 1 L LB VSS VSS] \
         [list MLSP1 pmos 1.00 0.13 1 LA DB VDD VDD] \
@@ -383,8 +390,7 @@ proc network::devices {network} {
         [list MYN nmos 1.00 0.13 1 Y LB VSS VSS] \
         [list MYP pmos 2.00 0.13 1 Y LB VDD VDD] \
         [list MYBN nmos 1.00 0.13 1 YB L VSS VSS] \
-        [list MYBP pmos 2.00 0.13 1 YB L VDD VDD]
-    return $records
+        [list MYBP pmos 2.00 0.13 1 YB L VDD VDD]]
 }
 
 # Counters
