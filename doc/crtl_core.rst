@@ -79,8 +79,10 @@ nodes for a window set by a replica, then lets a latch regenerate.
        pmos 6/0.18, under the header MP9 (12/0.13, SEB)
      - both halves off until the latch enable
    * - outputs
-     - MOD1 to MOD4 and MOB1 to MOB4, two inverters each
-     - D follows TN and DB follows SN
+     - MOD1 (pmos 2/0.13) and MOD2 (nmos 1/0.13) on TN, then MOD3 (pmos
+       3/0.13) and MOD4 (nmos 2/0.13) on D, and MOB1 to MOB4 alike from SN
+       to DB
+     - D follows TN and DB follows SN, sized for the gate's output latch
    * - window replica
      - MRP, pmos 4.2/0.5, from its own bias MB3 (2/0.5), MB4 (0.3/1.0) and
        MCR (2/2), charges RP, loaded by MRC. MRR holds RP at VSS while PB is
@@ -185,9 +187,11 @@ The architecture's gate section sets the requirements. The offset bench
 ``signoff run``, with a floating node of 200 fF coupling and 170 fF to ground
 on each input and a unit of 12 fF, as in a (15,4) counter. E rises and falls
 as a ramp of 0.3 ns from 20% to 80%, the gates' max_transition, because a
-gate gives crtl_core its own E pin. The bench times every delay from the 50%
-crossing of E, reads each decision 3.65 ns after that crossing and drops E
-4.0 ns after it.
+gate gives crtl_core its own E pin. D and DB drive the output latch of
+crtl_tg_maj3 and crtl_tg_and4, taken from the gates' own device records, with
+2.95 fF of wiring on each and 10 fF on the latch's outputs Y and YB. The
+bench times every delay from the 50% crossing of E, reads each decision
+3.65 ns after that crossing and drops E 4.0 ns after it.
 
 Each node takes the part of its plate's swing that its coupling capacitance
 gets against everything else on the node, crtl_core's own input among it.
@@ -249,8 +253,8 @@ and core_latency takes the longest delay of the sweep.
 
 Every ``signoff run`` writes the extracted figures to
 ``build/signoff/sumweigh/report.json``. The table below comes from a
-``signoff run`` of the commit that resized the comparator for the 0.3 ns
-edge, on its branch before the merge. The offset samples use signoff's seeds
+``signoff run`` of the commit that sized the output inverters for the gate's
+output latch, on its branch before the merge. The offset samples use signoff's seeds
 1 to 30, and each sample's figure is the larger of the offsets at common
 modes of 0.05 V and 0.45 V.
 
@@ -263,23 +267,23 @@ modes of 0.05 V and 0.45 V.
      - limit
      - met
    * - offset sigma, 30 samples (mV)
-     - 2.24
+     - 2.29
      - not run
      - at most 2.5
      - yes
    * - offset mean, 30 samples (mV)
-     - 0.09
+     - -0.49
      - not run
      - within 2
      - yes
    * - E to D or DB, longest over the sweep (ns)
      - 0.888
-     - 1.491
+     - 1.492
      - at most 1.5
      - yes
    * - smallest pre-gain over 15 thresholds (mV)
-     - 16.16
-     - 10.80
+     - 16.09
+     - 10.76
      - at least 15
      - typical only
    * - evaluations of the sweep deciding wrongly
@@ -298,13 +302,13 @@ modes of 0.05 V and 0.45 V.
      - at most 0.01
      - no
    * - fall of SE to rise of EQ (ps)
-     - 72.5
-     - 114.5
+     - 73.6
+     - 116.3
      - positive
      - yes
    * - fall of R to rise of P (ps)
-     - 32.7
-     - 49.8
+     - 32.0
+     - 48.9
      - positive
      - yes
    * - wrong decisions in three evaluations with 1 ns of E low
@@ -313,22 +317,25 @@ modes of 0.05 V and 0.45 V.
      - none
      - yes
    * - departure of the node levels at the window (mV)
-     - 0.034
+     - 0.035
      - 0.027
      - at most 0.12
      - yes
 
-The delay is longest at the highest threshold, 0.5 V, at both corners. At the
-slow corner it runs from 1.436 ns at 0.19 V to 1.491 ns at 0.5 V. The
+At the slow corner the delay runs from 1.437 ns at 0.16 and 0.19 V to
+1.492 ns at the highest threshold, 0.5 V, which leaves 8 ps to the limit. At
+the typical corner the lowest and the highest thresholds both take the
+longest. The
 pre-gain at the slow corner, the kick and the kick difference miss their rows
 and stand in ``signoff/pending`` with their reasons. Design review rows S7,
 S8 and S11 say what was tried.
 
 A sigma over 30 samples is itself uncertain by about 13%, so the offset
 meets the specification's limit by less than that uncertainty. The seeds also
-land on other devices when the extraction orders them differently. The same
-bench on the layout before the resize, in a ``signoff sim`` run over the same
-30 seeds, gave 2.81 mV.
+land on other devices when the extraction orders them differently. Over the
+same 30 seeds the layout before the output inverters were sized gave 2.24 mV
+in the ``signoff run`` of its commit, and the layout before the resize for
+the 0.3 ns edge gave 2.81 mV in a ``signoff sim`` run.
 
 Hand check of the offset
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -368,21 +375,21 @@ figures as fractions of the measured sigma over signoff's 30 samples.
 
    * - figure
      - sigma (mV)
-     - fraction of the measured 2.24 mV
+     - fraction of the measured 2.29 mV
    * - threshold mismatch of the pair, by hand
      - 1.10
-     - 0.49
+     - 0.48
    * - pair and latch devices, root-sum-square
      - 1.90
-     - 0.85
+     - 0.83
 
 The pair's share lies below the measured sigma, as it must. The test also
-asks that the measured sigma be at most twice the pair's share, and at 2.04
+asks that the measured sigma be at most twice the pair's share, and at 2.08
 times it is just more than that, so this comparison stands in
 ``tests/misses.txt`` as a listed miss of the test. The root-sum-square with
-the latch lies 15% below signoff's figure, within twice the uncertainty of a
+the latch lies 17% below signoff's figure, within twice the uncertainty of a
 30-sample sigma given above, which is the band that the test allows. Taken as
-root-sum-square, about 1.2 mV of the extracted cell's offset comes from
+root-sum-square, about 1.3 mV of the extracted cell's offset comes from
 devices outside the pair and the latch. The cascodes, the steering switches,
 the equalize switches and the reset switches are the other devices on the
 signal path. Their shares were not simulated.
@@ -422,19 +429,20 @@ reads its decision too early for it.
      - 11.814
    * - second, typical
      - 0.236
-     - 0.288
-     - 0.259
-     - 0.090
-     - 0.873
+     - 0.289
+     - 0.264
+     - 0.083
+     - 0.872
    * - second, slow
      - 0.349
-     - 0.506
-     - 0.434
-     - 0.149
-     - 1.438
+     - 0.509
+     - 0.443
+     - 0.139
+     - 1.440
 
-In the first revision the window runs to the rise of SE, which was also its
-latch enable.
+The second revision's figures come from the signoff run of the results
+above. In the first revision the window runs to the rise of SE, which was
+also its latch enable.
 
 In the first revision a chain of eleven inverters of 0.5 um length took most
 of the time before the window, and each rising edge took two to three times
@@ -470,6 +478,15 @@ lowers it sooner after DET. The header MP9 is 12 um. MP7 and MB1 are half
 as wide again, at the same ratio, for more headroom, and MRP at 4.2 um brings
 the window back to about 0.5 ns at the slow corner.
 
+In a gate, D and DB each drive one side of the output latch and about 9 fF
+of wiring. D rises once TN has passed the trip point of the first output
+inverter and MOD2 has pulled OD down, so the output stage is sized for that
+load. MOD2 and MOB2 are 1 um wide, which puts the first inverter's trip point
+at 0.56 V at the slow corner in a separate DC run, against 0.58 V at 0.6 um.
+MOD4 and MOB4 are 2 um wide, so that the second inverter holds the losing
+output low while its sense node rises towards that trip point. MOD3 and MOB3
+at 3 um pull D and DB up.
+
 Power
 -----
 
@@ -487,8 +504,8 @@ quarter of the idle current.
      - 256
      - 126
    * - energy from VDD over one 8 ns cycle, E high for half (fJ)
-     - 2999
-     - 1649
+     - 3025
+     - 1670
 
 In a separate ngspice run of the schematic netlist at the typical corner,
 with E low, the cell draws 252 uA, of which the tail takes 128 uA, its bias
@@ -499,10 +516,10 @@ switched capacitance times VDD squared gives the energy per evaluation. On
 the extracted netlist before the resize for the 0.3 ns edge, about 575 fF
 switched once per evaluation (the control nets with their wiring and gates,
 one sense node, one output and the latch header node), which is 828 fJ at
-1.2 V and 671 fJ at 1.08 V. It was not summed again, and the resize adds some
-gate area on the control nets. With the idle current of the table, the
-estimate is 3.28 pJ (typical) and 1.76 pJ (slow) against the bench's 3.00 and
-1.65 pJ. The estimate counts coupling capacitance between two switching nets
+1.2 V and 671 fJ at 1.08 V. It was not summed again, and the resizes since
+add some gate area on the control nets and the output inverters. With the
+idle current of the table, the estimate is 3.28 pJ (typical) and 1.76 pJ
+(slow) against the bench's 3.03 and 1.67 pJ. The estimate counts coupling capacitance between two switching nets
 twice, so it is the larger.
 
 Comparator study
@@ -528,89 +545,89 @@ width times length over the devices, not the layout area.
      - energy (fJ)
      - gate area (um2)
    * - final
-     - 0.668 / 1.079
+     - 0.671 / 1.081
      - 23.5 / 21.5
-     - 0.043 / 0.039
-     - 2.31 (30), 2.74 (seeds 1 to 10)
-     - 2745 / 1428
-     - 70.6
+     - 0.043 / 0.037
+     - 2.31 (30), 2.75 (seeds 1 to 10)
+     - 2763 / 1443
+     - 71.2
    * - bias_switched
      - no decision
      - no decision
      - no decision
      - no decision
      - no decision
-     - 70.6
-   * - shared_replica_bias
-     - 0.728 / 1.193
-     - 22.7 / 21.1
-     - 0.059 / 0.067
-     - 1.72 (10)
-     - 2382 / 1263
-     - 65.3
-   * - no_bias_decap
-     - 0.668 / 1.079
-     - 23.5 / 21.5
-     - 0.055 / 0.041
-     - 2.16 (10)
-     - 2744 / 1428
-     - 62.6
-   * - slow_latch
-     - 0.812 / 1.314
-     - 29.5 / 26.9
-     - 0.043 / 0.048
-     - 3.11 (10)
-     - 2730 / 1416
-     - 69.4
-   * - fast_latch
-     - 0.624 / 1.016
-     - 23.1 / 21.0
-     - 0.043 / 0.043
-     - 3.33 (10)
-     - 2729 / 1416
-     - 69.0
-   * - long_pair
-     - 0.683 / 1.095
-     - 15.9 / 16.1
-     - 0.027 / 0.031
-     - 3.60 (10)
-     - 2722 / 1419
-     - 70.6
-   * - short_pair
-     - 0.674 / 1.082
-     - 20.4 / 20.4
-     - 0.046 / 0.051
-     - 3.58 (10)
-     - 2722 / 1418
-     - 62.6
-   * - narrow_cascode
-     - 0.686 / 1.108
-     - 15.2 / 13.9
-     - 0.107 / 0.085
-     - 3.47 (10)
-     - 2745 / 1428
-     - 67.5
-   * - wide_cascode
-     - 0.664 / 1.073
-     - 25.7 / 20.9
-     - 0.035 / 0.047
-     - 2.69 (10)
-     - 2745 / 1429
-     - 73.7
-   * - long_window
-     - 0.719 / 1.163
-     - 22.9 / 21.4
-     - 0.067 / 0.069
-     - 2.93 (10)
-     - 2658 / 1387
-     - 70.0
-   * - short_window
-     - 0.639 / 1.030
-     - 21.8 / 19.6
-     - 0.043 / 0.032
-     - 2.83 (10)
-     - 2839 / 1473
      - 71.2
+   * - shared_replica_bias
+     - 0.731 / 1.195
+     - 22.9 / 21.2
+     - 0.057 / 0.064
+     - 1.70 (10)
+     - 2401 / 1277
+     - 65.9
+   * - no_bias_decap
+     - 0.671 / 1.081
+     - 23.6 / 21.5
+     - 0.055 / 0.041
+     - 2.15 (10)
+     - 2763 / 1443
+     - 63.2
+   * - slow_latch
+     - 0.817 / 1.319
+     - 29.5 / 26.9
+     - 0.043 / 0.046
+     - 3.13 (10)
+     - 2749 / 1431
+     - 70.0
+   * - fast_latch
+     - 0.627 / 1.019
+     - 23.2 / 21.0
+     - 0.043 / 0.042
+     - 3.36 (10)
+     - 2748 / 1430
+     - 69.6
+   * - long_pair
+     - 0.686 / 1.098
+     - 15.9 / 15.9
+     - 0.027 / 0.030
+     - 3.63 (10)
+     - 2741 / 1433
+     - 71.2
+   * - short_pair
+     - 0.677 / 1.085
+     - 20.4 / 20.2
+     - 0.045 / 0.050
+     - 3.59 (10)
+     - 2741 / 1432
+     - 63.2
+   * - narrow_cascode
+     - 0.689 / 1.110
+     - 15.3 / 14.0
+     - 0.107 / 0.085
+     - 3.46 (10)
+     - 2763 / 1442
+     - 68.1
+   * - wide_cascode
+     - 0.667 / 1.076
+     - 25.6 / 20.7
+     - 0.034 / 0.046
+     - 2.71 (10)
+     - 2764 / 1443
+     - 74.3
+   * - long_window
+     - 0.721 / 1.165
+     - 23.0 / 21.5
+     - 0.065 / 0.066
+     - 2.94 (10)
+     - 2676 / 1401
+     - 70.6
+   * - short_window
+     - 0.642 / 1.032
+     - 21.7 / 19.5
+     - 0.043 / 0.032
+     - 2.85 (10)
+     - 2857 / 1488
+     - 71.9
 
 The variants are:
 
@@ -624,7 +641,7 @@ The variants are:
 * no_bias_decap drops MCB. The kick rises by about a quarter at the typical
   corner.
 * slow_latch is the first revision's latch of 0.5 and 0.25 um devices. It has
-  more pre-gain and regenerates 0.14 ns (typical) and 0.24 ns (slow) slower.
+  more pre-gain and regenerates 0.15 ns (typical) and 0.24 ns (slow) slower.
   On the extracted netlist those 0.2 ns do not fit.
 * fast_latch shortens the latch to 0.13 um. It saves 0.04 to 0.06 ns.
 * long_pair is the first revision's 16/0.5 pair. It loses a quarter to a
@@ -640,7 +657,7 @@ The variants are:
   the level that SN reaches, and the delay follows the window.
 
 A sigma over 10 seeds is uncertain by about a quarter. In this run the final
-network gives 2.74 mV over its first 10 seeds and 2.31 mV over 30, so the
+network gives 2.75 mV over its first 10 seeds and 2.31 mV over 30, so the
 offset column tells the variants apart only where they differ by more than
 that. The final network's latch devices alone give 1.55 mV over the same 30
 seeds.
@@ -663,16 +680,16 @@ run of the results above.
      - second revision
    * - core_offset (the specification's)
      - 2.08 mV, met
-     - 2.24 mV, met
+     - 2.29 mV, met
    * - core_latency (the specification's)
      - 6.8 / 11.8 ns, not met
      - 0.89 / 1.49 ns, met
    * - core_offset_mean
      - 0.06 mV, met
-     - 0.09 mV, met
+     - -0.49 mV, met
    * - core_pregain
      - 34.1 / 29.4 mV, met
-     - 16.2 / 10.8 mV, not met at the slow corner
+     - 16.1 / 10.8 mV, not met at the slow corner
    * - core_pregain_decisions
      - none, met
      - none, met
@@ -684,16 +701,16 @@ run of the results above.
      - 0.026 / 0.028 unit, not met
    * - core_equalize_order
      - 2124 / 3566 ps, met
-     - 72 / 115 ps, met
+     - 74 / 116 ps, met
    * - core_reset_order
      - 340 / 560 ps in a separate run, met
-     - 33 / 50 ps, met
+     - 32 / 49 ps, met
    * - core_short_equalize
      - not run
      - none, met
    * - core_input_levels
      - not run
-     - 0.034 / 0.027 mV, met
+     - 0.035 / 0.027 mV, met
 
 The second revision meets eight of the eleven rows, both of the
 specification's among them, and the first revision six of the nine that were
@@ -723,11 +740,11 @@ among them, is crtl_core's.
      - E to D or DB, first layer
      - E2 to D or DB, second layer
    * - typical
-     - 0.689 ns
-     - 0.560 ns
+     - 0.684 ns
+     - 0.554 ns
    * - slow
-     - 1.048 ns
-     - 0.915 ns
+     - 1.037 ns
+     - 0.904 ns
 
 In that run R falls 90 ps and P rises 120 ps after E from ideal sources,
 each node carries 280 fF, and the plates put 12 mV between I1 and I2 both
@@ -743,6 +760,10 @@ What was not done
   network and the first revision were drawn and extracted. The variants
   tried while resizing for the 0.3 ns edge were drawn and extracted, and the
   commit message of that resize lists them.
+* The output inverter sizes tried for the gate's load were simulated with
+  devices added in parallel to the extracted netlists of crtl_core and
+  cnt73_s. Only the kept sizes were drawn, and the commit message of that
+  change lists the others.
 * The kick and the kick balance miss their rows on the extracted netlist at
   both corners, and the pre-gain at the slow corner. They stand in
   ``signoff/pending`` with the mechanism found, and doc/design_review.rst

@@ -411,8 +411,8 @@ extracted gate, one evaluation each, and reads V(I1) - V(I2) at the rise of
 the comparator's SE. It signs the difference so that positive is correct and
 reports the least over all vectors and over each input count. The
 specification asks for at least 12 mV at both corners. The figures below come
-from a ``signoff run`` of the commit that resized crtl_core for a 0.3 ns
-enable edge, on its branch before the merge, with signoff's typical
+from a ``signoff run`` of the commit that sized crtl_core's output inverters
+for the gate's output latch, on its branch before the merge, with signoff's typical
 corner (1.2 V, 25 C, cap_typ) and slow corner (1.08 V, 125 C, cap_wcs).
 
 .. list-table::
@@ -426,31 +426,31 @@ corner (1.2 V, 25 C, cap_typ) and slow corner (1.08 V, 125 C, cap_wcs).
      - wrong outputs
    * - crtl_tg_maj3
      - typical
-     - 61.6 mV
-     - 188.7, 61.6, 65.5, 222.1 mV
+     - 61.4 mV
+     - 188.7, 61.4, 65.2, 221.7 mV
      - 601 mV
      - 0
    * - crtl_tg_maj3
      - slow
-     - 64.1 mV
-     - 196.6, 64.1, 68.0, 228.4 mV
+     - 64.0 mV
+     - 196.7, 64.0, 67.7, 228.0 mV
      - 576 mV
      - 0
    * - crtl_tg_and4
      - typical
-     - 51.0 mV
-     - 391.7, 269.5, 153.6, 51.0, 57.0 mV
+     - 50.9 mV
+     - 391.5, 269.1, 153.3, 50.9, 57.0 mV
      - 634 mV
      - 0
    * - crtl_tg_and4
      - slow
-     - 52.5 mV
-     - 396.4, 277.7, 160.0, 52.5, 58.2 mV
-     - 602 mV
+     - 52.4 mV
+     - 396.2, 277.5, 159.8, 52.4, 58.2 mV
+     - 601 mV
      - 0
 
-In the same run crtl_core's input-referred offset had a sigma of 2.24 mV and
-a mean of 0.09 mV over signoff's 30 mismatch samples at the typical corner,
+In the same run crtl_core's input-referred offset had a sigma of 2.29 mV and
+a mean of -0.49 mV over signoff's 30 mismatch samples at the typical corner,
 within the specification's 2.5 mV. A margin of 50 mV is 22 sigma of that
 offset.
 

@@ -471,7 +471,7 @@ extracted netlist and the comparator study.
        The tail current that makes the window short puts the pair in
        moderate inversion, and the window ends with SN near 0.15 to 0.2 V.
      - None yet, it stands in pending. A longer window raises it and costs
-       latency, which has 9 ps to spare at the slow corner.
+       latency, which has 8 ps to spare at the slow corner.
      - offset bench (core_pregain), comparator study (long_window).
    * - S9
      - minor
@@ -495,7 +495,7 @@ extracted netlist and the comparator study.
        gave 1.89 mV against 2.04 mV over 30 schematic seeds for 35 ps more
        delay at the slow corner, which the latency does not have.
      - None yet. It stands in pending. More pre-gain needs a longer window,
-       and the latency has 9 ps to spare at the slow corner.
+       and the latency has 8 ps to spare at the slow corner.
      - offset bench (core_offset).
    * - S11
      - major
@@ -503,6 +503,13 @@ extracted netlist and the comparator study.
        0.3 ns edge took 1.60 ns at the slow corner.
      - Calibrated plates. Faster chain from E to PB, wider tail and header.
      - offset bench (core_latency, core_input_levels).
+   * - S12
+     - minor
+     - With D and DB driving the gate's output latch and wiring, the slow
+       corner took 1.507 ns.
+     - Output inverters sized for that load (MOD2 1 um, MOD3 3 um, MOD4
+       2 um, MOB alike), 1.492 ns.
+     - offset bench (core_latency).
 
 Review of the second revision
 -----------------------------
@@ -1119,8 +1126,9 @@ of E low left between -9.8 and +0.8 mV on the floating nodes.
        The losing output of every gate is measured in every evaluation.
      - margin bench (losing_pct, project row losing_output_73s, at most 10%
        of VDD), and the settle bench's E2 check with the deciding first-layer
-       gate four offset sigmas slower (e2_margin_ns). The losing output peaks
-       at 23% of VDD (table above), so the row stands in pending until the
+       gate four offset sigmas slower (e2_margin_ns). The losing output
+       peaked at 23% of VDD (table above) and peaks at 14% with the output
+       inverters of row S12, so the row stands in pending until the
        comparator's third revision.
    * - 24
      - minor

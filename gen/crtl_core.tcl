@@ -34,13 +34,13 @@ namespace eval crtl_core {
         {MP1   pmos 6.00 0.18 3 SN   TN   FP   VDD}
         {MP2   pmos 6.00 0.18 3 TN   SN   FP   VDD}
         {MOD1  pmos 2.00 0.13 1 OD   TN   VDD  VDD}
-        {MOD2  nmos 0.60 0.13 1 OD   TN   VSS  VSS}
-        {MOD3  pmos 2.00 0.13 1 D    OD   VDD  VDD}
-        {MOD4  nmos 1.00 0.13 1 D    OD   VSS  VSS}
+        {MOD2  nmos 1.00 0.13 1 OD   TN   VSS  VSS}
+        {MOD3  pmos 3.00 0.13 2 D    OD   VDD  VDD}
+        {MOD4  nmos 2.00 0.13 1 D    OD   VSS  VSS}
         {MOB1  pmos 2.00 0.13 1 OB   SN   VDD  VDD}
-        {MOB2  nmos 0.60 0.13 1 OB   SN   VSS  VSS}
-        {MOB3  pmos 2.00 0.13 1 DB   OB   VDD  VDD}
-        {MOB4  nmos 1.00 0.13 1 DB   OB   VSS  VSS}
+        {MOB2  nmos 1.00 0.13 1 OB   SN   VSS  VSS}
+        {MOB3  pmos 3.00 0.13 2 DB   OB   VDD  VDD}
+        {MOB4  nmos 2.00 0.13 1 DB   OB   VSS  VSS}
         {MN8   nmos 6.00 0.13 3 FN   SE   VSS  VSS}
         {MP9   pmos 12.00 0.13 6 FP   SEB  VDD  VDD}
 

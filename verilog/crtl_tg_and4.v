@@ -29,13 +29,13 @@ module crtl_tg_and4 (A0, A1, A2, A3, E, Y, YB);
 
     // Timing of library sumweigh_typ_1p20V_25C, delays at the middle of its grid
     specify
-        (E => Y) = (0.940, 1.085);
-        (E => YB) = (0.917, 1.119);
+        (E => Y) = (0.924, 1.069);
+        (E => YB) = (0.902, 1.103);
         $setuphold(posedge E, A0, -0.013, 0.243);
         $setuphold(posedge E, A1, -0.013, 0.243);
         $setuphold(posedge E, A2, -0.013, 0.243);
         $setuphold(posedge E, A3, -0.013, 0.243);
-        $width(posedge E, 0.604);
-        $width(negedge E, 0.598);
+        $width(posedge E, 0.613);
+        $width(negedge E, 0.610);
     endspecify
 endmodule

@@ -28,12 +28,12 @@ module crtl_tg_maj3 (A0, A1, A2, E, Y, YB);
 
     // Timing of library sumweigh_typ_1p20V_25C, delays at the middle of its grid
     specify
-        (E => Y) = (0.893, 1.054);
-        (E => YB) = (0.887, 1.072);
+        (E => Y) = (0.876, 1.038);
+        (E => YB) = (0.871, 1.056);
         $setuphold(posedge E, A0, -0.013, 0.235);
         $setuphold(posedge E, A1, -0.013, 0.235);
         $setuphold(posedge E, A2, -0.013, 0.235);
         $width(posedge E, 0.577);
-        $width(negedge E, 0.463);
+        $width(negedge E, 0.481);
     endspecify
 endmodule
