@@ -360,29 +360,16 @@ proc measure::wrong_decisions {lines expected vdd} {
 
 # Device records as a subcircuit
 
-# Returns a subcircuit of the kit's low-voltage devices from records of name,
-# kind, total width and length in um, fingers, and drain, gate, source and
-# bulk nets, the form of gen/network.tcl. Every pin must reach a device, so
+# Returns a subcircuit of the kit's low-voltage devices from records in the
+# form of gen/network.tcl. devices::check of gen/layout/devices.tcl, which the
+# caller sources, refuses a garbled record. Every pin must reach a device, so
 # that a misspelt net can't leave a load off.
 proc measure::subcircuit {name pins records} {
     set lines [list ".subckt $name $pins"]
     set used {}
     foreach record $records {
-        if {[llength $record] != 9} {
-            error "device record without nine fields: $record"
-        }
+        devices::check $record
         lassign $record device kind width length fingers drain gate source bulk
-        if {$kind ni {nmos pmos}} {
-            error "device $device is of kind '$kind', not nmos or pmos"
-        }
-        foreach value [list $width $length] what {width length} {
-            if {[number $value "$what of $device"] <= 0} {
-                error "$what of $device is not positive: $value"
-            }
-        }
-        if {![string is integer -strict $fingers] || $fingers < 1} {
-            error "fingers of $device is not a count: $fingers"
-        }
         lappend lines "X$device $drain $gate $source $bulk sg13_lv_$kind w=${width}u l=${length}u ng=$fingers m=1"
         lappend used $drain $gate $source $bulk
     }

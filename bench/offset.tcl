@@ -12,6 +12,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join [file dirname $here] gen network.tcl]
+source [file join [file dirname $here] gen layout devices.tcl]
 
 # Bench settings
 

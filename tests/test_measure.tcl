@@ -418,6 +418,7 @@ file delete -force $run
 # Output latch as a subcircuit
 puts "subcircuit of the gate's output latch"
 source gen/network.tcl
+source gen/layout/devices.tcl
 set pins {D DB Y YB VDD VSS}
 set latch [attempt {measure::subcircuit gate_latch $pins [network::gate_latch]}]
 check "latch: one device line for each of its 12 records" \
@@ -429,12 +430,12 @@ check "latch: the text opens and closes gate_latch" \
 set record {MA nmos 0.50 0.13 1 D DB VSS VSS}
 check "latch: one finger and a width of 0.01 um are taken" \
     [string match "*XMA D DB VSS VSS sg13_lv_nmos w=0.01u*" [attempt {measure::subcircuit one {D DB VSS} [list [lreplace $record 2 2 0.01]]}]]
-expect_error "latch: a width of 0 fails" {measure::subcircuit one {D DB VSS} [list [lreplace $record 2 2 0]]} "not positive"
-expect_error "latch: a length of -0.13 fails" {measure::subcircuit one {D DB VSS} [list [lreplace $record 3 3 -0.13]]} "not positive"
-expect_error "latch: 0 fingers fail" {measure::subcircuit one {D DB VSS} [list [lreplace $record 4 4 0]]} "not a count"
-expect_error "latch: a width 'abc' fails" {measure::subcircuit one {D DB VSS} [list [lreplace $record 2 2 abc]]} "not a number"
-expect_error "latch: a kind 'npn' fails" {measure::subcircuit one {D DB VSS} [list [lreplace $record 1 1 npn]]} "not nmos or pmos"
-expect_error "latch: a record of eight fields fails" {measure::subcircuit one {D DB VSS} [list [lrange $record 0 7]]} "nine fields"
+expect_error "latch: a width of 0 fails" {measure::subcircuit one {D DB VSS} [list [lreplace $record 2 2 0]]} "not a positive number"
+expect_error "latch: a length of -0.13 fails" {measure::subcircuit one {D DB VSS} [list [lreplace $record 3 3 -0.13]]} "not a positive number"
+expect_error "latch: 0 fingers fail" {measure::subcircuit one {D DB VSS} [list [lreplace $record 4 4 0]]} "not a positive whole number"
+expect_error "latch: a width 'abc' fails" {measure::subcircuit one {D DB VSS} [list [lreplace $record 2 2 abc]]} "not a positive number"
+expect_error "latch: a kind 'npn' fails" {measure::subcircuit one {D DB VSS} [list [lreplace $record 1 1 npn]]} "neither nmos nor pmos"
+expect_error "latch: a record of eight fields fails" {measure::subcircuit one {D DB VSS} [list [lrange $record 0 7]]} "has 8 fields"
 expect_error "latch: a pin that no device reaches fails" {measure::subcircuit one {D DB Y VSS} [list $record]} "pin Y"
 
 puts "$passed passed, $failed failed"
