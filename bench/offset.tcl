@@ -42,7 +42,7 @@ set edge 0.5e-9
 set decide_at 4.4e-9
 set fall_at 4.5e-9
 # D and DB drive the gate's output latch, as in crtl_tg_maj3 and
-# crtl_tg_and4. Their extractions carry 8.86 fF on D against 5.91 fF in
+# crtl_tg_and4. Their extractions carry 9.19 fF on D against 6.24 fF in
 # crtl_core's own, so both outputs get the larger difference as wiring. Y and
 # YB carry 10 fF each. The latch has its own supply, so that the idle current
 # and the energy stay the cell's.
